@@ -1,0 +1,259 @@
+use serde::{Deserialize, Serialize};
+
+use crate::geom::{Rect, Shapes, GRID_NM};
+use crate::tech::Tech;
+
+pub const DEVICES: &[&str] = &["sg13_lv_nmos"];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Terminal {
+    D,
+    G,
+    S,
+}
+
+impl Terminal {
+    pub const ALL: [Terminal; 3] = [Terminal::D, Terminal::G, Terminal::S];
+
+    pub fn letter(self) -> &'static str {
+        match self {
+            Terminal::D => "d",
+            Terminal::G => "g",
+            Terminal::S => "s",
+        }
+    }
+}
+
+/// A MOS unit: total width w split over ng fingers, each of length l.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct MosParams {
+    pub device: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub ng: i64,
+}
+
+impl MosParams {
+    pub fn finger_width(&self) -> i64 {
+        self.w_nm / self.ng
+    }
+
+    pub fn check(&self, tech: &Tech) -> Result<(), String> {
+        let limits = tech.device(&self.device).ok_or_else(|| {
+            format!(
+                "--unit: unknown device '{}' (known: {})",
+                self.device,
+                DEVICES.join(", ")
+            )
+        })?;
+        let um = |nm: i64| nm as f64 / 1000.0;
+        if self.ng < 1 {
+            return Err("--unit: ng must be at least 1".into());
+        }
+        if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
+            return Err(format!(
+                "--unit: l={}u is outside the kit's range {} to {} um for {}",
+                um(self.l_nm),
+                um(limits.min_l),
+                um(limits.max_l),
+                self.device
+            ));
+        }
+        if self.w_nm < limits.min_w {
+            return Err(format!(
+                "--unit: w={}u is under the kit's minimum {} um for {}",
+                um(self.w_nm),
+                um(limits.min_w),
+                self.device
+            ));
+        }
+        if self.w_nm % self.ng != 0 || self.finger_width() % GRID_NM != 0 {
+            return Err(format!(
+                "--unit: w={}u does not split into {} fingers on the {} nm grid",
+                um(self.w_nm),
+                self.ng,
+                GRID_NM
+            ));
+        }
+        let wf = self.finger_width();
+        if wf > limits.max_w {
+            return Err(format!(
+                "--unit: finger width {} um is over the kit's maximum {} um; raise ng",
+                um(wf),
+                um(limits.max_w)
+            ));
+        }
+        let least = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c");
+        if wf < least {
+            return Err(format!(
+                "--unit: finger width {} um is under {} um, the least that holds a diffusion contact",
+                um(wf),
+                um(least)
+            ));
+        }
+        Ok(())
+    }
+}
+
+/// The drawn unit in its own frame: the slot box, the shapes, and the x
+/// centre of every terminal strip. The gate contacts face the top edge of
+/// the slot, and every strip runs up to that edge, where routing takes over.
+#[derive(Clone, Debug)]
+pub struct MosUnit {
+    pub slot: Rect,
+    pub shapes: Shapes,
+    pub terminals: Vec<(Terminal, i64)>,
+    pub strip_width: i64,
+}
+
+fn grid_up(nm: i64) -> i64 {
+    (nm + GRID_NM - 1).div_euclid(GRID_NM) * GRID_NM
+}
+
+pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
+    let c = tech.rule("Cnt.a");
+    let cs = tech.rule("Cnt.b");
+    let ce = tech.rule("Cnt.c");
+    let m1_end = tech.rule("M1.c1");
+    let m1_space = tech.rule("M1.b");
+    let poly_ext = tech.rule("Gat.c");
+    let poly_to_activ = tech.rule("Gat.d");
+    let gate_cont_to_activ = tech.rule("Cnt.e");
+    let poly_enc = tech.rule("Cnt.d");
+    let l = p.l_nm;
+    let wf = p.finger_width();
+    let strip = c + 2 * m1_end;
+
+    // the gate's Metal1 strip must clear the source and drain strips
+    let gap = tech.rule("Cnt.f").max(grid_up(m1_space + c / 2 + 2 * m1_end - l / 2));
+
+    let mut s = Shapes::new();
+    let mut cont_x = vec![ce];
+    let mut gate_x = Vec::new();
+    for k in 0..p.ng as usize {
+        let g = cont_x[k] + c + gap;
+        gate_x.push(g);
+        cont_x.push(g + l + gap);
+    }
+    let activ_w = cont_x[p.ng as usize] + c + ce;
+    s.rect("Activ", Rect::new(0, 0, activ_w, wf));
+
+    let pad_y0 = wf + poly_to_activ;
+    let cont_gy0 = wf + gate_cont_to_activ;
+    let pad_y1 = cont_gy0 + c + poly_enc;
+    let top = pad_y1;
+    let pad_w = l.max(c + 2 * poly_enc);
+    let mut terminals = Vec::new();
+    for (k, &g) in gate_x.iter().enumerate() {
+        let gc2 = 2 * g + l;
+        s.rect("GatPoly", Rect::new(g, -poly_ext, g + l, pad_y0));
+        s.rect(
+            "GatPoly",
+            Rect::new((gc2 - pad_w) / 2, pad_y0, (gc2 + pad_w) / 2, pad_y1),
+        );
+        s.rect(
+            "Cont",
+            Rect::new((gc2 - c) / 2, cont_gy0, (gc2 + c) / 2, cont_gy0 + c),
+        );
+        s.rect(
+            "Metal1",
+            Rect::new((gc2 - strip) / 2, cont_gy0 - m1_end, (gc2 + strip) / 2, top),
+        );
+        if k == 0 {
+            terminals.push((Terminal::S, cont_x[0] + c / 2));
+        }
+        terminals.push((Terminal::G, gc2 / 2));
+        let t = if k % 2 == 0 { Terminal::D } else { Terminal::S };
+        terminals.push((t, cont_x[k + 1] + c / 2));
+    }
+
+    let n = (wf - 2 * ce + cs) / (c + cs);
+    let span = n * c + (n - 1) * cs;
+    let y0 = (wf - span).div_euclid(2 * GRID_NM) * GRID_NM;
+    for &x in &cont_x {
+        for i in 0..n {
+            let y = y0 + i * (c + cs);
+            s.rect("Cont", Rect::new(x, y, x + c, y + c));
+        }
+        s.rect("Metal1", Rect::new(x - m1_end, y0 - m1_end, x + c + m1_end, top));
+    }
+
+    // half the slot spacing on each side: Activ to Activ across columns, and
+    // GatPoly to GatPoly between rows that meet on their non-gate sides
+    let half_x = grid_up(tech.rule("Act.b") / 2);
+    let half_y = grid_up(tech.rule("Gat.b") / 2);
+    let slot = Rect::new(-half_x, -poly_ext - half_y, activ_w + half_x, top);
+    MosUnit {
+        slot,
+        shapes: s,
+        terminals,
+        strip_width: strip,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn params(w: i64, l: i64, ng: i64) -> MosParams {
+        MosParams {
+            device: "sg13_lv_nmos".into(),
+            w_nm: w,
+            l_nm: l,
+            ng,
+        }
+    }
+
+    #[test]
+    fn single_finger_layout_by_hand() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        let u = mos_unit(&t, &params(2000, 500, 1));
+        // 0.07 + 0.16 + 0.11 + 0.5 + 0.11 + 0.16 + 0.07 = 1.18 um of Activ
+        assert_eq!(u.shapes.items[0].geometry, crate::geom::Geometry::Rect(Rect::new(0, 0, 1180, 2000)));
+        assert_eq!(
+            u.terminals,
+            vec![(Terminal::S, 150), (Terminal::G, 590), (Terminal::D, 1030)]
+        );
+        // six contacts fit in 2 um: floor((2 - 0.14 + 0.18) / 0.34)
+        let conts = u.shapes.items.iter().filter(|s| s.layer == "Cont").count();
+        assert_eq!(conts, 1 + 2 * 6);
+        assert_eq!(u.slot, Rect::new(-105, -270, 1285, 2370));
+    }
+
+    #[test]
+    fn fingers_alternate_source_and_drain() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        let u = mos_unit(&t, &params(4000, 500, 2));
+        let kinds: Vec<Terminal> = u.terminals.iter().map(|t| t.0).collect();
+        assert_eq!(
+            kinds,
+            vec![Terminal::S, Terminal::G, Terminal::D, Terminal::G, Terminal::S]
+        );
+    }
+
+    #[test]
+    fn short_gate_widens_the_contact_gap() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        let u = mos_unit(&t, &params(1000, 130, 1));
+        let s = u.terminals[0].1;
+        let g = u.terminals[1].1;
+        // strip edges 0.18 apart: centres 0.26 + 0.18 apart at least
+        assert!(g - s >= 440, "{}", g - s);
+    }
+
+    #[test]
+    fn limits_are_refused_with_the_argument_named() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        assert!(params(2000, 500, 1).check(&t).is_ok());
+        let e = params(100, 500, 1).check(&t).unwrap_err();
+        assert!(e.starts_with("--unit: w=0.1u is under the kit's minimum 0.15"), "{e}");
+        assert!(params(150, 500, 1).check(&t).unwrap_err().contains("diffusion contact"));
+        assert!(params(300, 500, 1).check(&t).is_ok());
+        assert!(params(2000, 125, 1).check(&t).is_err());
+        assert!(params(2000, 130, 1).check(&t).is_ok());
+        let mut p = params(2000, 500, 1);
+        p.device = "nokit_nmos".into();
+        assert!(p.check(&t).unwrap_err().contains("unknown device 'nokit_nmos'"));
+    }
+}

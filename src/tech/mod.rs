@@ -1,0 +1,200 @@
+use std::collections::BTreeMap;
+
+use serde::Deserialize;
+
+use crate::geom::um_to_nm;
+
+const SG13G2: &str = include_str!("../../tech/sg13g2.toml");
+
+pub const KITS: &[&str] = &["ihp-sg13g2"];
+
+#[derive(Debug, Deserialize)]
+struct TechFile {
+    kit: String,
+    grid: f64,
+    layers: BTreeMap<String, (i16, i16)>,
+    group: Vec<RuleGroup>,
+    metal: Vec<MetalFile>,
+    devices: BTreeMap<String, DeviceLimitsFile>,
+}
+
+#[derive(Debug, Deserialize)]
+struct RuleGroup {
+    #[allow(dead_code)]
+    source: String,
+    rules: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Deserialize)]
+struct MetalFile {
+    name: String,
+    rule: String,
+    via: Option<String>,
+    via_rule: Option<String>,
+}
+
+#[derive(Debug, Deserialize)]
+struct DeviceLimitsFile {
+    min_w: f64,
+    max_w: f64,
+    min_l: f64,
+    max_l: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Metal {
+    pub name: String,
+    pub rule: String,
+    pub via: Option<String>,
+    pub via_rule: Option<String>,
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct DeviceLimits {
+    pub min_w: i64,
+    pub max_w: i64,
+    pub min_l: i64,
+    pub max_l: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Tech {
+    pub kit: String,
+    pub grid: i64,
+    layers: BTreeMap<String, (i16, i16)>,
+    /// rule values in nanometres, or square nanometres for areas
+    rules: BTreeMap<String, i64>,
+    pub metals: Vec<Metal>,
+    devices: BTreeMap<String, DeviceLimits>,
+}
+
+impl Tech {
+    pub fn for_kit(kit: &str) -> Result<Tech, String> {
+        match kit {
+            "ihp-sg13g2" => Tech::parse(SG13G2),
+            _ => Err(format!(
+                "--kit: unknown kit '{kit}' (known: {})",
+                KITS.join(", ")
+            )),
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Tech, String> {
+        let file: TechFile =
+            toml::from_str(text).map_err(|e| format!("technology file: {}", e.message()))?;
+        let grid = um_to_nm(file.grid).map_err(|e| format!("technology grid: {e}"))?;
+        let mut rules = BTreeMap::new();
+        for group in &file.group {
+            for (name, value) in &group.rules {
+                let nm = if is_area_rule(name) {
+                    (value * 1e6).round() as i64
+                } else {
+                    um_to_nm(*value).map_err(|e| format!("rule {name}: {e}"))?
+                };
+                if rules.insert(name.clone(), nm).is_some() {
+                    return Err(format!("rule {name} is given twice"));
+                }
+            }
+        }
+        let metals = file
+            .metal
+            .into_iter()
+            .map(|m| Metal {
+                name: m.name,
+                rule: m.rule,
+                via: m.via,
+                via_rule: m.via_rule,
+            })
+            .collect();
+        let mut devices = BTreeMap::new();
+        for (name, d) in file.devices {
+            let conv = |v: f64| um_to_nm(v).map_err(|e| format!("device {name}: {e}"));
+            devices.insert(
+                name.clone(),
+                DeviceLimits {
+                    min_w: conv(d.min_w)?,
+                    max_w: conv(d.max_w)?,
+                    min_l: conv(d.min_l)?,
+                    max_l: conv(d.max_l)?,
+                },
+            );
+        }
+        Ok(Tech {
+            kit: file.kit,
+            grid,
+            layers: file.layers,
+            rules,
+            metals,
+            devices,
+        })
+    }
+
+    /// A rule value in nanometres (square nanometres for an area rule).
+    /// A name missing from the technology is a bug in the generator.
+    pub fn rule(&self, name: &str) -> i64 {
+        match self.rules.get(name) {
+            Some(v) => *v,
+            None => panic!("rule {name} is not in the technology file"),
+        }
+    }
+
+    pub fn layer(&self, name: &str) -> Result<(i16, i16), String> {
+        self.layers
+            .get(name)
+            .copied()
+            .ok_or_else(|| format!("layer {name} is not in the technology file"))
+    }
+
+    pub fn layers(&self) -> impl Iterator<Item = (&String, &(i16, i16))> {
+        self.layers.iter()
+    }
+
+    pub fn metal_index(&self, name: &str) -> Option<usize> {
+        self.metals.iter().position(|m| m.name == name)
+    }
+
+    pub fn device(&self, name: &str) -> Option<DeviceLimits> {
+        self.devices.get(name).copied()
+    }
+
+    pub fn device_names(&self) -> Vec<String> {
+        self.devices.keys().cloned().collect()
+    }
+}
+
+fn is_area_rule(name: &str) -> bool {
+    matches!(
+        name,
+        "Act.d" | "Gat.e" | "pSD.k" | "M1.d" | "M2.d" | "M3.d" | "M4.d" | "M5.d"
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unknown_kit_is_refused() {
+        let err = Tech::for_kit("nokit").unwrap_err();
+        assert!(err.contains("unknown kit 'nokit'"), "{err}");
+        assert_eq!(err.lines().count(), 1);
+    }
+
+    #[test]
+    fn rules_are_in_nanometres() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        assert_eq!(t.rule("M2.b"), 210);
+        assert_eq!(t.rule("V1.b1"), 290);
+        assert_eq!(t.rule("M1.d"), 90_000);
+        assert_eq!(t.grid, 5);
+        assert_eq!(t.layer("Metal3.text").unwrap(), (30, 25));
+        assert!(t.layer("nokit_metal").is_err());
+    }
+
+    #[test]
+    fn garbled_technology_is_refused() {
+        assert!(Tech::parse("kit = ").is_err());
+        let off_grid = SG13G2.replace("\"M2.b\" = 0.21", "\"M2.b\" = 0.2101");
+        assert!(Tech::parse(&off_grid).unwrap_err().contains("M2.b"));
+    }
+}
