@@ -1,3 +1,152 @@
-fn main() {
-    println!("Hello, world!");
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand, ValueEnum};
+
+use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
+use victile::io::{draw, gds_bytes, lef_text, write_all};
+use victile::netlist::spice;
+use victile::tech::Tech;
+use victile::tile::Kind;
+
+#[derive(Parser)]
+#[command(name = "victile", version, about = "Layout primitives and array compiler for IHP SG13G2")]
+struct Cli {
+    /// process kit
+    #[arg(long, global = true, default_value = "ihp-sg13g2")]
+    kit: String,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum KindArg {
+    CommonCentroid,
+    Interdigitated,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Compile an array of one unit device into GDS, SPICE, LEF and its tile description
+    Array {
+        /// unit device, DEVICE:w=...,l=...[,ng=...] with SPICE suffixes
+        #[arg(long)]
+        unit: String,
+        /// rows separated by '/', one label letter per slot
+        #[arg(long)]
+        pattern: String,
+        /// rings of dummy slots around the pattern
+        #[arg(long, default_value_t = 0)]
+        dummies: usize,
+        /// guard ring
+        #[arg(long, default_value = "ptap")]
+        ring: String,
+        /// tile kind; by default several rows are common-centroid and one row interdigitated
+        #[arg(long, value_enum)]
+        kind: Option<KindArg>,
+        /// output stem: the cell is named after its last component
+        #[arg(short = 'o', long = "output")]
+        output: PathBuf,
+    },
+}
+
+fn one_line(e: &clap::Error) -> String {
+    let text = e.render().to_string();
+    let mut parts = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() {
+            continue;
+        }
+        if line.starts_with("Usage:") || line.starts_with("For more information") {
+            break;
+        }
+        parts.push(line.trim_start_matches("error: ").to_string());
+    }
+    parts.join(" ")
+}
+
+fn array(
+    kit: &str,
+    unit: &str,
+    pattern: &str,
+    dummies: usize,
+    ring: &str,
+    kind: Option<KindArg>,
+    output: &PathBuf,
+) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    let cell = output
+        .file_name()
+        .map(|n| n.to_string_lossy().to_string())
+        .ok_or_else(|| format!("-o: '{}' names no cell", output.display()))?;
+    let folder = output.parent().map(PathBuf::from).unwrap_or_default();
+    if !folder.as_os_str().is_empty() && !folder.is_dir() {
+        return Err(format!("-o: folder '{}' does not exist", folder.display()));
+    }
+    let spec = ArraySpec {
+        cell: cell.clone(),
+        unit: parse_unit(unit)?,
+        pattern: parse_pattern(pattern)?,
+        dummies,
+        ring: ring.to_string(),
+        kind: kind.map(|k| match k {
+            KindArg::CommonCentroid => Kind::CommonCentroid,
+            KindArg::Interdigitated => Kind::Interdigitated,
+        }),
+    };
+    let tile = compile(&tech, &spec)?;
+    let drawing = draw(&tech, &tile)?;
+    let gds = gds_bytes(&tech, &tile.cell, &drawing)?;
+    let lef = lef_text(&tile, &drawing)?;
+    let net = spice(&tile);
+    let path = |ext: &str| folder.join(format!("{cell}.{ext}"));
+    write_all(&[
+        (path("tile.toml"), tile.to_toml().into_bytes()),
+        (path("gds"), gds),
+        (path("spice"), net.into_bytes()),
+        (path("lef"), lef.into_bytes()),
+    ])?;
+    Ok(format!(
+        "{cell}: {} {} slots, {:.3} x {:.3} um, written to {}.{{gds,spice,lef,tile.toml}}",
+        tile.kind.name(),
+        tile.slot.len(),
+        tile.size.width() as f64 / 1000.0,
+        tile.size.height() as f64 / 1000.0,
+        folder.join(&cell).display()
+    ))
+}
+
+fn main() -> ExitCode {
+    let cli = match Cli::try_parse() {
+        Ok(c) => c,
+        Err(e) if !e.use_stderr() => {
+            let _ = e.print();
+            return ExitCode::SUCCESS;
+        }
+        Err(e) => {
+            eprintln!("victile: {}", one_line(&e));
+            return ExitCode::from(2);
+        }
+    };
+    let result = match &cli.command {
+        Command::Array {
+            unit,
+            pattern,
+            dummies,
+            ring,
+            kind,
+            output,
+        } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
+    };
+    match result {
+        Ok(summary) => {
+            println!("{summary}");
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("victile: {e}");
+            ExitCode::FAILURE
+        }
+    }
 }

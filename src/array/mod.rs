@@ -1,0 +1,556 @@
+use std::collections::BTreeMap;
+
+use crate::device::{mos_unit, MosParams, Terminal, DEVICES};
+use crate::geom::{Rect, GRID_NM};
+use crate::tech::Tech;
+use crate::tile::{Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
+
+pub const RINGS: &[&str] = &["ptap"];
+
+/// Metal2 bus width and pitch, and the space from a row's slot edge to the
+/// centre of its first bus.
+pub const TRACK_WIDTH: i64 = 300;
+pub const TRACK_PITCH: i64 = 520;
+pub const TRACK_FIRST: i64 = 260;
+pub const RISER_WIDTH: i64 = 300;
+/// a Via1 or Via2 cut and its endcap: 0.19 / 2 + 0.05
+pub const VIA_REACH: i64 = 145;
+pub const RING_WIDTH: i64 = 400;
+pub const RING_SPACE: i64 = 500;
+pub const MAX_DUMMIES: usize = 8;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ArraySpec {
+    pub cell: String,
+    pub unit: MosParams,
+    pub pattern: Vec<Vec<char>>,
+    pub dummies: usize,
+    pub ring: String,
+    pub kind: Option<Kind>,
+}
+
+/// A SPICE number with an optional scale suffix, in nanometres.
+pub fn spice_length_nm(text: &str) -> Result<i64, String> {
+    let lower = text.trim().to_ascii_lowercase();
+    let split = lower
+        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
+        .unwrap_or(lower.len());
+    let (number, suffix) = lower.split_at(split);
+    let value: f64 = number
+        .parse()
+        .map_err(|_| format!("'{text}' is not a number"))?;
+    let scale = match suffix {
+        "" => 1.0,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        _ => return Err(format!("'{text}' has an unknown scale '{suffix}'")),
+    };
+    let nm = value * scale * 1e9;
+    if !nm.is_finite() || nm <= 0.0 {
+        return Err(format!("'{text}' is not a positive length"));
+    }
+    let rounded = nm.round();
+    if (nm - rounded).abs() > 1e-6 || rounded as i64 % GRID_NM != 0 {
+        return Err(format!("'{text}' is not on the {GRID_NM} nm grid"));
+    }
+    Ok(rounded as i64)
+}
+
+/// `DEVICE:w=...,l=...[,ng=...]`
+pub fn parse_unit(text: &str) -> Result<MosParams, String> {
+    let (device, params) = text
+        .split_once(':')
+        .ok_or_else(|| format!("--unit: '{text}' is not DEVICE:key=value,..."))?;
+    if !DEVICES.contains(&device) {
+        return Err(format!(
+            "--unit: unknown device '{device}' (known: {})",
+            DEVICES.join(", ")
+        ));
+    }
+    let mut w = None;
+    let mut l = None;
+    let mut ng = None;
+    for item in params.split(',') {
+        let (key, value) = item
+            .split_once('=')
+            .ok_or_else(|| format!("--unit: '{item}' is not key=value"))?;
+        let slot = match key.trim() {
+            "w" => &mut w,
+            "l" => &mut l,
+            "ng" => &mut ng,
+            other => return Err(format!("--unit: unknown parameter '{other}' (known: w, l, ng)")),
+        };
+        if slot.is_some() {
+            return Err(format!("--unit: {key} is given twice"));
+        }
+        *slot = Some(value.trim().to_string());
+    }
+    let w = w.ok_or("--unit: w is missing")?;
+    let l = l.ok_or("--unit: l is missing")?;
+    let ng = match ng {
+        None => 1,
+        Some(v) => v
+            .parse::<i64>()
+            .map_err(|_| format!("--unit: ng={v} is not a whole number"))?,
+    };
+    Ok(MosParams {
+        device: device.to_string(),
+        w_nm: spice_length_nm(&w).map_err(|e| format!("--unit: w={e}"))?,
+        l_nm: spice_length_nm(&l).map_err(|e| format!("--unit: l={e}"))?,
+        ng,
+    })
+}
+
+/// Rows separated by `/`, one capital letter per slot.
+pub fn parse_pattern(text: &str) -> Result<Vec<Vec<char>>, String> {
+    let rows: Vec<Vec<char>> = text.split('/').map(|r| r.chars().collect()).collect();
+    for (i, row) in rows.iter().enumerate() {
+        if row.is_empty() {
+            return Err(format!("--pattern: row {} is empty", i + 1));
+        }
+        if let Some(c) = row.iter().find(|c| !c.is_ascii_uppercase()) {
+            return Err(format!(
+                "--pattern: '{c}' in row {} is not a label (labels are A to Z)",
+                i + 1
+            ));
+        }
+        if row.len() != rows[0].len() {
+            return Err(format!(
+                "--pattern: row {} has {} slots and row 1 has {}",
+                i + 1,
+                row.len(),
+                rows[0].len()
+            ));
+        }
+    }
+    Ok(rows)
+}
+
+pub fn check_cell_name(name: &str) -> Result<(), String> {
+    let mut chars = name.chars();
+    let first_ok = chars
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    if !first_ok || !chars.all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(format!(
+            "-o: '{name}' is no cell name (a letter or _, then letters, digits or _)"
+        ));
+    }
+    Ok(())
+}
+
+fn grid_down(nm: i64) -> i64 {
+    nm.div_euclid(GRID_NM) * GRID_NM
+}
+
+/// Which way each slot is mirrored: `flipv` alternates with each label's own
+/// occurrence within a row, and `fliph` with the row.
+pub fn transforms(grid: &[Vec<String>]) -> Vec<Vec<(bool, bool)>> {
+    grid.iter()
+        .enumerate()
+        .map(|(r, row)| {
+            let mut seen: BTreeMap<&str, usize> = BTreeMap::new();
+            row.iter()
+                .map(|label| {
+                    let k = seen.entry(label.as_str()).or_insert(0);
+                    let flipv = *k % 2 == 1;
+                    *k += 1;
+                    (flipv, r % 2 == 1)
+                })
+                .collect()
+        })
+        .collect()
+}
+
+pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
+    check_cell_name(&spec.cell)?;
+    spec.unit.check(tech)?;
+    if spec.pattern.is_empty() || spec.pattern[0].is_empty() {
+        return Err("--pattern: the pattern is empty".into());
+    }
+    if spec.dummies > MAX_DUMMIES {
+        return Err(format!(
+            "--dummies: {} is more than {MAX_DUMMIES} rings of dummies",
+            spec.dummies
+        ));
+    }
+    if !RINGS.contains(&spec.ring.as_str()) {
+        let known = RINGS.join(", ");
+        return Err(match spec.ring.as_str() {
+            "ntap" | "none" => format!(
+                "--ring: '{}' is not built yet for an NMOS array (known: {known})",
+                spec.ring
+            ),
+            other => format!("--ring: unknown ring '{other}' (known: {known})"),
+        });
+    }
+
+    let body = "vss".to_string();
+    let mut letters: Vec<char> = spec.pattern.iter().flatten().copied().collect();
+    letters.sort();
+    letters.dedup();
+    let mut labels: Vec<LabelNets> = letters
+        .iter()
+        .map(|c| {
+            let n = c.to_ascii_lowercase();
+            LabelNets {
+                name: c.to_string(),
+                d: format!("d{n}"),
+                g: format!("g{n}"),
+                s: format!("s{n}"),
+            }
+        })
+        .collect();
+    if spec.dummies > 0 {
+        labels.push(LabelNets {
+            name: DUMMY.into(),
+            d: body.clone(),
+            g: body.clone(),
+            s: body.clone(),
+        });
+    }
+    let mut net_order: Vec<String> = Vec::new();
+    for l in &labels {
+        for t in Terminal::ALL {
+            let n = l.net(t).to_string();
+            if n != body && !net_order.contains(&n) {
+                net_order.push(n);
+            }
+        }
+    }
+    let signal_nets = net_order.clone();
+    net_order.push(body.clone());
+
+    // the grid with its dummy rings
+    let d = spec.dummies;
+    let columns = spec.pattern[0].len() + 2 * d;
+    let rows = spec.pattern.len() + 2 * d;
+    let grid: Vec<Vec<String>> = (0..rows)
+        .map(|r| {
+            (0..columns)
+                .map(|c| {
+                    if r < d || r >= rows - d || c < d || c >= columns - d {
+                        DUMMY.to_string()
+                    } else {
+                        spec.pattern[r - d][c - d].to_string()
+                    }
+                })
+                .collect()
+        })
+        .collect();
+    let flips = transforms(&grid);
+
+    let unit = mos_unit(tech, &spec.unit);
+    let pitch_x = unit.slot.width();
+    let pitch_y = unit.slot.height();
+
+    // nets that each row's slots reach, in port order
+    let row_nets: Vec<Vec<String>> = grid
+        .iter()
+        .map(|row| {
+            net_order
+                .iter()
+                .filter(|n| {
+                    row.iter().any(|label| {
+                        let l = labels.iter().find(|l| &l.name == label).unwrap();
+                        Terminal::ALL.iter().any(|&t| l.net(t) == n.as_str())
+                    })
+                })
+                .cloned()
+                .collect()
+        })
+        .collect();
+    let group_height = |r: usize| row_nets[r].len() as i64 * TRACK_PITCH;
+
+    // even rows face their bus group upwards, odd rows are mirrored and face
+    // theirs downwards, so rows meet in pairs on their non-gate sides
+    let implant = tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 2 * GRID_NM;
+    let margin = RING_SPACE + RING_WIDTH + implant;
+    let region_x0 = margin;
+    let region_x1 = margin + columns as i64 * pitch_x;
+    let mut row_y = vec![0i64; rows];
+    let mut group_edge = vec![0i64; rows];
+    let mut y = margin;
+    for r in 0..rows {
+        if r % 2 == 0 {
+            row_y[r] = y;
+            group_edge[r] = y + pitch_y;
+            y += pitch_y + group_height(r);
+        } else {
+            group_edge[r] = y + group_height(r);
+            row_y[r] = group_edge[r];
+            y = row_y[r] + pitch_y;
+        }
+    }
+    let region = Rect::new(region_x0, margin, region_x1, y);
+
+    let mut slots = Vec::new();
+    for r in 0..rows {
+        let order: Vec<usize> = if r % 2 == 1 {
+            (0..columns).rev().collect()
+        } else {
+            (0..columns).collect()
+        };
+        for c in order {
+            let (flipv, fliph) = flips[r][c];
+            slots.push(Slot {
+                row: r,
+                column: c,
+                label: grid[r][c].clone(),
+                x: region_x0 + c as i64 * pitch_x,
+                y: row_y[r],
+                flipv,
+                fliph,
+            });
+        }
+    }
+
+    let ring = Ring {
+        kind: spec.ring.clone(),
+        net: body.clone(),
+        inner: region.grow(RING_SPACE),
+        width: RING_WIDTH,
+        implant,
+    };
+    let ring_via_x0 = ring.inner.x0 - RING_WIDTH / 2;
+    let ring_via_x1 = ring.inner.x1 + RING_WIDTH / 2;
+
+    let mut tracks = Vec::new();
+    for r in 0..rows {
+        for (i, net) in row_nets[r].iter().enumerate() {
+            let offset = TRACK_FIRST + i as i64 * TRACK_PITCH;
+            let y = if r % 2 == 0 {
+                group_edge[r] + offset
+            } else {
+                group_edge[r] - offset
+            };
+            let (x0, x1) = if *net == body {
+                (ring_via_x0 - VIA_REACH, ring_via_x1 + VIA_REACH)
+            } else {
+                (region_x0, region_x1)
+            };
+            tracks.push(Track {
+                net: net.clone(),
+                row: r,
+                y,
+                x0,
+                x1,
+                width: TRACK_WIDTH,
+            });
+        }
+    }
+
+    // one riser per signal net, spread evenly over the array's width
+    let n = signal_nets.len() as i64;
+    let width = region_x1 - region_x0;
+    if n > 0 && width / n < RISER_WIDTH + tech.rule("M3.b") {
+        return Err(format!(
+            "--pattern: {n} nets do not fit their Metal3 risers across {} columns",
+            columns
+        ));
+    }
+    let least_riser = (tech.rule("M3.d") + RISER_WIDTH - 1) / RISER_WIDTH;
+    let least_riser = (least_riser + GRID_NM - 1) / GRID_NM * GRID_NM;
+    let mut risers = Vec::new();
+    let mut ports = Vec::new();
+    for (k, net) in signal_nets.iter().enumerate() {
+        let x = region_x0 + grid_down((2 * k as i64 + 1) * width / (2 * n));
+        let ys: Vec<i64> = tracks.iter().filter(|t| &t.net == net).map(|t| t.y).collect();
+        let mut y0 = ys.iter().min().unwrap() - VIA_REACH;
+        let mut y1 = ys.iter().max().unwrap() + VIA_REACH;
+        if y1 - y0 < least_riser {
+            let extra = grid_down((least_riser - (y1 - y0)) / 2 + GRID_NM);
+            y0 -= extra;
+            y1 += extra;
+        }
+        ports.push(Port {
+            net: net.clone(),
+            layer: "Metal3".into(),
+            x,
+            y: y0 + grid_down((y1 - y0) / 2),
+        });
+        risers.push(Riser {
+            net: net.clone(),
+            x,
+            y0,
+            y1,
+            width: RISER_WIDTH,
+        });
+    }
+    ports.push(Port {
+        net: body.clone(),
+        layer: "Metal1".into(),
+        x: ring_via_x0,
+        y: ring.inner.y0 + grid_down(ring.inner.height() / 2),
+    });
+
+    let outer = ring.inner.grow(RING_WIDTH + implant);
+    debug_assert_eq!((outer.x0, outer.y0), (0, 0));
+    let kind = spec.kind.unwrap_or(if spec.pattern.len() > 1 {
+        Kind::CommonCentroid
+    } else {
+        Kind::Interdigitated
+    });
+    let pattern: Vec<String> = spec.pattern.iter().map(|r| r.iter().collect()).collect();
+    let tile = TileDescription {
+        cell: spec.cell.clone(),
+        kit: tech.kit.clone(),
+        kind,
+        pattern: pattern.join("/"),
+        dummies: spec.dummies,
+        unit: spec.unit.clone(),
+        body,
+        pitch_x,
+        pitch_y,
+        size: outer,
+        ports,
+        label: labels,
+        ring: Some(ring),
+        slot: slots,
+        track: tracks,
+        riser: risers,
+    };
+    tile.validate()?;
+    Ok(tile)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::for_kit("ihp-sg13g2").unwrap()
+    }
+
+    fn spec(pattern: &str, dummies: usize) -> ArraySpec {
+        ArraySpec {
+            cell: "inpair".into(),
+            unit: parse_unit("sg13_lv_nmos:w=2u,l=0.5u").unwrap(),
+            pattern: parse_pattern(pattern).unwrap(),
+            dummies,
+            ring: "ptap".into(),
+            kind: None,
+        }
+    }
+
+    #[test]
+    fn lengths_take_spice_suffixes() {
+        assert_eq!(spice_length_nm("2u").unwrap(), 2000);
+        assert_eq!(spice_length_nm("500n").unwrap(), 500);
+        assert_eq!(spice_length_nm("0.5u").unwrap(), 500);
+        assert_eq!(spice_length_nm("1e-6").unwrap(), 1000);
+        assert_eq!(spice_length_nm("2U").unwrap(), 2000);
+        assert!(spice_length_nm("2x").is_err());
+        assert!(spice_length_nm("u").is_err());
+        assert!(spice_length_nm("-2u").is_err());
+        assert!(spice_length_nm("0.1234u").unwrap_err().contains("grid"));
+    }
+
+    #[test]
+    fn units_are_parsed_and_refused() {
+        let u = parse_unit("sg13_lv_nmos:w=4u,l=1u,ng=2").unwrap();
+        assert_eq!((u.w_nm, u.l_nm, u.ng), (4000, 1000, 2));
+        assert!(parse_unit("nokit_nmos:w=2u,l=0.5u").unwrap_err().starts_with("--unit: unknown device 'nokit_nmos'"));
+        assert!(parse_unit("sg13_lv_nmos").is_err());
+        assert!(parse_unit("sg13_lv_nmos:w=2u").unwrap_err().contains("l is missing"));
+        assert!(parse_unit("sg13_lv_nmos:w=2u,l=1u,w=3u").unwrap_err().contains("twice"));
+        assert!(parse_unit("sg13_lv_nmos:w=2u,l=1u,m=2").unwrap_err().contains("unknown parameter 'm'"));
+        assert!(parse_unit("sg13_lv_nmos:w=2u,l=1u,ng=x").is_err());
+    }
+
+    #[test]
+    fn patterns_are_parsed_and_refused() {
+        assert_eq!(parse_pattern("ABBA/BAAB").unwrap().len(), 2);
+        let e = parse_pattern("ABBA/BAA").unwrap_err();
+        assert_eq!(e, "--pattern: row 2 has 3 slots and row 1 has 4");
+        assert!(parse_pattern("AB//BA").unwrap_err().contains("row 2 is empty"));
+        assert!(parse_pattern("AbBA").unwrap_err().contains("'b'"));
+    }
+
+    fn count_flips(tile: &TileDescription, label: &str) -> (usize, usize) {
+        let of: Vec<&Slot> = tile.slot.iter().filter(|s| s.label == label).collect();
+        let flipped = of.iter().filter(|s| s.flipv).count();
+        (of.len() - flipped, flipped)
+    }
+
+    #[test]
+    fn each_label_is_balanced_in_abab() {
+        // flipping by column would give every A one orientation and every B
+        // the other; flipping by each label's own occurrence balances both
+        let tile = compile(&tech(), &spec("ABAB", 0)).unwrap();
+        assert_eq!(count_flips(&tile, "A"), (1, 1));
+        assert_eq!(count_flips(&tile, "B"), (1, 1));
+        let flips: Vec<bool> = tile.slot.iter().map(|s| s.flipv).collect();
+        assert_eq!(flips, vec![false, false, true, true]);
+    }
+
+    #[test]
+    fn each_label_is_balanced_in_every_row_of_abba_baab() {
+        let tile = compile(&tech(), &spec("ABBA/BAAB", 1)).unwrap();
+        assert_eq!(count_flips(&tile, "A"), (2, 2));
+        assert_eq!(count_flips(&tile, "B"), (2, 2));
+        for r in 0..tile.rows() {
+            for label in ["A", "B"] {
+                let row: Vec<&Slot> =
+                    tile.slot.iter().filter(|s| s.row == r && s.label == label).collect();
+                let flipped = row.iter().filter(|s| s.flipv).count();
+                assert_eq!(2 * flipped, row.len(), "row {r} label {label}");
+            }
+        }
+        // odd rows are mirrored top to bottom
+        assert!(tile.slot.iter().all(|s| s.fliph == (s.row % 2 == 1)));
+    }
+
+    #[test]
+    fn inpair_grid_and_ports() {
+        let tile = compile(&tech(), &spec("ABBA/BAAB", 1)).unwrap();
+        assert_eq!(tile.slot.len(), 24);
+        assert_eq!(tile.slot.iter().filter(|s| s.label == DUMMY).count(), 16);
+        let ports: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
+        assert_eq!(ports, vec!["da", "ga", "sa", "db", "gb", "sb", "vss"]);
+        assert_eq!(tile.kind, Kind::CommonCentroid);
+        assert_eq!((tile.pitch_x, tile.pitch_y), (1390, 2640));
+        // dummy rows reach only vss, the pattern rows every net
+        assert_eq!(tile.track.iter().filter(|t| t.row == 0).count(), 1);
+        assert_eq!(tile.track.iter().filter(|t| t.row == 1).count(), 7);
+    }
+
+    #[test]
+    fn kind_follows_the_rows() {
+        let t = tech();
+        assert_eq!(compile(&t, &spec("ABAB", 0)).unwrap().kind, Kind::Interdigitated);
+        let mut s = spec("AABB/AABB", 0);
+        assert_eq!(compile(&t, &s).unwrap().kind, Kind::CommonCentroid);
+        s.kind = Some(Kind::Interdigitated);
+        assert_eq!(compile(&t, &s).unwrap().kind, Kind::Interdigitated);
+    }
+
+    #[test]
+    fn bad_arguments_are_named() {
+        let t = tech();
+        let mut s = spec("ABBA/BAAB", 1);
+        s.ring = "nokit_ring".into();
+        assert!(compile(&t, &s).unwrap_err().starts_with("--ring: unknown ring 'nokit_ring'"));
+        let mut s = spec("ABBA/BAAB", 1);
+        s.unit.w_nm = 100;
+        assert!(compile(&t, &s).unwrap_err().starts_with("--unit: w=0.1u"));
+        let mut s = spec("ABBA/BAAB", 1);
+        s.dummies = MAX_DUMMIES + 1;
+        assert!(compile(&t, &s).unwrap_err().starts_with("--dummies"));
+        let mut s = spec("ABBA/BAAB", 1);
+        s.cell = "2pair".into();
+        assert!(compile(&t, &s).unwrap_err().starts_with("-o:"));
+    }
+
+    #[test]
+    fn description_round_trips() {
+        let tile = compile(&tech(), &spec("ABBA/BAAB", 1)).unwrap();
+        let back = TileDescription::from_toml(&tile.to_toml()).unwrap();
+        assert_eq!(back, tile);
+        assert!(TileDescription::from_toml("cell = 3").is_err());
+        let broken = tile.to_toml().replace("label = \"A\"", "label = \"Q\"");
+        assert!(TileDescription::from_toml(&broken).unwrap_err().contains("unknown label 'Q'"));
+    }
+}

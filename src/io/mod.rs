@@ -1,0 +1,287 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use chrono::NaiveDate;
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+use crate::array::VIA_REACH;
+use crate::device::mos_unit;
+use crate::geom::{polygon, Point, Rect, Shapes};
+use crate::prim::{tap_ring, TapKind};
+use crate::tech::Tech;
+use crate::tile::TileDescription;
+
+/// The cell drawn from its tile description, and the metal of each port.
+#[derive(Clone, Debug)]
+pub struct Drawing {
+    pub shapes: Shapes,
+    pub pins: Vec<(String, String, Rect)>,
+}
+
+fn cut(tech: &Tech, layer: &str, rule: &str, at: Point) -> (String, Rect) {
+    let a = tech.rule(&format!("{rule}.a"));
+    (layer.to_string(), Rect::new(at.x - a / 2, at.y - a / 2, at.x - a / 2 + a, at.y - a / 2 + a))
+}
+
+pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
+    let unit = mos_unit(tech, &tile.unit);
+    let (pw, ph) = (tile.pitch_x, tile.pitch_y);
+    if unit.slot.width() != pw || unit.slot.height() != ph {
+        return Err("tile description: the slot pitch differs from the unit's slot".into());
+    }
+    let mut out = Shapes::new();
+    let mut vias = Vec::new();
+    let half = unit.strip_width / 2;
+
+    for s in &tile.slot {
+        let label = tile
+            .labels(&s.label)
+            .ok_or_else(|| format!("tile description: unknown label '{}'", s.label))?;
+        let mut shapes = unit.shapes.clone();
+        shapes.translate(-unit.slot.x0, -unit.slot.y0);
+        if s.flipv {
+            shapes.flipv_about(pw);
+        }
+        if s.fliph {
+            shapes.fliph_about(ph);
+        }
+        shapes.translate(s.x, s.y);
+        out.extend(shapes);
+
+        // a Metal1 stub from each strip's end to its net's bus
+        for &(t, xc) in &unit.terminals {
+            let mut x = xc - unit.slot.x0;
+            if s.flipv {
+                x = pw - x;
+            }
+            x += s.x;
+            let net = label.net(t);
+            let track = tile.track(s.row, net).ok_or_else(|| {
+                format!("tile description: row {} has no track for '{net}'", s.row)
+            })?;
+            let stub = if s.fliph {
+                Rect::new(x - half, track.y - VIA_REACH, x + half, s.y)
+            } else {
+                Rect::new(x - half, s.y + ph, x + half, track.y + VIA_REACH)
+            };
+            out.rect("Metal1", stub);
+            vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
+        }
+    }
+
+    for t in &tile.track {
+        out.rect("Metal2", Rect::new(t.x0, t.y - t.width / 2, t.x1, t.y + t.width / 2));
+    }
+    let mut pins = Vec::new();
+    for r in &tile.riser {
+        let rect = Rect::new(r.x - r.width / 2, r.y0, r.x + r.width / 2, r.y1);
+        out.rect("Metal3", rect);
+        for t in tile.track.iter().filter(|t| t.net == r.net) {
+            if t.y - VIA_REACH < r.y0 || t.y + VIA_REACH > r.y1 {
+                return Err(format!("tile description: riser of '{}' misses a track", r.net));
+            }
+            vias.push(cut(tech, "Via2", "V2", Point::new(r.x, t.y)));
+        }
+        pins.push((r.net.clone(), "Metal3".to_string(), rect));
+    }
+
+    if let Some(ring) = &tile.ring {
+        let kind = match ring.kind.as_str() {
+            "ptap" => TapKind::Ptap,
+            other => return Err(format!("tile description: unknown ring '{other}'")),
+        };
+        let (shapes, metal) = tap_ring(tech, kind, ring.inner, ring.width, ring.implant);
+        out.extend(shapes);
+        for t in tile.track.iter().filter(|t| t.net == ring.net) {
+            for x in [ring.inner.x0 - ring.width / 2, ring.inner.x1 + ring.width / 2] {
+                vias.push(cut(tech, "Via1", "V1", Point::new(x, t.y)));
+            }
+        }
+        for m in metal {
+            pins.push((ring.net.clone(), "Metal1".to_string(), m));
+        }
+    }
+    for (layer, r) in vias {
+        out.rect(&layer, r);
+    }
+
+    for p in &tile.ports {
+        let on_metal = pins
+            .iter()
+            .any(|(net, layer, r)| *net == p.net && *layer == p.layer && r.contains(Point::new(p.x, p.y)));
+        if !on_metal {
+            return Err(format!("tile description: port '{}' lies on no {} of its net", p.net, p.layer));
+        }
+        out.label(&format!("{}.text", p.layer), &p.net, Point::new(p.x, p.y));
+    }
+    for (_, layer, r) in &pins {
+        out.rect(&format!("{layer}.pin"), *r);
+    }
+    Ok(Drawing { shapes: out, pins })
+}
+
+fn fixed_dates() -> GdsDateTimes {
+    // a fixed stamp keeps two builds of one description byte-identical
+    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("a valid date");
+    GdsDateTimes {
+        modified: epoch,
+        accessed: epoch,
+    }
+}
+
+fn to_i32(v: i64) -> Result<i32, String> {
+    i32::try_from(v).map_err(|_| format!("coordinate {v} nm does not fit GDS"))
+}
+
+pub fn gds_bytes(tech: &Tech, cell: &str, d: &Drawing) -> Result<Vec<u8>, String> {
+    let mut s = GdsStruct::new(cell);
+    s.dates = fixed_dates();
+    for shape in &d.shapes.items {
+        let (layer, datatype) = tech.layer(&shape.layer)?;
+        let mut xy = Vec::new();
+        for p in polygon(&shape.geometry) {
+            xy.push(GdsPoint::new(to_i32(p.x)?, to_i32(p.y)?));
+        }
+        xy.push(xy[0].clone());
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy,
+            ..Default::default()
+        }));
+    }
+    for l in &d.shapes.labels {
+        let (layer, texttype) = tech.layer(&l.layer)?;
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: l.text.clone(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(to_i32(l.at.x)?, to_i32(l.at.y)?),
+            ..Default::default()
+        }));
+    }
+    let mut lib = GdsLibrary::new("victile");
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.structs.push(s);
+    let mut bytes = Vec::new();
+    lib.write(&mut bytes).map_err(|e| format!("GDS: {e}"))?;
+    Ok(bytes)
+}
+
+fn um(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn lef_rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(um(r.x0), um(r.y0)),
+        LefPoint::new(um(r.x1), um(r.y1)),
+    ))
+}
+
+pub fn lef_text(tile: &TileDescription, d: &Drawing) -> Result<String, String> {
+    let mut pins = Vec::new();
+    for p in &tile.ports {
+        let geometries: Vec<LefGeometry> = d
+            .pins
+            .iter()
+            .filter(|(net, _, _)| *net == p.net)
+            .map(|(_, _, r)| lef_rect(r))
+            .collect();
+        let ground = Some(&p.net) == tile.ring.as_ref().map(|r| &r.net);
+        pins.push(LefPin {
+            name: p.net.clone(),
+            direction: Some(LefPinDirection::Inout),
+            use_: Some(if ground { LefPinUse::Ground } else { LefPinUse::Signal }),
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![LefLayerGeometries {
+                    layer_name: p.layer.clone(),
+                    geometries,
+                    ..Default::default()
+                }],
+            }],
+            ..Default::default()
+        });
+    }
+
+    // every Metal1 and Metal2 shape that is no pin lies under the obstruction
+    let mut obs = Vec::new();
+    for layer in ["Metal1", "Metal2"] {
+        let mut bbox: Option<Rect> = None;
+        for shape in d.shapes.items.iter().filter(|s| s.layer == layer) {
+            let pts = polygon(&shape.geometry);
+            let is_pin = d.pins.iter().any(|(_, l, r)| {
+                l == layer && pts.iter().all(|p| r.contains(*p))
+            });
+            if is_pin {
+                continue;
+            }
+            for p in pts {
+                let r = Rect::new(p.x, p.y, p.x, p.y);
+                bbox = Some(bbox.map_or(r, |b| b.union(&r)));
+            }
+        }
+        if let Some(b) = bbox {
+            obs.push(LefLayerGeometries {
+                layer_name: layer.to_string(),
+                geometries: vec![lef_rect(&b)],
+                ..Default::default()
+            });
+        }
+    }
+
+    let lib = LefLibrary {
+        version: Some(LefDecimal::new(58, 1)),
+        macros: vec![LefMacro {
+            name: tile.cell.clone(),
+            class: Some(LefMacroClass::Block { tp: None }),
+            origin: Some(LefPoint::new(um(0), um(0))),
+            size: Some((um(tile.size.x1), um(tile.size.y1))),
+            pins,
+            obs,
+            ..Default::default()
+        }],
+        ..Default::default()
+    };
+    lib.to_string().map_err(|e| format!("LEF: {e}"))
+}
+
+/// Writes every file beside its final name first and renames them only when
+/// all are written, so a failure leaves no partial view behind.
+pub fn write_all(files: &[(PathBuf, Vec<u8>)]) -> Result<(), String> {
+    let mut staged = Vec::new();
+    for (path, bytes) in files {
+        let tmp = temp_name(path);
+        if let Err(e) = fs::write(&tmp, bytes) {
+            for t in &staged {
+                let _ = fs::remove_file(t);
+            }
+            return Err(format!("-o: cannot write {}: {e}", path.display()));
+        }
+        staged.push(tmp);
+    }
+    for ((path, _), tmp) in files.iter().zip(&staged) {
+        if let Err(e) = fs::rename(tmp, path) {
+            for t in &staged {
+                let _ = fs::remove_file(t);
+            }
+            return Err(format!("-o: cannot write {}: {e}", path.display()));
+        }
+    }
+    Ok(())
+}
+
+fn temp_name(path: &Path) -> PathBuf {
+    let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    path.with_file_name(format!(".{name}.{}.tmp", std::process::id()))
+}

@@ -209,14 +209,19 @@ pub enum TapKind {
     Ptap,
 }
 
-/// A substrate-tie guard ring around `inner`: Activ sides with pSD, a row of
-/// contacts along each side and Metal1 over the Activ. Returns the shapes and
-/// the Metal1 sides as rectangles.
-pub fn tap_ring(tech: &Tech, kind: TapKind, inner: Rect, width: i64) -> (Shapes, Vec<Rect>) {
+/// A substrate-tie guard ring around `inner`: Activ sides with pSD reaching
+/// `implant_enc` beyond them, a row of contacts along each side and Metal1
+/// over the Activ. Returns the shapes and the Metal1 sides as rectangles.
+pub fn tap_ring(
+    tech: &Tech,
+    kind: TapKind,
+    inner: Rect,
+    width: i64,
+    implant_enc: i64,
+) -> (Shapes, Vec<Rect>) {
     let mut s = Shapes::new();
     let sides = guard_ring_sides(inner, width);
-    let implant_enc = tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 10;
-    let implant = guard_ring_sides(inner.grow(implant_enc), width + 2 * implant_enc);
+    let implant = guard_ring_sides(inner.grow(-implant_enc), width + 2 * implant_enc);
     match kind {
         TapKind::Ptap => {
             for t in &implant {

@@ -1,0 +1,190 @@
+use std::collections::BTreeSet;
+
+use serde::{Deserialize, Serialize};
+
+use crate::device::{MosParams, Terminal};
+use crate::geom::Rect;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "kebab-case")]
+pub enum Kind {
+    CommonCentroid,
+    Interdigitated,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::CommonCentroid => "common-centroid",
+            Kind::Interdigitated => "interdigitated",
+        }
+    }
+}
+
+/// The nets of one label's terminals.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct LabelNets {
+    pub name: String,
+    pub d: String,
+    pub g: String,
+    pub s: String,
+}
+
+impl LabelNets {
+    pub fn net(&self, t: Terminal) -> &str {
+        match t {
+            Terminal::D => &self.d,
+            Terminal::G => &self.g,
+            Terminal::S => &self.s,
+        }
+    }
+}
+
+/// One slot: its row and column in the grid, its label, the lower-left
+/// corner of its slot box and its transform. `flipv` mirrors the unit about
+/// the slot's vertical centreline and `fliph` about its horizontal one.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Slot {
+    pub row: usize,
+    pub column: usize,
+    pub label: String,
+    pub x: i64,
+    pub y: i64,
+    pub flipv: bool,
+    pub fliph: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Ring {
+    pub kind: String,
+    pub net: String,
+    /// the opening of the ring's Activ and Metal1
+    pub inner: Rect,
+    pub width: i64,
+    /// pSD beyond the ring's Activ on each side
+    pub implant: i64,
+}
+
+/// A Metal2 bus of one net serving the slots of one row.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Track {
+    pub net: String,
+    pub row: usize,
+    pub y: i64,
+    pub x0: i64,
+    pub x1: i64,
+    pub width: i64,
+}
+
+/// A Metal3 vertical joining the tracks of one net, with a Via2 on each.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Riser {
+    pub net: String,
+    pub x: i64,
+    pub y0: i64,
+    pub y1: i64,
+    pub width: i64,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Port {
+    pub net: String,
+    pub layer: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// The single record of a compiled cell. Lengths are nanometres in the
+/// cell's own frame, whose lower-left corner is the origin.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct TileDescription {
+    pub cell: String,
+    pub kit: String,
+    pub kind: Kind,
+    pub pattern: String,
+    pub dummies: usize,
+    pub unit: MosParams,
+    pub body: String,
+    pub pitch_x: i64,
+    pub pitch_y: i64,
+    pub size: Rect,
+    pub ports: Vec<Port>,
+    pub label: Vec<LabelNets>,
+    pub ring: Option<Ring>,
+    pub slot: Vec<Slot>,
+    pub track: Vec<Track>,
+    pub riser: Vec<Riser>,
+}
+
+pub const DUMMY: &str = "dummy";
+
+impl TileDescription {
+    pub fn to_toml(&self) -> String {
+        let text = toml::to_string(self).expect("a tile description serialises");
+        format!(
+            "# tile description of {}, written by victile array; do not edit\n{text}",
+            self.cell
+        )
+    }
+
+    pub fn from_toml(text: &str) -> Result<TileDescription, String> {
+        let t: TileDescription =
+            toml::from_str(text).map_err(|e| format!("tile description: {}", e.message()))?;
+        t.validate()?;
+        Ok(t)
+    }
+
+    pub fn labels(&self, name: &str) -> Option<&LabelNets> {
+        self.label.iter().find(|l| l.name == name)
+    }
+
+    pub fn track(&self, row: usize, net: &str) -> Option<&Track> {
+        self.track.iter().find(|t| t.row == row && t.net == net)
+    }
+
+    pub fn rows(&self) -> usize {
+        self.slot.iter().map(|s| s.row + 1).max().unwrap_or(0)
+    }
+
+    pub fn slot_box(&self, s: &Slot) -> Rect {
+        Rect::new(s.x, s.y, s.x + self.pitch_x, s.y + self.pitch_y)
+    }
+
+    /// Every reference in the record resolves: each slot's label is listed,
+    /// each terminal of each slot has a track in its row, each port names a
+    /// net of the cell.
+    pub fn validate(&self) -> Result<(), String> {
+        let mut nets = BTreeSet::new();
+        nets.insert(self.body.as_str());
+        for l in &self.label {
+            for t in Terminal::ALL {
+                nets.insert(l.net(t));
+            }
+        }
+        for s in &self.slot {
+            let l = self.labels(&s.label).ok_or_else(|| {
+                format!("tile description: slot ({}, {}) has unknown label '{}'", s.row, s.column, s.label)
+            })?;
+            for t in Terminal::ALL {
+                if self.track(s.row, l.net(t)).is_none() {
+                    return Err(format!(
+                        "tile description: row {} has no track for net '{}'",
+                        s.row,
+                        l.net(t)
+                    ));
+                }
+            }
+        }
+        for p in &self.ports {
+            if !nets.contains(p.net.as_str()) {
+                return Err(format!("tile description: port '{}' is no net of the cell", p.net));
+            }
+        }
+        if let Some(r) = &self.ring {
+            if r.net != self.body {
+                return Err("tile description: the ring net is not the body net".into());
+            }
+        }
+        Ok(())
+    }
+}
