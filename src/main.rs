@@ -45,7 +45,7 @@ enum Command {
         #[arg(long, value_enum)]
         kind: Option<KindArg>,
         /// output stem: the cell is named after its last component
-        #[arg(short = 'o', long = "output")]
+        #[arg(short = 'o', value_name = "PATH")]
         output: PathBuf,
     },
 }
@@ -108,7 +108,7 @@ fn array(
         (path("lef"), lef.into_bytes()),
     ])?;
     Ok(format!(
-        "{cell}: {} {} slots, {:.3} x {:.3} um, written to {}.{{gds,spice,lef,tile.toml}}",
+        "{cell}: {} {}-slot array, {:.3} x {:.3} um, written to {}.{{gds,spice,lef,tile.toml}}",
         tile.kind.name(),
         tile.slot.len(),
         tile.size.width() as f64 / 1000.0,
