@@ -268,8 +268,17 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     // theirs downwards, so rows meet in pairs on their non-gate sides
     let implant = tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 2 * GRID_NM;
     let margin = RING_SPACE + RING_WIDTH + implant;
-    let region_x0 = margin;
-    let region_x1 = margin + columns as i64 * pitch_x;
+
+    // a narrow array is padded on both sides so that one Metal3 riser per
+    // signal net fits over its buses
+    let array_width = columns as i64 * pitch_x;
+    let riser_pitch = RISER_WIDTH + tech.rule("M3.b") + GRID_NM;
+    let riser_span = array_width.max(signal_nets.len() as i64 * riser_pitch);
+    let pad_x = (riser_span - array_width + 2 * GRID_NM - 1) / (2 * GRID_NM) * GRID_NM;
+    let region_x0 = margin + pad_x;
+    let region_x1 = region_x0 + array_width;
+    let bus_x0 = region_x0 - pad_x;
+    let bus_x1 = region_x1 + pad_x;
     let mut row_y = vec![0i64; rows];
     let mut group_edge = vec![0i64; rows];
     let mut y = margin;
@@ -310,7 +319,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let ring = Ring {
         kind: spec.ring.clone(),
         net: body.clone(),
-        inner: region.grow(RING_SPACE),
+        inner: Rect::new(bus_x0, region.y0, bus_x1, region.y1).grow(RING_SPACE),
         width: RING_WIDTH,
         implant,
     };
@@ -329,7 +338,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             let (x0, x1) = if *net == body {
                 (ring_via_x0 - VIA_REACH, ring_via_x1 + VIA_REACH)
             } else {
-                (region_x0, region_x1)
+                (bus_x0, bus_x1)
             };
             tracks.push(Track {
                 net: net.clone(),
@@ -342,21 +351,15 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         }
     }
 
-    // one riser per signal net, spread evenly over the array's width
+    // one riser per signal net, spread evenly over the buses
     let n = signal_nets.len() as i64;
-    let width = region_x1 - region_x0;
-    if n > 0 && width / n < RISER_WIDTH + tech.rule("M3.b") {
-        return Err(format!(
-            "--pattern: {n} nets do not fit their Metal3 risers across {} columns",
-            columns
-        ));
-    }
+    let width = bus_x1 - bus_x0;
     let least_riser = (tech.rule("M3.d") + RISER_WIDTH - 1) / RISER_WIDTH;
     let least_riser = (least_riser + GRID_NM - 1) / GRID_NM * GRID_NM;
     let mut risers = Vec::new();
     let mut ports = Vec::new();
     for (k, net) in signal_nets.iter().enumerate() {
-        let x = region_x0 + grid_down((2 * k as i64 + 1) * width / (2 * n));
+        let x = bus_x0 + grid_down((2 * k as i64 + 1) * width / (2 * n));
         let ys: Vec<i64> = tracks.iter().filter(|t| &t.net == net).map(|t| t.y).collect();
         let mut y0 = ys.iter().min().unwrap() - VIA_REACH;
         let mut y1 = ys.iter().max().unwrap() + VIA_REACH;

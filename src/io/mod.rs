@@ -285,3 +285,119 @@ fn temp_name(path: &Path) -> PathBuf {
     let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
     path.with_file_name(format!(".{name}.{}.tmp", std::process::id()))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
+    use crate::geom::Geometry;
+
+    fn tile(pattern: &str, dummies: usize) -> (Tech, TileDescription) {
+        let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+        let spec = ArraySpec {
+            cell: "cell".into(),
+            unit: parse_unit("sg13_lv_nmos:w=2u,l=0.5u").unwrap(),
+            pattern: parse_pattern(pattern).unwrap(),
+            dummies,
+            ring: "ptap".into(),
+            kind: None,
+        };
+        let t = compile(&tech, &spec).unwrap();
+        (tech, t)
+    }
+
+    fn rects(d: &Drawing, layer: &str) -> Vec<Rect> {
+        d.shapes
+            .items
+            .iter()
+            .filter(|s| s.layer == layer)
+            .filter_map(|s| match s.geometry {
+                Geometry::Rect(r) => Some(r),
+                _ => None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn inpair_via_counts_by_hand() {
+        let (tech, t) = tile("ABBA/BAAB", 1);
+        let d = draw(&tech, &t).unwrap();
+        // 24 slots of three terminals, and both ends of four vss buses
+        assert_eq!(rects(&d, "Via1").len(), 24 * 3 + 4 * 2);
+        // six signal nets with a bus in each of the two pattern rows
+        assert_eq!(rects(&d, "Via2").len(), 6 * 2);
+        assert_eq!(rects(&d, "Metal3").len(), 6);
+        assert_eq!(d.shapes.labels.len(), 7);
+    }
+
+    #[test]
+    fn a_mirrored_unit_has_its_drain_on_the_left() {
+        // ABAB: slots 0 and 1 plain, slots 2 and 3 mirrored; the unit's
+        // source strip is 0.255 um and its drain strip 1.135 um from the
+        // slot's left edge, and the other way round when mirrored
+        let (tech, t) = tile("ABAB", 0);
+        let d = draw(&tech, &t).unwrap();
+        let da = t.track(0, "da").unwrap().y;
+        let vias: Vec<i64> = rects(&d, "Via1")
+            .iter()
+            .filter(|r| r.y0 + 95 == da)
+            .map(|r| r.x0 + 95)
+            .collect();
+        let x0 = t.slot[0].x;
+        assert_eq!(vias, vec![x0 + 1135, x0 + 2 * 1390 + 255]);
+    }
+
+    #[test]
+    fn ring_implant_encloses_the_ring_on_both_sides() {
+        let (tech, t) = tile("AB", 0);
+        let d = draw(&tech, &t).unwrap();
+        let ring = t.ring.as_ref().unwrap();
+        let frame = |layer: &str| -> Rect {
+            let pts: Vec<Point> = d
+                .shapes
+                .items
+                .iter()
+                .filter(|s| s.layer == layer)
+                .flat_map(|s| polygon(&s.geometry))
+                .collect();
+            pts.iter().fold(Rect::new(pts[0].x, pts[0].y, pts[0].x, pts[0].y), |b, p| {
+                b.union(&Rect::new(p.x, p.y, p.x, p.y))
+            })
+        };
+        let activ_ring = ring.inner.grow(ring.width);
+        assert_eq!(frame("pSD"), activ_ring.grow(ring.implant));
+        assert_eq!(frame("pSD"), t.size);
+        // the pSD opening is the Activ opening shrunk by the enclosure
+        let inner_edge = d
+            .shapes
+            .items
+            .iter()
+            .filter(|s| s.layer == "pSD")
+            .flat_map(|s| polygon(&s.geometry))
+            .filter(|p| p.x > t.size.x0 + ring.width && p.x < t.size.x1 - ring.width)
+            .map(|p| p.y)
+            .filter(|y| *y < t.size.height() / 2)
+            .max()
+            .unwrap();
+        assert_eq!(inner_edge, ring.inner.y0 + ring.implant);
+    }
+
+    #[test]
+    fn a_port_off_its_metal_is_refused() {
+        let (tech, mut t) = tile("AB", 0);
+        t.ports[0].x += 10_000;
+        assert!(draw(&tech, &t).unwrap_err().contains("lies on no Metal3"));
+    }
+
+    #[test]
+    fn lef_lists_every_port() {
+        let (tech, t) = tile("ABBA/BAAB", 1);
+        let d = draw(&tech, &t).unwrap();
+        let lef = lef_text(&t, &d).unwrap();
+        for p in ["da", "ga", "sa", "db", "gb", "sb", "vss"] {
+            assert!(lef.contains(&format!("PIN {p} ")), "{p}");
+        }
+        assert!(lef.contains("USE GROUND"));
+        assert!(lef.contains("SIZE 10.340 BY 20.880"));
+    }
+}
