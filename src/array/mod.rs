@@ -521,6 +521,28 @@ mod tests {
     }
 
     #[test]
+    fn a_narrow_array_is_padded_for_its_risers() {
+        // AB holds six signal nets over two 1.39 um columns, 2.78 um, where
+        // six risers at 0.515 um pitch need 3.09 um
+        let tile = compile(&tech(), &spec("AB", 0)).unwrap();
+        let mut xs: Vec<i64> = tile.riser.iter().map(|r| r.x).collect();
+        xs.sort();
+        assert_eq!(xs.len(), 6);
+        for pair in xs.windows(2) {
+            assert!(pair[1] - pair[0] >= RISER_WIDTH + 210, "{pair:?}");
+        }
+        let bus = tile.track.iter().find(|t| t.net == "da").unwrap();
+        assert_eq!(bus.x1 - bus.x0, 3090);
+        for r in &tile.riser {
+            assert!(r.x - r.width / 2 >= bus.x0 && r.x + r.width / 2 <= bus.x1);
+        }
+        // a wide array is not padded
+        let wide = compile(&tech(), &spec("ABBA/BAAB", 1)).unwrap();
+        let bus = wide.track.iter().find(|t| t.net == "da").unwrap();
+        assert_eq!(bus.x1 - bus.x0, 6 * 1390);
+    }
+
+    #[test]
     fn kind_follows_the_rows() {
         let t = tech();
         assert_eq!(compile(&t, &spec("ABAB", 0)).unwrap().kind, Kind::Interdigitated);
