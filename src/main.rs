@@ -1,4 +1,5 @@
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
@@ -7,7 +8,7 @@ use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
 use victile::io::{draw, gds_bytes, lef_text, write_all};
 use victile::netlist::spice;
 use victile::tech::Tech;
-use victile::tile::Kind;
+use victile::tile::{Kind, TileDescription};
 
 #[derive(Parser)]
 #[command(name = "victile", version, about = "Layout primitives and array compiler for IHP SG13G2")]
@@ -48,6 +49,15 @@ enum Command {
         #[arg(short = 'o', value_name = "PATH")]
         output: PathBuf,
     },
+    /// Draw the GDS, SPICE and LEF views of a cell from its tile description
+    Render {
+        /// the tile description to read
+        #[arg(long, value_name = "FILE")]
+        tile: PathBuf,
+        /// output stem; the cell keeps the name in its description
+        #[arg(short = 'o', value_name = "PATH")]
+        output: PathBuf,
+    },
 }
 
 fn one_line(e: &clap::Error) -> String {
@@ -76,14 +86,7 @@ fn array(
     output: &PathBuf,
 ) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
-    let cell = output
-        .file_name()
-        .map(|n| n.to_string_lossy().to_string())
-        .ok_or_else(|| format!("-o: '{}' names no cell", output.display()))?;
-    let folder = output.parent().map(PathBuf::from).unwrap_or_default();
-    if !folder.as_os_str().is_empty() && !folder.is_dir() {
-        return Err(format!("-o: folder '{}' does not exist", folder.display()));
-    }
+    let (folder, cell) = output_folder(output)?;
     let spec = ArraySpec {
         cell: cell.clone(),
         unit: parse_unit(unit)?,
@@ -96,17 +99,7 @@ fn array(
         }),
     };
     let tile = compile(&tech, &spec)?;
-    let drawing = draw(&tech, &tile)?;
-    let gds = gds_bytes(&tech, &tile.cell, &drawing)?;
-    let lef = lef_text(&tile, &drawing)?;
-    let net = spice(&tile);
-    let path = |ext: &str| folder.join(format!("{cell}.{ext}"));
-    write_all(&[
-        (path("tile.toml"), tile.to_toml().into_bytes()),
-        (path("gds"), gds),
-        (path("spice"), net.into_bytes()),
-        (path("lef"), lef.into_bytes()),
-    ])?;
+    write_views(&tech, &tile, &folder, &cell, true)?;
     Ok(format!(
         "{cell}: {} {}-slot array, {:.3} x {:.3} um, written to {}.{{gds,spice,lef,tile.toml}}",
         tile.kind.name(),
@@ -114,6 +107,63 @@ fn array(
         tile.size.width() as f64 / 1000.0,
         tile.size.height() as f64 / 1000.0,
         folder.join(&cell).display()
+    ))
+}
+
+fn output_folder(output: &PathBuf) -> Result<(PathBuf, String), String> {
+    let stem = output
+        .file_name()
+        .map(|n| n.to_string_lossy().to_string())
+        .ok_or_else(|| format!("-o: '{}' names no cell", output.display()))?;
+    let folder = output.parent().map(PathBuf::from).unwrap_or_default();
+    if !folder.as_os_str().is_empty() && !folder.is_dir() {
+        return Err(format!("-o: folder '{}' does not exist", folder.display()));
+    }
+    Ok((folder, stem))
+}
+
+fn write_views(
+    tech: &Tech,
+    tile: &TileDescription,
+    folder: &Path,
+    stem: &str,
+    with_description: bool,
+) -> Result<(), String> {
+    let drawing = draw(tech, tile)?;
+    let gds = gds_bytes(tech, &tile.cell, &drawing)?;
+    let lef = lef_text(tile, &drawing)?;
+    let net = spice(tile);
+    let path = |ext: &str| folder.join(format!("{stem}.{ext}"));
+    let mut files = vec![
+        (path("gds"), gds),
+        (path("spice"), net.into_bytes()),
+        (path("lef"), lef.into_bytes()),
+    ];
+    if with_description {
+        files.insert(0, (path("tile.toml"), tile.to_toml().into_bytes()));
+    }
+    write_all(&files)
+}
+
+fn render(kit: &str, tile: &PathBuf, output: &PathBuf) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    let (folder, stem) = output_folder(output)?;
+    let text = fs::read_to_string(tile)
+        .map_err(|e| format!("--tile: cannot read {}: {e}", tile.display()))?;
+    let description =
+        TileDescription::from_toml(&text).map_err(|e| format!("--tile: {e}"))?;
+    if description.kit != tech.kit {
+        return Err(format!(
+            "--tile: the description is for kit '{}', not '{}'",
+            description.kit, tech.kit
+        ));
+    }
+    write_views(&tech, &description, &folder, &stem, false)?;
+    Ok(format!(
+        "{}: drawn from {} into {}.{{gds,spice,lef}}",
+        description.cell,
+        tile.display(),
+        folder.join(&stem).display()
     ))
 }
 
@@ -138,6 +188,7 @@ fn main() -> ExitCode {
             kind,
             output,
         } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
+        Command::Render { tile, output } => render(&cli.kit, tile, output),
     };
     match result {
         Ok(summary) => {

@@ -110,3 +110,26 @@ fn missing_and_garbled_arguments_are_refused() {
     refused("folder", &with("-o", "nofolder/inpair"), "-o", "does not exist");
     refused("name", &with("-o", "in-pair"), "-o", "no cell name");
 }
+
+#[test]
+fn render_draws_the_same_cell_from_its_description() {
+    let dir = folder("render");
+    let (code, _, stderr) = victile(&dir, &INPAIR);
+    assert_eq!(code, 0, "{stderr}");
+    let (code, _, stderr) = victile(&dir, &["render", "--tile", "inpair.tile.toml", "-o", "again"]);
+    assert_eq!(code, 0, "{stderr}");
+    assert_eq!(fs::read(dir.join("again.gds")).unwrap(), fs::read(dir.join("inpair.gds")).unwrap());
+    assert_eq!(fs::read(dir.join("again.spice")).unwrap(), fs::read(dir.join("inpair.spice")).unwrap());
+    assert!(!dir.join("again.tile.toml").exists());
+
+    fs::write(dir.join("garbled.tile.toml"), "cell = [").unwrap();
+    let (code, _, stderr) = victile(&dir, &["render", "--tile", "garbled.tile.toml", "-o", "garbled"]);
+    assert_ne!(code, 0);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("--tile: tile description"), "{stderr}");
+    let (code, _, stderr) = victile(&dir, &["render", "--tile", "none.tile.toml", "-o", "none"]);
+    assert_ne!(code, 0);
+    assert!(stderr.contains("--tile: cannot read"), "{stderr}");
+    assert!(!dir.join("garbled.gds").exists() && !dir.join("none.gds").exists());
+    fs::remove_dir_all(&dir).unwrap();
+}

@@ -195,21 +195,11 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         .iter()
         .map(|c| {
             let n = c.to_ascii_lowercase();
-            LabelNets {
-                name: c.to_string(),
-                d: format!("d{n}"),
-                g: format!("g{n}"),
-                s: format!("s{n}"),
-            }
+            LabelNets::mos(&c.to_string(), &format!("d{n}"), &format!("g{n}"), &format!("s{n}"))
         })
         .collect();
     if spec.dummies > 0 {
-        labels.push(LabelNets {
-            name: DUMMY.into(),
-            d: body.clone(),
-            g: body.clone(),
-            s: body.clone(),
-        });
+        labels.push(LabelNets::mos(DUMMY, &body, &body, &body));
     }
     let mut net_order: Vec<String> = Vec::new();
     for l in &labels {

@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 
+use crate::device::Terminal;
 use crate::tile::TileDescription;
 
 fn um(nm: i64) -> String {
@@ -32,9 +33,9 @@ pub fn spice(tile: &TileDescription) -> String {
             "X{}{} {} {} {} {} {} w={} l={} ng={}\n",
             s.label.to_uppercase(),
             n,
-            label.d,
-            label.g,
-            label.s,
+            label.net(Terminal::D),
+            label.net(Terminal::G),
+            label.net(Terminal::S),
             tile.body,
             tile.unit.device,
             um(tile.unit.w_nm),

@@ -1,4 +1,4 @@
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
 use serde::{Deserialize, Serialize};
 
@@ -21,22 +21,28 @@ impl Kind {
     }
 }
 
-/// The nets of one label's terminals.
+/// The net of each terminal of one label's units.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct LabelNets {
     pub name: String,
-    pub d: String,
-    pub g: String,
-    pub s: String,
+    pub nets: BTreeMap<String, String>,
 }
 
 impl LabelNets {
-    pub fn net(&self, t: Terminal) -> &str {
-        match t {
-            Terminal::D => &self.d,
-            Terminal::G => &self.g,
-            Terminal::S => &self.s,
+    pub fn mos(name: &str, d: &str, g: &str, s: &str) -> LabelNets {
+        let nets = [("d", d), ("g", g), ("s", s)]
+            .into_iter()
+            .map(|(t, n)| (t.to_string(), n.to_string()))
+            .collect();
+        LabelNets {
+            name: name.to_string(),
+            nets,
         }
+    }
+
+    /// The net of a terminal; a description without it fails validation.
+    pub fn net(&self, t: Terminal) -> &str {
+        self.nets.get(t.letter()).map(|s| s.as_str()).unwrap_or("")
     }
 }
 
@@ -158,6 +164,13 @@ impl TileDescription {
         nets.insert(self.body.as_str());
         for l in &self.label {
             for t in Terminal::ALL {
+                if l.net(t).is_empty() {
+                    return Err(format!(
+                        "tile description: label '{}' has no net for terminal {}",
+                        l.name,
+                        t.letter()
+                    ));
+                }
                 nets.insert(l.net(t));
             }
         }
