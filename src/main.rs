@@ -4,9 +4,10 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
-use victile::io::{draw, gds_bytes, lef_text, write_all};
-use victile::netlist::spice;
+use victile::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec};
+use victile::geom::um_to_nm;
+use victile::prim::via_stack;
+use victile::io::{tile_views, via_stack_views, write_all};
 use victile::tech::Tech;
 use victile::tile::{Kind, TileDescription};
 
@@ -48,6 +49,21 @@ enum Command {
         /// output stem: the cell is named after its last component
         #[arg(short = 'o', value_name = "PATH")]
         output: PathBuf,
+    },
+    /// Write a square via stack as one cell with GDS, SPICE and LEF
+    Vias {
+        /// the lowest metal
+        #[arg(long)]
+        from: String,
+        /// the highest metal
+        #[arg(long)]
+        to: String,
+        /// pad width in micrometres
+        #[arg(long)]
+        w: f64,
+        /// output stem; by default build/vias_FROM_TO_W with W in nanometres
+        #[arg(short = 'o', value_name = "PATH")]
+        output: Option<PathBuf>,
     },
     /// Draw the GDS, SPICE and LEF views of a cell from its tile description
     Render {
@@ -129,20 +145,11 @@ fn write_views(
     stem: &str,
     with_description: bool,
 ) -> Result<(), String> {
-    let drawing = draw(tech, tile)?;
-    let gds = gds_bytes(tech, &tile.cell, &drawing)?;
-    let lef = lef_text(tile, &drawing)?;
-    let net = spice(tile);
-    let path = |ext: &str| folder.join(format!("{stem}.{ext}"));
-    let mut files = vec![
-        (path("gds"), gds),
-        (path("spice"), net.into_bytes()),
-        (path("lef"), lef.into_bytes()),
-    ];
-    if with_description {
-        files.insert(0, (path("tile.toml"), tile.to_toml().into_bytes()));
+    let mut views = tile_views(tech, tile)?;
+    if !with_description {
+        views.description = None;
     }
-    write_all(&files)
+    write_all(&views.files(folder, stem))
 }
 
 fn render(kit: &str, tile: &PathBuf, output: &PathBuf) -> Result<String, String> {
@@ -164,6 +171,36 @@ fn render(kit: &str, tile: &PathBuf, output: &PathBuf) -> Result<String, String>
         description.cell,
         tile.display(),
         folder.join(&stem).display()
+    ))
+}
+
+fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&PathBuf>) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    let w_nm = um_to_nm(w).map_err(|e| format!("--w: {e}"))?;
+    if w_nm <= 0 {
+        return Err(format!("--w: {w} um is not a width"));
+    }
+    let shapes = via_stack(&tech, from, to, w_nm)?;
+    let default;
+    let output = match output {
+        Some(o) => o,
+        None => {
+            default = PathBuf::from("build").join(format!(
+                "vias_{}_{}_{w_nm}",
+                from.to_lowercase(),
+                to.to_lowercase()
+            ));
+            fs::create_dir_all("build").map_err(|e| format!("-o: cannot make build: {e}"))?;
+            &default
+        }
+    };
+    let (folder, cell) = output_folder(output)?;
+    check_cell_name(&cell)?;
+    let views = via_stack_views(&tech, &cell, shapes, from, to)?;
+    write_all(&views.files(&folder, &cell))?;
+    Ok(format!(
+        "{cell}: {from} to {to}, {w:.3} um square, written to {}.{{gds,spice,lef}}",
+        folder.join(&cell).display()
     ))
 }
 
@@ -189,6 +226,12 @@ fn main() -> ExitCode {
             output,
         } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
         Command::Render { tile, output } => render(&cli.kit, tile, output),
+        Command::Vias {
+            from,
+            to,
+            w,
+            output,
+        } => vias(&cli.kit, from, to, *w, output.as_ref()),
     };
     match result {
         Ok(summary) => {

@@ -5,7 +5,7 @@ use crate::geom::{Rect, GRID_NM};
 use crate::tech::Tech;
 use crate::tile::{Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
-pub const RINGS: &[&str] = &["ptap"];
+pub const RINGS: &[&str] = &["ptap", "ntap"];
 
 /// Metal2 bus width and pitch, and the space from a row's slot edge to the
 /// centre of its first bus.
@@ -179,15 +179,20 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     if !RINGS.contains(&spec.ring.as_str()) {
         let known = RINGS.join(", ");
         return Err(match spec.ring.as_str() {
-            "ntap" | "none" => format!(
-                "--ring: '{}' is not built yet for an NMOS array (known: {known})",
-                spec.ring
-            ),
+            "none" => format!("--ring: an array without a ring is not built yet (known: {known})"),
             other => format!("--ring: unknown ring '{other}' (known: {known})"),
         });
     }
+    let wanted = if spec.unit.is_pmos() { "ntap" } else { "ptap" };
+    if spec.ring != wanted {
+        return Err(format!(
+            "--ring: {} sits in {}, so its ring is {wanted}",
+            spec.unit.device,
+            if spec.unit.is_pmos() { "NWell" } else { "the substrate" }
+        ));
+    }
 
-    let body = "vss".to_string();
+    let body = if spec.ring == "ntap" { "vdd" } else { "vss" }.to_string();
     let mut letters: Vec<char> = spec.pattern.iter().flatten().copied().collect();
     letters.sort();
     letters.dedup();
@@ -256,7 +261,11 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
 
     // even rows face their bus group upwards, odd rows are mirrored and face
     // theirs downwards, so rows meet in pairs on their non-gate sides
-    let implant = tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 2 * GRID_NM;
+    let implant = if spec.ring == "ntap" {
+        tech.rule("NW.e")
+    } else {
+        tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 2 * GRID_NM
+    };
     let margin = RING_SPACE + RING_WIDTH + implant;
 
     // a narrow array is padded on both sides so that one Metal3 riser per

@@ -3,7 +3,7 @@ use serde::{Deserialize, Serialize};
 use crate::geom::{Rect, Shapes, GRID_NM};
 use crate::tech::Tech;
 
-pub const DEVICES: &[&str] = &["sg13_lv_nmos"];
+pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos"];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -35,6 +35,10 @@ pub struct MosParams {
 }
 
 impl MosParams {
+    pub fn is_pmos(&self) -> bool {
+        self.device == "sg13_lv_pmos"
+    }
+
     pub fn finger_width(&self) -> i64 {
         self.w_nm / self.ng
     }
@@ -177,6 +181,14 @@ pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
             s.rect("Cont", Rect::new(x, y, x + c, y + c));
         }
         s.rect("Metal1", Rect::new(x - m1_end, y0 - m1_end, x + c + m1_end, top));
+    }
+
+    // pSD over the whole device, past the gate by pSD.i and past the
+    // diffusion by pSD.c; it overlaps its neighbours' and merges with them
+    if p.is_pmos() {
+        let x = tech.rule("pSD.c");
+        let y = tech.rule("pSD.i").max(poly_ext);
+        s.rect("pSD", Rect::new(-x, -y, activ_w + x, top));
     }
 
     // half the slot spacing on each side: Activ to Activ across columns, and

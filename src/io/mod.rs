@@ -17,11 +17,27 @@ use crate::prim::{tap_ring, TapKind};
 use crate::tech::Tech;
 use crate::tile::TileDescription;
 
-/// The cell drawn from its tile description, and the metal of each port.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PinUse {
+    Signal,
+    Power,
+    Ground,
+}
+
+/// A port's metal: its net, metal layer and rectangle.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: String,
+    pub rect: Rect,
+    pub use_: PinUse,
+}
+
+/// A drawn cell and the metal of each port.
 #[derive(Clone, Debug)]
 pub struct Drawing {
     pub shapes: Shapes,
-    pub pins: Vec<(String, String, Rect)>,
+    pub pins: Vec<Pin>,
 }
 
 fn cut(tech: &Tech, layer: &str, rule: &str, at: Point) -> (String, Rect) {
@@ -88,12 +104,18 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
             }
             vias.push(cut(tech, "Via2", "V2", Point::new(r.x, t.y)));
         }
-        pins.push((r.net.clone(), "Metal3".to_string(), rect));
+        pins.push(Pin {
+            net: r.net.clone(),
+            layer: "Metal3".into(),
+            rect,
+            use_: PinUse::Signal,
+        });
     }
 
     if let Some(ring) = &tile.ring {
         let kind = match ring.kind.as_str() {
             "ptap" => TapKind::Ptap,
+            "ntap" => TapKind::Ntap,
             other => return Err(format!("tile description: unknown ring '{other}'")),
         };
         let (shapes, metal) = tap_ring(tech, kind, ring.inner, ring.width, ring.implant);
@@ -103,8 +125,14 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
                 vias.push(cut(tech, "Via1", "V1", Point::new(x, t.y)));
             }
         }
-        for m in metal {
-            pins.push((ring.net.clone(), "Metal1".to_string(), m));
+        let use_ = if kind == TapKind::Ntap { PinUse::Power } else { PinUse::Ground };
+        for rect in metal {
+            pins.push(Pin {
+                net: ring.net.clone(),
+                layer: "Metal1".into(),
+                rect,
+                use_,
+            });
         }
     }
     for (layer, r) in vias {
@@ -114,16 +142,73 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
     for p in &tile.ports {
         let on_metal = pins
             .iter()
-            .any(|(net, layer, r)| *net == p.net && *layer == p.layer && r.contains(Point::new(p.x, p.y)));
+            .any(|q| q.net == p.net && q.layer == p.layer && q.rect.contains(Point::new(p.x, p.y)));
         if !on_metal {
             return Err(format!("tile description: port '{}' lies on no {} of its net", p.net, p.layer));
         }
         out.label(&format!("{}.text", p.layer), &p.net, Point::new(p.x, p.y));
     }
-    for (_, layer, r) in &pins {
-        out.rect(&format!("{layer}.pin"), *r);
+    for q in &pins {
+        out.rect(&format!("{}.pin", q.layer), q.rect);
     }
     Ok(Drawing { shapes: out, pins })
+}
+
+/// The files of one cell, and its tile description where it is a tile.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Views {
+    pub gds: Vec<u8>,
+    pub spice: String,
+    pub lef: String,
+    pub description: Option<String>,
+}
+
+impl Views {
+    /// The files under `folder` named after `stem`.
+    pub fn files(&self, folder: &Path, stem: &str) -> Vec<(PathBuf, Vec<u8>)> {
+        let path = |ext: &str| folder.join(format!("{stem}.{ext}"));
+        let mut files = Vec::new();
+        if let Some(d) = &self.description {
+            files.push((path("tile.toml"), d.clone().into_bytes()));
+        }
+        files.push((path("gds"), self.gds.clone()));
+        files.push((path("spice"), self.spice.clone().into_bytes()));
+        files.push((path("lef"), self.lef.clone().into_bytes()));
+        files
+    }
+}
+
+pub fn tile_views(tech: &Tech, tile: &TileDescription) -> Result<Views, String> {
+    let drawing = draw(tech, tile)?;
+    Ok(Views {
+        gds: gds_bytes(tech, &tile.cell, &drawing)?,
+        spice: crate::netlist::spice(tile),
+        lef: lef_text(&tile.cell, tile.size, &drawing)?,
+        description: Some(tile.to_toml()),
+    })
+}
+
+/// A via stack is one net, labelled `a` on its lowest and highest metal.
+pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, to: &str) -> Result<Views, String> {
+    let size = shapes.bbox().ok_or("a via stack with no shape")?;
+    let mut pins = Vec::new();
+    for metal in [from, to] {
+        pins.push(Pin {
+            net: "a".into(),
+            layer: metal.to_string(),
+            rect: size,
+            use_: PinUse::Signal,
+        });
+        shapes.rect(&format!("{metal}.pin"), size);
+        shapes.label(&format!("{metal}.text"), "a", Point::new(size.x0 + size.width() / 2, size.y0 + size.height() / 2));
+    }
+    let d = Drawing { shapes, pins };
+    Ok(Views {
+        gds: gds_bytes(tech, cell, &d)?,
+        spice: format!("* {cell}: via stack from {from} to {to}, written by victile vias\n.subckt {cell} a\n.ends {cell}\n"),
+        lef: lef_text(cell, size, &d)?,
+        description: None,
+    })
 }
 
 fn fixed_dates() -> GdsDateTimes {
@@ -188,46 +273,66 @@ fn lef_rect(r: &Rect) -> LefGeometry {
     ))
 }
 
-pub fn lef_text(tile: &TileDescription, d: &Drawing) -> Result<String, String> {
+/// A CLASS BLOCK abstract: every port as a pin on its own metal, and every
+/// other metal layer's shapes under one obstruction per layer.
+pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
+    let mut nets: Vec<&str> = Vec::new();
+    for p in &d.pins {
+        if !nets.contains(&p.net.as_str()) {
+            nets.push(&p.net);
+        }
+    }
     let mut pins = Vec::new();
-    for p in &tile.ports {
-        let geometries: Vec<LefGeometry> = d
-            .pins
-            .iter()
-            .filter(|(net, _, _)| *net == p.net)
-            .map(|(_, _, r)| lef_rect(r))
-            .collect();
-        let ground = Some(&p.net) == tile.ring.as_ref().map(|r| &r.net);
+    for net in nets {
+        let of_net: Vec<&Pin> = d.pins.iter().filter(|p| p.net == net).collect();
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        for p in &of_net {
+            match layers.iter_mut().find(|l| l.layer_name == p.layer) {
+                Some(l) => l.geometries.push(lef_rect(&p.rect)),
+                None => layers.push(LefLayerGeometries {
+                    layer_name: p.layer.clone(),
+                    geometries: vec![lef_rect(&p.rect)],
+                    ..Default::default()
+                }),
+            }
+        }
         pins.push(LefPin {
-            name: p.net.clone(),
+            name: net.to_string(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if ground { LefPinUse::Ground } else { LefPinUse::Signal }),
+            use_: Some(match of_net[0].use_ {
+                PinUse::Signal => LefPinUse::Signal,
+                PinUse::Power => LefPinUse::Power,
+                PinUse::Ground => LefPinUse::Ground,
+            }),
             ports: vec![LefPort {
                 class: None,
-                layers: vec![LefLayerGeometries {
-                    layer_name: p.layer.clone(),
-                    geometries,
-                    ..Default::default()
-                }],
+                layers,
             }],
             ..Default::default()
         });
     }
 
-    // every Metal1 and Metal2 shape that is no pin lies under the obstruction
     let mut obs = Vec::new();
-    for layer in ["Metal1", "Metal2"] {
+    let mut metals: Vec<&str> = Vec::new();
+    for shape in &d.shapes.items {
+        if shape.layer.starts_with("Metal") && !shape.layer.contains('.') && !metals.contains(&shape.layer.as_str()) {
+            metals.push(&shape.layer);
+        }
+    }
+    metals.sort();
+    for layer in metals {
         let mut bbox: Option<Rect> = None;
         for shape in d.shapes.items.iter().filter(|s| s.layer == layer) {
             let pts = polygon(&shape.geometry);
-            let is_pin = d.pins.iter().any(|(_, l, r)| {
-                l == layer && pts.iter().all(|p| r.contains(*p))
-            });
+            let is_pin = d
+                .pins
+                .iter()
+                .any(|p| p.layer == layer && pts.iter().all(|q| p.rect.contains(*q)));
             if is_pin {
                 continue;
             }
-            for p in pts {
-                let r = Rect::new(p.x, p.y, p.x, p.y);
+            for q in pts {
+                let r = Rect::new(q.x, q.y, q.x, q.y);
                 bbox = Some(bbox.map_or(r, |b| b.union(&r)));
             }
         }
@@ -243,10 +348,10 @@ pub fn lef_text(tile: &TileDescription, d: &Drawing) -> Result<String, String> {
     let lib = LefLibrary {
         version: Some(LefDecimal::new(58, 1)),
         macros: vec![LefMacro {
-            name: tile.cell.clone(),
+            name: cell.to_string(),
             class: Some(LefMacroClass::Block { tp: None }),
             origin: Some(LefPoint::new(um(0), um(0))),
-            size: Some((um(tile.size.x1), um(tile.size.y1))),
+            size: Some((um(size.x1), um(size.y1))),
             pins,
             obs,
             ..Default::default()
@@ -393,7 +498,7 @@ mod tests {
     fn lef_lists_every_port() {
         let (tech, t) = tile("ABBA/BAAB", 1);
         let d = draw(&tech, &t).unwrap();
-        let lef = lef_text(&t, &d).unwrap();
+        let lef = lef_text(&t.cell, t.size, &d).unwrap();
         for p in ["da", "ga", "sa", "db", "gb", "sb", "vss"] {
             assert!(lef.contains(&format!("PIN {p} ")), "{p}");
         }

@@ -207,11 +207,14 @@ pub fn guard_ring_sides(inner: Rect, width: i64) -> Vec<Trapezoid> {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum TapKind {
     Ptap,
+    Ntap,
 }
 
-/// A substrate-tie guard ring around `inner`: Activ sides with pSD reaching
-/// `implant_enc` beyond them, a row of contacts along each side and Metal1
-/// over the Activ. Returns the shapes and the Metal1 sides as rectangles.
+/// A guard ring around `inner`: Activ sides, a row of contacts along each
+/// side and Metal1 over the Activ. A ptap ring has pSD reaching `implant_enc`
+/// beyond its Activ on both sides; an ntap ring sits in an NWell that covers
+/// the ring and all it holds, reaching `implant_enc` beyond the ring. Returns
+/// the shapes and the Metal1 sides as rectangles.
 pub fn tap_ring(
     tech: &Tech,
     kind: TapKind,
@@ -227,6 +230,9 @@ pub fn tap_ring(
             for t in &implant {
                 s.trapezoid("pSD", *t);
             }
+        }
+        TapKind::Ntap => {
+            s.rect("NWell", inner.grow(width + implant_enc));
         }
     }
     for t in &sides {
@@ -273,6 +279,54 @@ pub fn tap_ring(
     (s, metal)
 }
 
+/// A square via stack of width `w` from metal `from` up to metal `to`: one
+/// pad per metal from the origin and one via array per cut layer.
+pub fn via_stack(tech: &Tech, from: &str, to: &str, w: i64) -> Result<Shapes, String> {
+    let known = || tech.metals.iter().map(|m| m.name.as_str()).collect::<Vec<_>>().join(", ");
+    let lower = tech
+        .metal_index(from)
+        .ok_or_else(|| format!("--from: unknown metal '{from}' (known: {})", known()))?;
+    let upper = tech
+        .metal_index(to)
+        .ok_or_else(|| format!("--to: unknown metal '{to}' (known: {})", known()))?;
+    if upper <= lower {
+        return Err(format!("--to: {to} is not above {from}"));
+    }
+    let mut s = Shapes::new();
+    for m in lower..=upper {
+        let metal = &tech.metals[m];
+        let least = tech.rule(&format!("{}.a", metal.rule));
+        if w < least {
+            return Err(format!(
+                "--w: {:.3} um is under the least {} width of {:.3} um",
+                w as f64 / 1000.0,
+                metal.name,
+                least as f64 / 1000.0
+            ));
+        }
+        let least_area = tech.rule(&format!("{}.d", metal.rule));
+        if w * w < least_area {
+            return Err(format!(
+                "--w: a {:.3} um pad has {:.4} um2 of {}, under the least area of {:.3} um2",
+                w as f64 / 1000.0,
+                (w * w) as f64 / 1e6,
+                metal.name,
+                least_area as f64 / 1e6
+            ));
+        }
+        s.rect(&metal.name, Rect::new(0, 0, w, w));
+    }
+    for m in lower..upper {
+        let via = tech.metals[m].via.clone().expect("a metal below another has a via");
+        let centre = Point::new(snap_half(w), snap_half(w));
+        let cuts = via_array(tech, m, centre, w).map_err(|e| format!("--w: {e}"))?;
+        for c in cuts {
+            s.rect(&via, c);
+        }
+    }
+    Ok(s)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -317,6 +371,27 @@ mod tests {
         let bbox = cuts.iter().fold(cuts[0], |a, b| a.union(b));
         assert!(bbox.x0 >= -1000 + 50 && bbox.x1 <= 1000 - 50);
         assert!(bbox.y0 >= -1000 + 50 && bbox.y1 <= 1000 - 50);
+    }
+
+    #[test]
+    fn via_stack_by_hand() {
+        let t = tech();
+        let s = via_stack(&t, "Metal1", "Metal3", 2000).unwrap();
+        let count = |layer: &str| s.items.iter().filter(|i| i.layer == layer).count();
+        assert_eq!((count("Metal1"), count("Metal2"), count("Metal3")), (1, 1, 1));
+        // 5 x 4 on each cut layer, as the Via1 count at 2.00 um
+        assert_eq!((count("Via1"), count("Via2")), (20, 20));
+        assert!(via_stack(&t, "Metal3", "Metal1", 2000).unwrap_err().starts_with("--to:"));
+        assert!(via_stack(&t, "nokit_metal", "Metal3", 2000).unwrap_err().starts_with("--from: unknown metal 'nokit_metal'"));
+        assert!(via_stack(&t, "Metal1", "nokit_metal", 2000).unwrap_err().starts_with("--to: unknown metal"));
+        // 0.30 um holds a cut (0.29 is the least) but M1.d asks for 0.09 um2
+        assert!(via_stack(&t, "Metal1", "Metal2", 295).unwrap_err().contains("under the least area"));
+        assert!(via_stack(&t, "Metal1", "Metal2", 300).unwrap_err().contains("Metal2"));
+        // Metal2 needs 0.144 um2, which a 0.38 um pad gives and 0.375 does not
+        assert!(via_stack(&t, "Metal1", "Metal2", 375).is_err());
+        assert!(via_stack(&t, "Metal1", "Metal2", 380).is_ok());
+        assert!(via_stack(&t, "Metal1", "Metal3", 380).is_ok());
+        assert!(via_stack(&t, "Metal2", "Metal3", 150).unwrap_err().starts_with("--w: 0.150 um is under"));
     }
 
     #[test]
