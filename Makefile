@@ -1,11 +1,12 @@
 CARGO ?= cargo
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 VICTILE := target/release/victile
 BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
 
-.PHONY: all views test signoff bench clean
+.PHONY: all views test checks signoff bench clean
 
 all: views
 
@@ -15,18 +16,25 @@ $(VICTILE): $(SOURCES)
 $(BUILD):
 	mkdir -p $@
 
-views: $(BUILD)/inpair.gds
+views: $(BUILD)/cells.done
 
-$(BUILD)/inpair.gds: $(VICTILE) | $(BUILD)
-	$(VICTILE) $(INPAIR) -o $(BUILD)/inpair
+$(BUILD)/cells.done: $(VICTILE) specs/cells.toml | $(BUILD)
+	$(VICTILE) cells --list specs/cells.toml -o $(BUILD)
+	touch $@
 
 # signoff's verdict decides the exit status, and the pending list is printed
 # whatever the verdict
 test: views
 	$(CARGO) test --release --locked
+	$(PYTHON_EXE) -m unittest discover -s checks -p 'test_*.py'
+	$(MAKE) checks
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# own checks on the built cells
+checks: views
+	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
 
 signoff: views
 	$(SIGNOFF) run signoff/ota_fd.toml

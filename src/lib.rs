@@ -1,4 +1,5 @@
 pub mod array;
+pub mod cells;
 pub mod device;
 pub mod geom;
 pub mod io;

@@ -65,6 +65,15 @@ enum Command {
         #[arg(short = 'o', value_name = "PATH")]
         output: Option<PathBuf>,
     },
+    /// Build every cell of a cell list into one folder; one name is never given to two cells
+    Cells {
+        /// the cell list
+        #[arg(long, value_name = "FILE")]
+        list: PathBuf,
+        /// the folder that receives the files
+        #[arg(short = 'o', value_name = "FOLDER")]
+        output: PathBuf,
+    },
     /// Draw the GDS, SPICE and LEF views of a cell from its tile description
     Render {
         /// the tile description to read
@@ -204,6 +213,23 @@ fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&PathBuf>) -> Re
     ))
 }
 
+fn cells(kit: &str, list: &PathBuf, output: &PathBuf) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    if !output.is_dir() {
+        return Err(format!("-o: folder '{}' does not exist", output.display()));
+    }
+    let text = fs::read_to_string(list)
+        .map_err(|e| format!("--list: cannot read {}: {e}", list.display()))?;
+    let built = victile::cells::build(&tech, &text)?;
+    let mut files = Vec::new();
+    for (name, views) in &built {
+        files.extend(views.files(output, name));
+    }
+    write_all(&files)?;
+    let names: Vec<&str> = built.iter().map(|(n, _)| n.as_str()).collect();
+    Ok(format!("{} cells written to {}: {}", names.len(), output.display(), names.join(" ")))
+}
+
 fn main() -> ExitCode {
     let cli = match Cli::try_parse() {
         Ok(c) => c,
@@ -226,6 +252,7 @@ fn main() -> ExitCode {
             output,
         } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
         Command::Render { tile, output } => render(&cli.kit, tile, output),
+        Command::Cells { list, output } => cells(&cli.kit, list, output),
         Command::Vias {
             from,
             to,

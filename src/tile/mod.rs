@@ -6,7 +6,7 @@ use crate::device::{MosParams, Terminal};
 use crate::geom::Rect;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "kebab-case")]
+#[serde(rename_all = "kebab-case", deny_unknown_fields)]
 pub enum Kind {
     CommonCentroid,
     Interdigitated,

@@ -1,0 +1,68 @@
+"""Usage: one_net.py GDS NET -- every metal and via shape of the top cell forms the one net labelled NET."""
+
+import sys
+
+import klayout.db as db
+
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
+TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
+
+
+def error(message):
+    print(f"ONE_NET ERROR: {message}")
+    sys.exit(2)
+
+
+def main(argv):
+    if len(argv) != 3:
+        error("usage: one_net.py GDS NET")
+    path, net_name = argv[1], argv[2]
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as e:
+        error(f"cannot read {path}: {e}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        error(f"{path} has {len(tops)} top cells")
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
+    metals = []
+    for number, (layer, datatype) in enumerate(METALS):
+        region = l2n.make_layer(layout.layer(layer, datatype), f"metal{number + 1}")
+        text = l2n.make_text_layer(layout.layer(*TEXTS[number]), f"text{number + 1}")
+        l2n.connect(region)
+        l2n.connect(region, text)
+        metals.append(region)
+    for number, (layer, datatype) in enumerate(VIAS):
+        via = l2n.make_layer(layout.layer(layer, datatype), f"via{number + 1}")
+        l2n.connect(via)
+        l2n.connect(metals[number], via)
+        l2n.connect(via, metals[number + 1])
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(tops[0].name)
+    if circuit is None:
+        error("no circuit was extracted")
+    nets = [n for n in circuit.each_net()]
+    names = sorted(n.name or "(unnamed)" for n in nets)
+    shapes = sum(int(not db.Region(layout.begin_shapes(tops[0], layout.layer(*m))).is_empty()) for m in METALS + VIAS)
+    print(f"nets = {len(nets)}")
+    print(f"net_names = {' '.join(names)}")
+    print(f"layers_drawn = {shapes}")
+    if shapes == 0:
+        print("ONE_NET FAIL: no metal or via is drawn")
+        return 1
+    if len(nets) != 1:
+        print(f"ONE_NET FAIL: {len(nets)} nets where one is meant")
+        return 1
+    if nets[0].name != net_name:
+        print(f"ONE_NET FAIL: the net is named '{nets[0].name}', not '{net_name}'")
+        return 1
+    print("ONE_NET PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,135 @@
+use std::collections::BTreeMap;
+
+use serde::Deserialize;
+
+use crate::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec};
+use crate::geom::um_to_nm;
+use crate::io::{tile_views, via_stack_views, Views};
+use crate::prim::via_stack;
+use crate::tech::Tech;
+use crate::tile::Kind;
+
+/// A list of cells that are built into one folder together.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellList {
+    #[serde(default)]
+    pub array: Vec<ArrayEntry>,
+    #[serde(default)]
+    pub vias: Vec<ViasEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArrayEntry {
+    pub name: String,
+    pub unit: String,
+    pub pattern: String,
+    #[serde(default)]
+    pub dummies: usize,
+    pub ring: String,
+    pub kind: Option<Kind>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ViasEntry {
+    pub name: Option<String>,
+    pub from: String,
+    pub to: String,
+    pub w: f64,
+}
+
+pub fn vias_name(from: &str, to: &str, w_nm: i64) -> String {
+    format!("vias_{}_{}_{w_nm}", from.to_lowercase(), to.to_lowercase())
+}
+
+/// Every cell of the list drawn in memory. Two different cells under one
+/// name are refused; an entry repeated exactly is built once.
+pub fn build(tech: &Tech, text: &str) -> Result<Vec<(String, Views)>, String> {
+    let list: CellList = toml::from_str(text).map_err(|e| format!("cell list: {}", e.message()))?;
+    let mut cells: Vec<(String, Views)> = Vec::new();
+    let mut origin: BTreeMap<String, String> = BTreeMap::new();
+    let mut add = |name: String, what: String, views: Views| -> Result<(), String> {
+        match cells.iter().find(|(n, _)| *n == name) {
+            Some((_, earlier)) if *earlier == views => Ok(()),
+            Some(_) => Err(format!(
+                "cell list: '{name}' is written by two different cells ({} and {what})",
+                origin[&name]
+            )),
+            None => {
+                origin.insert(name.clone(), what);
+                cells.push((name, views));
+                Ok(())
+            }
+        }
+    };
+    for (i, a) in list.array.iter().enumerate() {
+        let context = |e: String| format!("cell list: array {} ({}): {e}", i + 1, a.name);
+        let spec = ArraySpec {
+            cell: a.name.clone(),
+            unit: parse_unit(&a.unit).map_err(context)?,
+            pattern: parse_pattern(&a.pattern).map_err(context)?,
+            dummies: a.dummies,
+            ring: a.ring.clone(),
+            kind: a.kind,
+        };
+        let tile = compile(tech, &spec).map_err(context)?;
+        let views = tile_views(tech, &tile).map_err(context)?;
+        add(a.name.clone(), format!("array {}", i + 1), views)?;
+    }
+    for (i, v) in list.vias.iter().enumerate() {
+        let context = |e: String| format!("cell list: vias {}: {e}", i + 1);
+        let w = um_to_nm(v.w).map_err(|e| context(format!("--w: {e}")))?;
+        let name = v.name.clone().unwrap_or_else(|| vias_name(&v.from, &v.to, w));
+        check_cell_name(&name).map_err(context)?;
+        let shapes = via_stack(tech, &v.from, &v.to, w).map_err(context)?;
+        let views = via_stack_views(tech, &name, shapes, &v.from, &v.to).map_err(context)?;
+        add(name, format!("vias {}", i + 1), views)?;
+    }
+    Ok(cells)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const INPAIR: &str = r#"
+[[array]]
+name = "inpair"
+unit = "sg13_lv_nmos:w=2u,l=0.5u"
+pattern = "ABBA/BAAB"
+dummies = 1
+ring = "ptap"
+"#;
+
+    fn tech() -> Tech {
+        Tech::for_kit("ihp-sg13g2").unwrap()
+    }
+
+    #[test]
+    fn one_name_for_two_cells_is_refused() {
+        let other = INPAIR.replace("w=2u", "w=4u");
+        let e = build(&tech(), &format!("{INPAIR}{other}")).unwrap_err();
+        assert_eq!(e, "cell list: 'inpair' is written by two different cells (array 1 and array 2)");
+        let vias = "[[vias]]\nname = \"inpair\"\nfrom = \"Metal1\"\nto = \"Metal2\"\nw = 1.0\n";
+        assert!(build(&tech(), &format!("{INPAIR}{vias}")).unwrap_err().contains("array 1 and vias 1"));
+    }
+
+    #[test]
+    fn a_repeated_cell_is_built_once() {
+        let cells = build(&tech(), &format!("{INPAIR}{INPAIR}")).unwrap();
+        assert_eq!(cells.len(), 1);
+    }
+
+    #[test]
+    fn entries_are_checked() {
+        let vias = "[[vias]]\nfrom = \"Metal1\"\nto = \"Metal3\"\nw = 2.0\n";
+        let cells = build(&tech(), vias).unwrap();
+        assert_eq!(cells[0].0, "vias_metal1_metal3_2000");
+        assert!(build(&tech(), "[[array]]\nname = 3\n").is_err());
+        assert!(build(&tech(), "[[nokit]]\n").is_err());
+        let bad = INPAIR.replace("ptap", "nokit_ring");
+        assert!(build(&tech(), &bad).unwrap_err().contains("array 1 (inpair): --ring: unknown ring"));
+    }
+}
