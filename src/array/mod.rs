@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::device::{mos_unit, MosParams, Terminal, DEVICES};
+use crate::device::{terminals, unit, DeviceKind, UnitParams, DEVICES};
 use crate::geom::{Rect, GRID_NM};
 use crate::tech::Tech;
 use crate::tile::{Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
@@ -22,7 +22,7 @@ pub const MAX_DUMMIES: usize = 8;
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ArraySpec {
     pub cell: String,
-    pub unit: MosParams,
+    pub unit: UnitParams,
     pub pattern: Vec<Vec<char>>,
     pub dummies: usize,
     pub ring: String,
@@ -59,7 +59,7 @@ pub fn spice_length_nm(text: &str) -> Result<i64, String> {
 }
 
 /// `DEVICE:w=...,l=...[,ng=...]`
-pub fn parse_unit(text: &str) -> Result<MosParams, String> {
+pub fn parse_unit(text: &str) -> Result<UnitParams, String> {
     let (device, params) = text
         .split_once(':')
         .ok_or_else(|| format!("--unit: '{text}' is not DEVICE:key=value,..."))?;
@@ -95,7 +95,7 @@ pub fn parse_unit(text: &str) -> Result<MosParams, String> {
             .parse::<i64>()
             .map_err(|_| format!("--unit: ng={v} is not a whole number"))?,
     };
-    Ok(MosParams {
+    Ok(UnitParams {
         device: device.to_string(),
         w_nm: spice_length_nm(&w).map_err(|e| format!("--unit: w={e}"))?,
         l_nm: spice_length_nm(&l).map_err(|e| format!("--unit: l={e}"))?,
@@ -164,9 +164,48 @@ pub fn transforms(grid: &[Vec<String>]) -> Vec<Vec<(bool, bool)>> {
         .collect()
 }
 
+/// Where a terminal of a slot meets its bus: the row, the side of the row,
+/// the strip's x and the net.
+struct Reach {
+    row: usize,
+    above: bool,
+    x: i64,
+    net: String,
+}
+
+/// Tracks of one bus group, nearest the row first: a bus of its own for
+/// each port net, then the inner nets of resistor chains packed by the
+/// left-edge rule, since each spans only the units that it joins.
+fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec<(String, usize, i64, i64)> {
+    let mut out: Vec<(String, usize, i64, i64)> = ports
+        .iter()
+        .enumerate()
+        .map(|(i, n)| (n.clone(), i, i64::MIN, i64::MAX))
+        .collect();
+    let mut sorted: Vec<&(String, i64, i64)> = inner.iter().collect();
+    sorted.sort_by_key(|(n, x0, _)| (*x0, n.clone()));
+    let mut ends: Vec<i64> = Vec::new();
+    for (net, x0, x1) in sorted {
+        let free = ends.iter().position(|&e| e + space <= *x0);
+        let index = match free {
+            Some(k) => {
+                ends[k] = *x1;
+                k
+            }
+            None => {
+                ends.push(*x1);
+                ends.len() - 1
+            }
+        };
+        out.push((net.clone(), ports.len() + index, *x0, *x1));
+    }
+    out
+}
+
 pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
     check_cell_name(&spec.cell)?;
     spec.unit.check(tech)?;
+    let device = spec.unit.kind();
     if spec.pattern.is_empty() || spec.pattern[0].is_empty() {
         return Err("--pattern: the pattern is empty".into());
     }
@@ -183,53 +222,72 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             other => format!("--ring: unknown ring '{other}' (known: {known})"),
         });
     }
-    let wanted = if spec.unit.is_pmos() { "ntap" } else { "ptap" };
-    if spec.ring != wanted {
+    if device == DeviceKind::Mos {
+        let wanted = if spec.unit.is_pmos() { "ntap" } else { "ptap" };
+        if spec.ring != wanted {
+            return Err(format!(
+                "--ring: {} sits in {}, so its ring is {wanted}",
+                spec.unit.device,
+                if spec.unit.is_pmos() { "NWell" } else { "the substrate" }
+            ));
+        }
+    }
+    if device == DeviceKind::Resistor && spec.pattern.len() > 1 {
         return Err(format!(
-            "--ring: {} sits in {}, so its ring is {wanted}",
-            spec.unit.device,
-            if spec.unit.is_pmos() { "NWell" } else { "the substrate" }
+            "--pattern: {} arrays are built in one row so far",
+            spec.unit.device
         ));
     }
 
     let body = if spec.ring == "ntap" { "vdd" } else { "vss" }.to_string();
+    let names = terminals(device);
     let mut letters: Vec<char> = spec.pattern.iter().flatten().copied().collect();
     letters.sort();
     letters.dedup();
+    let label_nets = |name: &str, nets: &[String]| LabelNets {
+        name: name.to_string(),
+        nets: names.iter().map(|t| t.to_string()).zip(nets.iter().cloned()).collect(),
+    };
     let mut labels: Vec<LabelNets> = letters
         .iter()
         .map(|c| {
             let n = c.to_ascii_lowercase();
-            LabelNets::mos(&c.to_string(), &format!("d{n}"), &format!("g{n}"), &format!("s{n}"))
+            let nets: Vec<String> = match device {
+                DeviceKind::Mos => vec![format!("d{n}"), format!("g{n}"), format!("s{n}")],
+                DeviceKind::Resistor => vec![format!("{n}1"), format!("{n}2")],
+            };
+            label_nets(&c.to_string(), &nets)
         })
         .collect();
     if spec.dummies > 0 {
-        labels.push(LabelNets::mos(DUMMY, &body, &body, &body));
+        labels.push(label_nets(DUMMY, &vec![body.clone(); names.len()]));
     }
-    let mut net_order: Vec<String> = Vec::new();
+    let mut signal_nets: Vec<String> = Vec::new();
     for l in &labels {
-        for t in Terminal::ALL {
+        for t in names {
             let n = l.net(t).to_string();
-            if n != body && !net_order.contains(&n) {
-                net_order.push(n);
+            if n != body && !signal_nets.contains(&n) {
+                signal_nets.push(n);
             }
         }
     }
-    let signal_nets = net_order.clone();
-    net_order.push(body.clone());
+    let mut port_nets = signal_nets.clone();
+    port_nets.push(body.clone());
 
-    // the grid with its dummy rings
+    // a MOS tile is ringed by dummies; a resistor row has them at its ends
     let d = spec.dummies;
-    let columns = spec.pattern[0].len() + 2 * d;
-    let rows = spec.pattern.len() + 2 * d;
+    let (rows, columns, dummy_rows) = match device {
+        DeviceKind::Mos => (spec.pattern.len() + 2 * d, spec.pattern[0].len() + 2 * d, d),
+        DeviceKind::Resistor => (1, spec.pattern[0].len() + 2 * d, 0),
+    };
     let grid: Vec<Vec<String>> = (0..rows)
         .map(|r| {
             (0..columns)
                 .map(|c| {
-                    if r < d || r >= rows - d || c < d || c >= columns - d {
+                    if r < dummy_rows || r >= rows - dummy_rows || c < d || c >= columns - d {
                         DUMMY.to_string()
                     } else {
-                        spec.pattern[r - d][c - d].to_string()
+                        spec.pattern[r - dummy_rows][c - d].to_string()
                     }
                 })
                 .collect()
@@ -237,30 +295,122 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         .collect();
     let flips = transforms(&grid);
 
-    let unit = mos_unit(tech, &spec.unit);
-    let pitch_x = unit.slot.width();
-    let pitch_y = unit.slot.height();
+    let cell_unit = unit(tech, &spec.unit);
+    let pitch_x = cell_unit.slot.width();
+    let pitch_y = cell_unit.slot.height();
+    let column_x = |c: usize| c as i64 * pitch_x;
 
-    // nets that each row's slots reach, in port order
-    let row_nets: Vec<Vec<String>> = grid
-        .iter()
-        .map(|row| {
-            net_order
+    // slots in emit order: odd rows run right to left, the serpentine that
+    // resistor chains follow
+    let mut slots = Vec::new();
+    for r in 0..rows {
+        let order: Vec<usize> = if r % 2 == 1 {
+            (0..columns).rev().collect()
+        } else {
+            (0..columns).collect()
+        };
+        for c in order {
+            let (flipv, fliph) = flips[r][c];
+            slots.push(Slot {
+                row: r,
+                column: c,
+                label: grid[r][c].clone(),
+                x: column_x(c),
+                y: 0,
+                flipv,
+                fliph,
+                nets: None,
+            });
+        }
+    }
+
+    // each unit of a chain joins the next one head to head, bottom and top
+    // heads in turn, so that every joint lies on one side of the row
+    if device == DeviceKind::Resistor {
+        for l in labels.iter().filter(|l| l.name != DUMMY) {
+            let n = l.name.to_ascii_lowercase();
+            let members: Vec<usize> = (0..slots.len()).filter(|&i| slots[i].label == l.name).collect();
+            let count = members.len();
+            let chain_net = |k: usize| -> String {
+                if k == 0 {
+                    format!("{n}1")
+                } else if k == count {
+                    format!("{n}2")
+                } else {
+                    format!("{n}_{k}")
+                }
+            };
+            for (k, &i) in members.iter().enumerate() {
+                let (bottom, top) = if k % 2 == 0 {
+                    (chain_net(k), chain_net(k + 1))
+                } else {
+                    (chain_net(k + 1), chain_net(k))
+                };
+                let (a, b) = if slots[i].fliph { (top, bottom) } else { (bottom, top) };
+                slots[i].nets = Some(BTreeMap::from([("a".to_string(), a), ("b".to_string(), b)]));
+            }
+        }
+    }
+
+    // where every terminal meets its bus, in the slot's own x frame for now
+    let mut reaches = Vec::new();
+    for s in &slots {
+        let l = labels.iter().find(|l| l.name == s.label).unwrap();
+        for t in &cell_unit.terminals {
+            let mut x = t.x - cell_unit.slot.x0;
+            if s.flipv {
+                x = pitch_x - x;
+            }
+            let net = match &s.nets {
+                Some(nets) => nets[t.name].clone(),
+                None => l.net(t.name).to_string(),
+            };
+            reaches.push(Reach {
+                row: s.row,
+                above: t.top != s.fliph,
+                x: s.x + x,
+                net,
+            });
+        }
+    }
+
+    // bus groups: port nets in port order, then inner nets by interval
+    let space = tech.rule("M2.b");
+    let mut groups: BTreeMap<(usize, bool), Vec<(String, usize, i64, i64)>> = BTreeMap::new();
+    for r in 0..rows {
+        for above in [false, true] {
+            let here: Vec<&Reach> = reaches.iter().filter(|q| q.row == r && q.above == above).collect();
+            let ports: Vec<String> = port_nets
                 .iter()
-                .filter(|n| {
-                    row.iter().any(|label| {
-                        let l = labels.iter().find(|l| &l.name == label).unwrap();
-                        Terminal::ALL.iter().any(|&t| l.net(t) == n.as_str())
-                    })
-                })
+                .filter(|n| here.iter().any(|q| q.net == **n))
                 .cloned()
-                .collect()
-        })
-        .collect();
-    let group_height = |r: usize| row_nets[r].len() as i64 * TRACK_PITCH;
+                .collect();
+            let mut inner: Vec<(String, i64, i64)> = Vec::new();
+            for q in &here {
+                if port_nets.contains(&q.net) {
+                    continue;
+                }
+                match inner.iter_mut().find(|(n, _, _)| *n == q.net) {
+                    Some(e) => {
+                        e.1 = e.1.min(q.x - VIA_REACH);
+                        e.2 = e.2.max(q.x + VIA_REACH);
+                    }
+                    None => inner.push((q.net.clone(), q.x - VIA_REACH, q.x + VIA_REACH)),
+                }
+            }
+            let packed = pack_group(&ports, &inner, space);
+            if !packed.is_empty() {
+                groups.insert((r, above), packed);
+            }
+        }
+    }
+    let group_height = |r: usize, above: bool| -> i64 {
+        groups
+            .get(&(r, above))
+            .map(|g| (g.iter().map(|t| t.1).max().unwrap() as i64 + 1) * TRACK_PITCH)
+            .unwrap_or(0)
+    };
 
-    // even rows face their bus group upwards, odd rows are mirrored and face
-    // theirs downwards, so rows meet in pairs on their non-gate sides
     let implant = if spec.ring == "ntap" {
         tech.rule("NW.e")
     } else {
@@ -278,41 +428,19 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let region_x1 = region_x0 + array_width;
     let bus_x0 = region_x0 - pad_x;
     let bus_x1 = region_x1 + pad_x;
+
+    // rows stacked bottom up, each between its two bus groups
     let mut row_y = vec![0i64; rows];
-    let mut group_edge = vec![0i64; rows];
     let mut y = margin;
     for r in 0..rows {
-        if r % 2 == 0 {
-            row_y[r] = y;
-            group_edge[r] = y + pitch_y;
-            y += pitch_y + group_height(r);
-        } else {
-            group_edge[r] = y + group_height(r);
-            row_y[r] = group_edge[r];
-            y = row_y[r] + pitch_y;
-        }
+        y += group_height(r, false);
+        row_y[r] = y;
+        y += pitch_y + group_height(r, true);
     }
     let region = Rect::new(region_x0, margin, region_x1, y);
-
-    let mut slots = Vec::new();
-    for r in 0..rows {
-        let order: Vec<usize> = if r % 2 == 1 {
-            (0..columns).rev().collect()
-        } else {
-            (0..columns).collect()
-        };
-        for c in order {
-            let (flipv, fliph) = flips[r][c];
-            slots.push(Slot {
-                row: r,
-                column: c,
-                label: grid[r][c].clone(),
-                x: region_x0 + c as i64 * pitch_x,
-                y: row_y[r],
-                flipv,
-                fliph,
-            });
-        }
+    for s in &mut slots {
+        s.x += region_x0;
+        s.y = row_y[s.row];
     }
 
     let ring = Ring {
@@ -326,22 +454,25 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let ring_via_x1 = ring.inner.x1 + RING_WIDTH / 2;
 
     let mut tracks = Vec::new();
-    for r in 0..rows {
-        for (i, net) in row_nets[r].iter().enumerate() {
-            let offset = TRACK_FIRST + i as i64 * TRACK_PITCH;
-            let y = if r % 2 == 0 {
-                group_edge[r] + offset
+    for (&(r, above), group) in &groups {
+        for (net, index, x0, x1) in group {
+            let offset = TRACK_FIRST + *index as i64 * TRACK_PITCH;
+            let y = if above {
+                row_y[r] + pitch_y + offset
             } else {
-                group_edge[r] - offset
+                row_y[r] - offset
             };
             let (x0, x1) = if *net == body {
                 (ring_via_x0 - VIA_REACH, ring_via_x1 + VIA_REACH)
-            } else {
+            } else if port_nets.contains(net) {
                 (bus_x0, bus_x1)
+            } else {
+                (x0 + region_x0, x1 + region_x0)
             };
             tracks.push(Track {
                 net: net.clone(),
                 row: r,
+                above,
                 y,
                 x0,
                 x1,
@@ -517,6 +648,7 @@ mod tests {
         // dummy rows reach only vss, the pattern rows every net
         assert_eq!(tile.track.iter().filter(|t| t.row == 0).count(), 1);
         assert_eq!(tile.track.iter().filter(|t| t.row == 1).count(), 7);
+        assert!(tile.track.iter().all(|t| t.above == (t.row % 2 == 0)));
     }
 
     #[test]

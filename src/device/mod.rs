@@ -3,38 +3,45 @@ use serde::{Deserialize, Serialize};
 use crate::geom::{Rect, Shapes, GRID_NM};
 use crate::tech::Tech;
 
-pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "rhigh"];
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Terminal {
-    D,
-    G,
-    S,
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DeviceKind {
+    Mos,
+    Resistor,
 }
 
-impl Terminal {
-    pub const ALL: [Terminal; 3] = [Terminal::D, Terminal::G, Terminal::S];
-
-    pub fn letter(self) -> &'static str {
-        match self {
-            Terminal::D => "d",
-            Terminal::G => "g",
-            Terminal::S => "s",
-        }
+pub fn kind_of(device: &str) -> Option<DeviceKind> {
+    match device {
+        "sg13_lv_nmos" | "sg13_lv_pmos" => Some(DeviceKind::Mos),
+        "rhigh" => Some(DeviceKind::Resistor),
+        _ => None,
     }
 }
 
-/// A MOS unit: total width w split over ng fingers, each of length l.
+/// The terminals of a device's unit: drain, gate and source of a MOS, the
+/// two heads of a resistor.
+pub fn terminals(kind: DeviceKind) -> &'static [&'static str] {
+    match kind {
+        DeviceKind::Mos => &["d", "g", "s"],
+        DeviceKind::Resistor => &["a", "b"],
+    }
+}
+
+/// A unit device: total width w split over ng fingers, each of length l.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub struct MosParams {
+pub struct UnitParams {
     pub device: String,
     pub w_nm: i64,
     pub l_nm: i64,
     pub ng: i64,
 }
 
-impl MosParams {
+impl UnitParams {
+    pub fn kind(&self) -> DeviceKind {
+        kind_of(&self.device).expect("a checked device")
+    }
+
     pub fn is_pmos(&self) -> bool {
         self.device == "sg13_lv_pmos"
     }
@@ -54,6 +61,20 @@ impl MosParams {
         let um = |nm: i64| nm as f64 / 1000.0;
         if self.ng < 1 {
             return Err("--unit: ng must be at least 1".into());
+        }
+        if self.kind() == DeviceKind::Resistor {
+            if self.ng != 1 {
+                return Err(format!("--unit: {} takes no ng", self.device));
+            }
+            if self.w_nm < limits.min_w || self.w_nm > limits.max_w {
+                return Err(format!(
+                    "--unit: w={}u is outside the kit's range {} to {} um for {}",
+                    um(self.w_nm),
+                    um(limits.min_w),
+                    um(limits.max_w),
+                    self.device
+                ));
+            }
         }
         if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
             return Err(format!(
@@ -100,22 +121,41 @@ impl MosParams {
     }
 }
 
-/// The drawn unit in its own frame: the slot box, the shapes, and the x
-/// centre of every terminal strip. The gate contacts face the top edge of
-/// the slot, and every strip runs up to that edge, where routing takes over.
+/// A terminal's Metal1 strip: its name, the x of its centre, and the slot
+/// edge (top or bottom) that it runs to, where routing takes over.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct UnitTerminal {
+    pub name: &'static str,
+    pub x: i64,
+    pub top: bool,
+}
+
+/// The drawn unit in its own frame: the slot box, the shapes and the
+/// terminal strips, each `strip_width` wide.
 #[derive(Clone, Debug)]
-pub struct MosUnit {
+pub struct Unit {
     pub slot: Rect,
     pub shapes: Shapes,
-    pub terminals: Vec<(Terminal, i64)>,
+    pub terminals: Vec<UnitTerminal>,
     pub strip_width: i64,
+}
+
+pub fn unit(tech: &Tech, p: &UnitParams) -> Unit {
+    match p.kind() {
+        DeviceKind::Mos => mos_unit(tech, p),
+        DeviceKind::Resistor => rhigh_unit(tech, p),
+    }
 }
 
 fn grid_up(nm: i64) -> i64 {
     (nm + GRID_NM - 1).div_euclid(GRID_NM) * GRID_NM
 }
 
-pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
+fn terminal(name: &'static str, x: i64) -> UnitTerminal {
+    UnitTerminal { name, x, top: true }
+}
+
+pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let c = tech.rule("Cnt.a");
     let cs = tech.rule("Cnt.b");
     let ce = tech.rule("Cnt.c");
@@ -165,11 +205,11 @@ pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
             Rect::new((gc2 - strip) / 2, cont_gy0 - m1_end, (gc2 + strip) / 2, top),
         );
         if k == 0 {
-            terminals.push((Terminal::S, cont_x[0] + c / 2));
+            terminals.push(terminal("s", cont_x[0] + c / 2));
         }
-        terminals.push((Terminal::G, gc2 / 2));
-        let t = if k % 2 == 0 { Terminal::D } else { Terminal::S };
-        terminals.push((t, cont_x[k + 1] + c / 2));
+        terminals.push(terminal("g", gc2 / 2));
+        let t = if k % 2 == 0 { "d" } else { "s" };
+        terminals.push(terminal(t, cont_x[k + 1] + c / 2));
     }
 
     let n = (wf - 2 * ce + cs) / (c + cs);
@@ -196,10 +236,73 @@ pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
     let half_x = grid_up(tech.rule("Act.b") / 2);
     let half_y = grid_up(tech.rule("Gat.b") / 2);
     let slot = Rect::new(-half_x, -poly_ext - half_y, activ_w + half_x, top);
-    MosUnit {
+    Unit {
         slot,
         shapes: s,
         terminals,
+        strip_width: strip,
+    }
+}
+
+/// A straight rhigh body from y = 0 to l with a contacted head at each
+/// end: head `a` at the bottom, head `b` at the top. The body is PolyRes
+/// under SalBlock; pSD, nSD and EXTBlock cover body and heads, because the
+/// kit's extraction recognises rhigh only where all five overlap.
+pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
+    let w = p.w_nm;
+    let l = p.l_nm;
+    let c = tech.rule("Cnt.a");
+    let cs = tech.rule("Cnt.b");
+    let m1_end = tech.rule("M1.c1");
+    let poly_enc = tech.rule("Cnt.d");
+    let salblock_to_cont = tech.rule("Rhi.d");
+    let salblock_side = tech.rule("Sal.c");
+    let implant_end = tech.rule("Rhi.c");
+    let salblock_space = tech.rule("Sal.b");
+
+    let head = poly_enc + c + salblock_to_cont;
+    let implant_y = head + implant_end;
+    let mut s = Shapes::new();
+    s.rect("PolyRes", Rect::new(0, 0, w, l));
+    s.rect("GatPoly", Rect::new(0, -head, w, 0));
+    s.rect("GatPoly", Rect::new(0, l, w, l + head));
+    s.rect("SalBlock", Rect::new(-salblock_side, 0, w + salblock_side, l));
+    for layer in ["pSD", "nSD", "EXTBlock"] {
+        s.rect(layer, Rect::new(-salblock_side, -implant_y, w + salblock_side, l + implant_y));
+    }
+
+    // a row of contacts across each head, Metal1 over the head's width
+    let n = ((w - 2 * poly_enc + cs) / (c + cs)).max(1);
+    let span = n * c + (n - 1) * cs;
+    let x0 = ((w - span) / 2).div_euclid(GRID_NM) * GRID_NM;
+    let bottom = -salblock_to_cont - c;
+    let top = l + salblock_to_cont;
+    for y in [bottom, top] {
+        for i in 0..n {
+            let x = x0 + i * (c + cs);
+            s.rect("Cont", Rect::new(x, y, x + c, y + c));
+        }
+    }
+    // Metal1 as wide as a contact bar's would be, for M1.d
+    let m1_x0 = poly_enc - m1_end;
+    let m1_x1 = w - m1_x0;
+    s.rect("Metal1", Rect::new(m1_x0, bottom - m1_end, m1_x1, bottom + c + m1_end));
+    s.rect("Metal1", Rect::new(m1_x0, top - m1_end, m1_x1, top + c + m1_end));
+
+    // the strips run from the heads to the slot edges
+    let half_x = grid_up(salblock_space / 2);
+    let slot = Rect::new(-salblock_side - half_x, -implant_y, w + salblock_side + half_x, l + implant_y);
+    let strip = c + 2 * m1_end;
+    let xc = w / 2;
+    s.rect("Metal1", Rect::new(xc - strip / 2, slot.y0, xc + strip / 2, bottom));
+    s.rect("Metal1", Rect::new(xc - strip / 2, top + c, xc + strip / 2, slot.y1));
+    Unit {
+        slot,
+        shapes: s,
+        terminals: vec![
+            UnitTerminal { name: "a", x: xc, top: false },
+            UnitTerminal { name: "b", x: xc, top: true },
+        ],
         strip_width: strip,
     }
 }
@@ -208,8 +311,8 @@ pub fn mos_unit(tech: &Tech, p: &MosParams) -> MosUnit {
 mod tests {
     use super::*;
 
-    fn params(w: i64, l: i64, ng: i64) -> MosParams {
-        MosParams {
+    fn params(w: i64, l: i64, ng: i64) -> UnitParams {
+        UnitParams {
             device: "sg13_lv_nmos".into(),
             w_nm: w,
             l_nm: l,
@@ -223,10 +326,8 @@ mod tests {
         let u = mos_unit(&t, &params(2000, 500, 1));
         // 0.07 + 0.16 + 0.11 + 0.5 + 0.11 + 0.16 + 0.07 = 1.18 um of Activ
         assert_eq!(u.shapes.items[0].geometry, crate::geom::Geometry::Rect(Rect::new(0, 0, 1180, 2000)));
-        assert_eq!(
-            u.terminals,
-            vec![(Terminal::S, 150), (Terminal::G, 590), (Terminal::D, 1030)]
-        );
+        let strips: Vec<(&str, i64)> = u.terminals.iter().map(|t| (t.name, t.x)).collect();
+        assert_eq!(strips, vec![("s", 150), ("g", 590), ("d", 1030)]);
         // six contacts fit in 2 um: floor((2 - 0.14 + 0.18) / 0.34)
         let conts = u.shapes.items.iter().filter(|s| s.layer == "Cont").count();
         assert_eq!(conts, 1 + 2 * 6);
@@ -237,19 +338,16 @@ mod tests {
     fn fingers_alternate_source_and_drain() {
         let t = Tech::for_kit("ihp-sg13g2").unwrap();
         let u = mos_unit(&t, &params(4000, 500, 2));
-        let kinds: Vec<Terminal> = u.terminals.iter().map(|t| t.0).collect();
-        assert_eq!(
-            kinds,
-            vec![Terminal::S, Terminal::G, Terminal::D, Terminal::G, Terminal::S]
-        );
+        let kinds: Vec<&str> = u.terminals.iter().map(|t| t.name).collect();
+        assert_eq!(kinds, vec!["s", "g", "d", "g", "s"]);
     }
 
     #[test]
     fn short_gate_widens_the_contact_gap() {
         let t = Tech::for_kit("ihp-sg13g2").unwrap();
         let u = mos_unit(&t, &params(1000, 130, 1));
-        let s = u.terminals[0].1;
-        let g = u.terminals[1].1;
+        let s = u.terminals[0].x;
+        let g = u.terminals[1].x;
         // strip edges 0.18 apart: centres 0.26 + 0.18 apart at least
         assert!(g - s >= 440, "{}", g - s);
     }

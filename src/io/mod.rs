@@ -11,7 +11,7 @@ use lef21::{
 };
 
 use crate::array::VIA_REACH;
-use crate::device::mos_unit;
+use crate::device::unit;
 use crate::geom::{polygon, Point, Rect, Shapes};
 use crate::prim::{tap_ring, TapKind};
 use crate::tech::Tech;
@@ -46,7 +46,7 @@ fn cut(tech: &Tech, layer: &str, rule: &str, at: Point) -> (String, Rect) {
 }
 
 pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
-    let unit = mos_unit(tech, &tile.unit);
+    let unit = unit(tech, &tile.unit);
     let (pw, ph) = (tile.pitch_x, tile.pitch_y);
     if unit.slot.width() != pw || unit.slot.height() != ph {
         return Err("tile description: the slot pitch differs from the unit's slot".into());
@@ -56,9 +56,6 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
     let half = unit.strip_width / 2;
 
     for s in &tile.slot {
-        let label = tile
-            .labels(&s.label)
-            .ok_or_else(|| format!("tile description: unknown label '{}'", s.label))?;
         let mut shapes = unit.shapes.clone();
         shapes.translate(-unit.slot.x0, -unit.slot.y0);
         if s.flipv {
@@ -71,20 +68,24 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
         out.extend(shapes);
 
         // a Metal1 stub from each strip's end to its net's bus
-        for &(t, xc) in &unit.terminals {
-            let mut x = xc - unit.slot.x0;
+        for t in &unit.terminals {
+            let mut x = t.x - unit.slot.x0;
             if s.flipv {
                 x = pw - x;
             }
             x += s.x;
-            let net = label.net(t);
-            let track = tile.track(s.row, net).ok_or_else(|| {
-                format!("tile description: row {} has no track for '{net}'", s.row)
+            let net = tile.slot_net(s, t.name).ok_or_else(|| {
+                format!("tile description: slot ({}, {}) has no net for {}", s.row, s.column, t.name)
             })?;
-            let stub = if s.fliph {
-                Rect::new(x - half, track.y - VIA_REACH, x + half, s.y)
-            } else {
+            let above = t.top != s.fliph;
+            let track = tile.track(s.row, net, above).ok_or_else(|| {
+                let side = if above { "above" } else { "below" };
+                format!("tile description: row {} has no track for '{net}' {side} it", s.row)
+            })?;
+            let stub = if above {
                 Rect::new(x - half, s.y + ph, x + half, track.y + VIA_REACH)
+            } else {
+                Rect::new(x - half, track.y - VIA_REACH, x + half, s.y)
             };
             out.rect("Metal1", stub);
             vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
@@ -442,7 +443,7 @@ mod tests {
         // slot's left edge, and the other way round when mirrored
         let (tech, t) = tile("ABAB", 0);
         let d = draw(&tech, &t).unwrap();
-        let da = t.track(0, "da").unwrap().y;
+        let da = t.track(0, "da", true).unwrap().y;
         let vias: Vec<i64> = rects(&d, "Via1")
             .iter()
             .filter(|r| r.y0 + 95 == da)

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::device::Terminal;
+use crate::device::{terminals, DeviceKind};
 use crate::tile::TileDescription;
 
 fn um(nm: i64) -> String {
@@ -8,13 +8,15 @@ fn um(nm: i64) -> String {
     format!("{}u", v)
 }
 
-/// The cell as a SPICE subcircuit, one kit device per slot in slot order.
-/// Dummies are repeated like every other unit; no instance carries m.
+/// The cell as a SPICE subcircuit, one kit device per slot in the slots'
+/// emit order, which is the order of every resistor chain. Dummies are
+/// repeated like every other unit; no instance carries m.
 pub fn spice(tile: &TileDescription) -> String {
+    let kind = tile.unit.kind();
     let ports: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
     let mut out = String::new();
     out.push_str(&format!(
-        "* {}: {} {} array of {}, pattern {}, written by victile array\n",
+        "* {}: {} {}-slot array of {}, pattern {}, written by victile array\n",
         tile.cell,
         tile.kind.name(),
         tile.slot.len(),
@@ -23,24 +25,30 @@ pub fn spice(tile: &TileDescription) -> String {
     ));
     out.push_str(&format!(".subckt {} {}\n", tile.cell, ports.join(" ")));
     let mut count: BTreeMap<&str, usize> = BTreeMap::new();
-    let mut slots: Vec<_> = tile.slot.iter().collect();
-    slots.sort_by_key(|s| (s.row, s.column));
-    for s in slots {
-        let label = tile.labels(&s.label).expect("validated label");
+    for s in &tile.slot {
         let n = count.entry(s.label.as_str()).or_insert(0);
         *n += 1;
+        let nets: Vec<&str> = terminals(kind)
+            .iter()
+            .map(|t| tile.slot_net(s, t).expect("a validated description"))
+            .collect();
+        let params = match kind {
+            DeviceKind::Mos => format!(
+                "w={} l={} ng={}",
+                um(tile.unit.w_nm),
+                um(tile.unit.l_nm),
+                tile.unit.ng
+            ),
+            DeviceKind::Resistor => format!("w={} l={} b=0", um(tile.unit.w_nm), um(tile.unit.l_nm)),
+        };
         out.push_str(&format!(
-            "X{}{} {} {} {} {} {} w={} l={} ng={}\n",
+            "X{}{} {} {} {} {}\n",
             s.label.to_uppercase(),
             n,
-            label.net(Terminal::D),
-            label.net(Terminal::G),
-            label.net(Terminal::S),
+            nets.join(" "),
             tile.body,
             tile.unit.device,
-            um(tile.unit.w_nm),
-            um(tile.unit.l_nm),
-            tile.unit.ng
+            params
         ));
     }
     out.push_str(&format!(".ends {}\n", tile.cell));

@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use serde::{Deserialize, Serialize};
 
-use crate::device::{MosParams, Terminal};
+use crate::device::{kind_of, terminals, UnitParams};
 use crate::geom::Rect;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -41,14 +41,16 @@ impl LabelNets {
     }
 
     /// The net of a terminal; a description without it fails validation.
-    pub fn net(&self, t: Terminal) -> &str {
-        self.nets.get(t.letter()).map(|s| s.as_str()).unwrap_or("")
+    pub fn net(&self, terminal: &str) -> &str {
+        self.nets.get(terminal).map(|s| s.as_str()).unwrap_or("")
     }
 }
 
 /// One slot: its row and column in the grid, its label, the lower-left
 /// corner of its slot box and its transform. `flipv` mirrors the unit about
 /// the slot's vertical centreline and `fliph` about its horizontal one.
+/// A unit of a resistor chain has nets of its own, which replace its
+/// label's.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Slot {
     pub row: usize,
@@ -58,6 +60,8 @@ pub struct Slot {
     pub y: i64,
     pub flipv: bool,
     pub fliph: bool,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub nets: Option<BTreeMap<String, String>>,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -71,11 +75,13 @@ pub struct Ring {
     pub implant: i64,
 }
 
-/// A Metal2 bus of one net serving the slots of one row.
+/// A Metal2 bus of one net serving the slots of one row from above or
+/// below.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Track {
     pub net: String,
     pub row: usize,
+    pub above: bool,
     pub y: i64,
     pub x0: i64,
     pub x1: i64,
@@ -109,7 +115,7 @@ pub struct TileDescription {
     pub kind: Kind,
     pub pattern: String,
     pub dummies: usize,
-    pub unit: MosParams,
+    pub unit: UnitParams,
     pub body: String,
     pub pitch_x: i64,
     pub pitch_y: i64,
@@ -144,8 +150,19 @@ impl TileDescription {
         self.label.iter().find(|l| l.name == name)
     }
 
-    pub fn track(&self, row: usize, net: &str) -> Option<&Track> {
-        self.track.iter().find(|t| t.row == row && t.net == net)
+    pub fn track(&self, row: usize, net: &str, above: bool) -> Option<&Track> {
+        self.track
+            .iter()
+            .find(|t| t.row == row && t.net == net && t.above == above)
+    }
+
+    /// The net of a slot's terminal: the slot's own, or else its label's.
+    pub fn slot_net<'a>(&'a self, s: &'a Slot, terminal: &str) -> Option<&'a str> {
+        if let Some(nets) = &s.nets {
+            return nets.get(terminal).map(|n| n.as_str());
+        }
+        let n = self.labels(&s.label)?.net(terminal);
+        if n.is_empty() { None } else { Some(n) }
     }
 
     pub fn rows(&self) -> usize {
@@ -157,39 +174,39 @@ impl TileDescription {
     }
 
     /// Every reference in the record resolves: each slot's label is listed,
-    /// each terminal of each slot has a track in its row, each port names a
-    /// net of the cell.
+    /// each terminal of each slot has a net and a track in its row, each
+    /// port names a net of the cell.
     pub fn validate(&self) -> Result<(), String> {
+        let kind = kind_of(&self.unit.device).ok_or_else(|| {
+            format!("tile description: unknown device '{}'", self.unit.device)
+        })?;
         let mut nets = BTreeSet::new();
-        nets.insert(self.body.as_str());
-        for l in &self.label {
-            for t in Terminal::ALL {
-                if l.net(t).is_empty() {
-                    return Err(format!(
-                        "tile description: label '{}' has no net for terminal {}",
-                        l.name,
-                        t.letter()
-                    ));
-                }
-                nets.insert(l.net(t));
-            }
-        }
+        nets.insert(self.body.clone());
         for s in &self.slot {
-            let l = self.labels(&s.label).ok_or_else(|| {
-                format!("tile description: slot ({}, {}) has unknown label '{}'", s.row, s.column, s.label)
-            })?;
-            for t in Terminal::ALL {
-                if self.track(s.row, l.net(t)).is_none() {
+            if self.labels(&s.label).is_none() {
+                return Err(format!(
+                    "tile description: slot ({}, {}) has unknown label '{}'",
+                    s.row, s.column, s.label
+                ));
+            }
+            for t in terminals(kind) {
+                let net = self.slot_net(s, t).ok_or_else(|| {
+                    format!(
+                        "tile description: slot ({}, {}) has no net for terminal {t}",
+                        s.row, s.column
+                    )
+                })?;
+                if !self.track.iter().any(|k| k.row == s.row && k.net == net) {
                     return Err(format!(
-                        "tile description: row {} has no track for net '{}'",
-                        s.row,
-                        l.net(t)
+                        "tile description: row {} has no track for net '{net}'",
+                        s.row
                     ));
                 }
+                nets.insert(net.to_string());
             }
         }
         for p in &self.ports {
-            if !nets.contains(p.net.as_str()) {
+            if !nets.contains(&p.net) {
                 return Err(format!("tile description: port '{}' is no net of the cell", p.net));
             }
         }
