@@ -18,8 +18,10 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
+    "PolyRes": (128, 0),
 }
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rhigh",)
 KINDS = ("common-centroid", "interdigitated")
 DUMMY = "dummy"
 
@@ -45,10 +47,12 @@ def need(table, key, kind, where):
 
 
 def read_tile(path):
+    if not Path(path).is_file():
+        raise CheckError(f"tile description {path}: no such file")
     try:
         text = Path(path).read_text()
-    except OSError as e:
-        raise CheckError(f"tile description {path}: {e.strerror}")
+    except (OSError, UnicodeDecodeError) as e:
+        raise CheckError(f"tile description {path}: {e}")
     try:
         tile = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
@@ -56,10 +60,10 @@ def read_tile(path):
 
     unit = need(tile, "unit", dict, "the description")
     device = need(unit, "device", str, "[unit]")
-    if device == "rhigh":
-        raise CheckError("device rhigh is not measured yet")
-    if device not in MOS_DEVICES:
-        raise CheckError(f"tile description: unknown device '{device}' (known: {', '.join(MOS_DEVICES)})")
+    if device not in MOS_DEVICES + RESISTORS:
+        known = ", ".join(MOS_DEVICES + RESISTORS)
+        raise CheckError(f"tile description: unknown device '{device}' (known: {known})")
+    terminals = ("a", "b") if device in RESISTORS else ("d", "g", "s")
     ng = need(unit, "ng", int, "[unit]")
     if ng < 1:
         raise CheckError("tile description: ng in [unit] is under 1")
@@ -77,7 +81,7 @@ def read_tile(path):
     for entry in need(tile, "label", list, "the description"):
         name = need(entry, "name", str, "a [[label]]")
         nets = need(entry, "nets", dict, f"label '{name}'")
-        for terminal in ("d", "g", "s"):
+        for terminal in terminals:
             need(nets, terminal, str, f"the nets of label '{name}'")
         labels[name] = nets
     units = {name: 0 for name in labels}
@@ -123,12 +127,15 @@ def extract(layout, cell):
     l2n.register(gate, "gate")
     l2n.register(diffusion, "diffusion")
 
+    # a resistor body is taken as a conductor between its heads, so that a
+    # whole chain is one net named by both of its ends
     stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-    for name in ["GatPoly"] + stack:
+    for name in ["GatPoly", "PolyRes"] + stack:
         l2n.connect(layer[name])
     l2n.connect(gate)
     l2n.connect(diffusion)
     l2n.connect(gate, layer["GatPoly"])
+    l2n.connect(layer["PolyRes"], layer["GatPoly"])
     l2n.connect(layer["GatPoly"], layer["Cont"])
     l2n.connect(diffusion, layer["Cont"])
     for lower, upper in zip(stack, stack[1:]):
@@ -140,7 +147,7 @@ def extract(layout, cell):
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise CheckError(f"GDS: no circuit extracted for '{cell.name}'")
-    return l2n, circuit, gate, diffusion, layer["Activ"]
+    return l2n, circuit, gate, diffusion, layer["Activ"], layer["PolyRes"]
 
 
 def nets_by_name(circuit):
@@ -182,8 +189,6 @@ def centroid(region):
         area2 += a
         mx += x
         my += y
-    if area2 == 0:
-        return None
     return Fraction(mx, 3 * area2), Fraction(my, 3 * area2)
 
 
@@ -213,11 +218,15 @@ def first_appearance(pattern, labels):
 def check(gds_path, tile_path):
     tile, labels, units = read_tile(tile_path)
     layout, cell = read_layout(gds_path, tile["cell"])
-    l2n, circuit, gate, diffusion, activ = extract(layout, cell)
+    l2n, circuit, gate, diffusion, activ, bodies = extract(layout, cell)
     nets = nets_by_name(circuit)
     pitch_x = tile["pitch_x"]
     pitch_y = tile["pitch_y"]
-    ng = tile["unit"]["ng"]
+    resistor = tile["unit"]["device"] in RESISTORS
+
+    # gates of MOS units on each label's gate net; bodies of resistor units
+    # on each label's chain
+    device, terminal, ng, noun = (bodies, "a", 1, "bodies") if resistor else (gate, "g", tile["unit"]["ng"], "gates")
     measured = [name for name in labels if name != DUMMY]
     if not measured:
         raise CheckError("tile description: no label other than the dummy")
@@ -228,23 +237,27 @@ def check(gds_path, tile_path):
 
     centres = {}
     for name in measured:
-        gate_net, gates = shapes_on(l2n, nets, labels[name]["g"], gate, name)
+        net_name = labels[name][terminal]
+        gate_net, gates = shapes_on(l2n, nets, net_name, device, name)
         count = gates.merged().count()
         if count == 0:
-            raise CheckError(f"label {name}: no gate on net '{labels[name]['g']}'")
-        print(f"gates_{name} = {count}")
+            raise CheckError(f"label {name}: no device on net '{net_name}'")
+        print(f"{noun}_{name} = {count}")
         if count != units[name] * ng:
-            failures.append(f"{name} has {count} gates on {labels[name]['g']}, the description places {units[name]} units of {ng}")
-        shared = [n for n in gate_net.name.split(",") if n != labels[name]["g"]]
+            failures.append(f"{name} has {count} {noun} on {net_name}, the description places {units[name]} units of {ng}")
+        own = {labels[name][t] for t in (("a", "b") if resistor else ("g",))}
+        shared = [n for n in gate_net.name.split(",") if n not in own]
         if shared:
-            failures.append(f"gate net {labels[name]['g']} is shorted to {', '.join(shared)}")
+            failures.append(f"net {net_name} is shorted to {', '.join(shared)}")
 
         x, y = centroid(gates)
         centres[name] = (x, y)
         print(f"centroid_{name}_x_um = {um(x)}")
         print(f"centroid_{name}_y_um = {um(y)}")
 
-        drain_net, drains = shapes_on(l2n, nets, labels[name]["d"], diffusion, name)
+        if resistor:
+            continue
+        _, drains = shapes_on(l2n, nets, labels[name]["d"], diffusion, name)
         left, right, undecided = orientation(gates, drains)
         print(f"orientation_{name} = {left} left, {right} right")
         if undecided:
@@ -281,33 +294,35 @@ def check(gds_path, tile_path):
             dy = centres[b][1] - centres[a][1]
             print(f"interdigit_{a}_{b}_dx_um = {um(dx)}")
             print(f"interdigit_{a}_{b}_dy_um = {um(dy)}")
-            for axis, error in (("x", abs(dx - pitch_x)), ("y", abs(dy))):
+            for axis, d, want in (("x", dx, pitch_x), ("y", dy, 0)):
+                error = abs(d - want)
                 if error > INTERDIGIT_TOLERANCE_NM and (worst is None or error > worst[0]):
-                    worst = (error, a, b, axis)
+                    worst = (error, a, b, axis, d, want)
         if worst:
-            error, a, b, axis = worst
-            want = f"{um(pitch_x)} um" if axis == "x" else "0 um"
-            failures.append(f"centroid of {b} is {um(error)} um off {want} from {a} in {axis}")
+            _, a, b, axis, d, want = worst
+            failures.append(f"centroid of {b} is {um(d)} um from {a} in {axis}, where {um(want)} um is wanted")
 
-    # the ring is whatever merged Activ holds no gate
-    ring = activ.merged().not_interacting(gate)
-    polygons = list(ring.each())
+    # the ring is the merged Activ that holds no gate, and any Activ with a
+    # hole, so that a ring merged into a device is still measured
+    merged = activ.merged()
+    polygons = list(merged.not_interacting(gate).each())
+    polygons += [p for p in merged.interacting(gate).each() if p.holes()]
+    every_device = bodies.merged() if resistor else gate.merged()
     if not polygons:
         raise CheckError(f"GDS: no ring Activ, where the description has a {tile['ring']['kind']} ring")
     holes = sum(p.holes() for p in polygons)
     print(f"ring_activ_polygons = {len(polygons)}")
     print(f"ring_holes = {holes}")
     if len(polygons) != 1 or holes != 1:
-        failures.append(f"the ring Activ is {len(polygons)} polygons with {holes} holes, not one closed frame")
+        failures.append(f"the ring Activ is no closed frame ({len(polygons)} polygons, {holes} holes)")
     else:
         opening = db.Polygon(list(polygons[0].each_point_hole(0)))
         box = opening.bbox()
         print(f"ring_opening_um = {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)}")
-        all_gates = gate.merged()
-        outside = all_gates.not_inside(db.Region(opening)).count()
-        print(f"ring_gates_inside = {all_gates.count() - outside} of {all_gates.count()}")
+        outside = every_device.not_inside(db.Region(opening)).count()
+        print(f"ring_{noun}_inside = {every_device.count() - outside} of {every_device.count()}")
         if outside:
-            failures.append(f"{outside} gates lie outside the ring opening")
+            failures.append(f"{outside} of {every_device.count()} {noun} lie outside the ring opening")
 
     return failures
 

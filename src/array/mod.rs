@@ -202,6 +202,28 @@ fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec
     out
 }
 
+/// Several rows make a common-centroid tile. One row does too where every
+/// label's mean column is the same, as in `ABBA`; otherwise it is
+/// interdigitated.
+pub fn default_kind(pattern: &[Vec<char>]) -> Kind {
+    if pattern.len() > 1 {
+        return Kind::CommonCentroid;
+    }
+    let mut columns: BTreeMap<char, (usize, usize)> = BTreeMap::new();
+    for (c, label) in pattern[0].iter().enumerate() {
+        let e = columns.entry(*label).or_insert((0, 0));
+        e.0 += c;
+        e.1 += 1;
+    }
+    let means: Vec<(usize, usize)> = columns.values().copied().collect();
+    let shared = means.iter().all(|&(sum, n)| sum * means[0].1 == means[0].0 * n);
+    if shared && means.len() > 1 {
+        Kind::CommonCentroid
+    } else {
+        Kind::Interdigitated
+    }
+}
+
 pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
     check_cell_name(&spec.cell)?;
     spec.unit.check(tech)?;
@@ -521,11 +543,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
 
     let outer = ring.inner.grow(RING_WIDTH + implant);
     debug_assert_eq!((outer.x0, outer.y0), (0, 0));
-    let kind = spec.kind.unwrap_or(if spec.pattern.len() > 1 {
-        Kind::CommonCentroid
-    } else {
-        Kind::Interdigitated
-    });
+    let kind = spec.kind.unwrap_or_else(|| default_kind(&spec.pattern));
     let pattern: Vec<String> = spec.pattern.iter().map(|r| r.iter().collect()).collect();
     let tile = TileDescription {
         cell: spec.cell.clone(),
@@ -677,6 +695,10 @@ mod tests {
     fn kind_follows_the_rows() {
         let t = tech();
         assert_eq!(compile(&t, &spec("ABAB", 0)).unwrap().kind, Kind::Interdigitated);
+        assert_eq!(compile(&t, &spec("ABBA", 0)).unwrap().kind, Kind::CommonCentroid);
+        assert_eq!(compile(&t, &spec("AABBBBAA", 0)).unwrap().kind, Kind::CommonCentroid);
+        assert_eq!(compile(&t, &spec("ABBAA", 0)).unwrap().kind, Kind::Interdigitated);
+        assert_eq!(compile(&t, &spec("AAAA", 0)).unwrap().kind, Kind::Interdigitated);
         let mut s = spec("AABB/AABB", 0);
         assert_eq!(compile(&t, &s).unwrap().kind, Kind::CommonCentroid);
         s.kind = Some(Kind::Interdigitated);
