@@ -32,9 +32,14 @@ test: views
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+TILES := inpair pmirror cmsense
+
 # own checks on the built cells
 checks: views
 	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
+	for cell in $(TILES); do \
+	  $(PYTHON_EXE) checks/centroid_ring.py $(BUILD)/$$cell.gds $(BUILD)/$$cell.tile.toml || exit 1; \
+	done
 
 signoff: views
 	$(SIGNOFF) run signoff/ota_fd.toml
