@@ -35,19 +35,19 @@ Findings
      - major
      - One axis of such an array is counted again at the array space of 0.29 µm with the floor rule, and a width that gives no cut is refused.
      - Unit tests of the Via1 counts at 0.285, 1.51, 1.60, 2.00 and 2.25 µm against the hand calculation, and at 0.29 µm, the least pad that holds a cut; signoff ``drc`` on the via-stack example.
-     - The unit tests exist and pass. The via-stack example is to be built: ``unbuilt:command:vias``.
+     - The unit tests exist and pass. The via-stack example from Metal1 to Metal3 at 2.0 µm passes signoff ``drc`` in ``make test``. ``victile vias`` also refuses a pad under a metal's least area.
    * - R4
      - The planted non-centroid pattern ``AABB/BBAA`` is common-centroid, and ``ABAB`` has its centroids one pitch apart, so no single bound passes ``ABAB`` and fails a real non-centroid tile.
      - major
      - The tile description states its kind, and each kind has its own bound. The planted pattern is ``AABB/AABB``.
      - A test that the compiler states the kind of ``ABAB``, ``AABB/AABB`` and an overridden kind; tests of the check on four patterns; the non-centroid fault.
-     - The kind test exists and passes. The check and its fault are to be built: ``unbuilt:check:centroid_ring``, ``unbuilt:fault:non_centroid``.
+     - The kind test, the own centroid and ring check with its tests on ``ABBA/BAAB``, ``AABB/AABB``, ``AABB/BBAA`` and ``ABAB``, and the non-centroid fault exist, and signoff's faults check reports the fault caught.
    * - R5
      - ``inpair`` and ``cmsense`` named both the README's examples and the OTA's sub-arrays, so two different cells would share one name in one build.
      - major
      - The OTA's sub-arrays are named ``ota_fd_<role>``, and the build fails when two tile descriptions write one cell name.
      - A test that builds the OTA and the examples into one folder; signoff LVS of both cells at their own sizes.
-     - To be built: ``unbuilt:command:ota``.
+     - ``victile cells`` builds a list of cells into one folder and refuses two different cells under one name, with a test. The OTA's cells are to be built: ``unbuilt:command:ota``.
    * - R6
      - The symmetric spiral's crossover runs at 56.3°, and the kit allows only 0°, 45° and 90° on every metal.
      - major
@@ -83,7 +83,7 @@ Findings
      - major
      - The compiler alternates each unit's mirror by that label's own occurrence within its row.
      - Compiler tests that count the mirrored and plain units of each label in ``ABAB`` and in every row of ``ABBA/BAAB`` with dummies, and a drawing test that puts the drain of a mirrored ``A`` on the left; the layout check's count of mirrored and plain units per label.
-     - The compiler and drawing tests exist and pass. The layout check is to be built: ``unbuilt:check:centroid_ring``.
+     - The compiler and drawing tests exist and pass. The own centroid check counts the gates of each label with the drain on their left and on their right from the layout, and a test of it fails a copy of ``ABAB`` redrawn with mirroring by column.
 
 Input common mode and tail headroom
 -----------------------------------

@@ -8,65 +8,82 @@ On a fresh machine these two commands do all the set-up.
 
 | command | does |
 |---|---|
-| `make` | builds the crate and every layout, netlist and LEF of the project into `build/` (for now the `inpair` example) |
-| `make test` | builds as `make` does, runs `cargo test`, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
+| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make signoff` (the sign-off run alone), `make bench` (the timing of `victile array`) and `make clean`.
+`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make bench` (the timing of `victile array`) and `make clean`.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | Rust toolchain (`cargo`, with `RUSTUP_HOME=/root/.rustup`) | the crate and its tests |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification's rows, on the kit's decks and models |
-| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, and the decks and models that `signoff` runs |
-| GNU make, patch | the flow |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
+| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain test, and the decks and models that `signoff` runs |
+| Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
+| ngspice | the resistor-chain test |
+| GNU make, patch | the flow and the fault patches |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA and its benches are not built yet.
 
-## victile array
+## victile
 
-`victile array` compiles an array of one unit device and writes four files beside the output stem given with `-o`. The cell is named after the stem's last component.
+| command | writes |
+|---|---|
+| `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
+| `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
+| `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first; two different cells under one name are refused and nothing is written |
+| `victile render --tile FILE -o PATH` | the GDS, SPICE and LEF of a tile description, as the tiler and netlister read it |
 
-```
-victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap -o build/inpair
-```
+Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete.
+
+### Arrays
 
 | argument | meaning |
 |---|---|
-| `--unit DEVICE:w=W,l=L[,ng=N]` | the unit device with SPICE suffixes; `sg13_lv_nmos` is the device built so far, and w is the total width over N fingers |
+| `--unit DEVICE:w=W,l=L[,ng=N]` | the unit with SPICE suffixes: `sg13_lv_nmos` or `sg13_lv_pmos` with w the total width over N fingers, or `rhigh` |
 | `--pattern ROWS` | rows separated by `/`, one capital letter per slot; each letter is a label |
-| `--dummies N` | N rings of dummy slots around the pattern (default 0) |
-| `--ring ptap` | the guard ring (default `ptap`) |
-| `--kind common-centroid\|interdigitated` | the tile's kind; by default a pattern of several rows is common-centroid and one row is interdigitated |
-| `-o PATH` | the output stem; its folder must exist |
-| `--kit ihp-sg13g2` | the process kit (the only one known) |
+| `--dummies N` | N rings of dummy MOS slots around the pattern, or N dummy resistors at each end of a resistor row (default 0) |
+| `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor row either |
+| `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-| file | contents |
-|---|---|
-| `NAME.tile.toml` | the tile description: unit, slots with labels and transforms, terminal nets per label, ring, Metal2 buses and Metal3 risers, ports |
-| `NAME.gds` | the layout, one cell |
-| `NAME.spice` | a subcircuit with one kit device per slot; dummies are repeated like every unit and no instance carries `m` |
-| `NAME.lef` | a CLASS BLOCK abstract with the ports as pins and Metal1 and Metal2 under obstructions |
+Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Within a row, each label's units are mirrored left to right in turn by their own occurrence, so every label has as many mirrored as plain units in every row. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
-Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The four files are written under temporary names and renamed only when all four are complete.
+| device | terminals | nets of label A | netlisted as |
+|---|---|---|---|
+| `sg13_lv_nmos`, `sg13_lv_pmos` | drain, gate, source | `da`, `ga`, `sa`, body on the ring net | `XA1 da ga sa vss sg13_lv_nmos w= l= ng=` |
+| `rhigh` | two heads | chain ends `a1` and `a2` | `XA1 a1 a_1 vdd rhigh w= l= b=0` |
 
-## Tile layout
-
-Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so rows meet in pairs on the sides away from their gate contacts, and each row faces its own group of Metal2 buses. Within a row, each label's units alternate left to right mirroring by their own occurrence, so every label has as many mirrored as unmirrored units in every row. Each net of a row has one Metal2 bus, reached from each terminal by a Metal1 stub and a Via1. The buses of one signal net are joined by a Metal3 riser with a Via2 on each, and the port is labelled on that riser. The ring net's buses run on to the ring's left and right sides and drop onto them with Via1. The ring is labelled on Metal1.
+The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn, and the netlister writes the chain in that order. A joint between two units uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. Resistor arrays are built in one row so far. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
 
 ## Cells
 
-| cell | unit | pattern | size | ports |
-|---|---|---|---|---|
-| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies, ptap ring | 10.34 µm × 20.88 µm | `da ga sa db gb sb vss` |
+The cell list `specs/cells.toml` holds the README's examples. The sizes are those that `make` printed.
 
-The size is the one that `make` printed. `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS (24 devices and 7 ports match) and the LEF check for `inpair`.
+| cell | unit | pattern | ring | size | ports |
+|---|---|---|---|---|---|
+| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 20.88 µm | `da ga sa db gb sb vss` |
+| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 20.88 µm | `da ga sa db gb sb vdd` |
+| `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 7.56 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
+| `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
+
+In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for `inpair`, `pmirror` and `cmsense`, and DRC and LEF for the via stack. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+
+## Own checks
+
+| check | what it measures |
+|---|---|
+| `checks/centroid_ring.py GDS TILE` | each label's centroid from the layout (the gates on the label's gate net, or the bodies of the label's resistor chain) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring |
+| `checks/one_net.py GDS NET` | every metal and via shape of a cell forms the one net of that name |
+
+A common-centroid tile is held to at most half a slot pitch between label centroids in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within half a grid step. The drain-side counts of a label may differ by one at most. The ring's Activ must merge into one polygon with one hole that holds every device. Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
+
+Two faults are planted by `signoff run` and must be caught by `make checks`: the `inpair` example compiled as `AABB/AABB`, and the guard ring drawn without its left side.
 
 ## Performance
 
-`make bench` runs the `inpair` command above 200 times and prints the mean time of one whole command, including the writing of the four files. On the 8-core development machine it printed `victile array (inpair): 4159 us per run, mean of 200 runs`, against a goal of 20 ms.
+`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, 200 times and prints the mean time of one whole command, including the writing of the four files. On the 8-core development machine it printed `victile array (inpair): 5195 us per run, mean of 200 runs`, against a goal of 20 ms.
 
 ## Documents
 
-The project's design review, with the test or run that covers each finding, and the description of the OTA with its port table are in `doc/`.
+The project's design review, with the test or run that covers each finding, the description of the OTA with its port table, and the study of the input common mode are in `doc/`.
