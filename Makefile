@@ -32,7 +32,7 @@ test: views
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-TILES := inpair pmirror cmsense
+TILES := inpair pmirror cmsense capmim
 
 # own checks on the built cells
 checks: views

@@ -19,9 +19,18 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
     "PolyRes": (128, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
 }
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rhigh",)
+CAPACITORS = ("cap_cmim",)
 KINDS = ("common-centroid", "interdigitated")
 DUMMY = "dummy"
 
@@ -60,10 +69,10 @@ def read_tile(path):
 
     unit = need(tile, "unit", dict, "the description")
     device = need(unit, "device", str, "[unit]")
-    if device not in MOS_DEVICES + RESISTORS:
-        known = ", ".join(MOS_DEVICES + RESISTORS)
+    if device not in MOS_DEVICES + RESISTORS + CAPACITORS:
+        known = ", ".join(MOS_DEVICES + RESISTORS + CAPACITORS)
         raise CheckError(f"tile description: unknown device '{device}' (known: {known})")
-    terminals = ("a", "b") if device in RESISTORS else ("d", "g", "s")
+    terminals = ("a", "b") if device in RESISTORS else ("t", "b") if device in CAPACITORS else ("d", "g", "s")
     ng = need(unit, "ng", int, "[unit]")
     if ng < 1:
         raise CheckError("tile description: ng in [unit] is under 1")
@@ -128,14 +137,17 @@ def extract(layout, cell):
     l2n.register(diffusion, "diffusion")
 
     # a resistor body is taken as a conductor between its heads, so that a
-    # whole chain is one net named by both of its ends
-    stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-    for name in ["GatPoly", "PolyRes"] + stack:
+    # whole chain is one net named by both of its ends; a MIM belongs to its
+    # top plate's net through its Vmim cuts
+    stack = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+    for name in ["GatPoly", "PolyRes", "MIM", "Vmim"] + stack:
         l2n.connect(layer[name])
     l2n.connect(gate)
     l2n.connect(diffusion)
     l2n.connect(gate, layer["GatPoly"])
     l2n.connect(layer["PolyRes"], layer["GatPoly"])
+    l2n.connect(layer["MIM"], layer["Vmim"])
+    l2n.connect(layer["Vmim"], layer["TopMetal1"])
     l2n.connect(layer["GatPoly"], layer["Cont"])
     l2n.connect(diffusion, layer["Cont"])
     for lower, upper in zip(stack, stack[1:]):
@@ -147,7 +159,7 @@ def extract(layout, cell):
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise CheckError(f"GDS: no circuit extracted for '{cell.name}'")
-    return l2n, circuit, gate, diffusion, layer["Activ"], layer["PolyRes"]
+    return l2n, circuit, gate, diffusion, layer["Activ"], layer["PolyRes"], layer["MIM"]
 
 
 def nets_by_name(circuit):
@@ -218,15 +230,21 @@ def first_appearance(pattern, labels):
 def check(gds_path, tile_path):
     tile, labels, units = read_tile(tile_path)
     layout, cell = read_layout(gds_path, tile["cell"])
-    l2n, circuit, gate, diffusion, activ, bodies = extract(layout, cell)
+    l2n, circuit, gate, diffusion, activ, bodies, mims = extract(layout, cell)
     nets = nets_by_name(circuit)
     pitch_x = tile["pitch_x"]
     pitch_y = tile["pitch_y"]
     resistor = tile["unit"]["device"] in RESISTORS
+    capacitor = tile["unit"]["device"] in CAPACITORS
 
-    # gates of MOS units on each label's gate net; bodies of resistor units
-    # on each label's chain
-    device, terminal, ng, noun = (bodies, "a", 1, "bodies") if resistor else (gate, "g", tile["unit"]["ng"], "gates")
+    # gates of MOS units on each label's gate net, bodies of resistor units
+    # on each label's chain, MIMs on each label's top plate
+    if resistor:
+        device, terminal, ng, noun = bodies, "a", 1, "bodies"
+    elif capacitor:
+        device, terminal, ng, noun = mims, "t", 1, "mims"
+    else:
+        device, terminal, ng, noun = gate, "g", tile["unit"]["ng"], "gates"
     measured = [name for name in labels if name != DUMMY]
     if not measured:
         raise CheckError("tile description: no label other than the dummy")
@@ -245,7 +263,7 @@ def check(gds_path, tile_path):
         print(f"{noun}_{name} = {count}")
         if count != units[name] * ng:
             failures.append(f"{name} has {count} {noun} on {net_name}, the description places {units[name]} units of {ng}")
-        own = {labels[name][t] for t in (("a", "b") if resistor else ("g",))}
+        own = {labels[name][t] for t in (("a", "b") if resistor else (terminal,))}
         shared = [n for n in gate_net.name.split(",") if n not in own]
         if shared:
             failures.append(f"net {net_name} is shorted to {', '.join(shared)}")
@@ -255,7 +273,7 @@ def check(gds_path, tile_path):
         print(f"centroid_{name}_x_um = {um(x)}")
         print(f"centroid_{name}_y_um = {um(y)}")
 
-        if resistor:
+        if resistor or capacitor:
             continue
         _, drains = shapes_on(l2n, nets, labels[name]["d"], diffusion, name)
         left, right, undecided = orientation(gates, drains)
@@ -307,7 +325,7 @@ def check(gds_path, tile_path):
     merged = activ.merged()
     polygons = list(merged.not_interacting(gate).each())
     polygons += [p for p in merged.interacting(gate).each() if p.holes()]
-    every_device = bodies.merged() if resistor else gate.merged()
+    every_device = device.merged()
     if not polygons:
         raise CheckError(f"GDS: no ring Activ, where the description has a {tile['ring']['kind']} ring")
     holes = sum(p.holes() for p in polygons)

@@ -174,6 +174,16 @@ class Verdicts(unittest.TestCase):
         gds, tile = compile_cell("raabb", "AABB", "--ring", "ntap", "--kind", "common-centroid", unit=unit)
         self.assertVerdict(gds, tile, 1, "centroids of A and B are 2.6400 um apart in x")
 
+    def test_mim_units_are_measured_by_their_dielectric(self):
+        unit = "cap_cmim:w=5u,l=5u"
+        gds, tile = compile_cell("cabab", "ABAB", unit=unit)
+        values = self.assertVerdict(gds, tile, 0)
+        self.assertEqual(values["mims_A"], "2")
+        # the unit pitch is 5 um of MIM and 1.8 um beside it
+        self.assertEqual(values["interdigit_A_B_dx_um"], "6.8000")
+        gds, tile = compile_cell("caabb", "AABB", "--kind", "common-centroid", unit=unit)
+        self.assertVerdict(gds, tile, 1, "centroids of A and B are 13.6000 um apart in x")
+
     def test_hand_calculation_of_abab(self):
         # ABAB, no dummies, w = 2 um, l = 0.5 um, one finger.
         # From the description: A sits in slots 0 and 2 at x = 1000 and 3780 nm,

@@ -133,3 +133,37 @@ fn render_draws_the_same_cell_from_its_description() {
     assert!(!dir.join("garbled.gds").exists() && !dir.join("none.gds").exists());
     fs::remove_dir_all(&dir).unwrap();
 }
+
+#[test]
+fn via_stack_is_written_and_bad_input_refused() {
+    let dir = folder("vias");
+    let (code, stdout, stderr) = victile(&dir, &["vias", "--from", "Metal1", "--to", "Metal3", "--w", "2.0", "-o", "stack"]);
+    assert_eq!(code, 0, "{stderr}");
+    assert!(stdout.starts_with("stack: Metal1 to Metal3"), "{stdout}");
+    for ext in ["gds", "spice", "lef"] {
+        assert!(dir.join(format!("stack.{ext}")).is_file(), "{ext}");
+    }
+    fs::remove_dir_all(&dir).unwrap();
+
+    let vias = |from: &str, to: &str, w: &str| -> Vec<String> {
+        ["vias", "--from", from, "--to", to, "--w", w, "-o", "stack"].iter().map(|s| s.to_string()).collect()
+    };
+    refused("vias-metal", &vias("nokit_metal", "Metal3", "2.0"), "--from", "unknown metal 'nokit_metal'");
+    refused("vias-order", &vias("Metal3", "Metal1", "2.0"), "--to", "Metal1 is not above Metal3");
+    refused("vias-cut", &vias("Metal1", "Metal2", "0.285"), "--w", "under the least area");
+    refused("vias-grid", &vias("Metal1", "Metal2", "2.001"), "--w", "grid");
+}
+
+#[test]
+fn a_cell_list_with_one_name_twice_writes_nothing() {
+    let dir = folder("list");
+    let list = "[[array]]\nname = \"pair\"\nunit = \"sg13_lv_nmos:w=2u,l=0.5u\"\npattern = \"AB\"\nring = \"ptap\"\n";
+    let twice = format!("{list}{}", list.replace("w=2u", "w=3u"));
+    fs::write(dir.join("cells.toml"), twice).unwrap();
+    let (code, _, stderr) = victile(&dir, &["cells", "--list", "cells.toml", "-o", "."]);
+    assert_ne!(code, 0);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("'pair' is written by two different cells"), "{stderr}");
+    assert_eq!(fs::read_dir(&dir).unwrap().count(), 1);
+    fs::remove_dir_all(&dir).unwrap();
+}

@@ -254,7 +254,10 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             ));
         }
     }
-    if device == DeviceKind::Resistor && spec.pattern.len() > 1 {
+    if device == DeviceKind::Capacitor && spec.dummies > 0 {
+        return Err("--dummies: cap_cmim arrays take no dummies".into());
+    }
+    if device != DeviceKind::Mos && spec.pattern.len() > 1 {
         return Err(format!(
             "--pattern: {} arrays are built in one row so far",
             spec.unit.device
@@ -277,6 +280,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             let nets: Vec<String> = match device {
                 DeviceKind::Mos => vec![format!("d{n}"), format!("g{n}"), format!("s{n}")],
                 DeviceKind::Resistor => vec![format!("{n}1"), format!("{n}2")],
+                DeviceKind::Capacitor => vec![format!("t{n}"), format!("b{n}")],
             };
             label_nets(&c.to_string(), &nets)
         })
@@ -300,7 +304,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let d = spec.dummies;
     let (rows, columns, dummy_rows) = match device {
         DeviceKind::Mos => (spec.pattern.len() + 2 * d, spec.pattern[0].len() + 2 * d, d),
-        DeviceKind::Resistor => (1, spec.pattern[0].len() + 2 * d, 0),
+        DeviceKind::Resistor | DeviceKind::Capacitor => (1, spec.pattern[0].len() + 2 * d, 0),
     };
     let grid: Vec<Vec<String>> = (0..rows)
         .map(|r| {

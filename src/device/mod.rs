@@ -3,28 +3,34 @@ use serde::{Deserialize, Serialize};
 use crate::geom::{Rect, Shapes, GRID_NM};
 use crate::tech::Tech;
 
-pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "rhigh"];
+pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"];
+
+/// The least side of a MIM unit that holds both plates' connections.
+pub const MIM_LEAST_SIDE: i64 = 3000;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum DeviceKind {
     Mos,
     Resistor,
+    Capacitor,
 }
 
 pub fn kind_of(device: &str) -> Option<DeviceKind> {
     match device {
         "sg13_lv_nmos" | "sg13_lv_pmos" => Some(DeviceKind::Mos),
         "rhigh" => Some(DeviceKind::Resistor),
+        "cap_cmim" => Some(DeviceKind::Capacitor),
         _ => None,
     }
 }
 
 /// The terminals of a device's unit: drain, gate and source of a MOS, the
-/// two heads of a resistor.
+/// two heads of a resistor, the top and bottom plates of a MIM capacitor.
 pub fn terminals(kind: DeviceKind) -> &'static [&'static str] {
     match kind {
         DeviceKind::Mos => &["d", "g", "s"],
         DeviceKind::Resistor => &["a", "b"],
+        DeviceKind::Capacitor => &["t", "b"],
     }
 }
 
@@ -62,7 +68,7 @@ impl UnitParams {
         if self.ng < 1 {
             return Err("--unit: ng must be at least 1".into());
         }
-        if self.kind() == DeviceKind::Resistor {
+        if self.kind() != DeviceKind::Mos {
             if self.ng != 1 {
                 return Err(format!("--unit: {} takes no ng", self.device));
             }
@@ -75,6 +81,31 @@ impl UnitParams {
                     self.device
                 ));
             }
+        }
+        if self.kind() == DeviceKind::Capacitor {
+            if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
+                return Err(format!(
+                    "--unit: l={}u is outside the kit's range {} to {} um for {}",
+                    um(self.l_nm),
+                    um(limits.min_l),
+                    um(limits.max_l),
+                    self.device
+                ));
+            }
+            if self.w_nm < MIM_LEAST_SIDE || self.l_nm < MIM_LEAST_SIDE {
+                return Err(format!(
+                    "--unit: a cap_cmim unit under {} um a side is not built",
+                    um(MIM_LEAST_SIDE)
+                ));
+            }
+            let most = tech.rule("MIM.g") as i128;
+            if self.w_nm as i128 * self.l_nm as i128 > most {
+                return Err(format!(
+                    "--unit: w x l is over the {} um2 of one MIM device (MIM.g)",
+                    most as f64 / 1e6
+                ));
+            }
+            return Ok(());
         }
         if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
             return Err(format!(
@@ -144,6 +175,91 @@ pub fn unit(tech: &Tech, p: &UnitParams) -> Unit {
     match p.kind() {
         DeviceKind::Mos => mos_unit(tech, p),
         DeviceKind::Resistor => rhigh_unit(tech, p),
+        DeviceKind::Capacitor => mim_unit(tech, p),
+    }
+}
+
+/// Cuts of `size` at `space` along a side from `from` to `to`, centred and
+/// at least `inset` inside both ends.
+fn cut_row(from: i64, to: i64, size: i64, space: i64, inset: i64) -> Vec<i64> {
+    let n = ((to - from - 2 * inset + space) / (size + space)).max(1);
+    let span = n * size + (n - 1) * space;
+    let first = from + ((to - from - span) / 2).div_euclid(GRID_NM) * GRID_NM;
+    (0..n).map(|i| first + i * (size + space)).collect()
+}
+
+/// A MIM capacitor of w by l between a Metal5 bottom plate and a TopMetal1
+/// top plate, with Vmim cuts over the MIM. Both plates are brought down to
+/// Metal1 strips that run to the top of the slot: the bottom plate through
+/// a Metal5 tab on the left, the top plate through a TopMetal1 strip and a
+/// TopVia1 onto a Metal5 island on the right, each over a via stack.
+pub fn mim_unit(tech: &Tech, p: &UnitParams) -> Unit {
+    let w = p.w_nm;
+    let l = p.l_nm;
+    let plate = tech.rule("MIM.c");
+    let cut = tech.rule("TV1.a");
+    let strip_tm1 = tech.rule("TM1.a");
+    // the island sits 0.5 um from the bottom plate, over twice M5.e
+    let island_space = 500;
+    let m1_end = tech.rule("M1.c1");
+    let c = tech.rule("Cnt.a");
+
+    let mut s = Shapes::new();
+    s.rect("MIM", Rect::new(0, 0, w, l));
+    s.rect("Metal5", Rect::new(-plate, -plate, w + plate, l + plate));
+    s.rect("TopMetal1", Rect::new(0, 0, w, l));
+
+    // Vmim cuts at twice their size apart, the kit's cmim pitch, and TopMetal1's
+    // enclosure of TopVia1 inside the MIM
+    let inset = tech.rule("TV1.d");
+    for x in cut_row(0, w, cut, 2 * cut, inset) {
+        for y in cut_row(0, l, cut, 2 * cut, inset) {
+            s.rect("Vmim", Rect::new(x, y, x + cut, y + cut));
+        }
+    }
+
+    let pad = 700;
+    let tab = 1000;
+    let tab_x = -plate + tab / 2;
+    let tab_y = l + plate + tab / 2;
+    s.rect("Metal5", Rect::new(-plate, l + plate, -plate + tab, l + plate + tab));
+
+    let island_y0 = l + plate + island_space;
+    let island_x = w - strip_tm1 / 2;
+    let island_y = island_y0 + strip_tm1 / 2;
+    s.rect("Metal5", Rect::new(w - strip_tm1, island_y0, w, island_y0 + strip_tm1));
+    s.rect("TopMetal1", Rect::new(w - strip_tm1, l, w, island_y0 + strip_tm1));
+    s.rect("TopVia1", Rect::new(island_x - cut / 2, island_y - cut / 2, island_x + cut / 2, island_y + cut / 2));
+
+    let top = island_y0 + strip_tm1 + plate / 2;
+    let strip = c + 2 * m1_end;
+    for (x, y) in [(tab_x, tab_y), (island_x, island_y)] {
+        for m in 0..4 {
+            let metal = &tech.metals[m];
+            s.rect(&metal.name, Rect::centred(x, y, pad, pad));
+            let via = metal.via.clone().expect("a via above Metal1 to Metal4");
+            for r in crate::prim::via_array(tech, m, crate::geom::Point::new(x, y), pad)
+                .expect("a 0.70 um pad holds cuts")
+            {
+                s.rect(&via, r);
+            }
+        }
+        s.rect("Metal1", Rect::new(x - strip / 2, y, x + strip / 2, top));
+    }
+
+    // TopMetal1 plates of neighbours need TM1.b and Metal5 plates wide-line
+    // space, which half of M5.f beyond the bottom plate gives
+    let half_x = (tech.rule("M5.f") / 2).max((tech.rule("TM1.b") - 2 * plate + 1) / 2);
+    let half_x = plate + grid_up(half_x);
+    let slot = Rect::new(-half_x, -half_x, w + half_x, top);
+    Unit {
+        slot,
+        shapes: s,
+        terminals: vec![
+            UnitTerminal { name: "b", x: tab_x, top: true },
+            UnitTerminal { name: "t", x: island_x, top: true },
+        ],
+        strip_width: strip,
     }
 }
 

@@ -316,7 +316,8 @@ pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
     let mut obs = Vec::new();
     let mut metals: Vec<&str> = Vec::new();
     for shape in &d.shapes.items {
-        if shape.layer.starts_with("Metal") && !shape.layer.contains('.') && !metals.contains(&shape.layer.as_str()) {
+        let metal = shape.layer.starts_with("Metal") || shape.layer.starts_with("TopMetal");
+        if metal && !shape.layer.contains('.') && !metals.contains(&shape.layer.as_str()) {
             metals.push(&shape.layer);
         }
     }

@@ -40,13 +40,16 @@ pub fn spice(tile: &TileDescription) -> String {
                 tile.unit.ng
             ),
             DeviceKind::Resistor => format!("w={} l={} b=0", um(tile.unit.w_nm), um(tile.unit.l_nm)),
+            DeviceKind::Capacitor => format!("w={} l={}", um(tile.unit.w_nm), um(tile.unit.l_nm)),
         };
+        // a MIM capacitor has no body terminal
+        let body = if kind == DeviceKind::Capacitor { String::new() } else { format!(" {}", tile.body) };
         out.push_str(&format!(
-            "X{}{} {} {} {} {}\n",
+            "X{}{} {}{} {} {}\n",
             s.label.to_uppercase(),
             n,
             nets.join(" "),
-            tile.body,
+            body,
             tile.unit.device,
             params
         ));

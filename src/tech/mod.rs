@@ -165,7 +165,7 @@ impl Tech {
 fn is_area_rule(name: &str) -> bool {
     matches!(
         name,
-        "Act.d" | "Gat.e" | "pSD.k" | "M1.d" | "M2.d" | "M3.d" | "M4.d" | "M5.d"
+        "Act.d" | "Gat.e" | "pSD.k" | "M1.d" | "M2.d" | "M3.d" | "M4.d" | "M5.d" | "MIM.f" | "MIM.g"
     )
 }
 
