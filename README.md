@@ -19,9 +19,9 @@ On a fresh machine these two commands do all the set-up.
 |---|---|
 | Rust toolchain (`cargo`, with `RUSTUP_HOME=/root/.rustup`) | the crate and its tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
-| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain test, and the decks and models that `signoff` runs |
+| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
-| ngspice | the resistor-chain test |
+| ngspice | the resistor-chain and MIM capacitance tests |
 | GNU make, patch | the flow and the fault patches |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA and its benches are not built yet.
@@ -41,10 +41,10 @@ Bad input gets a one-line error that names the argument, a non-zero exit, and no
 
 | argument | meaning |
 |---|---|
-| `--unit DEVICE:w=W,l=L[,ng=N]` | the unit with SPICE suffixes: `sg13_lv_nmos` or `sg13_lv_pmos` with w the total width over N fingers, or `rhigh` |
+| `--unit DEVICE:w=W,l=L[,ng=N]` | the unit with SPICE suffixes: `sg13_lv_nmos` or `sg13_lv_pmos` with w the total width over N fingers, `rhigh`, or `cap_cmim` of at least 3 µm a side |
 | `--pattern ROWS` | rows separated by `/`, one capital letter per slot; each letter is a label |
-| `--dummies N` | N rings of dummy MOS slots around the pattern, or N dummy resistors at each end of a resistor row (default 0) |
-| `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor row either |
+| `--dummies N` | N rings of dummy MOS slots around the pattern, or N dummy resistors at each end of a resistor row (default 0); a MIM array takes none |
+| `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
 Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Within a row, each label's units are mirrored left to right in turn by their own occurrence, so every label has as many mirrored as plain units in every row. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
@@ -53,8 +53,9 @@ Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bo
 |---|---|---|---|
 | `sg13_lv_nmos`, `sg13_lv_pmos` | drain, gate, source | `da`, `ga`, `sa`, body on the ring net | `XA1 da ga sa vss sg13_lv_nmos w= l= ng=` |
 | `rhigh` | two heads | chain ends `a1` and `a2` | `XA1 a1 a_1 vdd rhigh w= l= b=0` |
+| `cap_cmim` | top plate, bottom plate | `ta`, `ba` | `XA1 ta ba cap_cmim w= l=` |
 
-The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn, and the netlister writes the chain in that order. A joint between two units uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. Resistor arrays are built in one row so far. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
+The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn, and the netlister writes the chain in that order. A joint between two units uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. The units of one MIM label are joined in parallel. A MIM unit is a Metal5 bottom plate, the MIM with its Vmim cuts and a TopMetal1 top plate; the bottom plate reaches Metal1 through a Metal5 tab and the top plate through a TopMetal1 strip and a TopVia1 onto a Metal5 island, each over a stack of Via4 to Via1. Resistor and MIM arrays are built in one row so far. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
 
 ## Cells
 
@@ -65,15 +66,16 @@ The cell list `specs/cells.toml` holds the README's examples. The sizes are thos
 | `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 20.88 µm | `da ga sa db gb sb vss` |
 | `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 20.88 µm | `da ga sa db gb sb vdd` |
 | `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 7.56 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
+| `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 
-In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for `inpair`, `pmirror` and `cmsense`, and DRC and LEF for the via stack. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for `inpair`, `pmirror`, `cmsense` and `capmim`, and DRC and LEF for the via stack. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
 
 ## Own checks
 
 | check | what it measures |
 |---|---|
-| `checks/centroid_ring.py GDS TILE` | each label's centroid from the layout (the gates on the label's gate net, or the bodies of the label's resistor chain) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring |
+| `checks/centroid_ring.py GDS TILE` | each label's centroid from the layout (the gates on the label's gate net, the bodies of the label's resistor chain, or the MIMs on the label's top plate) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring |
 | `checks/one_net.py GDS NET` | every metal and via shape of a cell forms the one net of that name |
 
 A common-centroid tile is held to at most half a slot pitch between label centroids in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within half a grid step. The drain-side counts of a label may differ by one at most. The ring's Activ must merge into one polygon with one hole that holds every device. Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
