@@ -5,5 +5,6 @@ pub mod geom;
 pub mod io;
 pub mod netlist;
 pub mod prim;
+pub mod sizing;
 pub mod tech;
 pub mod tile;
