@@ -6,7 +6,7 @@ BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
 
-.PHONY: all views test checks signoff bench clean
+.PHONY: all views test checks signoff bench tables clean
 
 all: views
 
@@ -50,6 +50,10 @@ bench: $(VICTILE) | $(BUILD)
 	for i in $$(seq $$runs); do $(VICTILE) $(INPAIR) -o $(BUILD)/bench/inpair >/dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
 	echo "victile array (inpair): $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+
+# the gm/ID tables are committed; this remakes them from their decks
+tables:
+	python3 tables/sweep.py --jobs 4
 
 clean:
 	rm -rf $(BUILD)

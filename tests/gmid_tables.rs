@@ -1,0 +1,66 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use victile::sizing::tables::Table;
+
+fn ngspice_op(device: &str, vgs: f64, vds: f64, l_um: f64) -> (f64, f64) {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
+    let kit = PathBuf::from(&root).join("ihp-sg13g2/libs.tech/ngspice");
+    let dir = std::env::temp_dir().join(format!("victile-gmid-{}-{device}", std::process::id()));
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    fs::copy(kit.join(".spiceinit"), dir.join(".spiceinit")).expect("the kit's .spiceinit");
+    let deck = format!(
+        "one device at one point\n.lib {} mos_tt\n.temp 27\n\
+         Vd d 0 dc {vds}\nVg g 0 dc {vgs}\nXm d g 0 0 {device} w=5u l={l_um}u ng=1\n\
+         .control\nset num_threads=1\nop\nprint -i(Vd) @n.xm.n{device}[gm]\n.endc\n.end\n",
+        kit.join("models/cornerMOSlv.lib").display()
+    );
+    fs::write(dir.join("op.cir"), deck).unwrap();
+    let out = Command::new("ngspice")
+        .args(["-b", "op.cir"])
+        .current_dir(&dir)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&out.stdout).to_string();
+    let value = |prefix: &str| -> f64 {
+        text.lines()
+            .find_map(|l| l.trim().strip_prefix(prefix))
+            .unwrap_or_else(|| panic!("ngspice printed no '{prefix}':\n{text}"))
+            .trim()
+            .parse()
+            .expect("a number")
+    };
+    let id = value("-i(vd) = ");
+    let gm = value(&format!("@n.xm.n{device}[gm] = "));
+    fs::remove_dir_all(&dir).unwrap();
+    (id, gm)
+}
+
+// the table's bias for gm/ID = 15 at L = 0.5 um and VDS = 0.6 V, simulated
+// afresh: the current per width and gm/ID must agree within 3 %, which
+// catches a factor of 2 or a figure taken from the wrong column
+#[test]
+fn a_table_point_against_a_fresh_ngspice_run() {
+    let table = Table::load(Path::new("tables/sg13_lv_nmos_tt.csv")).unwrap();
+    let p = table.by_gm_id(15.0, 0.5, 0.6, 0.0).unwrap();
+    let (id, gm) = ngspice_op("sg13_lv_nmos", p.vgs, 0.6, 0.5);
+    let id_w = id * 1e6 / 5.0;
+    println!("table: VGS {:.4} V, ID/W {:.4} uA/um; ngspice: ID/W {:.4} uA/um, gm/ID {:.3}", p.vgs, p.id_w_ua_um, id_w, gm / id);
+    assert!((id_w / p.id_w_ua_um - 1.0).abs() < 0.03, "ID/W {id_w} against {}", p.id_w_ua_um);
+    assert!((gm / id / 15.0 - 1.0).abs() < 0.03, "gm/ID {}", gm / id);
+}
+
+#[test]
+fn every_committed_table_reads() {
+    for device in ["sg13_lv_nmos", "sg13_lv_pmos"] {
+        for corner in ["tt", "ss", "ff"] {
+            let t = Table::load(Path::new(&format!("tables/{device}_{corner}.csv"))).unwrap();
+            let p = t.by_gm_id(15.0, 2.0, 0.3, 0.0).unwrap();
+            assert!(p.gm_gds > 10.0 && p.id_w_ua_um > 0.0, "{device} {corner}: {p:?}");
+        }
+    }
+}
