@@ -4,6 +4,7 @@ pub mod device;
 pub mod geom;
 pub mod io;
 pub mod netlist;
+pub mod ota;
 pub mod prim;
 pub mod sizing;
 pub mod tech;
