@@ -62,6 +62,22 @@ fn bracket(axis: &[f64], x: f64) -> Option<(usize, usize, f64)> {
     Some((i, i + 1, t))
 }
 
+/// Linear interpolation that leaves out an end of no weight, so that a grid
+/// point is found even where the neighbouring line does not reach it.
+fn blend(
+    t: f64,
+    low: impl Fn() -> Result<Point, String>,
+    high: impl Fn() -> Result<Point, String>,
+) -> Result<Point, String> {
+    if t <= 1e-12 {
+        low()
+    } else if t >= 1.0 - 1e-12 {
+        high()
+    } else {
+        Ok(Point::mix(&low()?, &high()?, t))
+    }
+}
+
 impl Table {
     pub fn load(path: &Path) -> Result<Table, String> {
         let text = fs::read_to_string(path)
@@ -167,6 +183,41 @@ impl Table {
         None
     }
 
+    /// The point on one grid line that carries `id_w` of current per width,
+    /// which rises with VGS.
+    fn on_line_by_current(&self, l: usize, vsb: usize, vds: usize, id_w: f64) -> Option<Point> {
+        for k in 0..self.vgss.len().saturating_sub(1) {
+            let a = self.point(l, vsb, vds, k);
+            let b = self.point(l, vsb, vds, k + 1);
+            if a.id_w_ua_um <= id_w && b.id_w_ua_um >= id_w && a.id_w_ua_um != b.id_w_ua_um {
+                let t = (id_w - a.id_w_ua_um) / (b.id_w_ua_um - a.id_w_ua_um);
+                let mut p = Point::mix(a, b, t);
+                p.id_w_ua_um = id_w;
+                return Some(p);
+            }
+        }
+        None
+    }
+
+    /// Every figure of a device of length `l_um` that carries `id_w` uA per
+    /// um of width at `vds` and `vsb`, as a mirror sets it.
+    pub fn by_current(&self, id_w: f64, l_um: f64, vds: f64, vsb: f64) -> Result<Point, String> {
+        let (l0, l1, tl) = bracket(&self.lengths, l_um).ok_or_else(|| self.range_error("L", l_um, &self.lengths))?;
+        let (s0, s1, ts) = bracket(&self.vsbs, vsb).ok_or_else(|| self.range_error("VSB", vsb, &self.vsbs))?;
+        let (d0, d1, td) = bracket(&self.vdss, vds).ok_or_else(|| self.range_error("VDS", vds, &self.vdss))?;
+        let line = |l: usize, s: usize, d: usize| -> Result<Point, String> {
+            self.on_line_by_current(l, s, d, id_w).ok_or_else(|| {
+                format!(
+                    "{}: {id_w} uA/um is not reached at L = {} um, VSB = {} V, VDS = {} V",
+                    self.name, self.lengths[l], self.vsbs[s], self.vdss[d]
+                )
+            })
+        };
+        let along_vds = |l: usize, s: usize| blend(td, || line(l, s, d0), || line(l, s, d1));
+        let along_vsb = |l: usize| blend(ts, || along_vds(l, s0), || along_vds(l, s1));
+        blend(tl, || along_vsb(l0), || along_vsb(l1))
+    }
+
     fn range_error(&self, what: &str, x: f64, axis: &[f64]) -> String {
         format!(
             "{}: {what} = {x} is outside {} to {}",
@@ -190,13 +241,9 @@ impl Table {
                 )
             })
         };
-        let along_vds = |l: usize, s: usize| -> Result<Point, String> {
-            Ok(Point::mix(&line(l, s, d0)?, &line(l, s, d1)?, td))
-        };
-        let along_vsb = |l: usize| -> Result<Point, String> {
-            Ok(Point::mix(&along_vds(l, s0)?, &along_vds(l, s1)?, ts))
-        };
-        Ok(Point::mix(&along_vsb(l0)?, &along_vsb(l1)?, tl))
+        let along_vds = |l: usize, s: usize| blend(td, || line(l, s, d0), || line(l, s, d1));
+        let along_vsb = |l: usize| blend(ts, || along_vds(l, s0), || along_vds(l, s1));
+        blend(tl, || along_vsb(l0), || along_vsb(l1))
     }
 
     /// Every figure at a given VGS, interpolated the same way.
@@ -263,6 +310,17 @@ l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um
         let q = small().by_gm_id(16.0, 1.5, 0.2, 0.0).unwrap();
         assert!((q.vgs - 0.39).abs() < 1e-12, "{q:?}");
         assert!((q.id_w_ua_um - 2.05).abs() < 1e-12, "{q:?}");
+    }
+
+    #[test]
+    fn by_current_by_hand() {
+        // L = 1 um, VDS = 0.6 V: 10 uA/um lies halfway between VGS 0.4 (6)
+        // and 0.5 (14), where gm/ID is 15 and 10
+        let p = small().by_current(10.0, 1.0, 0.6, 0.0).unwrap();
+        assert!((p.vgs - 0.45).abs() < 1e-12, "{p:?}");
+        assert!((p.gm_id - 12.5).abs() < 1e-12, "{p:?}");
+        assert!(small().by_current(20.0, 1.0, 0.6, 0.0).unwrap_err().contains("is not reached"));
+        assert!(small().by_current(0.5, 1.0, 0.6, 0.0).is_err());
     }
 
     #[test]
