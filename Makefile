@@ -1,3 +1,4 @@
+SHELL := bash
 CARGO ?= cargo
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
@@ -18,7 +19,7 @@ $(BUILD):
 
 views: $(BUILD)/cells.done
 
-$(BUILD)/cells.done: $(VICTILE) specs/cells.toml | $(BUILD)
+$(BUILD)/cells.done: $(VICTILE) specs/cells.toml specs/ota_fd.toml $(wildcard tables/*.csv) | $(BUILD)
 	$(VICTILE) cells --list specs/cells.toml -o $(BUILD)
 	touch $@
 
@@ -32,13 +33,12 @@ test: views
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-TILES := inpair pmirror cmsense capmim
-
 # own checks on the built cells
 checks: views
 	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
-	for cell in $(TILES); do \
-	  $(PYTHON_EXE) checks/centroid_ring.py $(BUILD)/$$cell.gds $(BUILD)/$$cell.tile.toml || exit 1; \
+	for tile in $(BUILD)/*.tile.toml; do \
+	  $(PYTHON_EXE) checks/centroid_ring.py $${tile%.tile.toml}.gds $$tile | tail -1; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
 
 signoff: views

@@ -74,6 +74,18 @@ enum Command {
         #[arg(short = 'o', value_name = "FOLDER")]
         output: PathBuf,
     },
+    /// Size ota_fd by gm/ID and write its sub-arrays, its schematic and its sizes
+    Ota {
+        /// the sizing targets
+        #[arg(long, value_name = "FILE")]
+        spec: PathBuf,
+        /// the folder of the gm/ID tables
+        #[arg(long, value_name = "FOLDER", default_value = "tables")]
+        tables: PathBuf,
+        /// the folder that receives the files
+        #[arg(short = 'o', value_name = "FOLDER", default_value = "build")]
+        output: PathBuf,
+    },
     /// Draw the GDS, SPICE and LEF views of a cell from its tile description
     Render {
         /// the tile description to read
@@ -222,12 +234,48 @@ fn cells(kit: &str, list: &PathBuf, output: &PathBuf) -> Result<String, String> 
         .map_err(|e| format!("--list: cannot read {}: {e}", list.display()))?;
     let built = victile::cells::build(&tech, &text)?;
     let mut files = Vec::new();
-    for (name, views) in &built {
+    for (name, views) in &built.cells {
+        files.extend(views.files(output, name));
+    }
+    for (name, bytes) in &built.files {
+        let path = output.join(name);
+        if let Some(folder) = path.parent() {
+            fs::create_dir_all(folder).map_err(|e| format!("-o: cannot make {}: {e}", folder.display()))?;
+        }
+        files.push((path, bytes.clone()));
+    }
+    write_all(&files)?;
+    let names: Vec<&str> = built.cells.iter().map(|(n, _)| n.as_str()).collect();
+    Ok(format!(
+        "{}{} cells written to {}: {}",
+        built.report.unwrap_or_default(),
+        names.len(),
+        output.display(),
+        names.join(" ")
+    ))
+}
+
+fn ota(kit: &str, spec: &PathBuf, tables: &Path, output: &PathBuf) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    if !output.is_dir() {
+        return Err(format!("-o: folder '{}' does not exist", output.display()));
+    }
+    let spec = victile::sizing::ota::load_spec(spec)?;
+    let corners = victile::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
+    let sized = victile::sizing::ota::size(&spec, &corners)?;
+    let (cells, netlist) = victile::ota::build(&tech, &sized.design)?;
+    let (sizes, table) = victile::sizing::ota::report(&sized);
+    let folder = output.join("ota_fd");
+    fs::create_dir_all(&folder).map_err(|e| format!("-o: cannot make {}: {e}", folder.display()))?;
+    let mut files = vec![
+        (output.join("ota_fd.spice"), netlist.into_bytes()),
+        (folder.join("sizes.toml"), sizes.into_bytes()),
+    ];
+    for (name, views) in &cells {
         files.extend(views.files(output, name));
     }
     write_all(&files)?;
-    let names: Vec<&str> = built.iter().map(|(n, _)| n.as_str()).collect();
-    Ok(format!("{} cells written to {}: {}", names.len(), output.display(), names.join(" ")))
+    Ok(format!("{table}ota_fd and {} sub-arrays written to {}", cells.len(), output.display()))
 }
 
 fn main() -> ExitCode {
@@ -253,6 +301,7 @@ fn main() -> ExitCode {
         } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
         Command::Render { tile, output } => render(&cli.kit, tile, output),
         Command::Cells { list, output } => cells(&cli.kit, list, output),
+        Command::Ota { spec, tables, output } => ota(&cli.kit, spec, tables, output),
         Command::Vias {
             from,
             to,

@@ -146,12 +146,14 @@ fn grid_down(nm: i64) -> i64 {
 }
 
 /// Which way each slot is mirrored: `flipv` alternates with each label's own
-/// occurrence within a row, and `fliph` with the row.
+/// occurrence, counted along each row and on from row to row, and `fliph`
+/// with the row. Counting on across rows balances a label that has one
+/// unit in each row, as in `AB/BA`.
 pub fn transforms(grid: &[Vec<String>]) -> Vec<Vec<(bool, bool)>> {
+    let mut seen: BTreeMap<&str, usize> = BTreeMap::new();
     grid.iter()
         .enumerate()
         .map(|(r, row)| {
-            let mut seen: BTreeMap<&str, usize> = BTreeMap::new();
             row.iter()
                 .map(|label| {
                     let k = seen.entry(label.as_str()).or_insert(0);
@@ -656,6 +658,16 @@ mod tests {
         }
         // odd rows are mirrored top to bottom
         assert!(tile.slot.iter().all(|s| s.fliph == (s.row % 2 == 1)));
+    }
+
+    #[test]
+    fn a_label_with_one_unit_a_row_is_balanced() {
+        let tile = compile(&tech(), &spec("AB/BA", 0)).unwrap();
+        assert_eq!(count_flips(&tile, "A"), (1, 1));
+        assert_eq!(count_flips(&tile, "B"), (1, 1));
+        let tile = compile(&tech(), &spec("ABA/BAB", 0)).unwrap();
+        assert_eq!(count_flips(&tile, "A"), (2, 1));
+        assert_eq!(count_flips(&tile, "B"), (2, 1));
     }
 
     #[test]

@@ -17,6 +17,25 @@ pub struct CellList {
     pub array: Vec<ArrayEntry>,
     #[serde(default)]
     pub vias: Vec<ViasEntry>,
+    pub ota: Option<OtaEntry>,
+}
+
+/// The sized OTA: its sub-arrays join the list's cells, and its schematic
+/// and sizes are written beside them.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaEntry {
+    pub spec: String,
+    pub tables: String,
+}
+
+/// The cells of a list, and other files named relative to the output
+/// folder.
+#[derive(Debug)]
+pub struct Built {
+    pub cells: Vec<(String, Views)>,
+    pub files: Vec<(String, Vec<u8>)>,
+    pub report: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -46,7 +65,7 @@ pub fn vias_name(from: &str, to: &str, w_nm: i64) -> String {
 
 /// Every cell of the list drawn in memory. Two different cells under one
 /// name are refused; an entry repeated exactly is built once.
-pub fn build(tech: &Tech, text: &str) -> Result<Vec<(String, Views)>, String> {
+pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
     let list: CellList = toml::from_str(text).map_err(|e| format!("cell list: {}", e.message()))?;
     let mut cells: Vec<(String, Views)> = Vec::new();
     let mut origin: BTreeMap<String, String> = BTreeMap::new();
@@ -87,7 +106,23 @@ pub fn build(tech: &Tech, text: &str) -> Result<Vec<(String, Views)>, String> {
         let views = via_stack_views(tech, &name, shapes, &v.from, &v.to).map_err(context)?;
         add(name, format!("vias {}", i + 1), views)?;
     }
-    Ok(cells)
+    let mut files = Vec::new();
+    let mut report = None;
+    if let Some(o) = &list.ota {
+        let context = |e: String| format!("cell list: ota: {e}");
+        let spec = crate::sizing::ota::load_spec(std::path::Path::new(&o.spec)).map_err(context)?;
+        let corners = crate::sizing::ota::corners(std::path::Path::new(&o.tables)).map_err(context)?;
+        let sized = crate::sizing::ota::size(&spec, &corners).map_err(context)?;
+        let (sub_arrays, netlist) = crate::ota::build(tech, &sized.design).map_err(context)?;
+        for (name, views) in sub_arrays {
+            add(name, "ota".into(), views)?;
+        }
+        let (sizes, table) = crate::sizing::ota::report(&sized);
+        files.push(("ota_fd.spice".to_string(), netlist.into_bytes()));
+        files.push(("ota_fd/sizes.toml".to_string(), sizes.into_bytes()));
+        report = Some(table);
+    }
+    Ok(Built { cells, files, report })
 }
 
 #[cfg(test)]
@@ -117,16 +152,31 @@ ring = "ptap"
     }
 
     #[test]
+    fn an_example_under_an_ota_name_is_refused() {
+        let list = format!(
+            "{}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n",
+            INPAIR.replace("name = \"inpair\"", "name = \"ota_fd_inpair\"")
+        );
+        let e = build(&tech(), &list).unwrap_err();
+        assert_eq!(e, "cell list: 'ota_fd_inpair' is written by two different cells (array 1 and ota)");
+        let fine = format!("{INPAIR}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n");
+        let built = build(&tech(), &fine).unwrap();
+        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_inpair"));
+        assert!(built.cells.iter().any(|(n, _)| n == "inpair"));
+        assert_eq!(built.files[0].0, "ota_fd.spice");
+    }
+
+    #[test]
     fn a_repeated_cell_is_built_once() {
-        let cells = build(&tech(), &format!("{INPAIR}{INPAIR}")).unwrap();
-        assert_eq!(cells.len(), 1);
+        let built = build(&tech(), &format!("{INPAIR}{INPAIR}")).unwrap();
+        assert_eq!(built.cells.len(), 1);
     }
 
     #[test]
     fn entries_are_checked() {
         let vias = "[[vias]]\nfrom = \"Metal1\"\nto = \"Metal3\"\nw = 2.0\n";
-        let cells = build(&tech(), vias).unwrap();
-        assert_eq!(cells[0].0, "vias_metal1_metal3_2000");
+        let built = build(&tech(), vias).unwrap();
+        assert_eq!(built.cells[0].0, "vias_metal1_metal3_2000");
         assert!(build(&tech(), "[[array]]\nname = 3\n").is_err());
         assert!(build(&tech(), "[[nokit]]\n").is_err());
         let bad = INPAIR.replace("ptap", "nokit_ring");

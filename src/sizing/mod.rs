@@ -1,1 +1,2 @@
+pub mod ota;
 pub mod tables;

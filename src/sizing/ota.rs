@@ -1,0 +1,527 @@
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::Path;
+
+use serde::{Deserialize, Serialize};
+
+use crate::array::parse_unit;
+use crate::device::UnitParams;
+use crate::ota::{Design, Group};
+use crate::sizing::tables::{Point, Table};
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Targets {
+    pub ugf_mhz: f64,
+    pub gain_db: f64,
+    pub load_pf: f64,
+    pub vdd: f64,
+    pub vocm: f64,
+    pub ibias_ua: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Budget {
+    pub tail_ua: f64,
+    pub cascode_ua: f64,
+    pub fixed_sink_ua: f64,
+    pub booster_ua: f64,
+    pub error_ua: f64,
+    pub bias_branch_ua: f64,
+    pub feedforward_ff: f64,
+    pub output_wiring_ff: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnitChoice {
+    pub unit: String,
+    pub gm_id: Option<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Headroom {
+    pub input_vds: f64,
+    pub input_vsb: f64,
+    pub source_vds: f64,
+    pub pcascode_vds: f64,
+    pub pcascode_vsb: f64,
+    pub ncascode_vds: f64,
+    pub sink_vds: f64,
+    pub booster_vds: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub targets: Targets,
+    pub budget: Budget,
+    pub units: BTreeMap<String, UnitChoice>,
+    pub headroom: Headroom,
+}
+
+const UNITS: [&str; 7] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "sense"];
+
+impl Spec {
+    pub fn parse(text: &str) -> Result<Spec, String> {
+        let spec: Spec = toml::from_str(text).map_err(|e| format!("--spec: {}", e.message()))?;
+        for name in UNITS {
+            let choice = spec
+                .units
+                .get(name)
+                .ok_or_else(|| format!("--spec: [units] has no {name}"))?;
+            parse_unit(&choice.unit).map_err(|e| format!("--spec: units.{name}: {e}"))?;
+        }
+        for name in spec.units.keys() {
+            if !UNITS.contains(&name.as_str()) {
+                return Err(format!("--spec: unknown unit '{name}' (known: {})", UNITS.join(", ")));
+            }
+        }
+        for name in ["n_mirror", "p_mirror", "p_cascode", "p_load"] {
+            if spec.units[name].gm_id.is_none() {
+                return Err(format!("--spec: units.{name} has no gm_id"));
+            }
+        }
+        Ok(spec)
+    }
+
+    fn unit(&self, name: &str) -> UnitParams {
+        parse_unit(&self.units[name].unit).expect("checked in parse")
+    }
+}
+
+/// One corner of the predictions: the tables of its transistors and the
+/// factor on the typical sense resistance of its resistor corner and
+/// temperature.
+pub struct Corner {
+    pub name: &'static str,
+    pub nmos: Table,
+    pub pmos: Table,
+    pub rsense_factor: f64,
+}
+
+/// rhigh sheet resistance against typical at a resistor corner, with the
+/// kit's temperature coefficients about 27 C
+pub fn rhigh_factor(corner: &str, temp: f64) -> f64 {
+    let sheet = match corner {
+        "bcs" => 1020.0 / 1360.0,
+        "wcs" => 1700.0 / 1360.0,
+        _ => 1.0,
+    };
+    let dt = temp - 27.0;
+    sheet * (1.0 - 2300e-6 * dt + 2.1e-6 * dt * dt)
+}
+
+pub fn corners(tables: &Path) -> Result<Vec<Corner>, String> {
+    let load = |device: &str, corner: &str| Table::load(&tables.join(format!("{device}_{corner}.csv")));
+    Ok(vec![
+        Corner { name: "tt", nmos: load("sg13_lv_nmos", "tt")?, pmos: load("sg13_lv_pmos", "tt")?, rsense_factor: rhigh_factor("typ", 27.0) },
+        Corner { name: "slow", nmos: load("sg13_lv_nmos", "ss")?, pmos: load("sg13_lv_pmos", "ss")?, rsense_factor: rhigh_factor("wcs", 125.0) },
+        Corner { name: "fast", nmos: load("sg13_lv_nmos", "ff")?, pmos: load("sg13_lv_pmos", "ff")?, rsense_factor: rhigh_factor("bcs", -40.0) },
+        Corner { name: "cross", nmos: load("sg13_lv_nmos", "ss")?, pmos: load("sg13_lv_pmos", "ss")?, rsense_factor: rhigh_factor("bcs", 125.0) },
+    ])
+}
+
+/// The figures that the sizing predicts at one corner.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Prediction {
+    pub corner: String,
+    pub gm1_us: f64,
+    pub gm_fold_us: f64,
+    pub rout_p_mohm: f64,
+    pub rout_n_mohm: f64,
+    pub rsense_mohm: f64,
+    pub load_pf: f64,
+    pub gain_db: f64,
+    pub ugf_mhz: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Count {
+    pub role: String,
+    pub unit: String,
+    pub count: usize,
+    pub current_ua: f64,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Sized {
+    pub counts: Vec<Count>,
+    pub sense_units: usize,
+    pub sense_unit_ohm: f64,
+    pub feedforward_um: f64,
+    pub feedforward_ff: f64,
+    pub idd_ua: f64,
+    pub prediction: Vec<Prediction>,
+    #[serde(skip)]
+    pub design: Design,
+}
+
+fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
+/// A device of `count` units of `unit` that carries `current` uA, at its
+/// own VDS and VSB in one corner's table.
+fn bias(table: &Table, unit: &UnitParams, count: usize, current: f64, vds: f64, vsb: f64) -> Result<Point, String> {
+    let width = um(unit.w_nm) * count as f64;
+    table.by_current(current / width, um(unit.l_nm), vds, vsb)
+}
+
+/// gm in uS and output resistance in MOhm
+fn small_signal(p: &Point, current: f64) -> (f64, f64) {
+    let gm = p.gm_id * current;
+    (gm, p.gm_gds / gm)
+}
+
+fn parallel(values: &[f64]) -> f64 {
+    1.0 / values.iter().map(|v| 1.0 / v).sum::<f64>()
+}
+
+fn rhigh_unit_ohm(unit: &UnitParams) -> f64 {
+    let w = um(unit.w_nm);
+    1360.0 * um(unit.l_nm) / (w - 0.08) + 2.0 * 80e-6 / (w * 1e-6)
+}
+
+fn mim_ff(side: f64) -> f64 {
+    1.5 * side * side + 0.04 * 4.0 * side
+}
+
+struct Stack<'a> {
+    spec: &'a Spec,
+    input: UnitParams,
+    input_count: usize,
+    pcascode: UnitParams,
+    pcascode_count: usize,
+    source: UnitParams,
+    source_count: usize,
+    mirror: UnitParams,
+    ncascode_count: usize,
+    fixed_count: usize,
+    cmfb_count: usize,
+    booster_count: usize,
+    booster_load_count: usize,
+    feedforward_ff: f64,
+}
+
+impl Stack<'_> {
+    fn predict(&self, c: &Corner, rsense_typ_mohm: f64) -> Result<Prediction, String> {
+        let h = &self.spec.headroom;
+        let b = &self.spec.budget;
+        let i1 = b.tail_ua / 2.0;
+        let source_current = i1 + b.cascode_ua;
+        let input = bias(&c.nmos, &self.input, self.input_count, i1, h.input_vds, h.input_vsb)?;
+        let (gm1, ro_in) = small_signal(&input, i1);
+        let (_, ro_source) = small_signal(&bias(&c.pmos, &self.source, self.source_count, source_current, h.source_vds, 0.0)?, source_current);
+        let (gm_pc, ro_pc) = small_signal(
+            &bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, h.pcascode_vds, h.pcascode_vsb)?,
+            b.cascode_ua,
+        );
+        let (gm_nc, ro_nc) = small_signal(&bias(&c.nmos, &self.mirror, self.ncascode_count, b.cascode_ua, h.ncascode_vds, h.sink_vds)?, b.cascode_ua);
+        let cmfb_current = b.cascode_ua - b.fixed_sink_ua;
+        let (_, ro_fixed) = small_signal(&bias(&c.nmos, &self.mirror, self.fixed_count, b.fixed_sink_ua, h.sink_vds, 0.0)?, b.fixed_sink_ua);
+        let (_, ro_cmfb) = small_signal(&bias(&c.nmos, &self.mirror, self.cmfb_count, cmfb_current, h.sink_vds, 0.0)?, cmfb_current);
+        let (gm_b, ro_b) = small_signal(&bias(&c.nmos, &self.mirror, self.booster_count, b.booster_ua, h.booster_vds, 0.0)?, b.booster_ua);
+        let (_, ro_bload) = small_signal(&bias(&c.pmos, &self.source, self.booster_load_count, b.booster_ua, h.source_vds, 0.0)?, b.booster_ua);
+
+        // gm in uS and resistances in MOhm make gm * r a plain ratio
+        let r_fold = parallel(&[ro_in, ro_source]);
+        let gm_fold = gm1 * r_fold / (r_fold + 1.0 / gm_pc);
+        let rout_p = ro_pc + r_fold * (1.0 + gm_pc * ro_pc);
+        let booster = gm_b * parallel(&[ro_b, ro_bload]);
+        let rout_n = (1.0 + booster) * (1.0 + gm_nc * ro_nc) * parallel(&[ro_fixed, ro_cmfb]);
+        let rsense = rsense_typ_mohm * c.rsense_factor;
+        let gain = gm_fold * parallel(&[rout_p, rout_n, rsense]);
+
+        let gate_ff = input.cgg_w_ff_um * um(self.input.w_nm) * self.input_count as f64;
+        let load_pf = self.spec.targets.load_pf + (b.output_wiring_ff + self.feedforward_ff + gate_ff) / 1000.0;
+        let ugf = gm_fold * 1e-6 / (2.0 * PI * load_pf * 1e-12) / 1e6;
+        Ok(Prediction {
+            corner: c.name.to_string(),
+            gm1_us: gm1,
+            gm_fold_us: gm_fold,
+            rout_p_mohm: rout_p,
+            rout_n_mohm: rout_n,
+            rsense_mohm: rsense,
+            load_pf,
+            gain_db: 20.0 * gain.log10(),
+            ugf_mhz: ugf,
+        })
+    }
+}
+
+fn round_count(current: f64, per_unit: f64) -> usize {
+    ((current / per_unit).round() as usize).max(1)
+}
+
+pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
+    let t = &spec.targets;
+    let b = &spec.budget;
+    let h = &spec.headroom;
+    let tt = &corners[0];
+
+    // current of one unit at its gm/ID at tt
+    let per_unit = |name: &str, table: &Table, vds: f64, vsb: f64| -> Result<f64, String> {
+        let unit = spec.unit(name);
+        let gm_id = spec.units[name].gm_id.unwrap();
+        let p = table.by_gm_id(gm_id, um(unit.l_nm), vds, vsb)?;
+        Ok(p.id_w_ua_um * um(unit.w_nm))
+    };
+    let n_unit = per_unit("n_mirror", &tt.nmos, h.sink_vds, 0.0)?;
+    let p_unit = per_unit("p_mirror", &tt.pmos, h.source_vds, 0.0)?;
+    let c_unit = per_unit("p_cascode", &tt.pmos, h.pcascode_vds, h.pcascode_vsb)?;
+    let l_unit = per_unit("p_load", &tt.pmos, h.source_vds, 0.0)?;
+
+    // every NMOS mirror copies the ibias diode, every PMOS mirror the vbp diode
+    let reference = round_count(t.ibias_ua, n_unit);
+    let i_n = t.ibias_ua / reference as f64;
+    let vbp_diode = round_count(b.bias_branch_ua, p_unit);
+    let i_p = b.bias_branch_ua / vbp_diode as f64;
+    let i1 = b.tail_ua / 2.0;
+    let cmfb_current = b.cascode_ua - b.fixed_sink_ua;
+
+    let mut stack = Stack {
+        spec,
+        input: spec.unit("n_input"),
+        input_count: 1,
+        pcascode: spec.unit("p_cascode"),
+        pcascode_count: round_count(b.cascode_ua, c_unit),
+        source: spec.unit("p_mirror"),
+        source_count: round_count(i1 + b.cascode_ua, i_p),
+        mirror: spec.unit("n_mirror"),
+        ncascode_count: round_count(b.cascode_ua, i_n),
+        fixed_count: round_count(b.fixed_sink_ua, i_n),
+        cmfb_count: round_count(cmfb_current, i_n),
+        booster_count: round_count(b.booster_ua, i_n),
+        booster_load_count: round_count(b.booster_ua, i_p),
+        feedforward_ff: 0.0,
+    };
+
+    // the feed-forward capacitor: the square MIM nearest the budget
+    let side = ((b.feedforward_ff / 1.5).sqrt() * 2.0).round() / 2.0;
+    stack.feedforward_ff = mim_ff(side);
+
+    // the input pair: the fewest units that reach the unity-gain target at
+    // every corner, with a sense resistance that is large enough not to
+    // matter for the speed
+    let mut found = false;
+    for count in 1..=64 {
+        stack.input_count = count;
+        let worst = corners
+            .iter()
+            .map(|c| stack.predict(c, 1e6).map(|p| p.ugf_mhz))
+            .collect::<Result<Vec<f64>, String>>()?
+            .into_iter()
+            .fold(f64::INFINITY, f64::min);
+        if worst >= t.ugf_mhz {
+            found = true;
+            break;
+        }
+    }
+    if !found {
+        return Err(format!("ota: no input pair of up to 64 units reaches {} MHz", t.ugf_mhz));
+    }
+
+    // the sense chains: the fewest units that hold the gain target at every
+    // corner, the crossing with bcs resistors at 125 C among them
+    let sense = spec.unit("sense");
+    let unit_ohm = rhigh_unit_ohm(&sense);
+    let mut sense_units = 0;
+    let mut prediction = Vec::new();
+    for n in 1..=64 {
+        let rs = n as f64 * unit_ohm / 1e6;
+        let p = corners
+            .iter()
+            .map(|c| stack.predict(c, rs))
+            .collect::<Result<Vec<Prediction>, String>>()?;
+        if p.iter().all(|q| q.gain_db >= t.gain_db) {
+            sense_units = n;
+            prediction = p;
+            break;
+        }
+    }
+    if sense_units == 0 {
+        return Err(format!("ota: no sense chain of up to 64 units holds {} dB", t.gain_db));
+    }
+
+    let input_unit_current = i1 / stack.input_count as f64;
+    let error_pair = round_count(b.error_ua / 2.0, input_unit_current);
+    let load_count = round_count(b.error_ua / 2.0, l_unit);
+    let bias_count = round_count(b.bias_branch_ua, i_n);
+    let cascode_bias = round_count(b.bias_branch_ua, c_unit);
+
+    let idd = 2.0 * (i1 + b.cascode_ua) + 2.0 * b.booster_ua + b.error_ua + b.error_ua / 2.0 + 3.0 * b.bias_branch_ua + t.ibias_ua;
+
+    let n = &spec.units["n_mirror"].unit;
+    let ni = &spec.units["n_input"].unit;
+    let p = &spec.units["p_mirror"].unit;
+    let pc = &spec.units["p_cascode"].unit;
+    let pl = &spec.units["p_load"].unit;
+    let counts = vec![
+        ("reference", n, reference, t.ibias_ua),
+        ("tail", n, round_count(b.tail_ua, i_n), b.tail_ua),
+        ("inpair", ni, stack.input_count, i1),
+        ("source", p, stack.source_count, i1 + b.cascode_ua),
+        ("pcascode", pc, stack.pcascode_count, b.cascode_ua),
+        ("ncascode", n, stack.ncascode_count, b.cascode_ua),
+        ("fixedsink", n, stack.fixed_count, b.fixed_sink_ua),
+        ("cmfbsink", n, stack.cmfb_count, cmfb_current),
+        ("booster", n, stack.booster_count, b.booster_ua),
+        ("boosterload", p, stack.booster_load_count, b.booster_ua),
+        ("errortail", n, round_count(b.error_ua, i_n), b.error_ua),
+        ("errorpair", ni, error_pair, b.error_ua / 2.0),
+        ("errorload", pl, load_count, b.error_ua / 2.0),
+        ("cmfbdiode", n, stack.cmfb_count, cmfb_current),
+        ("vbpsink", n, bias_count, b.bias_branch_ua),
+        ("vbpcascoden", n, bias_count, b.bias_branch_ua),
+        ("vbpcascode", pc, cascode_bias, b.bias_branch_ua),
+        ("vbpdiode", p, vbp_diode, b.bias_branch_ua),
+        ("vcnsource", p, vbp_diode, b.bias_branch_ua),
+        ("vcntop", n, bias_count, b.bias_branch_ua),
+        ("vcnbottom", n, bias_count, b.bias_branch_ua),
+        ("vcpsink", n, bias_count, b.bias_branch_ua),
+        ("vcpdiode", &spec.units["vcp_diode"].unit, 1, b.bias_branch_ua),
+    ]
+    .into_iter()
+    .map(|(role, unit, count, current)| Count {
+        role: role.to_string(),
+        unit: unit.clone(),
+        count,
+        current_ua: current,
+    })
+    .collect::<Vec<Count>>();
+
+    let design = design(&counts, &spec.units["sense"].unit, sense_units, side);
+    Ok(Sized {
+        counts,
+        sense_units,
+        sense_unit_ohm: unit_ohm,
+        feedforward_um: side,
+        feedforward_ff: stack.feedforward_ff,
+        idd_ua: idd,
+        prediction,
+        design,
+    })
+}
+
+/// Rows of a pair of matched devices A and B of `count` units each: for an
+/// even count two rows that alternate the labels, which is common-centroid;
+/// for an odd count one interdigitated row, since no two rows of an odd
+/// count share a centroid.
+fn pair_pattern(count: usize) -> String {
+    if count % 2 == 1 {
+        return "AB".repeat(count);
+    }
+    let row = |first: char, second: char| -> String {
+        (0..count).map(|i| if i % 2 == 0 { first } else { second }).collect()
+    };
+    format!("{}/{}", row('A', 'B'), row('B', 'A'))
+}
+
+/// One device of `count` units, in two rows once it is long.
+fn single_pattern(count: usize) -> String {
+    if count >= 8 && count % 2 == 0 {
+        let row = "A".repeat(count / 2);
+        format!("{row}/{row}")
+    } else {
+        "A".repeat(count)
+    }
+}
+
+fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
+}
+
+fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um: f64) -> Design {
+    let find = |role: &str| counts.iter().find(|c| c.role == role).unwrap();
+    let mut group = Vec::new();
+    let mut add = |role: &str, pattern: String, dummies: usize, ring: &str, wiring: &[(&str, &str)]| {
+        group.push(Group {
+            role: role.to_string(),
+            unit: find(role).unit.clone(),
+            pattern,
+            dummies,
+            ring: ring.into(),
+            nets: nets(wiring),
+        });
+    };
+    let pair = |role: &str| pair_pattern(find(role).count);
+    let single = |role: &str| single_pattern(find(role).count);
+
+    let n_body = ("vss", "vss");
+    let p_body = ("vdd", "vdd");
+    add("inpair", pair("inpair"), 1, "ptap", &[("da", "foldn"), ("ga", "vinp"), ("sa", "tail"), ("db", "foldp"), ("gb", "vinn"), ("sb", "tail"), n_body]);
+    add("tail", single("tail"), 0, "ptap", &[("da", "tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
+    add("source", pair("source"), 0, "ntap", &[("da", "foldp"), ("ga", "vbp"), ("sa", "vdd"), ("db", "foldn"), ("gb", "vbp"), ("sb", "vdd"), p_body]);
+    add("pcascode", pair("pcascode"), 0, "ntap", &[("da", "voutp"), ("ga", "vcp"), ("sa", "foldp"), ("db", "voutn"), ("gb", "vcp"), ("sb", "foldn"), p_body]);
+    add("ncascode", pair("ncascode"), 0, "ptap", &[("da", "voutp"), ("ga", "boostp"), ("sa", "sinkp"), ("db", "voutn"), ("gb", "boostn"), ("sb", "sinkn"), n_body]);
+    add("fixedsink", pair("fixedsink"), 0, "ptap", &[("da", "sinkp"), ("ga", "ibias"), ("sa", "vss"), ("db", "sinkn"), ("gb", "ibias"), ("sb", "vss"), n_body]);
+    add("cmfbsink", pair("cmfbsink"), 0, "ptap", &[("da", "sinkp"), ("ga", "vcmfb"), ("sa", "vss"), ("db", "sinkn"), ("gb", "vcmfb"), ("sb", "vss"), n_body]);
+    add("booster", pair("booster"), 0, "ptap", &[("da", "boostp"), ("ga", "sinkp"), ("sa", "vss"), ("db", "boostn"), ("gb", "sinkn"), ("sb", "vss"), n_body]);
+    add("boosterload", pair("boosterload"), 0, "ntap", &[("da", "boostp"), ("ga", "vbp"), ("sa", "vdd"), ("db", "boostn"), ("gb", "vbp"), ("sb", "vdd"), p_body]);
+    add("errortail", single("errortail"), 0, "ptap", &[("da", "error_tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
+    add("errorpair", pair("errorpair"), 0, "ptap", &[("da", "error_sense"), ("ga", "cmsense"), ("sa", "error_tail"), ("db", "error_reference"), ("gb", "vocm"), ("sb", "error_tail"), n_body]);
+
+    // the sense load, the reference load and the mirror into vcmfb are
+    // three matched devices
+    let loads = find("errorload").count;
+    let load_pattern = if loads % 2 == 0 {
+        format!("{}/{}", "ABC".repeat(loads / 2), "CBA".repeat(loads / 2))
+    } else {
+        "ABC".repeat(loads)
+    };
+    add("errorload", load_pattern, 0, "ntap", &[("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"), ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"), ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"), p_body]);
+    add("cmfbdiode", single("cmfbdiode"), 0, "ptap", &[("da", "vcmfb"), ("ga", "vcmfb"), ("sa", "vss"), n_body]);
+
+    add("reference", single("reference"), 0, "ptap", &[("da", "ibias"), ("ga", "ibias"), ("sa", "vss"), n_body]);
+    add("vbpsink", single("vbpsink"), 0, "ptap", &[("da", "vbp_sink"), ("ga", "ibias"), ("sa", "vss"), n_body]);
+    add("vbpcascoden", single("vbpcascoden"), 0, "ptap", &[("da", "vbp"), ("ga", "vcn"), ("sa", "vbp_sink"), n_body]);
+    add("vbpcascode", single("vbpcascode"), 0, "ntap", &[("da", "vbp"), ("ga", "vcp"), ("sa", "vbp_source"), p_body]);
+    add("vbpdiode", single("vbpdiode"), 0, "ntap", &[("da", "vbp_source"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
+    add("vcnsource", single("vcnsource"), 0, "ntap", &[("da", "vcn"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
+    add("vcntop", single("vcntop"), 0, "ptap", &[("da", "vcn"), ("ga", "vcn"), ("sa", "vcn_middle"), n_body]);
+    add("vcnbottom", single("vcnbottom"), 0, "ptap", &[("da", "vcn_middle"), ("ga", "vcn_middle"), ("sa", "vss"), n_body]);
+    add("vcpsink", single("vcpsink"), 0, "ptap", &[("da", "vcp"), ("ga", "ibias"), ("sa", "vss"), n_body]);
+    add("vcpdiode", single("vcpdiode"), 0, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), p_body]);
+
+    group.push(Group {
+        role: "cmsense".into(),
+        unit: sense_unit.to_string(),
+        pattern: "AB".repeat(sense_units),
+        dummies: 0,
+        ring: "ptap".into(),
+        nets: nets(&[("a1", "voutp"), ("a2", "cmsense"), ("b1", "voutn"), ("b2", "cmsense"), ("vss", "vss")]),
+    });
+    let side = format!("{}u", feedforward_um);
+    group.push(Group {
+        role: "feedforward".into(),
+        unit: format!("cap_cmim:w={side},l={side}"),
+        pattern: "AB".into(),
+        dummies: 0,
+        ring: "ptap".into(),
+        nets: nets(&[("ta", "voutp"), ("ba", "cmsense"), ("tb", "voutn"), ("bb", "cmsense"), ("vss", "vss")]),
+    });
+    Design { group }
+}
+
+pub fn load_spec(path: &Path) -> Result<Spec, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("--spec: cannot read {}: {e}", path.display()))?;
+    Spec::parse(&text)
+}
+
+/// The sizes and predictions as TOML, and a table of the predictions for
+/// the terminal.
+pub fn report(s: &Sized) -> (String, String) {
+    let toml = toml::to_string(s).expect("sizes serialise");
+    let mut table = String::from("corner   gm1 uS  Gm uS  Rout,p MOhm  Rout,n MOhm  Rsense MOhm  load pF  gain dB  UGF MHz\n");
+    for p in &s.prediction {
+        table.push_str(&format!(
+            "{:<8} {:>6.0} {:>6.0} {:>12.2} {:>12.1} {:>12.2} {:>8.3} {:>8.2} {:>8.1}\n",
+            p.corner, p.gm1_us, p.gm_fold_us, p.rout_p_mohm, p.rout_n_mohm, p.rsense_mohm, p.load_pf, p.gain_db, p.ugf_mhz
+        ));
+    }
+    table.push_str(&format!("supply current {:.0} uA\n", s.idd_ua));
+    (format!("# sizes of ota_fd, written by victile ota from its specification; do not edit\n{toml}"), table)
+}
