@@ -260,7 +260,10 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     let t = &spec.targets;
     let b = &spec.budget;
     let h = &spec.headroom;
-    let tt = &corners[0];
+    let tt = corners
+        .iter()
+        .find(|c| c.name == "tt")
+        .ok_or("ota: the corners hold no tt, where the units are sized")?;
 
     // current of one unit at its gm/ID at tt
     let per_unit = |name: &str, table: &Table, vds: f64, vsb: f64| -> Result<f64, String> {
@@ -524,4 +527,98 @@ pub fn report(s: &Sized) -> (String, String) {
     }
     table.push_str(&format!("supply current {:.0} uA\n", s.idd_ua));
     (format!("# sizes of ota_fd, written by victile ota from its specification; do not edit\n{toml}"), table)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec_text() -> String {
+        std::fs::read_to_string("specs/ota_fd.toml").unwrap()
+    }
+
+    fn sized(text: &str) -> Result<Sized, String> {
+        let spec = Spec::parse(text)?;
+        size(&spec, &corners(Path::new("tables")).unwrap())
+    }
+
+    fn count(s: &Sized, role: &str) -> usize {
+        s.counts.iter().find(|c| c.role == role).unwrap().count
+    }
+
+    #[test]
+    fn rhigh_factor_by_hand() {
+        // 0.75 (1020 / 1360) at 125 C: 1 - 2300e-6 * 98 + 2.1e-6 * 98^2 = 0.79477
+        assert!((rhigh_factor("bcs", 125.0) - 0.75 * 0.7947684).abs() < 1e-6);
+        assert!((rhigh_factor("typ", 27.0) - 1.0).abs() < 1e-12);
+        assert!(rhigh_factor("wcs", 27.0) > rhigh_factor("typ", 27.0));
+        // the 0.5 x 77 um unit: 1360 * 77 / 0.42 + 320 ohm
+        let unit = parse_unit("rhigh:w=0.5u,l=77u").unwrap();
+        assert!((rhigh_unit_ohm(&unit) - 249_653.3).abs() < 1.0);
+        // the 10 um MIM: 150 fF of area and 1.6 fF of perimeter
+        assert!((mim_ff(10.0) - 151.6).abs() < 1e-9);
+    }
+
+    #[test]
+    fn mirror_counts_follow_the_currents() {
+        let s = sized(&spec_text()).unwrap();
+        // 5 uA a mirror unit and 10 uA a PMOS unit at their gm/ID
+        assert_eq!(count(&s, "reference"), 2);
+        assert_eq!(count(&s, "tail"), 20);
+        assert_eq!(count(&s, "source"), 7);
+        assert_eq!(count(&s, "ncascode"), 4);
+        assert_eq!(count(&s, "fixedsink"), 1);
+        assert_eq!(count(&s, "cmfbsink"), 3);
+        assert_eq!(count(&s, "pcascode"), 2);
+        assert_eq!(s.feedforward_um, 10.0);
+        assert!((s.idd_ua - 245.0).abs() < 1e-9);
+        for p in &s.prediction {
+            assert!(p.gain_db >= 51.0 && p.ugf_mhz >= 60.0, "{p:?}");
+        }
+    }
+
+    #[test]
+    fn the_worst_corner_decides_whatever_the_order() {
+        let spec = Spec::parse(&spec_text()).unwrap();
+        let mut c = corners(Path::new("tables")).unwrap();
+        let forward = size(&spec, &c).unwrap();
+        c.reverse();
+        let backward = size(&spec, &c).unwrap();
+        assert_eq!(count(&forward, "inpair"), count(&backward, "inpair"));
+        assert_eq!(forward.sense_units, backward.sense_units);
+    }
+
+    #[test]
+    fn targets_just_past_reach_are_refused() {
+        let s = sized(&spec_text()).unwrap();
+        let slow_ugf = s.prediction.iter().map(|p| p.ugf_mhz).fold(f64::INFINITY, f64::min);
+        // one more input unit is found for a target just above the least UGF
+        let above = spec_text().replace("ugf_mhz = 60.0", &format!("ugf_mhz = {:.1}", slow_ugf + 0.1));
+        assert_eq!(count(&sized(&above).unwrap(), "inpair"), count(&s, "inpair") + 1);
+        let far = spec_text().replace("ugf_mhz = 60.0", "ugf_mhz = 1000.0");
+        assert!(sized(&far).unwrap_err().contains("no input pair"));
+        let gain = spec_text().replace("gain_db = 51.0", "gain_db = 80.0");
+        assert!(sized(&gain).unwrap_err().contains("no sense chain"));
+    }
+
+    #[test]
+    fn bad_specifications_are_refused() {
+        assert!(Spec::parse("[targets]").is_err());
+        let missing = spec_text().replace("p_load = ", "p_spare = ");
+        assert!(Spec::parse(&missing).unwrap_err().contains("unknown unit 'p_spare'") || Spec::parse(&missing).unwrap_err().contains("no p_load"));
+        let device = spec_text().replace("sg13_lv_nmos:w=5u", "nokit_nmos:w=5u");
+        assert!(Spec::parse(&device).unwrap_err().contains("unknown device 'nokit_nmos'"));
+        let no_gm_id = spec_text().replace(", gm_id = 14.7", "");
+        assert!(Spec::parse(&no_gm_id).unwrap_err().contains("units.n_mirror has no gm_id"));
+        assert!(corners(Path::new("nokit_tables")).is_err());
+    }
+
+    #[test]
+    fn pair_patterns_are_common_centroid_or_interdigitated() {
+        assert_eq!(pair_pattern(1), "AB");
+        assert_eq!(pair_pattern(3), "ABABAB");
+        assert_eq!(pair_pattern(4), "ABAB/BABA");
+        assert_eq!(single_pattern(20), "AAAAAAAAAA/AAAAAAAAAA");
+        assert_eq!(single_pattern(3), "AAA");
+    }
 }

@@ -1,0 +1,96 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use victile::ota::build;
+use victile::sizing::ota::{corners, load_spec, size};
+use victile::tech::Tech;
+
+/// The bench as signoff runs it at tt: the typical model sections, 27 C and
+/// the schematic included after the title line, with `extra` lines added to
+/// its control block.
+fn run_bench(name: &str, netlist: &str, extra: &str) -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
+    let kit = PathBuf::from(&root).join("ihp-sg13g2/libs.tech/ngspice");
+    let models = kit.join("models");
+    let dir = std::env::temp_dir().join(format!("victile-ota-{}-{name}", std::process::id()));
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    fs::copy(kit.join(".spiceinit"), dir.join(".spiceinit")).expect("the kit's .spiceinit");
+    fs::write(dir.join("ota_fd.spice"), netlist).unwrap();
+    let bench = fs::read_to_string(format!("benches/{name}.sp")).expect("the bench");
+    let (title, rest) = bench.split_once('\n').unwrap();
+    let header = format!(
+        ".param vdd=1.2\n.lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n\
+         .lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.include ota_fd.spice\n",
+        m = models.display()
+    );
+    let rest = rest.replacen(".endc", &format!("{extra}\n.endc"), 1);
+    fs::write(dir.join("bench.cir"), format!("{title}\n{header}{rest}")).unwrap();
+    let out = Command::new("ngspice")
+        .args(["-b", "bench.cir"])
+        .current_dir(&dir)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let text = String::from_utf8_lossy(&out.stdout).to_string();
+    fs::remove_dir_all(&dir).unwrap();
+    text
+}
+
+fn figure(text: &str, name: &str) -> f64 {
+    text.lines()
+        .find_map(|l| {
+            let (key, value) = l.split_once('=')?;
+            (key.trim() == name).then_some(value)
+        })
+        .unwrap_or_else(|| panic!("the bench printed no {name}:\n{text}"))
+        .split_whitespace()
+        .next()
+        .unwrap()
+        .parse()
+        .expect("a number")
+}
+
+// The sized OTA in loop_dm at tt against two hand calculations: the gain
+// against the sizer's Gm (Rout || Rsense), within 2 dB, and the unity-gain
+// frequency against gm1 / (2 pi CL,total) with gm1 summed over the input
+// pair's units at the operating point and CL,total the sizer's. The
+// folding node takes some of gm1, so that ratio lies near 0.85; either
+// check catches a factor of 2.
+#[test]
+fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
+    let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+    let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
+    let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
+    let (_, netlist) = build(&tech, &sized.design).unwrap();
+    let tt = &sized.prediction[0];
+    assert_eq!(tt.corner, "tt");
+
+    let units = sized.counts.iter().find(|c| c.role == "inpair").unwrap().count;
+    let gm_lines: Vec<String> = (1..=units)
+        .map(|k| format!("print @n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]"))
+        .collect();
+    let extra = format!("op\n{}", gm_lines.join("\n"));
+    let text = run_bench("loop_dm", &netlist, &extra);
+    let gain = figure(&text, "gain_db");
+    let ugf = figure(&text, "ugf_mhz");
+    let pm = figure(&text, "pm_deg");
+    let gm1: f64 = (1..=units)
+        .map(|k| figure(&text, &format!("@n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]")))
+        .sum();
+    let hand_ugf = gm1 / (2.0 * std::f64::consts::PI * tt.load_pf * 1e-12) / 1e6;
+    println!(
+        "gain {gain:.2} dB against {:.2} by the sizer; UGF {ugf:.1} MHz against gm1 {:.0} uS over {:.3} pF, {hand_ugf:.1} MHz; PM {pm:.1} deg",
+        tt.gain_db,
+        gm1 * 1e6,
+        tt.load_pf
+    );
+    assert!((gain - tt.gain_db).abs() < 2.0, "gain {gain} against {}", tt.gain_db);
+    let ratio = ugf / hand_ugf;
+    assert!((0.7..1.05).contains(&ratio), "UGF {ugf} MHz against {hand_ugf} by hand");
+    assert!((ugf / tt.ugf_mhz - 1.0).abs() < 0.25, "UGF {ugf} against the sizer's {}", tt.ugf_mhz);
+    // a loop of the wrong sign has no phase margin in this range
+    assert!(pm > 30.0 && pm < 90.0, "{pm}");
+}
