@@ -7,7 +7,7 @@ BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
 
-.PHONY: all views test checks signoff bench tables clean
+.PHONY: all views test checks signoff bench tables crossings clean
 
 all: views
 
@@ -50,6 +50,22 @@ bench: $(VICTILE) | $(BUILD)
 	for i in $$(seq $$runs); do $(VICTILE) $(INPAIR) -o $(BUILD)/bench/inpair >/dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
 	echo "victile array (inpair): $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+	@runs=20; start=$$(date +%s%N); \
+	for i in $$(seq $$runs); do $(VICTILE) ota --spec specs/ota_fd.toml -o $(BUILD)/bench >/dev/null || exit 1; done; \
+	end=$$(date +%s%N); \
+	echo "victile ota: $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+
+CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
+
+# the benches of ota_fd's schematic at the corner crossings outside the
+# locked corners, one corner and bench at a time
+crossings: views
+	for corner in $(CROSSINGS); do \
+	  for bench in op loop_dm loop_cm; do \
+	    $(SIGNOFF) sim doc/study/crossings/crossings.toml $$bench --schematic --corner $$corner --samples 0 \
+	      | grep "^$$bench " || exit 1; \
+	  done; \
+	done
 
 # the gm/ID tables are committed; this remakes them from their decks
 tables:

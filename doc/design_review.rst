@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays.
 
 Findings
 --------
@@ -23,13 +23,13 @@ Findings
      - blocker
      - Every stack device is long, each cascode branch carries half the input current, Rsense is about 2 MΩ, and the sizer reads gm/gds at each device's own VDS and budgets the gain at slow transistors with bcs resistors at 125 °C too.
      - ``spec:dc_gain`` at every corner and over 40 samples on the extracted netlist; a test of the sizer's predicted gain against ngspice; the crossing run.
-     - To be built: ``ota_fd:spec:dc_gain``, ``unbuilt:sizing:gmid``, ``unbuilt:study:crossings``.
+     - The sizer budgets the gain at the four corners, and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` gives 52.2 dB at slow transistors with bcs resistors at 125 °C. The extracted figures wait for the OTA's layout: ``ota_fd:spec:dc_gain``.
    * - R2
      - The sense resistors and the error pair's input capacitance make a pole near 4 MHz. A CMFB loop slow enough for 45° of phase margin left under 1 µA of correction, too little for the tail-halved fault.
      - blocker
      - A cap_cmim of 100 to 200 fF across each sense resistor cancels the pole. The loop is sized for 45° at every corner and at least 20 µA of correction per side.
      - ``spec:pm_cm`` at every corner; an AC run of the sense network with and without the capacitors against the hand-calculated pole and zero; the tail-halved fault reaching a valid operating point.
-     - To be built: ``ota_fd:spec:pm_cm``, ``unbuilt:cell:cmsense``, ``unbuilt:fault:tail_halved``.
+     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, with 73° at the least. The study Hand-sized ota_fd measured at least 24 µA of correction per side. The AC run of the sense network alone has not been run. The tail-halved fault is not planted: ``unbuilt:fault:tail_halved``. The extracted figures wait for the layout: ``ota_fd:spec:pm_cm``.
    * - R3
      - Via arrays of more than three cuts each way at the plain cut space break V1.b1 and V2.b1 of the kit's deck, and a width that gives no cut was written silently.
      - major
@@ -47,7 +47,7 @@ Findings
      - major
      - The OTA's sub-arrays are named ``ota_fd_<role>``, and the build fails when two tile descriptions write one cell name.
      - A test that builds the OTA and the examples into one folder; signoff LVS of both cells at their own sizes.
-     - ``victile cells`` builds a list of cells into one folder and refuses two different cells under one name, with a test. The OTA's cells are to be built: ``unbuilt:command:ota``.
+     - ``victile cells`` builds the examples and the OTA's sub-arrays, named ``ota_fd_ROLE``, into one folder and refuses two different cells under one name, with a test that names an example ``ota_fd_inpair``. Signoff LVS passes ``inpair`` and ``ota_fd_inpair`` at their own sizes.
    * - R6
      - The symmetric spiral's crossover runs at 56.3°, and the kit allows only 0°, 45° and 90° on every metal.
      - major
@@ -77,13 +77,26 @@ Findings
      - major
      - The input common mode equals ``vocm``. The OTA's description states it in its port table, the tail is sized for it, and every bench holds the inputs at ``vocm`` with no level shift between output and input common mode.
      - The tail headroom study below; ``spec:ugf`` and ``spec:dc_gain`` from a loop bench with no level shift.
-     - The rule is in the OTA's description. The study was run. The bench is to be built: ``unbuilt:bench:loop_dm``.
+     - The rule is in the OTA's description, and the study was run. ``op`` and ``loop_dm`` take the inputs' common mode from the outputs through the feedback, and ``loop_cm`` holds the inputs at ``vocm``; no bench has a level shift.
    * - R11
      - Mirroring alternate columns gives every ``A`` of ``ABAB`` one orientation and every ``B`` the other, a systematic mismatch that DRC, LVS, the centroid bound and mismatch simulation all miss.
      - major
      - The compiler alternates each unit's mirror by that label's own occurrence within its row.
      - Compiler tests that count the mirrored and plain units of each label in ``ABAB`` and in every row of ``ABBA/BAAB`` with dummies, and a drawing test that puts the drain of a mirrored ``A`` on the left; the layout check's count of mirrored and plain units per label.
      - The compiler and drawing tests exist and pass. The own centroid check counts the gates of each label with the drain on their left and on their right from the layout, and a test of it fails a copy of ``ABAB`` redrawn with mirroring by column.
+
+   * - R12
+     - Mirroring each label's units by their occurrence within one row leaves a label with one unit in each row unbalanced: in ``AB/BA`` both units of each label were plain. The own centroid check found it on the OTA's booster sub-array.
+     - major
+     - The occurrence of each label is counted along each row and on from row to row.
+     - A compiler test that counts the mirrored and plain units of each label in ``AB/BA`` and ``ABA/BAB``; the own centroid check on every built tile in ``make checks``.
+     - The test exists and passes, and every built tile passes the check.
+   * - R13
+     - Two rows of a pair with an odd count of units each, such as ``ABA/BAB``, place the labels' centroids a third of a row pitch apart across the rows, over the common-centroid bound. The own centroid check found it on the OTA's CMFB sinks.
+     - minor
+     - The sizer gives a pair of an odd count one interdigitated row and an even count two alternating rows.
+     - A sizer test of the patterns; the own centroid check on every built tile in ``make checks``.
+     - The test exists and passes, and every built tile passes the check.
 
 Input common mode and tail headroom
 -----------------------------------

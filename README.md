@@ -1,6 +1,6 @@
 # Victile
 
-Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A SPICE netlister reads the same tile description as the GDS tiler, so a cell's layout and netlist come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, which is not built yet.
+Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A SPICE netlister reads the same tile description as the GDS tiler, so a cell's layout and netlist come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled sub-arrays; its assembled layout is not built yet.
 
 ## Commands
 
@@ -8,10 +8,10 @@ On a fresh machine these two commands do all the set-up.
 
 | command | does |
 |---|---|
-| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF |
+| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make bench` (the timing of `victile array`) and `make clean`.
+`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 
@@ -21,10 +21,10 @@ On a fresh machine these two commands do all the set-up.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
 | IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
-| ngspice | the resistor-chain and MIM capacitance tests |
+| ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
 | GNU make, patch | the flow and the fault patches |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA and its benches are not built yet.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA has no assembled layout yet and some benches are not written.
 
 ## victile
 
@@ -32,7 +32,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 |---|---|
 | `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
 | `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
-| `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first; two different cells under one name are refused and nothing is written |
+| `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
+| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete.
@@ -69,7 +70,7 @@ The cell list `specs/cells.toml` holds the README's examples. The sizes are thos
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 
-In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for `inpair`, `pmirror`, `cmsense` and `capmim`, and DRC and LEF for the via stack. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+The OTA's 25 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches `op`, `loop_dm` and `loop_cm` on the OTA's schematic at the three corners and `loop_dm` over 40 mismatch samples, and every row with a bench is met on the schematic. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
 
 ## Own checks
 
@@ -84,8 +85,13 @@ Two faults are planted by `signoff run` and must be caught by `make checks`: the
 
 ## Performance
 
-`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, 200 times and prints the mean time of one whole command, including the writing of the four files. On the 8-core development machine it printed `victile array (inpair): 5195 us per run, mean of 200 runs`, against a goal of 20 ms.
+`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, 200 times, and `victile ota --spec specs/ota_fd.toml` 20 times, and prints the mean time of one whole command, including the writing of its files. On the 8-core development machine it printed the lines below, against goals of 20 ms and 0.5 s.
+
+```
+victile array (inpair): 4592 us per run, mean of 200 runs
+victile ota: 87874 us per run, mean of 20 runs
+```
 
 ## Documents
 
-The project's design review, with the test or run that covers each finding, the description of the OTA with its port table, and the study of the input common mode are in `doc/`.
+The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode and of the hand-sized OTA are in `doc/`. The gm/ID tables are described beside them in `tables/`.

@@ -1,6 +1,8 @@
 # ota_fd
 
-`ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources, with PMOS cascodes above the outputs and NMOS cascodes over NMOS current sinks below them. The outputs are sensed through two matched rhigh resistors, and an NMOS error amplifier compares their midpoint with `vocm` and drives part of the sinks. The block is not built yet. This page states the terms that its sizing and its benches must meet.
+`ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
+
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes each group of matched devices as a sub-array `ota_fd_ROLE` with its GDS, SPICE, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every sub-array once, and the sizes and predictions in `ota_fd/sizes.toml`. The sub-arrays pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
 
 ## Ports
 
@@ -10,9 +12,91 @@
 | `vss` | supply | ground and substrate |
 | `vinp`, `vinn` | input | differential input, with its common mode equal to `vocm` |
 | `voutp`, `voutn` | output | differential output, 1 pF load on each |
-| `vocm` | input | output common-mode reference, chosen by the sizer between 0.6 and 0.7 V |
+| `vocm` | input | output common-mode reference, 0.6 V |
 | `ibias` | input | reference current sunk by the block, 10 µA |
 
-## Input common mode
-
 In the block's ordinary connection, unity feedback through wires or equal resistors, the inputs sit at the output common mode. The input common mode is therefore `vocm` and nothing else. The tail mirror is sized to stay in saturation with the inputs at the lowest `vocm` at every corner, which leaves it a drain voltage of about 0.3 V at the slow corner. Every bench holds the inputs at `vocm`, and no bench places a level shift between the output and the input common mode.
+
+## Sizing
+
+The specification of the sizing names the unit of each matched group and the gm/ID at which one unit runs at tt. The sizer reads each unit's current at that gm/ID from the tt table. Every NMOS mirror copies the `ibias` diode and every PMOS mirror the `vbp` diode, so a device's count is its current over its unit's current. Two devices are sized by targets instead. The input pair takes the fewest units whose unity-gain frequency, predicted at every corner, reaches 60 MHz. The sense chains take the fewest rhigh units that hold 51 dB of gain at every corner, the crossing of slow transistors with bcs resistors at 125 °C among them. The feed-forward capacitor is the square MIM nearest 150 fF.
+
+The gain is predicted as Gm · (Rout,p ‖ Rout,n ‖ Rsense), with Gm = gm1 · Rfold / (Rfold + 1/gm,pcas), Rfold = ro,in ‖ ro,source, Rout,p = ro,pcas + Rfold (1 + gm,pcas ro,pcas) and Rout,n = (1 + Abooster)(1 + gm,ncas ro,ncas)(ro,fixed ‖ ro,cmfb). Each gm and ro is read from the tables at the device's own current density, VDS and VSB at that corner. Body effect is left out, which reads the gain about 1 dB low. The unity-gain frequency is predicted as Gm / 2π CL,total, where CL,total is the 1 pF load, 50 fF of wiring, the feed-forward capacitor and the gate capacitance of the input devices. It reads about 7 % above the simulated figure.
+
+The table lists what the sizer wrote for the committed specification. Currents are at tt.
+
+| sub-array | unit | units | pattern | current |
+|---|---|---|---|---|
+| `inpair` | nmos 10/1 µm, 2 fingers | 4 each side | `ABAB/BABA`, one ring of dummies | 50 µA each |
+| `tail` | nmos 5/2 µm | 20 | `AAAAAAAAAA/AAAAAAAAAA` | 100 µA |
+| `source` | pmos 16/2 µm, 2 fingers | 7 each side | `AB` seven times | 70 µA each |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 2 each side | `AB/BA` | 20 µA each |
+| `ncascode` | nmos 5/2 µm | 4 each side | `ABAB/BABA` | 20 µA each |
+| `fixedsink` | nmos 5/2 µm | 1 each side | `AB` | 5 µA each |
+| `cmfbsink` | nmos 5/2 µm | 3 each side | `ABABAB` | 15 µA each |
+| `booster`, `boosterload` | nmos 5/2 µm, pmos 16/2 µm | 2 and 1 each side | `AB/BA`, `AB` | 10 µA each |
+| `errortail` | nmos 5/2 µm | 6 | `AAAAAA` | 30 µA |
+| `errorpair` | nmos 10/1 µm, 2 fingers | 1 each side | `AB` | 15 µA each |
+| `errorload` | pmos 6/1 µm, 2 fingers | 2 each of three | `ABC/CBA` | 15 µA each |
+| `cmfbdiode` | nmos 5/2 µm | 3 | `AAA` | 15 µA |
+| `reference` and the bias branches `vbpsink`, `vbpcascoden`, `vcntop`, `vcnbottom`, `vcpsink` | nmos 5/2 µm | 2 each | `AA` | 10 µA each |
+| `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `A` | 10 µA |
+| `vbpdiode`, `vcnsource` | pmos 16/2 µm, 2 fingers | 1 each | `A` | 10 µA each |
+| `vcpdiode` | pmos 1.05/0.75 µm | 1 | `A` | 10 µA |
+| `cmsense` | rhigh 0.5/77 µm | 8 in series each side | `AB` eight times | |
+| `feedforward` | cap_cmim 10/10 µm | 1 each side | `AB` | |
+
+One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.00 MΩ. Each feed-forward capacitor is 151.6 fF. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 40 µm) and the error pair (20 µm against 10 µm).
+
+## Budgets
+
+| branch | current at tt |
+|---|---|
+| PMOS sources, both sides | 140 µA (100 µA into the input pair, 40 µA into the cascode branches) |
+| boosters | 20 µA |
+| CMFB amplifier and its mirror into `vcmfb` | 45 µA |
+| bias branches `vbp`, `vcn` and `vcp` | 30 µA |
+| `ibias` | 10 µA |
+| total from `vdd` and `ibias` | 245 µA by the sizer, against a limit of 400 µA |
+
+The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 25 sub-arrays, each in its own guard ring, is about 7,000 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,950 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+
+## Figures
+
+The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification. The predictions are the sizer's, printed by the same build.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `op.idd_ua` | 246.9 | 246.3 | 248.0 | at most 400 |
+| `op.vocm_err_mv` | 7.7 | 5.9 | 2.6 | |
+| `loop_dm.gain_db` | 57.84 | 54.68 | 59.28 | at least 50 |
+| gain predicted by the sizer (dB) | 56.73 | 53.75 | 57.96 | |
+| `loop_dm.ugf_mhz` | 77.0 | 57.1 | 97.3 | at least 50 |
+| UGF predicted by the sizer (MHz) | 82.1 | 60.1 | 103.3 | |
+| `loop_dm.pm_deg` | 69.5 | 71.8 | 67.3 | at least 60 |
+| `loop_cm.gain_db` | 55.36 | 52.33 | 56.99 | |
+| `loop_cm.ugf_mhz` | 12.3 | 9.1 | 15.2 | |
+| `loop_cm.pm_deg` | 74.5 | 74.7 | 73.4 | at least 45 |
+
+Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the least `loop_dm.gain_db` is 57.47 dB, in sample 13.
+
+`make crossings` runs the same benches at four corner crossings outside the locked corners. It printed the figures below.
+
+| figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
+|---|---|---|---|---|
+| `op.idd_ua` | 246.2 | 247.0 | 246.3 | 248.0 |
+| `op.vocm_err_mv` | 36.8 | −32.3 | 5.9 | 2.6 |
+| `loop_dm.gain_db` | 59.34 | 51.02 | 52.18 | 61.50 |
+| `loop_dm.ugf_mhz` | 92.1 | 59.0 | 58.1 | 95.6 |
+| `loop_dm.pm_deg` | 69.2 | 70.8 | 71.5 | 67.6 |
+| `loop_cm.pm_deg` | 78.4 | 72.1 | 74.2 | 70.6 |
+
+The least gain, 51.0 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1 dB above the limit. The sizer budgets the crossing of slow transistors with bcs resistors at 125 °C at 51.45 dB, and the simulation gives 52.18 dB there.
+
+## Checks of the figures
+
+A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 57.84 dB against 56.73 dB and a unity-gain frequency of 77.0 MHz against 92.5 MHz by hand, a ratio of 0.83 that the folding node's share of gm1 explains.
+
+## Not simulated
+
+No figure here includes layout parasitics, since `ota_fd` has no assembled layout. Start-up, noise, CMRR, PSRR, offset, slew and swing have no bench yet. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
