@@ -61,7 +61,7 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
 # locked corners, one corner and bench at a time
 crossings: views
 	for corner in $(CROSSINGS); do \
-	  for bench in op loop_dm loop_cm; do \
+	  for bench in op loop_dm loop_cm startup; do \
 	    $(SIGNOFF) sim doc/study/crossings/crossings.toml $$bench --schematic --corner $$corner --samples 0 \
 	      | grep "^$$bench " || exit 1; \
 	  done; \

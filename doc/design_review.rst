@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, and R14 by the start-up bench.
 
 Findings
 --------
@@ -97,6 +97,12 @@ Findings
      - The sizer gives a pair of an odd count one interdigitated row and an even count two alternating rows.
      - A sizer test of the patterns; the own centroid check on every built tile in ``make checks``.
      - The test exists and passes, and every built tile passes the check.
+   * - R14
+     - The branches that make ``vbp`` and ``vcn`` feed each other, so after a supply ramp the bias chain rested with no current and both outputs stayed near 0 V at tt and fast. The start-up bench found it on the sized schematic.
+     - blocker
+     - A start-up circuit of a weak PMOS pull-up, a sense device on ``vcn`` and a kick device from ``vbp`` to ``vcn``.
+     - ``spec:startup`` on the schematic at tt, slow and fast in ``signoff run``; ``make crossings``.
+     - ``spec:startup`` is met on the schematic at the three corners. At two crossings (ss at −40 °C, and ff at 125 °C with 1.08 V) the outputs come up but rest 37 and 32 mV from ``vocm``, over the row's 12 mV; that case is open.
 
 Input common mode and tail headroom
 -----------------------------------

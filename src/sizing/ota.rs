@@ -62,7 +62,7 @@ pub struct Spec {
     pub headroom: Headroom,
 }
 
-const UNITS: [&str; 7] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "sense"];
+const UNITS: [&str; 8] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "start_pull", "sense"];
 
 impl Spec {
     pub fn parse(text: &str) -> Result<Spec, String> {
@@ -386,6 +386,9 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("vcnbottom", n, bias_count, b.bias_branch_ua),
         ("vcpsink", n, bias_count, b.bias_branch_ua),
         ("vcpdiode", &spec.units["vcp_diode"].unit, 1, b.bias_branch_ua),
+        ("startpull", &spec.units["start_pull"].unit, 1, 0.0),
+        ("startsense", n, 1, 0.0),
+        ("startkick", n, 1, 0.0),
     ]
     .into_iter()
     .map(|(role, unit, count, current)| Count {
@@ -488,6 +491,14 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
     add("vcnbottom", single("vcnbottom"), 0, "ptap", &[("da", "vcn_middle"), ("ga", "vcn_middle"), ("sa", "vss"), n_body]);
     add("vcpsink", single("vcpsink"), 0, "ptap", &[("da", "vcp"), ("ga", "ibias"), ("sa", "vss"), n_body]);
     add("vcpdiode", single("vcpdiode"), 0, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), p_body]);
+
+    // The vbp and vcn branches feed each other, so the bias chain can rest
+    // with no current. While vcn is low, a weak pull-up holds `start` high
+    // and the kick device joins vbp to vcn, which starts both; once vcn is
+    // up, the sense device pulls `start` low and the kick device turns off.
+    add("startpull", single("startpull"), 0, "ntap", &[("da", "start"), ("ga", "vss"), ("sa", "vdd"), p_body]);
+    add("startsense", single("startsense"), 0, "ptap", &[("da", "start"), ("ga", "vcn"), ("sa", "vss"), n_body]);
+    add("startkick", single("startkick"), 0, "ptap", &[("da", "vbp"), ("ga", "start"), ("sa", "vcn"), n_body]);
 
     group.push(Group {
         role: "cmsense".into(),

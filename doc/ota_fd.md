@@ -1,8 +1,8 @@
 # ota_fd
 
-`ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
+`ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors. The branches that make `vbp` and `vcn` feed each other, so the bias chain can rest with no current after the supply comes up. A start-up circuit of three devices prevents that: while `vcn` is low, a weak PMOS pull-up holds its gate node high and a kick device joins `vbp` to `vcn`, and once `vcn` is up a sense device pulls the node low and the kick device turns off.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes each group of matched devices as a sub-array `ota_fd_ROLE` with its GDS, SPICE, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every sub-array once, and the sizes and predictions in `ota_fd/sizes.toml`. The sub-arrays pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes each group of matched devices as one of 28 sub-arrays `ota_fd_ROLE` with its GDS, SPICE, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every sub-array once, and the sizes and predictions in `ota_fd/sizes.toml`. The sub-arrays pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
 
 ## Ports
 
@@ -43,6 +43,8 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `A` | 10 µA |
 | `vbpdiode`, `vcnsource` | pmos 16/2 µm, 2 fingers | 1 each | `A` | 10 µA each |
 | `vcpdiode` | pmos 1.05/0.75 µm | 1 | `A` | 10 µA |
+| `startpull` | pmos 0.3/10 µm | 1 | `A` | about 1 µA |
+| `startsense`, `startkick` | nmos 5/2 µm | 1 each | `A` | |
 | `cmsense` | rhigh 0.5/77 µm | 8 in series each side | `AB` eight times | |
 | `feedforward` | cap_cmim 10/10 µm | 1 each side | `AB` | |
 
@@ -56,10 +58,11 @@ One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.00 MΩ. Each feed-fo
 | boosters | 20 µA |
 | CMFB amplifier and its mirror into `vcmfb` | 45 µA |
 | bias branches `vbp`, `vcn` and `vcp` | 30 µA |
+| start-up pull-up | about 1 µA, which the sizer leaves out |
 | `ibias` | 10 µA |
 | total from `vdd` and `ibias` | 245 µA by the sizer, against a limit of 400 µA |
 
-The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 25 sub-arrays, each in its own guard ring, is about 7,000 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,950 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 28 sub-arrays, each in its own guard ring, is about 7,200 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,950 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
 
 ## Figures
 
@@ -67,8 +70,10 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `op.idd_ua` | 246.9 | 246.3 | 248.0 | at most 400 |
+| `op.idd_ua` | 248.0 | 247.0 | 249.4 | at most 400 |
 | `op.vocm_err_mv` | 7.7 | 5.9 | 2.6 | |
+| `startup.settled` | 1 | 1 | 1 | at least 1 |
+| `startup.worst_mv` | 7.9 | 6.3 | 2.6 | |
 | `loop_dm.gain_db` | 57.84 | 54.68 | 59.28 | at least 50 |
 | gain predicted by the sizer (dB) | 56.73 | 53.75 | 57.96 | |
 | `loop_dm.ugf_mhz` | 77.0 | 57.1 | 97.3 | at least 50 |
@@ -84,8 +89,10 @@ Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the lea
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
-| `op.idd_ua` | 246.2 | 247.0 | 246.3 | 248.0 |
+| `op.idd_ua` | 247.4 | 247.8 | 247.0 | 249.4 |
 | `op.vocm_err_mv` | 36.8 | −32.3 | 5.9 | 2.6 |
+| `startup.settled` | 0 | 0 | 1 | 1 |
+| `startup.worst_mv` | 37.6 | 32.3 | 5.9 | 4.4 |
 | `loop_dm.gain_db` | 59.34 | 51.02 | 52.18 | 61.50 |
 | `loop_dm.ugf_mhz` | 92.1 | 59.0 | 58.1 | 95.6 |
 | `loop_dm.pm_deg` | 69.2 | 70.8 | 71.5 | 67.6 |
@@ -93,10 +100,12 @@ Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the lea
 
 The least gain, 51.0 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1 dB above the limit. The sizer budgets the crossing of slow transistors with bcs resistors at 125 °C at 51.45 dB, and the simulation gives 52.18 dB there.
 
+The start-up row misses at two crossings. The outputs come up, but their common mode rests 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V, over the 12 mV that the row allows. The same offset stands in `op.vocm_err_mv` there, so the CMFB loop does not null the imbalance between the PMOS sources and the NMOS tail and sinks at those corners. This case is open.
+
 ## Checks of the figures
 
 A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 57.84 dB against 56.73 dB and a unity-gain frequency of 77.0 MHz against 92.5 MHz by hand, a ratio of 0.83 that the folding node's share of gm1 explains.
 
 ## Not simulated
 
-No figure here includes layout parasitics, since `ota_fd` has no assembled layout. Start-up, noise, CMRR, PSRR, offset, slew and swing have no bench yet. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
+No figure here includes layout parasitics, since `ota_fd` has no assembled layout. Noise, CMRR, PSRR, offset, slew and swing have no bench yet. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
