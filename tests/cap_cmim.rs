@@ -1,6 +1,4 @@
-use std::fs;
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
 use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
 use victile::netlist::spice;
@@ -12,34 +10,14 @@ fn unit_farads_by_hand(w_um: f64, l_um: f64) -> f64 {
 }
 
 fn farads_in_ngspice(netlist: &str, ports: &str) -> f64 {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
-    let kit = PathBuf::from(&root).join("ihp-sg13g2/libs.tech/ngspice");
-    let dir = std::env::temp_dir().join(format!("victile-cmim-{}-{}", std::process::id(), ports.replace(' ', "")));
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    fs::copy(kit.join(".spiceinit"), dir.join(".spiceinit")).expect("the kit's .spiceinit");
-    fs::write(dir.join("cell.spice"), netlist).unwrap();
     let deck = format!(
         "cap_cmim array capacitance\n.lib {} cap_typ\n.include cell.spice\n.temp 27\n\
          X1 {ports} capmim\nVdrive drive 0 dc 0 ac 1\n.control\nac lin 1 1meg 1meg\n\
          let c = -imag(i(Vdrive)) / (2 * pi * 1e6)\nprint c\n.endc\n.end\n",
-        kit.join("models/cornerCAP.lib").display()
+        common::kit().join("models/cornerCAP.lib").display()
     );
-    fs::write(dir.join("cap.cir"), deck).unwrap();
-    let out = Command::new("ngspice")
-        .args(["-b", "cap.cir"])
-        .current_dir(&dir)
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&out.stdout).to_string();
-    let line = text
-        .lines()
-        .find(|l| l.starts_with("c = "))
-        .unwrap_or_else(|| panic!("ngspice printed no capacitance:\n{text}{}", String::from_utf8_lossy(&out.stderr)));
-    fs::remove_dir_all(&dir).unwrap();
-    line["c = ".len()..].trim().parse().expect("a number")
+    let text = common::ngspice("cmim", &[("cell.spice", netlist)], &deck);
+    common::figure(&text, "c")
 }
 
 #[test]

@@ -1,43 +1,18 @@
-use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+mod common;
+
+use std::path::Path;
 
 use victile::sizing::tables::Table;
 
 fn ngspice_op(device: &str, vgs: f64, vds: f64, l_um: f64) -> (f64, f64) {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
-    let kit = PathBuf::from(&root).join("ihp-sg13g2/libs.tech/ngspice");
-    let dir = std::env::temp_dir().join(format!("victile-gmid-{}-{device}", std::process::id()));
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    fs::copy(kit.join(".spiceinit"), dir.join(".spiceinit")).expect("the kit's .spiceinit");
     let deck = format!(
         "one device at one point\n.lib {} mos_tt\n.temp 27\n\
          Vd d 0 dc {vds}\nVg g 0 dc {vgs}\nXm d g 0 0 {device} w=5u l={l_um}u ng=1\n\
-         .control\nset num_threads=1\nop\nprint -i(Vd) @n.xm.n{device}[gm]\n.endc\n.end\n",
-        kit.join("models/cornerMOSlv.lib").display()
+         .control\nset num_threads=1\nop\nlet id = -i(Vd)\nlet gm = @n.xm.n{device}[gm]\nprint id gm\n.endc\n.end\n",
+        common::kit().join("models/cornerMOSlv.lib").display()
     );
-    fs::write(dir.join("op.cir"), deck).unwrap();
-    let out = Command::new("ngspice")
-        .args(["-b", "op.cir"])
-        .current_dir(&dir)
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&out.stdout).to_string();
-    let value = |prefix: &str| -> f64 {
-        text.lines()
-            .find_map(|l| l.trim().strip_prefix(prefix))
-            .unwrap_or_else(|| panic!("ngspice printed no '{prefix}':\n{text}"))
-            .trim()
-            .parse()
-            .expect("a number")
-    };
-    let id = value("-i(vd) = ");
-    let gm = value(&format!("@n.xm.n{device}[gm] = "));
-    fs::remove_dir_all(&dir).unwrap();
-    (id, gm)
+    let text = common::ngspice("gmid", &[], &deck);
+    (common::figure(&text, "id"), common::figure(&text, "gm"))
 }
 
 // the table's bias for gm/ID = 15 at L = 0.5 um and VDS = 0.6 V, simulated

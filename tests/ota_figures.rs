@@ -1,6 +1,7 @@
+mod common;
+
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
 use victile::ota::build;
 use victile::sizing::ota::{corners, load_spec, size};
@@ -10,48 +11,17 @@ use victile::tech::Tech;
 /// the schematic included after the title line, with `extra` lines added to
 /// its control block.
 fn run_bench(name: &str, netlist: &str, extra: &str) -> String {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
-    let kit = PathBuf::from(&root).join("ihp-sg13g2/libs.tech/ngspice");
-    let models = kit.join("models");
-    let dir = std::env::temp_dir().join(format!("victile-ota-{}-{name}", std::process::id()));
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    fs::copy(kit.join(".spiceinit"), dir.join(".spiceinit")).expect("the kit's .spiceinit");
-    fs::write(dir.join("ota_fd.spice"), netlist).unwrap();
     let bench = fs::read_to_string(format!("benches/{name}.sp")).expect("the bench");
     let (title, rest) = bench.split_once('\n').unwrap();
     let header = format!(
         ".param vdd=1.2\n.lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n\
          .lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.include ota_fd.spice\n",
-        m = models.display()
+        m = common::kit().join("models").display()
     );
     let rest = rest.replacen(".endc", &format!("{extra}\n.endc"), 1);
-    fs::write(dir.join("bench.cir"), format!("{title}\n{header}{rest}")).unwrap();
-    let out = Command::new("ngspice")
-        .args(["-b", "bench.cir"])
-        .current_dir(&dir)
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice runs");
-    let text = String::from_utf8_lossy(&out.stdout).to_string();
-    fs::remove_dir_all(&dir).unwrap();
-    text
+    common::ngspice(name, &[("ota_fd.spice", netlist)], &format!("{title}\n{header}{rest}"))
 }
 
-fn figure(text: &str, name: &str) -> f64 {
-    text.lines()
-        .find_map(|l| {
-            let (key, value) = l.split_once('=')?;
-            (key.trim() == name).then_some(value)
-        })
-        .unwrap_or_else(|| panic!("the bench printed no {name}:\n{text}"))
-        .split_whitespace()
-        .next()
-        .unwrap()
-        .parse()
-        .expect("a number")
-}
 
 // The sized OTA in loop_dm at tt against two hand calculations: the gain
 // against the sizer's Gm (Rout || Rsense), within 2 dB, and the unity-gain
@@ -74,11 +44,11 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
         .collect();
     let extra = format!("op\n{}", gm_lines.join("\n"));
     let text = run_bench("loop_dm", &netlist, &extra);
-    let gain = figure(&text, "gain_db");
-    let ugf = figure(&text, "ugf_mhz");
-    let pm = figure(&text, "pm_deg");
+    let gain = common::figure(&text, "gain_db");
+    let ugf = common::figure(&text, "ugf_mhz");
+    let pm = common::figure(&text, "pm_deg");
     let gm1: f64 = (1..=units)
-        .map(|k| figure(&text, &format!("@n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]")))
+        .map(|k| common::figure(&text, &format!("@n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]")))
         .sum();
     let hand_ugf = gm1 / (2.0 * std::f64::consts::PI * tt.load_pf * 1e-12) / 1e6;
     println!(

@@ -65,33 +65,32 @@ impl UnitParams {
             )
         })?;
         let um = |nm: i64| nm as f64 / 1000.0;
+        let range = |name: &str, value: i64, least: i64, most: i64| -> Result<(), String> {
+            if value < least || value > most {
+                return Err(format!(
+                    "--unit: {name}={}u is outside the kit's range {} to {} um for {}",
+                    um(value),
+                    um(least),
+                    um(most),
+                    self.device
+                ));
+            }
+            Ok(())
+        };
         if self.ng < 1 {
             return Err("--unit: ng must be at least 1".into());
         }
-        if self.kind() != DeviceKind::Mos {
-            if self.ng != 1 {
-                return Err(format!("--unit: {} takes no ng", self.device));
+        range("l", self.l_nm, limits.min_l, limits.max_l)?;
+        match self.kind() {
+            DeviceKind::Resistor | DeviceKind::Capacitor => {
+                if self.ng != 1 {
+                    return Err(format!("--unit: {} takes no ng", self.device));
+                }
+                range("w", self.w_nm, limits.min_w, limits.max_w)?;
             }
-            if self.w_nm < limits.min_w || self.w_nm > limits.max_w {
-                return Err(format!(
-                    "--unit: w={}u is outside the kit's range {} to {} um for {}",
-                    um(self.w_nm),
-                    um(limits.min_w),
-                    um(limits.max_w),
-                    self.device
-                ));
-            }
+            DeviceKind::Mos => {}
         }
         if self.kind() == DeviceKind::Capacitor {
-            if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
-                return Err(format!(
-                    "--unit: l={}u is outside the kit's range {} to {} um for {}",
-                    um(self.l_nm),
-                    um(limits.min_l),
-                    um(limits.max_l),
-                    self.device
-                ));
-            }
             if self.w_nm < MIM_LEAST_SIDE || self.l_nm < MIM_LEAST_SIDE {
                 return Err(format!(
                     "--unit: a cap_cmim unit under {} um a side is not built",
@@ -105,16 +104,9 @@ impl UnitParams {
                     most as f64 / 1e6
                 ));
             }
-            return Ok(());
         }
-        if self.l_nm < limits.min_l || self.l_nm > limits.max_l {
-            return Err(format!(
-                "--unit: l={}u is outside the kit's range {} to {} um for {}",
-                um(self.l_nm),
-                um(limits.min_l),
-                um(limits.max_l),
-                self.device
-            ));
+        if self.kind() != DeviceKind::Mos {
+            return Ok(());
         }
         if self.w_nm < limits.min_w {
             return Err(format!(
