@@ -199,25 +199,6 @@ impl Table {
         None
     }
 
-    /// Every figure of a device of length `l_um` that carries `id_w` uA per
-    /// um of width at `vds` and `vsb`, as a mirror sets it.
-    pub fn by_current(&self, id_w: f64, l_um: f64, vds: f64, vsb: f64) -> Result<Point, String> {
-        let (l0, l1, tl) = bracket(&self.lengths, l_um).ok_or_else(|| self.range_error("L", l_um, &self.lengths))?;
-        let (s0, s1, ts) = bracket(&self.vsbs, vsb).ok_or_else(|| self.range_error("VSB", vsb, &self.vsbs))?;
-        let (d0, d1, td) = bracket(&self.vdss, vds).ok_or_else(|| self.range_error("VDS", vds, &self.vdss))?;
-        let line = |l: usize, s: usize, d: usize| -> Result<Point, String> {
-            self.on_line_by_current(l, s, d, id_w).ok_or_else(|| {
-                format!(
-                    "{}: {id_w} uA/um is not reached at L = {} um, VSB = {} V, VDS = {} V",
-                    self.name, self.lengths[l], self.vsbs[s], self.vdss[d]
-                )
-            })
-        };
-        let along_vds = |l: usize, s: usize| blend(td, || line(l, s, d0), || line(l, s, d1));
-        let along_vsb = |l: usize| blend(ts, || along_vds(l, s0), || along_vds(l, s1));
-        blend(tl, || along_vsb(l0), || along_vsb(l1))
-    }
-
     fn range_error(&self, what: &str, x: f64, axis: &[f64]) -> String {
         format!(
             "{}: {what} = {x} is outside {} to {}",
@@ -227,16 +208,23 @@ impl Table {
         )
     }
 
-    /// Every figure of a device of length `l_um` at `gm_id`, `vds` and
-    /// `vsb`, interpolated linearly between the grid's lines.
-    pub fn by_gm_id(&self, gm_id: f64, l_um: f64, vds: f64, vsb: f64) -> Result<Point, String> {
+    /// A point found on each grid line by `on_line`, interpolated linearly
+    /// between the lines around `l_um`, `vds` and `vsb`.
+    fn across_lines(
+        &self,
+        l_um: f64,
+        vds: f64,
+        vsb: f64,
+        on_line: impl Fn(usize, usize, usize) -> Option<Point>,
+        wanted: &str,
+    ) -> Result<Point, String> {
         let (l0, l1, tl) = bracket(&self.lengths, l_um).ok_or_else(|| self.range_error("L", l_um, &self.lengths))?;
         let (s0, s1, ts) = bracket(&self.vsbs, vsb).ok_or_else(|| self.range_error("VSB", vsb, &self.vsbs))?;
         let (d0, d1, td) = bracket(&self.vdss, vds).ok_or_else(|| self.range_error("VDS", vds, &self.vdss))?;
         let line = |l: usize, s: usize, d: usize| -> Result<Point, String> {
-            self.on_line(l, s, d, gm_id).ok_or_else(|| {
+            on_line(l, s, d).ok_or_else(|| {
                 format!(
-                    "{}: gm/ID = {gm_id} is not reached at L = {} um, VSB = {} V, VDS = {} V",
+                    "{}: {wanted} is not reached at L = {} um, VSB = {} V, VDS = {} V",
                     self.name, self.lengths[l], self.vsbs[s], self.vdss[d]
                 )
             })
@@ -244,6 +232,20 @@ impl Table {
         let along_vds = |l: usize, s: usize| blend(td, || line(l, s, d0), || line(l, s, d1));
         let along_vsb = |l: usize| blend(ts, || along_vds(l, s0), || along_vds(l, s1));
         blend(tl, || along_vsb(l0), || along_vsb(l1))
+    }
+
+    /// Every figure of a device of length `l_um` at `gm_id`, `vds` and
+    /// `vsb`.
+    pub fn by_gm_id(&self, gm_id: f64, l_um: f64, vds: f64, vsb: f64) -> Result<Point, String> {
+        let wanted = format!("gm/ID = {gm_id}");
+        self.across_lines(l_um, vds, vsb, |l, s, d| self.on_line(l, s, d, gm_id), &wanted)
+    }
+
+    /// Every figure of a device of length `l_um` that carries `id_w` uA per
+    /// um of width at `vds` and `vsb`, as a mirror sets it.
+    pub fn by_current(&self, id_w: f64, l_um: f64, vds: f64, vsb: f64) -> Result<Point, String> {
+        let wanted = format!("{id_w} uA/um");
+        self.across_lines(l_um, vds, vsb, |l, s, d| self.on_line_by_current(l, s, d, id_w), &wanted)
     }
 
     /// Every figure at a given VGS, interpolated the same way.
