@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, and R14 by the start-up bench.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings.
 
 Findings
 --------
@@ -102,7 +102,13 @@ Findings
      - blocker
      - A start-up circuit of a weak PMOS pull-up, a sense device on ``vcn`` and a kick device from ``vbp`` to ``vcn``.
      - ``spec:startup`` on the schematic at tt, slow and fast in ``signoff run``; ``make crossings``.
-     - ``spec:startup`` is met on the schematic at the three corners. At two crossings (ss at −40 °C, and ff at 125 °C with 1.08 V) the outputs come up but rest 37 and 32 mV from ``vocm``, over the row's 12 mV; that case is open.
+     - ``spec:startup`` is met on the schematic at the three corners and at the four crossings of ``make crossings``.
+   * - R15
+     - The tail's drain voltage is ``vocm`` less the input's gate-source voltage, while the mirrors' reference sees its own gate-source voltage, so the tail's current moved by −7 % and +5 % at two crossings (ss at −40 °C, and ff at 125 °C with 1.08 V) and the PMOS sources did not. The CMFB loop left the output common mode 37 and 32 mV from ``vocm`` there, and the start-up row missed. ``make crossings`` found it.
+     - major
+     - The cascode of the ``vbp`` branch is a unit of the input pair with its gate on ``vocm``, so the PMOS sources move with the tail. The PMOS cascodes run at a higher gm/ID, twice as many units, and the ``vcp`` diode is wider, which keeps the gain at the low-supply crossing.
+     - ``make crossings``; ``spec:startup`` and the binding rows at the three corners.
+     - ``make crossings`` gives at most 3.1 mV of common-mode error and a settled start-up at every crossing, and every row with a bench is met on the schematic.
 
 Input common mode and tail headroom
 -----------------------------------

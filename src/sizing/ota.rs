@@ -378,7 +378,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("errorload", pl, load_count, b.error_ua / 2.0),
         ("cmfbdiode", n, stack.cmfb_count, cmfb_current),
         ("vbpsink", n, bias_count, b.bias_branch_ua),
-        ("vbpcascoden", n, bias_count, b.bias_branch_ua),
+        ("vbpcascoden", ni, round_count(b.bias_branch_ua, input_unit_current), b.bias_branch_ua),
         ("vbpcascode", pc, cascode_bias, b.bias_branch_ua),
         ("vbpdiode", p, vbp_diode, b.bias_branch_ua),
         ("vcnsource", p, vbp_diode, b.bias_branch_ua),
@@ -483,7 +483,10 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
 
     add("reference", single("reference"), 0, "ptap", &[("da", "ibias"), ("ga", "ibias"), ("sa", "vss"), n_body]);
     add("vbpsink", single("vbpsink"), 0, "ptap", &[("da", "vbp_sink"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    add("vbpcascoden", single("vbpcascoden"), 0, "ptap", &[("da", "vbp"), ("ga", "vcn"), ("sa", "vbp_sink"), n_body]);
+    // The cascode of the vbp branch copies the input pair at vocm, so the
+    // vbp sink sees the tail's own drain voltage at every corner, and the
+    // PMOS sources carry the tail's error with it.
+    add("vbpcascoden", single("vbpcascoden"), 0, "ptap", &[("da", "vbp"), ("ga", "vocm"), ("sa", "vbp_sink"), n_body]);
     add("vbpcascode", single("vbpcascode"), 0, "ntap", &[("da", "vbp"), ("ga", "vcp"), ("sa", "vbp_source"), p_body]);
     add("vbpdiode", single("vbpdiode"), 0, "ntap", &[("da", "vbp_source"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
     add("vcnsource", single("vcnsource"), 0, "ntap", &[("da", "vcn"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
@@ -580,11 +583,13 @@ mod tests {
         assert_eq!(count(&s, "ncascode"), 4);
         assert_eq!(count(&s, "fixedsink"), 1);
         assert_eq!(count(&s, "cmfbsink"), 3);
-        assert_eq!(count(&s, "pcascode"), 2);
+        assert_eq!(count(&s, "pcascode"), 4);
+        assert_eq!(count(&s, "vbpcascode"), 2);
+        assert_eq!(count(&s, "vbpcascoden"), 1);
         assert_eq!(s.feedforward_um, 10.0);
         assert!((s.idd_ua - 245.0).abs() < 1e-9);
         for p in &s.prediction {
-            assert!(p.gain_db >= 51.0 && p.ugf_mhz >= 60.0, "{p:?}");
+            assert!(p.gain_db >= 52.0 && p.ugf_mhz >= 60.0, "{p:?}");
         }
     }
 
@@ -608,7 +613,7 @@ mod tests {
         assert_eq!(count(&sized(&above).unwrap(), "inpair"), count(&s, "inpair") + 1);
         let far = spec_text().replace("ugf_mhz = 60.0", "ugf_mhz = 1000.0");
         assert!(sized(&far).unwrap_err().contains("no input pair"));
-        let gain = spec_text().replace("gain_db = 51.0", "gain_db = 80.0");
+        let gain = spec_text().replace("gain_db = 52.0", "gain_db = 80.0");
         assert!(sized(&gain).unwrap_err().contains("no sense chain"));
     }
 

@@ -19,7 +19,7 @@ In the block's ordinary connection, unity feedback through wires or equal resist
 
 ## Sizing
 
-The specification of the sizing names the unit of each matched group and the gm/ID at which one unit runs at tt. The sizer reads each unit's current at that gm/ID from the tt table. Every NMOS mirror copies the `ibias` diode and every PMOS mirror the `vbp` diode, so a device's count is its current over its unit's current. Two devices are sized by targets instead. The input pair takes the fewest units whose unity-gain frequency, predicted at every corner, reaches 60 MHz. The sense chains take the fewest rhigh units that hold 51 dB of gain at every corner, the crossing of slow transistors with bcs resistors at 125 °C among them. The feed-forward capacitor is the square MIM nearest 150 fF.
+The specification of the sizing names the unit of each matched group and the gm/ID at which one unit runs at tt. The sizer reads each unit's current at that gm/ID from the tt table. Every NMOS mirror copies the `ibias` diode and every PMOS mirror the `vbp` diode, so a device's count is its current over its unit's current. Two devices are sized by targets instead. The input pair takes the fewest units whose unity-gain frequency, predicted at every corner, reaches 60 MHz. The sense chains take the fewest rhigh units that hold 52 dB of gain at every corner, the crossing of slow transistors with bcs resistors at 125 °C among them. The feed-forward capacitor is the square MIM nearest 150 fF.
 
 The gain is predicted as Gm · (Rout,p ‖ Rout,n ‖ Rsense), with Gm = gm1 · Rfold / (Rfold + 1/gm,pcas), Rfold = ro,in ‖ ro,source, Rout,p = ro,pcas + Rfold (1 + gm,pcas ro,pcas) and Rout,n = (1 + Abooster)(1 + gm,ncas ro,ncas)(ro,fixed ‖ ro,cmfb). Each gm and ro is read from the tables at the device's own current density, VDS and VSB at that corner. Body effect is left out, which reads the gain about 1 dB low. The unity-gain frequency is predicted as Gm / 2π CL,total, where CL,total is the 1 pF load, 50 fF of wiring, the feed-forward capacitor and the gate capacitance of the input devices. It reads about 7 % above the simulated figure.
 
@@ -30,7 +30,7 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `inpair` | nmos 10/1 µm, 2 fingers | 4 each side | `ABAB/BABA`, one ring of dummies | 50 µA each |
 | `tail` | nmos 5/2 µm | 20 | `AAAAAAAAAA/AAAAAAAAAA` | 100 µA |
 | `source` | pmos 16/2 µm, 2 fingers | 7 each side | `AB` seven times | 70 µA each |
-| `pcascode` | pmos 10/0.75 µm, 2 fingers | 2 each side | `AB/BA` | 20 µA each |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 each side | `ABAB/BABA` | 20 µA each |
 | `ncascode` | nmos 5/2 µm | 4 each side | `ABAB/BABA` | 20 µA each |
 | `fixedsink` | nmos 5/2 µm | 1 each side | `AB` | 5 µA each |
 | `cmfbsink` | nmos 5/2 µm | 3 each side | `ABABAB` | 15 µA each |
@@ -39,16 +39,19 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `errorpair` | nmos 10/1 µm, 2 fingers | 1 each side | `AB` | 15 µA each |
 | `errorload` | pmos 6/1 µm, 2 fingers | 2 each of three | `ABC/CBA` | 15 µA each |
 | `cmfbdiode` | nmos 5/2 µm | 3 | `AAA` | 15 µA |
-| `reference` and the bias branches `vbpsink`, `vbpcascoden`, `vcntop`, `vcnbottom`, `vcpsink` | nmos 5/2 µm | 2 each | `AA` | 10 µA each |
-| `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `A` | 10 µA |
+| `reference` and the bias branches `vbpsink`, `vcntop`, `vcnbottom`, `vcpsink` | nmos 5/2 µm | 2 each | `AA` | 10 µA each |
+| `vbpcascoden`, gate on `vocm` | nmos 10/1 µm, 2 fingers | 1 | `A` | 10 µA |
+| `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 2 | `AA` | 10 µA |
 | `vbpdiode`, `vcnsource` | pmos 16/2 µm, 2 fingers | 1 each | `A` | 10 µA each |
-| `vcpdiode` | pmos 1.05/0.75 µm | 1 | `A` | 10 µA |
+| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 10 µA |
 | `startpull` | pmos 0.3/10 µm | 1 | `A` | about 1 µA |
 | `startsense`, `startkick` | nmos 5/2 µm | 1 each | `A` | |
-| `cmsense` | rhigh 0.5/77 µm | 8 in series each side | `AB` eight times | |
+| `cmsense` | rhigh 0.5/77 µm | 7 in series each side | `AB` seven times | |
 | `feedforward` | cap_cmim 10/10 µm | 1 each side | `AB` | |
 
-One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.00 MΩ. Each feed-forward capacitor is 151.6 fF. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 40 µm) and the error pair (20 µm against 10 µm).
+One rhigh unit is 249.7 kΩ at tt, so each sense chain is 1.75 MΩ. Each feed-forward capacitor is 151.6 fF. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 40 µm), the error pair (20 µm against 10 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 7) and the `vbp` branch.
+
+The cascode of the `vbp` branch is a unit of the input pair with its gate on `vocm`, so its source sits at the tail's voltage and the `vbp` sink sees the tail's own drain voltage. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
 
 ## Budgets
 
@@ -62,7 +65,7 @@ One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.00 MΩ. Each feed-fo
 | `ibias` | 10 µA |
 | total from `vdd` and `ibias` | 245 µA by the sizer, against a limit of 400 µA |
 
-The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 28 sub-arrays, each in its own guard ring, is about 7,200 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,950 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 28 sub-arrays, each in its own guard ring, is about 7,100 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,730 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
 
 ## Figures
 
@@ -70,41 +73,38 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `op.idd_ua` | 248.0 | 247.0 | 249.4 | at most 400 |
-| `op.vocm_err_mv` | 7.7 | 5.9 | 2.6 | |
+| `op.idd_ua` | 244.3 | 245.4 | 247.4 | at most 400 |
+| `op.vocm_err_mv` | −0.8 | 0.6 | −1.3 | |
 | `startup.settled` | 1 | 1 | 1 | at least 1 |
-| `startup.worst_mv` | 7.9 | 6.3 | 2.6 | |
-| `loop_dm.gain_db` | 57.84 | 54.68 | 59.28 | at least 50 |
-| gain predicted by the sizer (dB) | 56.73 | 53.75 | 57.96 | |
-| `loop_dm.ugf_mhz` | 77.0 | 57.1 | 97.3 | at least 50 |
-| UGF predicted by the sizer (MHz) | 82.1 | 60.1 | 103.3 | |
-| `loop_dm.pm_deg` | 69.5 | 71.8 | 67.3 | at least 60 |
-| `loop_cm.gain_db` | 55.36 | 52.33 | 56.99 | |
-| `loop_cm.ugf_mhz` | 12.3 | 9.1 | 15.2 | |
-| `loop_cm.pm_deg` | 74.5 | 74.7 | 73.4 | at least 45 |
+| `startup.worst_mv` | 0.8 | 0.6 | 1.3 | |
+| `loop_dm.gain_db` | 58.53 | 55.72 | 59.63 | at least 50 |
+| gain predicted by the sizer (dB) | 57.61 | 54.98 | 58.65 | |
+| `loop_dm.ugf_mhz` | 78.2 | 58.1 | 99.0 | at least 50 |
+| UGF predicted by the sizer (MHz) | 84.5 | 62.0 | 106.3 | |
+| `loop_dm.pm_deg` | 66.7 | 69.5 | 64.2 | at least 60 |
+| `loop_cm.gain_db` | 58.33 | 55.66 | 59.10 | |
+| `loop_cm.ugf_mhz` | 12.0 | 9.0 | 14.8 | |
+| `loop_cm.pm_deg` | 73.1 | 73.3 | 72.5 | at least 45 |
 
-Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the least `loop_dm.gain_db` is 57.47 dB, in sample 13.
+Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the least `loop_dm.gain_db` is 58.31 dB, in sample 24.
 
 `make crossings` runs the same benches at four corner crossings outside the locked corners. It printed the figures below.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
-| `op.idd_ua` | 247.4 | 247.8 | 247.0 | 249.4 |
-| `op.vocm_err_mv` | 36.8 | −32.3 | 5.9 | 2.6 |
-| `startup.settled` | 0 | 0 | 1 | 1 |
-| `startup.worst_mv` | 37.6 | 32.3 | 5.9 | 4.4 |
-| `loop_dm.gain_db` | 59.34 | 51.02 | 52.18 | 61.50 |
-| `loop_dm.ugf_mhz` | 92.1 | 59.0 | 58.1 | 95.6 |
-| `loop_dm.pm_deg` | 69.2 | 70.8 | 71.5 | 67.6 |
-| `loop_cm.pm_deg` | 78.4 | 72.1 | 74.2 | 70.6 |
+| `op.idd_ua` | 226.1 | 261.2 | 245.4 | 247.4 |
+| `op.vocm_err_mv` | −3.1 | 2.7 | 0.6 | −1.3 |
+| `startup.settled` | 1 | 1 | 1 | 1 |
+| `loop_dm.gain_db` | 60.99 | 51.08 | 52.69 | 62.26 |
+| `loop_dm.ugf_mhz` | 92.1 | 61.1 | 59.2 | 97.3 |
+| `loop_dm.pm_deg` | 65.2 | 69.1 | 69.2 | 64.5 |
+| `loop_cm.pm_deg` | 72.8 | 73.2 | 72.4 | 70.6 |
 
-The least gain, 51.0 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1 dB above the limit. The sizer budgets the crossing of slow transistors with bcs resistors at 125 °C at 51.45 dB, and the simulation gives 52.18 dB there.
-
-The start-up row misses at two crossings. The outputs come up, but their common mode rests 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V, over the 12 mV that the row allows. The same offset stands in `op.vocm_err_mv` there, so the CMFB loop does not null the imbalance between the PMOS sources and the NMOS tail and sinks at those corners. This case is open.
+The least gain, 51.1 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1.1 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets the crossing of slow transistors with bcs resistors at 125 °C at 52.14 dB, and the simulation gives 52.69 dB there. The supply current follows the tail's current, from 226 µA at slow transistors and −40 °C to 261 µA at fast transistors and 125 °C.
 
 ## Checks of the figures
 
-A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 57.84 dB against 56.73 dB and a unity-gain frequency of 77.0 MHz against 92.5 MHz by hand, a ratio of 0.83 that the folding node's share of gm1 explains.
+A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.53 dB against 57.61 dB, and a unity-gain frequency of 78.2 MHz against 92.3 MHz by hand (gm1 of 834 µS over 1.438 pF), a ratio of 0.85 that the folding node's share of gm1 explains.
 
 ## Not simulated
 
