@@ -120,7 +120,7 @@ fn array(
     dummies: usize,
     ring: &str,
     kind: Option<KindArg>,
-    output: &PathBuf,
+    output: &Path,
 ) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     let (folder, cell) = output_folder(output)?;
@@ -147,7 +147,7 @@ fn array(
     ))
 }
 
-fn output_folder(output: &PathBuf) -> Result<(PathBuf, String), String> {
+fn output_folder(output: &Path) -> Result<(PathBuf, String), String> {
     let stem = output
         .file_name()
         .map(|n| n.to_string_lossy().to_string())
@@ -173,7 +173,7 @@ fn write_views(
     write_all(&views.files(folder, stem))
 }
 
-fn render(kit: &str, tile: &PathBuf, output: &PathBuf) -> Result<String, String> {
+fn render(kit: &str, tile: &Path, output: &Path) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     let (folder, stem) = output_folder(output)?;
     let text = fs::read_to_string(tile)
@@ -195,7 +195,7 @@ fn render(kit: &str, tile: &PathBuf, output: &PathBuf) -> Result<String, String>
     ))
 }
 
-fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&PathBuf>) -> Result<String, String> {
+fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&Path>) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     let w_nm = um_to_nm(w).map_err(|e| format!("--w: {e}"))?;
     if w_nm <= 0 {
@@ -225,7 +225,7 @@ fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&PathBuf>) -> Re
     ))
 }
 
-fn cells(kit: &str, list: &PathBuf, output: &PathBuf) -> Result<String, String> {
+fn cells(kit: &str, list: &Path, output: &Path) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     if !output.is_dir() {
         return Err(format!("-o: folder '{}' does not exist", output.display()));
@@ -255,7 +255,7 @@ fn cells(kit: &str, list: &PathBuf, output: &PathBuf) -> Result<String, String> 
     ))
 }
 
-fn ota(kit: &str, spec: &PathBuf, tables: &Path, output: &PathBuf) -> Result<String, String> {
+fn ota(kit: &str, spec: &Path, tables: &Path, output: &Path) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     if !output.is_dir() {
         return Err(format!("-o: folder '{}' does not exist", output.display()));
@@ -307,7 +307,7 @@ fn main() -> ExitCode {
             to,
             w,
             output,
-        } => vias(&cli.kit, from, to, *w, output.as_ref()),
+        } => vias(&cli.kit, from, to, *w, output.as_deref()),
     };
     match result {
         Ok(summary) => {

@@ -175,14 +175,23 @@ struct Reach {
     net: String,
 }
 
+/// A net's bus in its group: the track index counted from the row, and the
+/// span of an inner net's segment.
+struct Bus {
+    net: String,
+    index: usize,
+    x0: i64,
+    x1: i64,
+}
+
 /// Tracks of one bus group, nearest the row first: a bus of its own for
 /// each port net, then the inner nets of resistor chains packed by the
 /// left-edge rule, since each spans only the units that it joins.
-fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec<(String, usize, i64, i64)> {
-    let mut out: Vec<(String, usize, i64, i64)> = ports
+fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec<Bus> {
+    let mut out: Vec<Bus> = ports
         .iter()
         .enumerate()
-        .map(|(i, n)| (n.clone(), i, i64::MIN, i64::MAX))
+        .map(|(index, net)| Bus { net: net.clone(), index, x0: i64::MIN, x1: i64::MAX })
         .collect();
     let mut sorted: Vec<&(String, i64, i64)> = inner.iter().collect();
     sorted.sort_by_key(|(n, x0, _)| (*x0, n.clone()));
@@ -199,7 +208,7 @@ fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec
                 ends.len() - 1
             }
         };
-        out.push((net.clone(), ports.len() + index, *x0, *x1));
+        out.push(Bus { net: net.clone(), index: ports.len() + index, x0: *x0, x1: *x1 });
     }
     out
 }
@@ -404,7 +413,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
 
     // bus groups: port nets in port order, then inner nets by interval
     let space = tech.rule("M2.b");
-    let mut groups: BTreeMap<(usize, bool), Vec<(String, usize, i64, i64)>> = BTreeMap::new();
+    let mut groups: BTreeMap<(usize, bool), Vec<Bus>> = BTreeMap::new();
     for r in 0..rows {
         for above in [false, true] {
             let here: Vec<&Reach> = reaches.iter().filter(|q| q.row == r && q.above == above).collect();
@@ -435,7 +444,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let group_height = |r: usize, above: bool| -> i64 {
         groups
             .get(&(r, above))
-            .map(|g| (g.iter().map(|t| t.1).max().unwrap() as i64 + 1) * TRACK_PITCH)
+            .map(|g| (g.iter().map(|b| b.index).max().unwrap() as i64 + 1) * TRACK_PITCH)
             .unwrap_or(0)
     };
 
@@ -483,7 +492,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
 
     let mut tracks = Vec::new();
     for (&(r, above), group) in &groups {
-        for (net, index, x0, x1) in group {
+        for Bus { net, index, x0, x1 } in group {
             let offset = TRACK_FIRST + *index as i64 * TRACK_PITCH;
             let y = if above {
                 row_y[r] + pitch_y + offset

@@ -428,7 +428,7 @@ fn pair_pattern(count: usize) -> String {
 
 /// One device of `count` units, in two rows once it is long.
 fn single_pattern(count: usize) -> String {
-    if count >= 8 && count % 2 == 0 {
+    if count >= 8 && count.is_multiple_of(2) {
         let row = "A".repeat(count / 2);
         format!("{row}/{row}")
     } else {
