@@ -81,7 +81,7 @@ The OTA's 28 sub-arrays, which the OTA's description lists, are built from `spec
 
 A common-centroid tile is held to at most half a slot pitch between label centroids in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within half a grid step. The drain-side counts of a label may differ by one at most. The ring's Activ must merge into one polygon with one hole that holds every device. Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
 
-Two faults are planted by `signoff run` and must be caught by `make checks`: the `inpair` example compiled as `AABB/AABB`, and the guard ring drawn without its left side.
+Three faults are planted by `signoff run` in a copy of the project. The `inpair` example compiled as `AABB/AABB` and the guard ring drawn without its left side must be caught by `make checks`, and the second Metal2 bus of every group moved 15 nm towards the first must be caught by signoff's DRC.
 
 ## Performance
 
