@@ -48,7 +48,7 @@ Bad input gets a one-line error that names the argument, a non-zero exit, and no
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Within a row, each label's units are mirrored left to right in turn by their own occurrence, so every label has as many mirrored as plain units in every row. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
