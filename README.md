@@ -60,7 +60,7 @@ The units of one resistor label are joined in series head to head in slot order,
 
 ## Cells
 
-The cell list `specs/cells.toml` holds the README's examples. The sizes are those that `make` printed.
+The cell list `specs/cells.toml` holds the example cells below. The sizes are those that `make` printed.
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
@@ -94,4 +94,4 @@ victile ota: 87874 us per run, mean of 20 runs
 
 ## Documents
 
-The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode and of the hand-sized OTA are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA and of the corner crossings are in `doc/`. The gm/ID tables are described beside them in `tables/`.
