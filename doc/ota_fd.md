@@ -65,7 +65,7 @@ The cascode of the `vbp` branch is a unit of the input pair with its gate on `vo
 | `ibias` | 10 µA |
 | total from `vdd` and `ibias` | 245 µA by the sizer, against a limit of 400 µA |
 
-The slew rate is set by the cascode branch current, about 2 · 20 µA / 1.43 pF, or 28 V/µs, so the 50 V/µs stretch row is expected to stay unmet in this topology. The offset and swing budgets of the plan stand, and neither has a bench yet. The drawn area of the 28 sub-arrays, each in its own guard ring, is about 7,100 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,730 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 34 to 42 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well. The drawn area of the 28 sub-arrays, each in its own guard ring, is about 7,100 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. The sense chains alone take 1,730 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
 
 ## Figures
 
@@ -88,6 +88,22 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 Over the 40 mismatch samples of `signoff run signoff/ota_fd.toml` at tt, the least `loop_dm.gain_db` is 58.31 dB, in sample 24.
 
+The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| `offset.vos_mv`, sigma of 40 samples | 0.85 | | | at most 3, stretch |
+| `swing.vout_pp_v` | 0.595 | 0.392 | 0.712 | at least 1, stretch, unmet |
+| `step.slew_v_us` | 38.1 | 34.1 | 41.8 | at least 50, stretch, unmet |
+| `step.settle_ns` | 16.1 | 14.8 | 15.2 | |
+| `noise.vn_nv_rthz` at 1 MHz | 10.4 | 14.2 | 8.0 | |
+| `noise.vn_uv`, 1 kHz to 100 MHz | 102.8 | 146.1 | 77.3 | |
+| `psrr.vdd_to_cm_db` | −54.5 | −57.0 | −52.9 | |
+| `cmrr.cmrr_db`, median of 40 samples | 74.9 | | | |
+| `psrr.psrr_db`, median of 40 samples | 93.0 | | | |
+
+Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients gives an offset sigma of 0.95 mV, 0.88 mV of it from the input pair. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 7.6 nV/√Hz at tt against 10.4 simulated; the model's channel noise lies above γ = 2/3, and flicker noise still adds 4 nV/√Hz at 1 MHz.
+
 `make crossings` runs the same benches at four corner crossings outside the locked corners. It printed the figures below.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
@@ -108,4 +124,4 @@ A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 d
 
 ## Not simulated
 
-No figure here includes layout parasitics, since `ota_fd` has no assembled layout. Noise, CMRR, PSRR, offset, slew and swing have no bench yet. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
+No figure here includes layout parasitics, since `ota_fd` has no assembled layout. The offset has not been run with the 300 samples of `make mc`, which is not built. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
