@@ -24,7 +24,7 @@ On a fresh machine these two commands do all the set-up.
 | ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
 | GNU make, patch | the flow and the fault patches |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA has no assembled layout yet and some benches are not written.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA has no assembled layout yet.
 
 ## victile
 
@@ -70,7 +70,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 
-The OTA's 28 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches `op`, `loop_dm`, `loop_cm` and `startup` on the OTA's schematic at the three corners and `loop_dm` over 40 mismatch samples, and every row with a bench is met on the schematic. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+The OTA's 28 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
 
 ## Own checks
 
