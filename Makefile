@@ -7,7 +7,7 @@ BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
 
-.PHONY: all views test checks signoff bench tables crossings clean
+.PHONY: all views test checks signoff bench tables crossings mc clean
 
 all: views
 
@@ -54,6 +54,13 @@ bench: $(VICTILE) | $(BUILD)
 	for i in $$(seq $$runs); do $(VICTILE) ota --spec specs/ota_fd.toml -o $(BUILD)/bench >/dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
 	echo "victile ota: $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+
+# the rows with mismatch samples, with 300 samples at tt instead of CI's 40
+mc: views
+	for bench in loop_dm offset; do \
+	  $(SIGNOFF) sim signoff/ota_fd.toml $$bench --schematic --corner tt --samples 300 \
+	    | grep "^$$bench " || exit 1; \
+	done
 
 CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
 

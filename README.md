@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up.
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 

@@ -102,6 +102,8 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | `cmrr.cmrr_db`, median of 40 samples | 74.9 | | | |
 | `psrr.psrr_db`, median of 40 samples | 93.0 | | | |
 
+`make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 58.19 to 58.92 dB (sigma 0.15 dB), a `loop_dm.pm_deg` of 66.0° to 67.2°, and an `offset.vos_mv` sigma of 0.90 mV, with the samples between −3.02 and 2.29 mV.
+
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients gives an offset sigma of 0.95 mV, 0.88 mV of it from the input pair. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 7.6 nV/√Hz at tt against 10.4 simulated; the model's channel noise lies above γ = 2/3, and flicker noise still adds 4 nV/√Hz at 1 MHz.
 
 `make crossings` runs the same benches at four corner crossings outside the locked corners. It printed the figures below.
@@ -124,4 +126,4 @@ A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 d
 
 ## Not simulated
 
-No figure here includes layout parasitics, since `ota_fd` has no assembled layout. The offset has not been run with the 300 samples of `make mc`, which is not built. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
+No figure here includes layout parasitics, since `ota_fd` has no assembled layout. The tail-halved fault is not planted; the study Hand-sized ota_fd found that the CMFB sinks add at most about 15 µA per side, short of the 25 µA that fault would need.
