@@ -19,8 +19,9 @@ $(BUILD):
 
 views: $(BUILD)/cells.done
 
-$(BUILD)/cells.done: $(VICTILE) specs/cells.toml specs/ota_fd.toml $(wildcard tables/*.csv) | $(BUILD)
+$(BUILD)/cells.done: $(VICTILE) specs/cells.toml specs/ota_fd.toml $(wildcard tables/*.csv) xschem/make_symbol.py | $(BUILD)
 	$(VICTILE) cells --list specs/cells.toml -o $(BUILD)
+	python3 xschem/make_symbol.py $(BUILD)/ota_fd.sym
 	touch $@
 
 # signoff's verdict decides the exit status, and the pending list is printed
@@ -36,6 +37,7 @@ test: views
 # own checks on the built cells
 checks: views
 	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
+	bash xschem/check_symbol.sh
 	for tile in $(BUILD)/*.tile.toml; do \
 	  $(PYTHON_EXE) checks/centroid_ring.py $${tile%.tile.toml}.gds $$tile | tail -1; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
