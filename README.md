@@ -22,6 +22,8 @@ On a fresh machine these two commands do all the set-up.
 | IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
 | ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
+| OpenVAF | the behavioural model's test, which compiles `veriloga/ota_fd.va` |
+| xschem | the check of the OTA's symbol `xschem/ota_fd.sym` |
 | GNU make, patch | the flow and the fault patches |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA has no assembled layout yet.
@@ -94,4 +96,4 @@ victile ota: 87874 us per run, mean of 20 runs
 
 ## Documents
 
-The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA and of the corner crossings are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA and of the corner crossings are in `doc/`. The gm/ID tables are described beside them in `tables/`.
