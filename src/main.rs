@@ -233,18 +233,7 @@ fn cells(kit: &str, list: &Path, output: &Path) -> Result<String, String> {
     let text = fs::read_to_string(list)
         .map_err(|e| format!("--list: cannot read {}: {e}", list.display()))?;
     let built = victile::cells::build(&tech, &text)?;
-    let mut files = Vec::new();
-    for (name, views) in &built.cells {
-        files.extend(views.files(output, name));
-    }
-    for (name, bytes) in &built.files {
-        let path = output.join(name);
-        if let Some(folder) = path.parent() {
-            fs::create_dir_all(folder).map_err(|e| format!("-o: cannot make {}: {e}", folder.display()))?;
-        }
-        files.push((path, bytes.clone()));
-    }
-    write_all(&files)?;
+    write_built(&built, output)?;
     let names: Vec<&str> = built.cells.iter().map(|(n, _)| n.as_str()).collect();
     Ok(format!(
         "{}{} cells written to {}: {}",
@@ -260,22 +249,30 @@ fn ota(kit: &str, spec: &Path, tables: &Path, output: &Path) -> Result<String, S
     if !output.is_dir() {
         return Err(format!("-o: folder '{}' does not exist", output.display()));
     }
-    let spec = victile::sizing::ota::load_spec(spec)?;
-    let corners = victile::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
-    let sized = victile::sizing::ota::size(&spec, &corners)?;
-    let (cells, netlist) = victile::ota::build(&tech, &sized.design)?;
-    let (sizes, table) = victile::sizing::ota::report(&sized);
-    let folder = output.join("ota_fd");
-    fs::create_dir_all(&folder).map_err(|e| format!("-o: cannot make {}: {e}", folder.display()))?;
-    let mut files = vec![
-        (output.join("ota_fd.spice"), netlist.into_bytes()),
-        (folder.join("sizes.toml"), sizes.into_bytes()),
-    ];
-    for (name, views) in &cells {
+    let built = victile::cells::ota(&tech, spec, tables)?;
+    write_built(&built, output)?;
+    Ok(format!(
+        "{}ota_fd and {} sub-arrays written to {}",
+        built.report.unwrap_or_default(),
+        built.cells.len(),
+        output.display()
+    ))
+}
+
+// cells and their other files, written together
+fn write_built(built: &victile::cells::Built, output: &Path) -> Result<(), String> {
+    let mut files = Vec::new();
+    for (name, views) in &built.cells {
         files.extend(views.files(output, name));
     }
-    write_all(&files)?;
-    Ok(format!("{table}ota_fd and {} sub-arrays written to {}", cells.len(), output.display()))
+    for (name, bytes) in &built.files {
+        let path = output.join(name);
+        if let Some(folder) = path.parent() {
+            fs::create_dir_all(folder).map_err(|e| format!("-o: cannot make {}: {e}", folder.display()))?;
+        }
+        files.push((path, bytes.clone()));
+    }
+    write_all(&files)
 }
 
 fn main() -> ExitCode {

@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use serde::Deserialize;
 
@@ -65,6 +66,24 @@ pub fn vias_name(from: &str, to: &str, w_nm: i64) -> String {
 
 /// Every cell of the list drawn in memory. Two different cells under one
 /// name are refused; an entry repeated exactly is built once.
+/// The OTA sized from its specification and the gm/ID tables: its
+/// sub-arrays, its schematic and its sizes, and the table of predictions.
+pub fn ota(tech: &Tech, spec: &Path, tables: &Path) -> Result<Built, String> {
+    let spec = crate::sizing::ota::load_spec(spec)?;
+    let corners = crate::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
+    let sized = crate::sizing::ota::size(&spec, &corners)?;
+    let (cells, netlist) = crate::ota::build(tech, &sized.design)?;
+    let (sizes, table) = crate::sizing::ota::report(&sized);
+    Ok(Built {
+        cells,
+        files: vec![
+            ("ota_fd.spice".to_string(), netlist.into_bytes()),
+            ("ota_fd/sizes.toml".to_string(), sizes.into_bytes()),
+        ],
+        report: Some(table),
+    })
+}
+
 pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
     let list: CellList = toml::from_str(text).map_err(|e| format!("cell list: {}", e.message()))?;
     let mut cells: Vec<(String, Views)> = Vec::new();
@@ -109,18 +128,13 @@ pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
     let mut files = Vec::new();
     let mut report = None;
     if let Some(o) = &list.ota {
-        let context = |e: String| format!("cell list: ota: {e}");
-        let spec = crate::sizing::ota::load_spec(std::path::Path::new(&o.spec)).map_err(context)?;
-        let corners = crate::sizing::ota::corners(std::path::Path::new(&o.tables)).map_err(context)?;
-        let sized = crate::sizing::ota::size(&spec, &corners).map_err(context)?;
-        let (sub_arrays, netlist) = crate::ota::build(tech, &sized.design).map_err(context)?;
-        for (name, views) in sub_arrays {
+        let sized = ota(tech, Path::new(&o.spec), Path::new(&o.tables))
+            .map_err(|e| format!("cell list: ota: {e}"))?;
+        for (name, views) in sized.cells {
             add(name, "ota".into(), views)?;
         }
-        let (sizes, table) = crate::sizing::ota::report(&sized);
-        files.push(("ota_fd.spice".to_string(), netlist.into_bytes()));
-        files.push(("ota_fd/sizes.toml".to_string(), sizes.into_bytes()));
-        report = Some(table);
+        files = sized.files;
+        report = sized.report;
     }
     Ok(Built { cells, files, report })
 }
