@@ -394,17 +394,14 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     for s in &slots {
         let l = labels.iter().find(|l| l.name == s.label).unwrap();
         for t in &cell_unit.terminals {
-            let mut x = t.x - cell_unit.slot.x0;
-            if s.flipv {
-                x = pitch_x - x;
-            }
+            let (x, above) = cell_unit.strip(t, s.flipv, s.fliph);
             let net = match &s.nets {
                 Some(nets) => nets[t.name].clone(),
                 None => l.net(t.name).to_string(),
             };
             reaches.push(Reach {
                 row: s.row,
-                above: t.top != s.fliph,
+                above,
                 x: s.x + x,
                 net,
             });

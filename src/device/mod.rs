@@ -163,6 +163,17 @@ pub struct Unit {
     pub strip_width: i64,
 }
 
+impl Unit {
+    /// Where a terminal's strip leaves a slot of this unit under its
+    /// transform: the x from the slot's left edge, and whether it leaves
+    /// at the top.
+    pub fn strip(&self, t: &UnitTerminal, flipv: bool, fliph: bool) -> (i64, bool) {
+        let x = t.x - self.slot.x0;
+        let x = if flipv { self.slot.width() - x } else { x };
+        (x, t.top != fliph)
+    }
+}
+
 pub fn unit(tech: &Tech, p: &UnitParams) -> Unit {
     match p.kind() {
         DeviceKind::Mos => mos_unit(tech, p),

@@ -69,15 +69,11 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
 
         // a Metal1 stub from each strip's end to its net's bus
         for t in &unit.terminals {
-            let mut x = t.x - unit.slot.x0;
-            if s.flipv {
-                x = pw - x;
-            }
-            x += s.x;
+            let (x, above) = unit.strip(t, s.flipv, s.fliph);
+            let x = x + s.x;
             let net = tile.slot_net(s, t.name).ok_or_else(|| {
                 format!("tile description: slot ({}, {}) has no net for {}", s.row, s.column, t.name)
             })?;
-            let above = t.top != s.fliph;
             let track = tile.track(s.row, net, above).ok_or_else(|| {
                 let side = if above { "above" } else { "below" };
                 format!("tile description: row {} has no track for '{net}' {side} it", s.row)
