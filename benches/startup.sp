@@ -1,10 +1,11 @@
 ota_fd start-up from a supply ramp
 
-* the supply ramps from 0 to vdd in 1 us; ibias and vocm are there from
-* the start, as a reference block would give them
+* The supply, the reference current and vocm ramp together from 0 in 1 us,
+* as a reference block fed from the same supply would give them, so the
+* block starts from a state with no current anywhere.
 vsupply vdd 0 pwl(0 0 1u {vdd})
-iref vdd ibias dc 10u
-vcm vocm 0 dc 0.6
+iref vdd ibias pwl(0 0 1u 10u)
+vcm vocm 0 pwl(0 0 1u 0.6)
 
 * unity feedback: vinp on voutn, vinn on voutp
 xdut vdd 0 voutn voutp voutp voutn vocm ibias ota_fd
@@ -14,21 +15,24 @@ cloadn voutn 0 1p
 .control
 set num_threads=1
 tran 5n 3u
-* both outputs 2 us after the ramp, against vocm, in mV
-meas tran voutp_end find v(voutp) at=3u
-meas tran voutn_end find v(voutn) at=3u
-meas tran vocm_end find v(vocm) at=3u
-let errp_mv = abs(voutp_end - vocm_end)*1e3
-let errn_mv = abs(voutn_end - vocm_end)*1e3
+
+* each output against vocm over the last microsecond, in mV
+let errp = abs(v(voutp) - v(vocm))*1e3
+let errn = abs(v(voutn) - v(vocm))*1e3
+meas tran errp_mv max errp from=2u to=3u
+meas tran errn_mv max errn from=2u to=3u
 let worst_mv = errp_mv
 if errn_mv > errp_mv
   let worst_mv = errn_mv
 end
-* settled within 1 % of vdd
+
+* settled within 1 % of the supply of this run
+meas tran vdd_end find v(vdd) at=3u
+let limit_mv = 0.01*vdd_end*1e3
 let settled = 0
-if worst_mv < 12
+if worst_mv <= limit_mv
   let settled = 1
 end
-print worst_mv settled
+print worst_mv limit_mv settled
 .endc
 .end

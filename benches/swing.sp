@@ -29,7 +29,15 @@ meas dc vid_lo when gain=gain_1db rise=last to=vid_peak
 meas dc vid_hi when gain=gain_1db fall=1 from=vid_peak
 meas dc vod_lo find vod at=vid_lo
 meas dc vod_hi find vod at=vid_hi
-let vout_pp_v = vod_hi - vod_lo
-print gain_db vod_lo vod_hi vout_pp_v
+* the output common mode at the peak within 1 % of the supply of vocm
+let voc = (v(voutp) + v(voutn))/2 - v(vocm)
+meas dc voc_peak find voc at=vid_peak
+let cm_err_mv = abs(voc_peak)*1e3
+let cm_limit_mv = 0.01*v(vdd)[0]*1e3
+let vout_pp_v = 0
+if cm_err_mv <= cm_limit_mv
+  let vout_pp_v = vod_hi - vod_lo
+end
+print gain_db cm_err_mv cm_limit_mv vod_lo vod_hi vout_pp_v
 .endc
 .end

@@ -1,27 +1,17 @@
 mod common;
 
-use std::fs;
 use std::path::Path;
 
 use victile::ota::build;
 use victile::sizing::ota::{corners, load_spec, size};
 use victile::tech::Tech;
 
-/// The bench as signoff runs it at tt: the typical model sections, 27 C and
-/// the schematic included after the title line, with `extra` lines added to
-/// its control block.
+/// The bench as signoff runs it at tt, on `netlist`, with `extra` lines
+/// added to its control block.
 fn run_bench(name: &str, netlist: &str, extra: &str) -> String {
-    let bench = fs::read_to_string(format!("benches/{name}.sp")).expect("the bench");
-    let (title, rest) = bench.split_once('\n').unwrap();
-    let header = format!(
-        ".param vdd=1.2\n.lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n\
-         .lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.include ota_fd.spice\n",
-        m = common::kit().join("models").display()
-    );
-    let rest = rest.replacen(".endc", &format!("{extra}\n.endc"), 1);
-    common::ngspice(name, &[("ota_fd.spice", netlist)], &format!("{title}\n{header}{rest}"))
+    let header = format!(".param vdd=1.2\n{}.include ota_fd.spice\n", common::typical_models());
+    common::ngspice(name, &[("ota_fd.spice", netlist)], &common::bench_deck(name, &header, extra))
 }
-
 
 // The sized OTA in loop_dm at tt against two hand calculations: the gain
 // against the sizer's Gm (Rout || Rsense), within 2 dB, and the unity-gain

@@ -48,28 +48,11 @@ fn wrapper(params: &str) -> String {
 /// the library is loaded before the deck is read and the kit's models are
 /// left out.
 fn loop_dm(name: &str, netlist: &str, osdi: Option<&Path>) -> Loop {
-    let bench = fs::read_to_string("benches/loop_dm.sp").expect("the bench");
-    let (title, rest) = bench.split_once('\n').unwrap();
-    let m = common::kit().join("models");
-    let (models, rest) = match osdi {
-        None => (
-            format!(
-                ".lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n\
-                 .lib {m}/cornerCAP.lib cap_typ\n",
-                m = m.display()
-            ),
-            rest.to_string(),
-        ),
-        Some(path) => (
-            String::new(),
-            rest.replacen(
-                ".control\n",
-                &format!(".control\npre_osdi {}\n", path.display()),
-                1,
-            ),
-        ),
+    let deck = match osdi {
+        None => common::bench_deck("loop_dm", &format!(".param vdd=1.2\n{}.include ota_fd.spice\n", common::typical_models()), ""),
+        Some(path) => common::bench_deck("loop_dm", ".param vdd=1.2\n.temp 27\n.include ota_fd.spice\n", "")
+            .replacen(".control\n", &format!(".control\npre_osdi {}\n", path.display()), 1),
     };
-    let deck = format!("{title}\n.param vdd=1.2\n{models}.temp 27\n.include ota_fd.spice\n{rest}");
     let text = common::ngspice(name, &[("ota_fd.spice", netlist)], &deck);
     Loop {
         gain_db: common::figure(&text, "gain_db"),

@@ -62,7 +62,7 @@ pub struct Spec {
     pub headroom: Headroom,
 }
 
-const UNITS: [&str; 8] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "start_pull", "sense"];
+const UNITS: [&str; 7] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "sense"];
 
 impl Spec {
     pub fn parse(text: &str) -> Result<Spec, String> {
@@ -355,7 +355,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     let bias_count = round_count(b.bias_branch_ua, i_n);
     let cascode_bias = round_count(b.bias_branch_ua, c_unit);
 
-    let idd = 2.0 * (i1 + b.cascode_ua) + 2.0 * b.booster_ua + b.error_ua + b.error_ua / 2.0 + 3.0 * b.bias_branch_ua + t.ibias_ua;
+    let idd = 2.0 * (i1 + b.cascode_ua) + 2.0 * b.booster_ua + b.error_ua + b.error_ua / 2.0 + 2.0 * b.bias_branch_ua + t.ibias_ua;
 
     let n = &spec.units["n_mirror"].unit;
     let ni = &spec.units["n_input"].unit;
@@ -381,14 +381,8 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("vbpcascoden", ni, round_count(b.bias_branch_ua, input_unit_current), b.bias_branch_ua),
         ("vbpcascode", pc, cascode_bias, b.bias_branch_ua),
         ("vbpdiode", p, vbp_diode, b.bias_branch_ua),
-        ("vcnsource", p, vbp_diode, b.bias_branch_ua),
-        ("vcntop", n, bias_count, b.bias_branch_ua),
-        ("vcnbottom", n, bias_count, b.bias_branch_ua),
         ("vcpsink", n, bias_count, b.bias_branch_ua),
         ("vcpdiode", &spec.units["vcp_diode"].unit, 1, b.bias_branch_ua),
-        ("startpull", &spec.units["start_pull"].unit, 1, 0.0),
-        ("startsense", n, 1, 0.0),
-        ("startkick", n, 1, 0.0),
     ]
     .into_iter()
     .map(|(role, unit, count, current)| Count {
@@ -489,19 +483,8 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
     add("vbpcascoden", single("vbpcascoden"), 0, "ptap", &[("da", "vbp"), ("ga", "vocm"), ("sa", "vbp_sink"), n_body]);
     add("vbpcascode", single("vbpcascode"), 0, "ntap", &[("da", "vbp"), ("ga", "vcp"), ("sa", "vbp_source"), p_body]);
     add("vbpdiode", single("vbpdiode"), 0, "ntap", &[("da", "vbp_source"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
-    add("vcnsource", single("vcnsource"), 0, "ntap", &[("da", "vcn"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
-    add("vcntop", single("vcntop"), 0, "ptap", &[("da", "vcn"), ("ga", "vcn"), ("sa", "vcn_middle"), n_body]);
-    add("vcnbottom", single("vcnbottom"), 0, "ptap", &[("da", "vcn_middle"), ("ga", "vcn_middle"), ("sa", "vss"), n_body]);
     add("vcpsink", single("vcpsink"), 0, "ptap", &[("da", "vcp"), ("ga", "ibias"), ("sa", "vss"), n_body]);
     add("vcpdiode", single("vcpdiode"), 0, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), p_body]);
-
-    // The vbp and vcn branches feed each other, so the bias chain can rest
-    // with no current. While vcn is low, a weak pull-up holds `start` high
-    // and the kick device joins vbp to vcn, which starts both; once vcn is
-    // up, the sense device pulls `start` low and the kick device turns off.
-    add("startpull", single("startpull"), 0, "ntap", &[("da", "start"), ("ga", "vss"), ("sa", "vdd"), p_body]);
-    add("startsense", single("startsense"), 0, "ptap", &[("da", "start"), ("ga", "vcn"), ("sa", "vss"), n_body]);
-    add("startkick", single("startkick"), 0, "ptap", &[("da", "vbp"), ("ga", "start"), ("sa", "vcn"), n_body]);
 
     group.push(Group {
         role: "cmsense".into(),
@@ -587,7 +570,7 @@ mod tests {
         assert_eq!(count(&s, "vbpcascode"), 2);
         assert_eq!(count(&s, "vbpcascoden"), 1);
         assert_eq!(s.feedforward_um, 10.0);
-        assert!((s.idd_ua - 245.0).abs() < 1e-9);
+        assert!((s.idd_ua - 235.0).abs() < 1e-9);
         for p in &s.prediction {
             assert!(p.gain_db >= 52.0 && p.ugf_mhz >= 60.0, "{p:?}");
         }

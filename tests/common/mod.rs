@@ -45,3 +45,24 @@ pub fn figure(text: &str, name: &str) -> f64 {
         .parse()
         .unwrap_or_else(|_| panic!("{name} is no number:\n{text}"))
 }
+
+/// The model sections of the kit's typical corner at 27 C, as signoff
+/// gives them at tt.
+#[allow(dead_code)]
+pub fn typical_models() -> String {
+    format!(
+        ".lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n\
+         .lib {m}/cornerCAP.lib cap_typ\n.temp 27\n",
+        m = kit().join("models").display()
+    )
+}
+
+/// `benches/NAME.sp` as signoff runs it: its title line, then `header`,
+/// then the rest of the bench with `extra` lines added to its control block.
+#[allow(dead_code)]
+pub fn bench_deck(name: &str, header: &str, extra: &str) -> String {
+    let bench = fs::read_to_string(format!("benches/{name}.sp")).expect("the bench");
+    let (title, rest) = bench.split_once('\n').unwrap();
+    let rest = rest.replacen(".endc", &format!("{extra}\n.endc"), 1);
+    format!("{title}\n{header}{rest}")
+}
