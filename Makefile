@@ -1,4 +1,6 @@
 SHELL := bash
+# a failing command on the left of a pipe fails the recipe
+.SHELLFLAGS := -o pipefail -c
 CARGO ?= cargo
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
@@ -57,20 +59,24 @@ bench: $(VICTILE) | $(BUILD)
 	end=$$(date +%s%N); \
 	echo "victile ota: $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
 
+MC_BENCHES := loop_dm offset
+MC_SAMPLES := 300
+
 # the rows with mismatch samples, with 300 samples at tt instead of CI's 40
 mc: views
-	for bench in loop_dm offset; do \
-	  $(SIGNOFF) sim signoff/ota_fd.toml $$bench --schematic --corner tt --samples 300 \
+	for bench in $(MC_BENCHES); do \
+	  $(SIGNOFF) sim signoff/ota_fd.toml $$bench --schematic --corner tt --samples $(MC_SAMPLES) \
 	    | grep "^$$bench " || exit 1; \
 	done
 
 CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
+CROSSING_BENCHES := op loop_dm loop_cm startup
 
 # the benches of ota_fd's schematic at the corner crossings outside the
 # locked corners, one corner and bench at a time
 crossings: views
 	for corner in $(CROSSINGS); do \
-	  for bench in op loop_dm loop_cm startup; do \
+	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim doc/study/crossings/crossings.toml $$bench --schematic --corner $$corner --samples 0 \
 	      | grep "^$$bench " || exit 1; \
 	  done; \
