@@ -11,13 +11,16 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.text": (8, 25),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "pSD": (14, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
+    "NWell": (31, 0),
     "PolyRes": (128, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
@@ -32,10 +35,15 @@ MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rhigh",)
 CAPACITORS = ("cap_cmim",)
 KINDS = ("common-centroid", "interdigitated")
+RINGS = ("ptap", "ntap")
 DUMMY = "dummy"
 
-# interdigitated centroids are held to half of the 5 nm grid
-INTERDIGIT_TOLERANCE_NM = Fraction(5, 2)
+# centroids are held to half of the 5 nm grid
+CENTROID_TOLERANCE_NM = Fraction(5, 2)
+
+# one contact pitch, Cnt.a + Cnt.b: no stretch of a ring side's straight run
+# may be longer than this without a contact
+CONTACT_GAP_NM = 160 + 180
 
 
 class CheckError(Exception):
@@ -101,7 +109,8 @@ def read_tile(path):
         units[label] += 1
 
     ring = need(tile, "ring", dict, "the description")
-    need(ring, "kind", str, "[ring]")
+    if need(ring, "kind", str, "[ring]") not in RINGS:
+        raise CheckError(f"tile description: unknown ring '{ring['kind']}' (known: {', '.join(RINGS)})")
     return tile, labels, units
 
 
@@ -159,7 +168,7 @@ def extract(layout, cell):
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise CheckError(f"GDS: no circuit extracted for '{cell.name}'")
-    return l2n, circuit, gate, diffusion, layer["Activ"], layer["PolyRes"], layer["MIM"]
+    return l2n, circuit, layer, gate, diffusion
 
 
 def nets_by_name(circuit):
@@ -227,22 +236,63 @@ def first_appearance(pattern, labels):
     return order
 
 
+def frame(title, polygons, devices, noun, failures):
+    """The one polygon of a ring layer with one hole that holds every device, or None."""
+    name = title.lower()
+    holes = sum(p.holes() for p in polygons)
+    print(f"ring_{name}_polygons = {len(polygons)}")
+    print(f"ring_{name}_holes = {holes}")
+    if len(polygons) != 1 or holes != 1:
+        failures.append(f"the ring {title} is no closed frame ({len(polygons)} polygons, {holes} holes)")
+        return None
+    opening = db.Polygon(list(polygons[0].each_point_hole(0)))
+    outside = devices.not_inside(db.Region(opening)).count()
+    print(f"ring_{name}_{noun}_inside = {devices.count() - outside} of {devices.count()}")
+    if outside:
+        failures.append(f"{outside} of {devices.count()} {noun} lie outside the ring {title} opening")
+    return polygons[0]
+
+
+def side_runs(ring):
+    """The straight run of each side between the corners, as a box."""
+    outer = ring.bbox()
+    inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return {
+        "bottom": (db.Box(inner.left, outer.bottom, inner.right, inner.bottom), True),
+        "left": (db.Box(outer.left, inner.bottom, inner.left, inner.top), False),
+        "top": (db.Box(inner.left, inner.top, inner.right, outer.top), True),
+        "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top), False),
+    }
+
+
+def longest_gap(spans, start, end):
+    longest = 0
+    reach = start
+    for low, high in sorted(spans):
+        longest = max(longest, low - reach)
+        reach = max(reach, high)
+    return max(longest, end - reach)
+
+
+def um2(area):
+    return f"{area / 1e6:.6f}"
+
+
 def check(gds_path, tile_path):
     tile, labels, units = read_tile(tile_path)
     layout, cell = read_layout(gds_path, tile["cell"])
-    l2n, circuit, gate, diffusion, activ, bodies, mims = extract(layout, cell)
+    l2n, circuit, layer, gate, diffusion = extract(layout, cell)
     nets = nets_by_name(circuit)
     pitch_x = tile["pitch_x"]
-    pitch_y = tile["pitch_y"]
     resistor = tile["unit"]["device"] in RESISTORS
     capacitor = tile["unit"]["device"] in CAPACITORS
 
     # gates of MOS units on each label's gate net, bodies of resistor units
     # on each label's chain, MIMs on each label's top plate
     if resistor:
-        device, terminal, ng, noun = bodies, "a", 1, "bodies"
+        device, terminal, ng, noun = layer["PolyRes"], "a", 1, "bodies"
     elif capacitor:
-        device, terminal, ng, noun = mims, "t", 1, "mims"
+        device, terminal, ng, noun = layer["MIM"], "t", 1, "mims"
     else:
         device, terminal, ng, noun = gate, "g", tile["unit"]["ng"], "gates"
     measured = [name for name in labels if name != DUMMY]
@@ -252,6 +302,28 @@ def check(gds_path, tile_path):
     print(f"cell = {tile['cell']}")
     print(f"kind = {tile['kind']}")
     failures = []
+
+    # every slot of the description, dummies included, against every device
+    # of the layout
+    every_device = device.merged()
+    slots = sum(units.values())
+    print(f"slots = {slots}")
+    print(f"{noun}_expected = {slots * ng}")
+    print(f"{noun}_total = {every_device.count()}")
+    if every_device.count() != slots * ng:
+        failures.append(f"the layout holds {every_device.count()} {noun}, where the description's {slots} slots of {ng} place {slots * ng}")
+
+    # the dummies' net is the ring's, whose label goes with the ring's Metal1,
+    # so a missing label fails here and leaves the ring to be judged below
+    if units.get(DUMMY):
+        net_name = labels[DUMMY][terminal]
+        if net_name in nets:
+            count = l2n.shapes_of_net(nets[net_name], device, True).merged().count()
+            print(f"{noun}_{DUMMY} = {count}")
+            if count != units[DUMMY] * ng:
+                failures.append(f"the dummies have {count} {noun} on {net_name}, the description places {units[DUMMY]} units of {ng}")
+        else:
+            failures.append(f"the dummies' net {net_name} is labelled nowhere in the layout")
 
     centres = {}
     for name in measured:
@@ -283,11 +355,8 @@ def check(gds_path, tile_path):
         elif abs(left - right) > 1:
             failures.append(f"{name} has {left} drains left and {right} right of its gates")
 
+    print(f"centroid_limit_um = {um(CENTROID_TOLERANCE_NM)}")
     if tile["kind"] == "common-centroid":
-        limit_x = Fraction(pitch_x, 2)
-        limit_y = Fraction(pitch_y, 2)
-        print(f"centroid_limit_x_um = {um(limit_x)}")
-        print(f"centroid_limit_y_um = {um(limit_y)}")
         worst = None
         for i, a in enumerate(measured):
             for b in measured[i + 1:]:
@@ -295,12 +364,12 @@ def check(gds_path, tile_path):
                 dy = abs(centres[a][1] - centres[b][1])
                 print(f"centroid_{a}_{b}_dx_um = {um(dx)}")
                 print(f"centroid_{a}_{b}_dy_um = {um(dy)}")
-                for axis, d, limit in (("x", dx, limit_x), ("y", dy, limit_y)):
-                    if d > limit and (worst is None or d / limit > worst[0]):
-                        worst = (d / limit, a, b, axis, d, limit)
+                for axis, d in (("x", dx), ("y", dy)):
+                    if d > CENTROID_TOLERANCE_NM and (worst is None or d > worst[0]):
+                        worst = (d, a, b, axis)
         if worst:
-            _, a, b, axis, d, limit = worst
-            failures.append(f"centroids of {a} and {b} are {um(d)} um apart in {axis}, over half the pitch {um(limit)} um")
+            d, a, b, axis = worst
+            failures.append(f"centroids of {a} and {b} are {um(d)} um apart in {axis}, over {um(CENTROID_TOLERANCE_NM)} um")
     else:
         order = first_appearance(tile["pattern"], measured)
         if sorted(order) != sorted(measured):
@@ -314,33 +383,71 @@ def check(gds_path, tile_path):
             print(f"interdigit_{a}_{b}_dy_um = {um(dy)}")
             for axis, d, want in (("x", dx, pitch_x), ("y", dy, 0)):
                 error = abs(d - want)
-                if error > INTERDIGIT_TOLERANCE_NM and (worst is None or error > worst[0]):
+                if error > CENTROID_TOLERANCE_NM and (worst is None or error > worst[0]):
                     worst = (error, a, b, axis, d, want)
         if worst:
             _, a, b, axis, d, want = worst
             failures.append(f"centroid of {b} is {um(d)} um from {a} in {axis}, where {um(want)} um is wanted")
 
-    # the ring is the merged Activ that holds no gate, and any Activ with a
-    # hole, so that a ring merged into a device is still measured
-    merged = activ.merged()
+    # the ring's Activ is the merged Activ that holds no gate, and any Activ
+    # with a hole, so that a ring merged into a device is still measured
+    ring_kind = tile["ring"]["kind"]
+    merged = layer["Activ"].merged()
     polygons = list(merged.not_interacting(gate).each())
     polygons += [p for p in merged.interacting(gate).each() if p.holes()]
-    every_device = device.merged()
     if not polygons:
-        raise CheckError(f"GDS: no ring Activ, where the description has a {tile['ring']['kind']} ring")
-    holes = sum(p.holes() for p in polygons)
-    print(f"ring_activ_polygons = {len(polygons)}")
-    print(f"ring_holes = {holes}")
-    if len(polygons) != 1 or holes != 1:
-        failures.append(f"the ring Activ is no closed frame ({len(polygons)} polygons, {holes} holes)")
-    else:
-        opening = db.Polygon(list(polygons[0].each_point_hole(0)))
-        box = opening.bbox()
+        raise CheckError(f"GDS: no ring Activ, where the description has a {ring_kind} ring")
+    ring_activ = db.Region(polygons)
+    ring = frame("Activ", polygons, every_device, noun, failures)
+    if ring:
+        box = db.Polygon(list(ring.each_point_hole(0))).bbox()
         print(f"ring_opening_um = {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)}")
-        outside = every_device.not_inside(db.Region(opening)).count()
-        print(f"ring_{noun}_inside = {every_device.count() - outside} of {every_device.count()}")
-        if outside:
-            failures.append(f"{outside} of {every_device.count()} {noun} lie outside the ring opening")
+
+    # the other ring layers are the merged shapes that touch the ring's Activ
+    metal = layer["Metal1"].merged().interacting(ring_activ)
+    frame("Metal1", list(metal.each()), every_device, noun, failures)
+    if ring_kind == "ptap":
+        implant = layer["pSD"].merged().interacting(ring_activ)
+        frame("pSD", list(implant.each()), every_device, noun, failures)
+        bare = (ring_activ - layer["pSD"]).area()
+        print(f"ring_activ_outside_psd_um2 = {um2(bare)}")
+        if bare:
+            failures.append(f"{um2(bare)} um2 of the ring's Activ lie outside pSD")
+        opposite = ("nSD", "NWell")
+    else:
+        # the NWell of an ntap ring covers the ring and all it holds
+        whole = db.Region([db.Polygon(list(p.each_point_hull())) for p in polygons])
+        bare = (whole - layer["NWell"]).area()
+        print(f"ring_outside_nwell_um2 = {um2(bare)}")
+        if bare:
+            failures.append(f"{um2(bare)} um2 of the ring and its opening lie outside NWell")
+        opposite = ("pSD",)
+    for name in opposite:
+        wrong = (ring_activ & layer[name]).area()
+        print(f"ring_activ_on_{name.lower()}_um2 = {um2(wrong)}")
+        if wrong:
+            failures.append(f"{um2(wrong)} um2 of the {ring_kind} ring's Activ lie on {name}")
+
+    # contacts that lie in both the ring's Activ and its Metal1, along the
+    # straight run of each side
+    if ring:
+        contacts = layer["Cont"].merged().inside(ring_activ).inside(metal)
+        print(f"ring_contact_gap_limit_um = {um(CONTACT_GAP_NM)}")
+        worst = None
+        for side, (run, horizontal) in side_runs(ring).items():
+            on_side = contacts.inside(db.Region(run))
+            boxes = [p.bbox() for p in on_side.each()]
+            if horizontal:
+                gap = longest_gap([(b.left, b.right) for b in boxes], run.left, run.right)
+            else:
+                gap = longest_gap([(b.bottom, b.top) for b in boxes], run.bottom, run.top)
+            print(f"ring_contacts_{side} = {len(boxes)}")
+            print(f"ring_contact_gap_{side}_um = {um(gap)}")
+            if gap > CONTACT_GAP_NM and (worst is None or gap > worst[0]):
+                worst = (gap, side, len(boxes))
+        if worst:
+            gap, side, count = worst
+            failures.append(f"the ring's {side} side runs {um(gap)} um without a contact ({count} contacts), over {um(CONTACT_GAP_NM)} um")
 
     return failures
 

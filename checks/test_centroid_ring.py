@@ -12,7 +12,16 @@ VICTILE = ROOT / "target" / "release" / "victile"
 CHECK = ROOT / "checks" / "centroid_ring.py"
 SCRATCH = Path("/tmp/check_centroid")
 UNIT = "sg13_lv_nmos:w=2u,l=0.5u"
-RING_LAYERS = [(1, 0), (14, 0), (8, 0)]
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+POLYRES = (128, 0)
+RING_LAYERS = [ACTIV, PSD, METAL1]
 
 run_folder = None
 
@@ -29,6 +38,14 @@ def victile(*args):
     done = subprocess.run([str(VICTILE), *args], capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"victile {' '.join(args)}: {done.stderr.strip()}")
+
+
+def compile_inpair(name):
+    return compile_cell(name, "ABBA/BAAB", "--dummies", "1", "--ring", "ptap")
+
+
+def compile_pmirror(name):
+    return compile_cell(name, "ABAB", "--dummies", "1", "--ring", "ntap", unit="sg13_lv_pmos:w=4u,l=1u")
 
 
 def compile_cell(name, pattern, *options, unit=UNIT):
@@ -111,6 +128,68 @@ def left_side(layout, cell, layer):
     return min(sides, key=lambda s: s.bbox().right)
 
 
+def slot_box(tile, slot):
+    return db.Box(slot["x"], slot["y"], slot["x"] + tile["pitch_x"], slot["y"] + tile["pitch_y"])
+
+
+def unit_shapes(layout, cell, tile, slot):
+    """Every shape drawn inside one slot, as (layer index, shape)."""
+    box = slot_box(tile, slot)
+    # a shape on the edge between two slots belongs to the one that holds its centre
+    core = box.enlarged(-1, -1)
+    found = []
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            bbox = shape.bbox()
+            if box.contains(bbox.p1) and box.contains(bbox.p2) and core.contains(bbox.center()):
+                found.append((index, shape))
+    return found
+
+
+def erase(layout, cell, shapes):
+    for index, shape in shapes:
+        cell.shapes(index).erase(shape)
+
+
+def move_unit(layout, cell, tile, slot, dx=0, dy=0):
+    for index, shape in unit_shapes(layout, cell, tile, slot):
+        shape.transform(db.Trans(dx, dy))
+
+
+def ring_frame(tile):
+    """The ring's opening and its outer edge, from the description."""
+    ring = tile["ring"]
+    inner = db.Box(ring["inner"]["x0"], ring["inner"]["y0"], ring["inner"]["x1"], ring["inner"]["y1"])
+    return inner, inner.enlarged(ring["width"], ring["width"])
+
+
+def ring_contacts(layout, cell, tile, side):
+    """The contacts of one side's straight run, in order along it."""
+    inner, outer = ring_frame(tile)
+    runs = {
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+    }
+    run = runs[side]
+    shapes = [s for s in cell.shapes(layout.layer(*CONT)).each() if run.contains(s.bbox().p1) and run.contains(s.bbox().p2)]
+    return sorted(shapes, key=lambda s: (s.bbox().left, s.bbox().bottom))
+
+
+def moved_unit(gds, tile, name, slot, dx=0, dy=0):
+    return edit_gds(gds, name, lambda layout, cell: move_unit(layout, cell, tile, slot, dx, dy))
+
+
+def replace_layer(layout, cell, layer, region):
+    shapes = cell.shapes(layout.layer(*layer))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def right_side(layout, cell, layer):
+    sides = ring_sides(layout, cell, layer)
+    return max(sides, key=lambda s: s.bbox().left)
+
+
 def run_check(gds, tile):
     done = subprocess.run(
         [sys.executable, str(CHECK), str(gds), str(tile)],
@@ -128,22 +207,141 @@ class Verdicts(unittest.TestCase):
         self.assertEqual(rc, code, text)
         head = {0: "CENTROID_RING PASS", 1: "CENTROID_RING FAIL: ", 2: "CENTROID_RING ERROR: "}[code]
         self.assertTrue(last.startswith(head), text)
-        if says:
-            self.assertIn(says, last, text)
+        for part in [says] if isinstance(says, str) else says or ():
+            self.assertIn(part, last, text)
         return values
 
     def test_inpair_passes(self):
-        gds, tile = compile_cell("inpair", "ABBA/BAAB", "--dummies", "1")
+        gds, tile = compile_inpair("inpair")
         values = self.assertVerdict(gds, tile, 0)
         self.assertEqual(values["centroid_A_x_um"], values["centroid_B_x_um"])
+        self.assertEqual(values["centroid_A_B_dx_um"], "0.0000")
+        self.assertEqual(values["centroid_A_B_dy_um"], "0.0000")
+        self.assertEqual(values["centroid_limit_um"], "0.0025")
         self.assertEqual(values["orientation_A"], "2 left, 2 right")
-        self.assertEqual(values["ring_holes"], "1")
-        self.assertEqual(values["ring_gates_inside"], "24 of 24")
+        # 4 A, 4 B and 16 dummies, one finger each
+        self.assertEqual((values["slots"], values["gates_total"], values["gates_dummy"]), ("24", "24", "16"))
+        for layer in ("activ", "metal1", "psd"):
+            self.assertEqual(values[f"ring_{layer}_holes"], "1")
+            self.assertEqual(values[f"ring_{layer}_gates_inside"], "24 of 24")
+        for side in ("bottom", "left", "top", "right"):
+            self.assertEqual(values[f"ring_contact_gap_{side}_um"], "0.1800")
+
+    def test_pmirror_passes(self):
+        gds, tile = compile_pmirror("pmirror")
+        values = self.assertVerdict(gds, tile, 0)
+        self.assertEqual((values["slots"], values["gates_total"], values["gates_dummy"]), ("18", "18", "14"))
+        self.assertEqual(values["ring_metal1_gates_inside"], "18 of 18")
+        self.assertEqual(values["ring_outside_nwell_um2"], "0.000000")
+        self.assertEqual(values["ring_activ_on_psd_um2"], "0.000000")
+
+    def test_all_dummies_deleted_fails(self):
+        gds, tile_path = compile_inpair("no_dummies")
+        tile = read_tile(tile_path)
+        erased = []
+
+        def delete(layout, cell):
+            for slot in tile["slot"]:
+                if slot["label"] == "dummy":
+                    shapes = unit_shapes(layout, cell, tile, slot)
+                    erased.append(len(shapes))
+                    erase(layout, cell, shapes)
+
+        edited = edit_gds(gds, "no_dummies_deleted", delete)
+        self.assertEqual((len(erased), sum(erased)), (16, 304))
+        values = self.assertVerdict(edited, tile_path, 1, (
+            "the layout holds 8 gates, where the description's 24 slots of 1 place 24",
+            "the dummies have 0 gates on vss, the description places 16 units of 1",
+        ))
+        self.assertEqual(values["gates_total"], "8")
+
+    def test_one_dummy_deleted_fails(self):
+        gds, tile_path = compile_inpair("one_dummy")
+        tile = read_tile(tile_path)
+        last = [s for s in tile["slot"] if s["label"] == "dummy"][-1]
+        edited = edit_gds(gds, "one_dummy_deleted", lambda layout, cell: erase(layout, cell, unit_shapes(layout, cell, tile, last)))
+        values = self.assertVerdict(edited, tile_path, 1, (
+            "the layout holds 23 gates, where the description's 24 slots of 1 place 24",
+            "the dummies have 15 gates on vss",
+        ))
+        self.assertEqual((values["gates_A"], values["gates_B"]), ("4", "4"))
+
+    def test_extra_device_fails(self):
+        gds, tile_path = compile_inpair("extra")
+        tile = read_tile(tile_path)
+        # a floating gate between the first two rows, where only the buses run
+        rows = sorted({s["y"] for s in tile["slot"]})
+        y = (rows[0] + tile["pitch_y"] + rows[1]) // 2
+        x = (tile["ring"]["inner"]["x0"] + tile["ring"]["inner"]["x1"]) // 2
+
+        def add(layout, cell):
+            cell.shapes(layout.layer(*ACTIV)).insert(db.Box(x - 500, y - 500, x + 500, y + 500))
+            cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(x - 250, y - 700, x + 250, y + 700))
+
+        edited = edit_gds(gds, "extra_added", add)
+        values = self.assertVerdict(edited, tile_path, 1, "the layout holds 25 gates, where the description's 24 slots of 1 place 24")
+        self.assertEqual(values["gates_dummy"], "16")
+        self.assertEqual(values["ring_activ_gates_inside"], "25 of 25")
+
+    def test_dummy_finger_deleted_fails(self):
+        gds, tile_path = compile_cell("fingers", "AB", "--dummies", "1", unit="sg13_lv_nmos:w=2u,l=0.5u,ng=2")
+        values = self.assertVerdict(gds, tile_path, 0)
+        self.assertEqual((values["slots"], values["gates_expected"], values["gates_dummy"]), ("12", "24", "20"))
+        tile = read_tile(tile_path)
+        first = tile["slot"][0]
+        self.assertEqual(first["label"], "dummy")
+
+        def delete(layout, cell):
+            shapes = unit_shapes(layout, cell, tile, first)
+            activ = [s.bbox() for i, s in shapes if i == layout.layer(*ACTIV)]
+            fingers = [(i, s) for i, s in shapes if i == layout.layer(*GATPOLY) and s.bbox().overlaps(activ[0])]
+            self.assertEqual(len(fingers), 2)
+            erase(layout, cell, fingers[:1])
+
+        edited = edit_gds(gds, "fingers_deleted", delete)
+        self.assertVerdict(edited, tile_path, 1, (
+            "the layout holds 23 gates, where the description's 12 slots of 2 place 24",
+            "the dummies have 19 gates on vss, the description places 10 units of 2",
+        ))
+
+    def test_resistor_dummy_deleted_fails(self):
+        gds, tile_path = compile_cell("rdummies", "ABAB", "--dummies", "1", "--ring", "ntap", unit="rhigh:w=0.5u,l=8u")
+        values = self.assertVerdict(gds, tile_path, 0)
+        self.assertEqual((values["slots"], values["bodies_total"], values["bodies_dummy"]), ("6", "6", "2"))
+        tile = read_tile(tile_path)
+        first = tile["slot"][0]
+        self.assertEqual(first["label"], "dummy")
+
+        def delete(layout, cell):
+            shapes = unit_shapes(layout, cell, tile, first)
+            erase(layout, cell, [(i, s) for i, s in shapes if i == layout.layer(*POLYRES)])
+
+        edited = edit_gds(gds, "rdummies_deleted", delete)
+        self.assertVerdict(edited, tile_path, 1, (
+            "the layout holds 5 bodies, where the description's 6 slots of 1 place 6",
+            "the dummies have 1 bodies on vdd, the description places 2 units of 1",
+        ))
+
+    def test_extra_mim_fails(self):
+        gds, tile_path = compile_cell("cextra", "ABAB", unit="cap_cmim:w=5u,l=5u")
+        tile = read_tile(tile_path)
+        inner, _ = ring_frame(tile)
+
+        def add(layout, cell):
+            # a least MIM above the row, clear of the units' MIMs
+            mims = db.Region(cell.begin_shapes_rec(layout.layer(*MIM)))
+            box = db.Box(inner.left + 500, mims.bbox().top + 500, inner.left + 1640, mims.bbox().top + 1640)
+            self.assertTrue(inner.contains(box.p2))
+            cell.shapes(layout.layer(*MIM)).insert(box)
+
+        edited = edit_gds(gds, "cextra_added", add)
+        values = self.assertVerdict(edited, tile_path, 1, "the layout holds 5 mims, where the description's 4 slots of 1 place 4")
+        self.assertEqual(values["ring_activ_mims_inside"], "5 of 5")
 
     def test_pmos_in_an_ntap_ring_passes(self):
         gds, tile = compile_cell("pinpair", "ABBA/BAAB", "--dummies", "1", "--ring", "ntap", unit="sg13_lv_pmos:w=2u,l=0.5u")
         values = self.assertVerdict(gds, tile, 0)
-        self.assertEqual(values["ring_gates_inside"], "24 of 24")
+        self.assertEqual(values["ring_activ_gates_inside"], "24 of 24")
 
     def test_aabb_aabb_is_two_pitches_off(self):
         gds, tile = compile_cell("aabb_aabb", "AABB/AABB")
@@ -165,7 +363,7 @@ class Verdicts(unittest.TestCase):
         gds, tile = compile_cell("rabab", "ABAB", "--ring", "ntap", unit=unit)
         values = self.assertVerdict(gds, tile, 0)
         self.assertEqual(values["bodies_A"], "2")
-        self.assertEqual(values["ring_bodies_inside"], "4 of 4")
+        self.assertEqual(values["ring_activ_bodies_inside"], "4 of 4")
         # the unit pitch is 1.32 um
         self.assertEqual(values["interdigit_A_B_dx_um"], "1.3200")
         gds, tile = compile_cell("rabba", "ABBA", "--ring", "ntap", unit=unit)
@@ -223,21 +421,60 @@ class Verdicts(unittest.TestCase):
         values = self.assertVerdict(gds, tile, 1, "centroids of B and C are 4.8650 um apart in x")
         self.assertEqual(values["centroid_A_C_dx_um"], "1.3900")
 
-    def test_common_centroid_x_bound_at_and_past_half_a_pitch(self):
-        # A sits at columns 0, 2 and 1, 2 (1.25 pitches), B at 1, 3 and 0, 3
-        # (1.75 pitches): 695 nm apart, exactly half a pitch
-        gds, tile_path = compile_cell("abab_baab", "ABAB/BAAB")
-        values = self.assertVerdict(gds, tile_path, 0)
-        self.assertEqual(values["centroid_A_B_dx_um"], "0.6950")
-        # one A moved 5 nm left moves A's centroid 1.25 nm: 696.25 nm apart
-        tile = read_tile(tile_path)
-        move_slot(tile, 0, 0, dx=-5)
-        gds, tile_path = render(tile, "abab_baab_past")
-        self.assertVerdict(gds, tile_path, 1, "centroids of A and B are 0.6963 um apart in x")
+    def test_half_a_pitch_apart_is_no_common_centroid(self):
+        # A at mean column 1.25 and B at 1.75, half of the 1390 nm pitch apart
+        for name, pattern in (("abba_abab", "ABBA/ABAB"), ("abab_baab", "ABAB/BAAB")):
+            with self.subTest(pattern):
+                gds, tile = compile_cell(name, pattern, "--kind", "common-centroid")
+                values = self.assertVerdict(gds, tile, 1, "centroids of A and B are 0.6950 um apart in x, over 0.0025 um")
+                self.assertEqual(values["centroid_A_B_dy_um"], "0.0000")
+        # several rows are common-centroid without --kind
+        gds, tile = compile_cell("abba_abab_default", "ABBA/ABAB")
+        values = self.assertVerdict(gds, tile, 1, "centroids of A and B are 0.6950 um apart in x")
+        self.assertEqual(values["kind"], "common-centroid")
 
-    def test_common_centroid_y_bound_at_and_past_half_a_pitch(self):
-        # the rows of a compiled cell lie several um apart, so the bound is
-        # brought to the measured distance by editing pitch_y, not the layout
+    def test_common_centroid_x_bound_at_and_past_half_a_grid_step(self):
+        # the A and B centroids of ABBA coincide; A has two units of equal gate
+        # area, so one A unit moved by d moves A's centroid by d / 2
+        gds, tile_path = compile_cell("abba_x", "ABBA")
+        values = self.assertVerdict(gds, tile_path, 0)
+        self.assertEqual(values["centroid_A_B_dx_um"], "0.0000")
+        tile = read_tile(tile_path)
+        first_a = next(s for s in tile["slot"] if s["label"] == "A")
+        for d, code, dx in ((5, 0, "0.0025"), (-5, 0, "0.0025"), (6, 1, "0.0030"), (-6, 1, "0.0030")):
+            with self.subTest(d):
+                edited = moved_unit(gds, tile, f"abba_x_{d}", first_a, dx=d)
+                says = f"centroids of A and B are {dx} um apart in x, over 0.0025 um" if code else None
+                values = self.assertVerdict(edited, tile_path, code, says)
+                self.assertEqual(values["centroid_A_B_dx_um"], dx)
+                self.assertEqual(values["centroid_A_B_dy_um"], "0.0000")
+
+    def test_common_centroid_y_bound_at_and_past_half_a_grid_step(self):
+        # as in x; the units are moved up, towards their buses, so that their
+        # strips stay on the stubs
+        gds, tile_path = compile_cell("abba_y", "ABBA")
+        tile = read_tile(tile_path)
+        first_a = next(s for s in tile["slot"] if s["label"] == "A")
+        first_b = next(s for s in tile["slot"] if s["label"] == "B")
+        for name, slot, d, code, dy in (("A5", first_a, 5, 0, "0.0025"), ("A6", first_a, 6, 1, "0.0030"), ("B6", first_b, 6, 1, "0.0030")):
+            with self.subTest(name):
+                edited = moved_unit(gds, tile, f"abba_y_{name}", slot, dy=d)
+                says = f"centroids of A and B are {dy} um apart in y, over 0.0025 um" if code else None
+                values = self.assertVerdict(edited, tile_path, code, says)
+                self.assertEqual(values["centroid_A_B_dy_um"], dy)
+                self.assertEqual(values["centroid_A_B_dx_um"], "0.0000")
+
+    def test_common_centroid_worst_axis_first_or_last(self):
+        gds, tile_path = compile_cell("abba_xy", "ABBA")
+        tile = read_tile(tile_path)
+        first_a = next(s for s in tile["slot"] if s["label"] == "A")
+        for axis, dx, dy in (("x", 8, 6), ("y", 6, 8)):
+            with self.subTest(axis):
+                edited = moved_unit(gds, tile, f"abba_xy_{axis}", first_a, dx=dx, dy=dy)
+                values = self.assertVerdict(edited, tile_path, 1, f"centroids of A and B are 0.0040 um apart in {axis}")
+                self.assertEqual((values["centroid_A_B_dx_um"], values["centroid_A_B_dy_um"]), (f"{dx / 2000:.4f}", f"{dy / 2000:.4f}"))
+
+    def test_rows_apart_are_no_common_centroid(self):
         gds, tile_path = compile_cell("aa_bb", "AA/BB")
         tile = read_tile(tile_path)
         ys = {}
@@ -246,13 +483,8 @@ class Verdicts(unittest.TestCase):
             offset = tile["pitch_y"] - 1270 if slot["fliph"] else 1270
             ys.setdefault(slot["label"], []).append(slot["y"] + offset)
         dy = sum(ys["B"]) / len(ys["B"]) - sum(ys["A"]) / len(ys["A"])
-        self.assertEqual(dy, int(dy))
-        tile["pitch_y"] = int(2 * dy)
-        write_tile(tile, tile_path)
-        self.assertVerdict(gds, tile_path, 0)
-        tile["pitch_y"] = int(2 * dy) - 1
-        write_tile(tile, tile_path)
-        self.assertVerdict(gds, tile_path, 1, f"centroids of A and B are {dy / 1000:.4f} um apart in y")
+        values = self.assertVerdict(gds, tile_path, 1, f"centroids of A and B are {dy / 1000:.4f} um apart in y")
+        self.assertEqual(values["centroid_A_B_dx_um"], "0.0000")
 
     def test_interdigitated_bounds_at_and_past_half_a_grid_step(self):
         # moving one of two A units moves A's centroid by half as much
@@ -309,20 +541,22 @@ class Verdicts(unittest.TestCase):
 
         edited = edit_gds(gds, "ring_side_removed", remove)
         values = self.assertVerdict(edited, tile, 1, "no closed frame (1 polygons, 0 holes)")
-        self.assertEqual(values["ring_holes"], "0")
+        self.assertEqual(values["ring_activ_holes"], "0")
 
     def test_ring_gap_of_one_grid_step_fails(self):
         gds, tile = compile_cell("ring_gap", "ABAB")
+        for layer, title in ((ACTIV, "Activ"), (METAL1, "Metal1"), (PSD, "pSD")):
+            with self.subTest(title):
 
-        def shorten(layout, cell):
-            shape = left_side(layout, cell, (1, 0))
-            points = list(shape.polygon.each_point_hull())
-            top = sorted(points, key=lambda p: p.y)[-2:]
-            shape.polygon = db.Polygon([db.Point(p.x, p.y - 5) if p in top else p for p in points])
+                def shorten(layout, cell):
+                    shape = left_side(layout, cell, layer)
+                    points = list(shape.polygon.each_point_hull())
+                    top = sorted(points, key=lambda p: p.y)[-2:]
+                    shape.polygon = db.Polygon([db.Point(p.x, p.y - 5) if p in top else p for p in points])
 
-        edited = edit_gds(gds, "ring_gap_cut", shorten)
-        values = self.assertVerdict(edited, tile, 1, "no closed frame (1 polygons, 0 holes)")
-        self.assertEqual(values["ring_holes"], "0")
+                edited = edit_gds(gds, f"ring_gap_{title}_cut", shorten)
+                values = self.assertVerdict(edited, tile, 1, f"the ring {title} is no closed frame (1 polygons, 0 holes)")
+                self.assertEqual(values[f"ring_{title.lower()}_holes"], "0")
 
     def test_gate_outside_the_ring_fails(self):
         gds, tile = compile_cell("outside", "ABAB")
@@ -333,8 +567,8 @@ class Verdicts(unittest.TestCase):
             cell.shapes(layout.layer(5, 0)).insert(db.Box(right + 1250, -200, right + 1750, 1200))
 
         edited = edit_gds(gds, "outside_gate", add_gate)
-        values = self.assertVerdict(edited, tile, 1, "1 of 5 gates lie outside the ring opening")
-        self.assertEqual(values["ring_gates_inside"], "4 of 5")
+        values = self.assertVerdict(edited, tile, 1, "1 of 5 gates lie outside the ring Activ opening")
+        self.assertEqual(values["ring_activ_gates_inside"], "4 of 5")
 
     def test_ring_merged_into_a_device_fails(self):
         gds, tile_path = compile_cell("bridge", "ABAB")
@@ -349,8 +583,164 @@ class Verdicts(unittest.TestCase):
             cell.shapes(layout.layer(1, 0)).insert(box)
 
         edited = edit_gds(gds, "bridge_drawn", bridge)
-        values = self.assertVerdict(edited, tile_path, 1, "1 of 4 gates lie outside the ring opening")
-        self.assertEqual(values["ring_holes"], "1")
+        values = self.assertVerdict(edited, tile_path, 1, "1 of 4 gates lie outside the ring Activ opening")
+        self.assertEqual(values["ring_activ_holes"], "1")
+
+    def test_ptap_ring_psd_redrawn_on_nsd_fails(self):
+        gds, tile_path = compile_inpair("psd_on_nsd")
+        inner, outer = ring_frame(read_tile(tile_path))
+
+        def redraw(layout, cell):
+            for shape in ring_sides(layout, cell, PSD):
+                cell.shapes(layout.layer(*NSD)).insert(shape.polygon)
+                cell.shapes(layout.layer(*PSD)).erase(shape)
+
+        edited = edit_gds(gds, "psd_on_nsd_redrawn", redraw)
+        # the whole ring's Activ, 10.14 x 20.68 um less the 9.34 x 19.88 um opening
+        area = f"{(outer.area() - inner.area()) / 1e6:.6f}"
+        self.assertEqual(area, "24.016000")
+        values = self.assertVerdict(edited, tile_path, 1, (
+            "the ring pSD is no closed frame (0 polygons, 0 holes)",
+            f"{area} um2 of the ring's Activ lie outside pSD",
+            f"{area} um2 of the ptap ring's Activ lie on nSD",
+        ))
+        self.assertEqual(values["ring_activ_holes"], "1")
+
+    def test_ntap_ring_nwell_deleted_fails(self):
+        gds, tile_path = compile_pmirror("no_nwell")
+        _, outer = ring_frame(read_tile(tile_path))
+        edited = edit_gds(gds, "no_nwell_deleted", lambda layout, cell: cell.shapes(layout.layer(*NWELL)).clear())
+        area = f"{outer.area() / 1e6:.6f}"
+        values = self.assertVerdict(edited, tile_path, 1, f"{area} um2 of the ring and its opening lie outside NWell")
+        self.assertEqual(values["ring_outside_nwell_um2"], area)
+        self.assertEqual(values["ring_activ_holes"], "1")
+
+    def test_ring_metal1_side_removed_fails(self):
+        gds, tile_path = compile_inpair("metal1_side")
+        inner, _ = ring_frame(read_tile(tile_path))
+        # the ring net's label sits on the left side, so that side takes it along
+        cases = [
+            ("right", right_side, "gates_dummy", "16"),
+            ("left", left_side, "gates_total", "24"),
+        ]
+        for side, pick, figure, value in cases:
+            with self.subTest(side):
+
+                def remove(layout, cell):
+                    cell.shapes(layout.layer(*METAL1)).erase(pick(layout, cell, METAL1))
+
+                edited = edit_gds(gds, f"metal1_side_{side}_removed", remove)
+                # the side's contacts lie under no Metal1 now
+                values = self.assertVerdict(edited, tile_path, 1, (
+                    "the ring Metal1 is no closed frame (1 polygons, 0 holes)",
+                    f"the ring's {side} side runs {inner.height() / 1000:.4f} um without a contact (0 contacts)",
+                ))
+                self.assertEqual((values["ring_activ_holes"], values["ring_psd_holes"]), ("1", "1"))
+                self.assertEqual(values[figure], value)
+
+    def test_ring_contacts_of_one_side_removed_fails(self):
+        gds, tile_path = compile_inpair("contacts_side")
+        tile = read_tile(tile_path)
+        inner, _ = ring_frame(tile)
+        removed = []
+
+        def remove(layout, cell):
+            shapes = ring_contacts(layout, cell, tile, "left")
+            removed.append(len(shapes))
+            for shape in shapes:
+                cell.shapes(layout.layer(*CONT)).erase(shape)
+
+        edited = edit_gds(gds, "contacts_side_removed", remove)
+        self.assertEqual(removed, [58])
+        values = self.assertVerdict(edited, tile_path, 1, f"the ring's left side runs {inner.height() / 1000:.4f} um without a contact (0 contacts), over 0.3400 um")
+        self.assertEqual(values["ring_contacts_left"], "0")
+        self.assertEqual(values["ring_contacts_right"], "58")
+        self.assertEqual(values["ring_metal1_holes"], "1")
+
+    def test_ring_contact_gap_at_and_past_one_pitch(self):
+        # a middle contact of the bottom side moved along it by d leaves
+        # 180 + d nm to its neighbour
+        gds, tile_path = compile_inpair("contact_gap")
+        tile = read_tile(tile_path)
+        for d, code, gap in ((160, 0, "0.3400"), (165, 1, "0.3450")):
+            with self.subTest(d):
+
+                def shift(layout, cell):
+                    shapes = ring_contacts(layout, cell, tile, "bottom")
+                    shapes[len(shapes) // 2].transform(db.Trans(d, 0))
+
+                edited = edit_gds(gds, f"contact_gap_{d}", shift)
+                says = f"the ring's bottom side runs {gap} um without a contact (27 contacts), over 0.3400 um" if code else None
+                values = self.assertVerdict(edited, tile_path, code, says)
+                self.assertEqual(values["ring_contact_gap_bottom_um"], gap)
+
+    def test_ring_contact_worst_side_first_or_last(self):
+        gds, tile_path = compile_inpair("contact_sides")
+        tile = read_tile(tile_path)
+        for worst, bottom, left in (("bottom", 170, 165), ("left", 165, 170)):
+            with self.subTest(worst):
+
+                def shift(layout, cell):
+                    shapes = ring_contacts(layout, cell, tile, "bottom")
+                    shapes[len(shapes) // 2].transform(db.Trans(bottom, 0))
+                    shapes = ring_contacts(layout, cell, tile, "left")
+                    shapes[len(shapes) // 2].transform(db.Trans(0, left))
+
+                edited = edit_gds(gds, f"contact_sides_{worst}", shift)
+                values = self.assertVerdict(edited, tile_path, 1, f"the ring's {worst} side runs 0.3500 um without a contact")
+                self.assertEqual((values["ring_contact_gap_bottom_um"], values["ring_contact_gap_left_um"]), (f"{(180 + bottom) / 1000:.4f}", f"{(180 + left) / 1000:.4f}"))
+
+    def test_ring_psd_at_and_past_the_activ_edge(self):
+        # the ring's pSD redrawn as its Activ, then with the outer 5 nm of the
+        # left side cut off
+        gds, tile_path = compile_inpair("psd_edge")
+        _, outer = ring_frame(read_tile(tile_path))
+        for cut, code, bare in ((0, 0, "0.000000"), (5, 1, f"{5 * outer.height() / 1e6:.6f}")):
+            with self.subTest(cut):
+
+                def redraw(layout, cell):
+                    activ = db.Region([s.polygon for s in ring_sides(layout, cell, ACTIV)])
+                    strip = db.Region(db.Box(outer.left, outer.bottom, outer.left + cut, outer.top))
+                    replace_layer(layout, cell, PSD, activ - strip)
+
+                edited = edit_gds(gds, f"psd_edge_{cut}", redraw)
+                says = f"{bare} um2 of the ring's Activ lie outside pSD" if code else None
+                values = self.assertVerdict(edited, tile_path, code, says)
+                self.assertEqual(values["ring_activ_outside_psd_um2"], bare)
+                self.assertEqual(values["ring_psd_holes"], "1")
+
+    def test_ring_nwell_at_and_past_the_activ_edge(self):
+        # the NWell redrawn on the ring's outer edge, then 5 nm short of it on the left
+        gds, tile_path = compile_pmirror("nwell_edge")
+        _, outer = ring_frame(read_tile(tile_path))
+        for cut, code, bare in ((0, 0, "0.000000"), (5, 1, f"{5 * outer.height() / 1e6:.6f}")):
+            with self.subTest(cut):
+                box = db.Box(outer.left + cut, outer.bottom, outer.right, outer.top)
+                edited = edit_gds(gds, f"nwell_edge_{cut}", lambda layout, cell: replace_layer(layout, cell, NWELL, db.Region(box)))
+                says = f"{bare} um2 of the ring and its opening lie outside NWell" if code else None
+                values = self.assertVerdict(edited, tile_path, code, says)
+                self.assertEqual(values["ring_outside_nwell_um2"], bare)
+
+    def test_opposite_implant_on_the_ring_fails(self):
+        # a 5 nm square in the middle of the left side
+        cases = [
+            ("nsd", compile_inpair, NSD, "ptap", "nSD"),
+            ("nwell", compile_inpair, NWELL, "ptap", "NWell"),
+            ("psd", compile_pmirror, PSD, "ntap", "pSD"),
+        ]
+        for name, build, layer, ring, title in cases:
+            with self.subTest(name):
+                gds, tile_path = build(f"opposite_{name}")
+                _, outer = ring_frame(read_tile(tile_path))
+                x = outer.left + 200
+                y = outer.center().y
+
+                def add(layout, cell):
+                    cell.shapes(layout.layer(*layer)).insert(db.Box(x, y, x + 5, y + 5))
+
+                edited = edit_gds(gds, f"opposite_{name}_added", add)
+                values = self.assertVerdict(edited, tile_path, 1, f"0.000025 um2 of the {ring} ring's Activ lie on {title}")
+                self.assertEqual(values[f"ring_activ_on_{name}_um2"], "0.000025")
 
     def test_unreadable_inputs_are_errors(self):
         gds, tile_path = compile_cell("errors", "ABAB")
@@ -376,11 +766,13 @@ class Verdicts(unittest.TestCase):
         no_key = {k: v for k, v in tile.items() if k != "pitch_x"}
         rhigh = dict(tile, unit=dict(tile["unit"], device="rhigh"))
         unknown = dict(tile, unit=dict(tile["unit"], device="sg13_hv_nmos"))
+        no_ring = dict(tile, ring=dict(tile["ring"], kind="nokit"))
         cases = [
             ("label with no device", no_device, "no net is labelled 'gc'"),
             ("missing key", no_key, "has no 'pitch_x'"),
             ("rhigh labels with MOS nets", rhigh, "the nets of label 'A' has no 'a'"),
             ("unknown device", unknown, "unknown device 'sg13_hv_nmos'"),
+            ("unknown ring", no_ring, "unknown ring 'nokit' (known: ptap, ntap)"),
         ]
         for name, edited, says in cases:
             with self.subTest(name):

@@ -78,10 +78,24 @@ The OTA's 28 sub-arrays, which the OTA's description lists, are built from `spec
 
 | check | what it measures |
 |---|---|
-| `checks/centroid_ring.py GDS TILE` | each label's centroid from the layout (the gates on the label's gate net, the bodies of the label's resistor chain, or the MIMs on the label's top plate) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring |
+| `checks/centroid_ring.py GDS TILE` | the devices of every slot, each label's centroid from the layout (the gates on the label's gate net, the bodies of the label's resistor chain, or the MIMs on the label's top plate) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring on each of its layers |
 | `checks/one_net.py GDS NET` | every metal and via shape of a cell forms the one net of that name |
 
-A common-centroid tile is held to at most half a slot pitch between label centroids in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within half a grid step. The drain-side counts of a label may differ by one at most. The ring's Activ must merge into one polygon with one hole that holds every device. Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
+The layout must hold exactly as many devices as the slots of the tile description place, dummies included, and each label and the dummies must have that many on their own net. A device is one finger's gate of a MOS unit, the body of a resistor or a MIM. The centroids of the labels of a common-centroid tile must coincide within half a grid step, 2.5 nm, in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within the same bound. The drain-side counts of a label may differ by one at most.
+
+The guard ring is judged on the layers that the compiler draws it with, which the table below lists. A frame is one merged polygon with one hole that holds every device. The compiler draws no nSD for an ntap ring, so none is asked for.
+
+| ring | layer | must |
+|---|---|---|
+| ptap and ntap | Activ, Metal1 | each form a frame |
+| ptap | pSD | form a frame and cover the ring's Activ |
+| ptap | nSD, NWell | lie nowhere on the ring's Activ |
+| ntap | NWell | cover the ring and its opening |
+| ntap | pSD | lie nowhere on the ring's Activ |
+
+The contacts that lie in both the ring's Activ and its Metal1 must run along the straight part of all four sides, with no stretch longer than one contact pitch of 0.34 µm between two contacts or between a contact and the end of the straight part.
+
+Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
 
 Three faults are planted by `signoff run` in a copy of the project. The `inpair` example compiled as `AABB/AABB` and the guard ring drawn without its left side must be caught by `make checks`, and the second Metal2 bus of every group moved 15 nm towards the first must be caught by signoff's DRC.
 
