@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use victile::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec};
+use victile::array::{check_cell_name, check_description, compile, parse_pattern, parse_unit, ArraySpec};
 use victile::geom::um_to_nm;
 use victile::prim::via_stack;
 use victile::io::{tile_views, via_stack_views, write_all};
@@ -38,7 +38,7 @@ enum Command {
         #[arg(long)]
         pattern: String,
         /// rings of dummy slots around the pattern
-        #[arg(long, default_value_t = 0)]
+        #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
         dummies: usize,
         /// guard ring
         #[arg(long, default_value = "ptap")]
@@ -59,7 +59,7 @@ enum Command {
         #[arg(long)]
         to: String,
         /// pad width in micrometres
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         w: f64,
         /// output stem; by default build/vias_FROM_TO_W with W in nanometres
         #[arg(short = 'o', value_name = "PATH")]
@@ -148,6 +148,11 @@ fn array(
 }
 
 fn output_folder(output: &Path) -> Result<(PathBuf, String), String> {
+    let text = output.to_string_lossy();
+    let last = text.rsplit(std::path::is_separator).next().unwrap_or_default();
+    if last.is_empty() || last == "." || output.is_dir() {
+        return Err(format!("-o: '{text}' names a folder, not the stem of a cell's files"));
+    }
     let stem = output
         .file_name()
         .map(|n| n.to_string_lossy().to_string())
@@ -186,6 +191,7 @@ fn render(kit: &str, tile: &Path, output: &Path) -> Result<String, String> {
             description.kit, tech.kit
         ));
     }
+    check_description(&tech, &description).map_err(|e| format!("--tile: {e}"))?;
     write_views(&tech, &description, &folder, &stem, false)?;
     Ok(format!(
         "{}: drawn from {} into {}.{{gds,spice,lef}}",

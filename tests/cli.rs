@@ -1,7 +1,10 @@
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use gds21::{GdsElement, GdsLibrary};
+use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
+use victile::tech::Tech;
 use victile::tile::TileDescription;
 
 fn folder(name: &str) -> PathBuf {
@@ -166,4 +169,306 @@ fn a_cell_list_with_one_name_twice_writes_nothing() {
     assert!(stderr.contains("'pair' is written by two different cells"), "{stderr}");
     assert_eq!(fs::read_dir(&dir).unwrap().count(), 1);
     fs::remove_dir_all(&dir).unwrap();
+}
+
+fn args(line: &str) -> Vec<String> {
+    line.split_whitespace().map(|s| s.to_string()).collect()
+}
+
+/// Every point of every shape and label in a GDS, in nanometres.
+fn gds_points(path: &Path) -> Vec<(i32, i32)> {
+    let lib = GdsLibrary::load(path).unwrap_or_else(|e| panic!("{}: {e:?}", path.display()));
+    assert_eq!(lib.units.db_unit(), 1e-9, "{}", path.display());
+    let mut points = Vec::new();
+    for s in &lib.structs {
+        for e in &s.elems {
+            match e {
+                GdsElement::GdsBoundary(b) => points.extend(b.xy.iter().map(|p| (p.x, p.y))),
+                GdsElement::GdsTextElem(t) => points.push((t.xy.x, t.xy.y)),
+                other => panic!("{}: unexpected element {other:?}", path.display()),
+            }
+        }
+    }
+    points
+}
+
+/// Every number of the LEF's SIZE and RECT statements, in nanometres.
+fn lef_numbers(path: &Path) -> Vec<f64> {
+    let text = fs::read_to_string(path).unwrap();
+    let mut numbers = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.starts_with("SIZE") || line.starts_with("RECT") {
+            for word in line.split_whitespace() {
+                if let Ok(v) = word.parse::<f64>() {
+                    numbers.push(v * 1000.0);
+                }
+            }
+        }
+    }
+    assert!(!numbers.is_empty(), "{}: no SIZE or RECT", path.display());
+    numbers
+}
+
+/// Runs a command that must write its cell, and checks that every
+/// coordinate written lies on the 5 nm grid.
+fn drawn_on_the_grid(dir: &Path, line: &str, stem: &str) {
+    let (code, _, stderr) = victile(&dir.to_path_buf(), &args(line).iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{line}: {stderr}");
+    let points = gds_points(&dir.join(format!("{stem}.gds")));
+    let off: Vec<&(i32, i32)> = points.iter().filter(|(x, y)| x % 5 != 0 || y % 5 != 0).collect();
+    assert!(off.is_empty(), "{line}: {} points off the grid, first {:?}", off.len(), off[0]);
+    for v in lef_numbers(&dir.join(format!("{stem}.lef"))) {
+        assert!((v / 5.0 - (v / 5.0).round()).abs() < 1e-6, "{line}: LEF {v} nm off the grid");
+    }
+    let tile = dir.join(format!("{stem}.tile.toml"));
+    if tile.exists() {
+        // reading a description checks its own lengths against the grid
+        let t = TileDescription::from_toml(&fs::read_to_string(&tile).unwrap()).unwrap_or_else(|e| panic!("{line}: {e}"));
+        assert_eq!((t.size.x0, t.size.y0), (0, 0), "{line}");
+    }
+}
+
+#[test]
+fn odd_grid_steps_in_odd_counts_are_drawn_on_the_grid() {
+    let dir = folder("odd");
+    for (i, line) in [
+        "array --unit sg13_lv_nmos:w=1.005u,l=0.5u --pattern ABBA",
+        "array --unit sg13_lv_nmos:w=2u,l=0.355u --pattern ABA",
+        "array --unit rhigh:w=0.5u,l=2.005u --pattern AB",
+        "array --unit cap_cmim:w=3.005u,l=3u --pattern ABA",
+        "array --unit sg13_lv_pmos:w=1.005u,l=0.5u --pattern AB --ring ntap",
+        "vias --from Metal1 --to Metal3 --w 2.005",
+    ]
+    .iter()
+    .enumerate()
+    {
+        drawn_on_the_grid(&dir, &format!("{line} -o x{i}"), &format!("x{i}"));
+        if line.starts_with("array") {
+            // the description draws the same cell again
+            drawn_on_the_grid(&dir, &format!("render --tile x{i}.tile.toml -o again{i}"), &format!("again{i}"));
+            assert_eq!(fs::read(dir.join(format!("again{i}.gds"))).unwrap(), fs::read(dir.join(format!("x{i}.gds"))).unwrap());
+        }
+    }
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+/// Units of an odd number of grid steps in w, l or the finger width, with
+/// one even unit of each device, in patterns of odd and even rows and
+/// columns, with and without dummies.
+fn odd_sweep() -> Vec<String> {
+    let mos = [
+        "w=1.005u,l=0.5u",
+        "w=2u,l=0.355u",
+        "w=1.005u,l=0.135u",
+        "w=1.005u,l=0.355u,ng=3",
+        "w=3.015u,l=0.205u,ng=3",
+        "w=2u,l=0.5u",
+    ];
+    let mut lines = Vec::new();
+    for (device, ring) in [("sg13_lv_nmos", "ptap"), ("sg13_lv_pmos", "ntap")] {
+        for unit in mos {
+            for pattern in ["A", "ABA", "ABBA", "AB/BA/AB", "ABA/BAB/ABA"] {
+                for dummies in [0, 1] {
+                    lines.push(format!("array --unit {device}:{unit} --pattern {pattern} --dummies {dummies} --ring {ring}"));
+                }
+            }
+        }
+    }
+    for unit in ["w=0.5u,l=2.005u", "w=0.505u,l=2u", "w=0.505u,l=0.965u", "w=1.005u,l=4.005u", "w=0.5u,l=2u"] {
+        for pattern in ["A", "AB", "ABA", "ABABA"] {
+            for (dummies, ring) in [(0, "ptap"), (1, "ntap")] {
+                lines.push(format!("array --unit rhigh:{unit} --pattern {pattern} --dummies {dummies} --ring {ring}"));
+            }
+        }
+    }
+    for unit in ["w=3.005u,l=3u", "w=3u,l=3.005u", "w=3.005u,l=4.005u", "w=3u,l=3u"] {
+        for pattern in ["A", "AB", "ABA", "ABCBA"] {
+            for ring in ["ptap", "ntap"] {
+                lines.push(format!("array --unit cap_cmim:{unit} --pattern {pattern} --ring {ring}"));
+            }
+        }
+    }
+    lines
+}
+
+#[test]
+fn the_odd_sweep_exits_cleanly_on_the_grid() {
+    let dir = folder("sweep");
+    for line in odd_sweep() {
+        drawn_on_the_grid(&dir, &format!("{line} -o x"), "x");
+    }
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn every_tile_of_the_odd_sweep_has_its_lower_left_corner_at_the_origin() {
+    let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+    for line in odd_sweep() {
+        let a = args(&line);
+        let value = |key: &str| a[a.iter().position(|s| s == key).unwrap() + 1].clone();
+        let spec = ArraySpec {
+            cell: "x".into(),
+            unit: parse_unit(&value("--unit")).unwrap(),
+            pattern: parse_pattern(&value("--pattern")).unwrap(),
+            dummies: a.iter().position(|s| s == "--dummies").map_or(0, |_| value("--dummies").parse().unwrap()),
+            ring: value("--ring"),
+            kind: None,
+        };
+        let tile = compile(&tech, &spec).unwrap_or_else(|e| panic!("{line}: {e}"));
+        assert_eq!((tile.size.x0, tile.size.y0), (0, 0), "{line}");
+        let ring = tile.ring.as_ref().unwrap();
+        assert_eq!(tile.size, ring.inner.grow(ring.width + ring.implant), "{line}");
+        assert_eq!((ring.inner.width() % 10, ring.inner.height() % 10), (0, 0), "{line}");
+    }
+}
+
+fn written(name: &str, line: &str) {
+    let dir = folder(name);
+    let (code, _, stderr) = victile(&dir, &args(line).iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{name}: {line}: {stderr}");
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+fn repeat(text: &str, n: usize, separator: &str) -> String {
+    vec![text; n].join(separator)
+}
+
+#[test]
+fn via_width_is_bounded() {
+    refused("vias-wide", &args("vias --from Metal1 --to Metal3 --w 80.005 -o stack"), "--w", "over the 80 um");
+    refused("vias-mm", &args("vias --from Metal1 --to Metal3 --w 2000"), "--w", "over the 80 um");
+    refused("vias-negative", &args("vias --from Metal1 --to Metal3 --w -2 -o stack"), "--w", "not a width");
+    written("vias-widest", "vias --from Metal1 --to Metal2 --w 80 -o stack");
+}
+
+#[test]
+fn unit_sizes_are_bounded_by_the_kit() {
+    let mos = |unit: &str| args(&format!("array --unit sg13_lv_nmos:{unit} --pattern AB -o pair"));
+    refused("mos-l", &mos("w=2u,l=10.005u"), "--unit", "outside the kit's range 0.13 to 10 um");
+    refused("mos-w", &mos("w=10.005u,l=0.5u"), "--unit", "finger width 10.005 um is over");
+    refused("mos-ng", &mos("w=30.3u,l=0.5u,ng=101"), "--unit", "ng=101 is over the kit's 100 gates");
+    written("mos-l-inside", "array --unit sg13_lv_nmos:w=2u,l=10u --pattern AB -o pair");
+    written("mos-w-inside", "array --unit sg13_lv_nmos:w=10u,l=0.5u --pattern AB -o pair");
+    written("mos-ng-inside", "array --unit sg13_lv_nmos:w=30u,l=0.5u,ng=100 --pattern AB -o pair");
+    let one = |unit: &str| args(&format!("array --unit {unit} --pattern A -o one"));
+    refused("rhigh-w", &one("rhigh:w=1000.005u,l=2u"), "--unit", "w=1000.005u is outside the kit's range");
+    refused("rhigh-l", &one("rhigh:w=0.5u,l=1000.005u"), "--unit", "l=1000.005u is outside the kit's range");
+    refused("cmim-w", &one("cap_cmim:w=1000.005u,l=3u"), "--unit", "w=1000.005u is outside the kit's range");
+    refused("cmim-l", &one("cap_cmim:w=3u,l=1000.005u"), "--unit", "l=1000.005u is outside the kit's range");
+    written("rhigh-inside", "array --unit rhigh:w=1000u,l=1000u --pattern A -o one");
+    written("cmim-inside", "array --unit cap_cmim:w=3u,l=1000u --pattern A -o one");
+}
+
+#[test]
+fn pattern_and_dummies_are_bounded() {
+    let array = |pattern: &str, dummies: usize| {
+        args(&format!("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern {pattern} --dummies {dummies} -o big"))
+    };
+    let row = repeat("A", 64, "");
+    refused("rows", &array(&repeat("A", 17, "/"), 0), "--pattern", "17 rows are more than the 16");
+    refused("columns", &array(&repeat("A", 65, ""), 0), "--pattern", "65 slots in a row are more than the 64");
+    refused("slots", &array(&repeat(&row, 16, "/"), 1), "--pattern", "draws 1188 slots, dummies included, more than the 1024");
+    refused("dummies", &array("ABBA/BAAB", 9), "--dummies", "9 is more than 8 rings");
+    refused("dummies-negative", &args("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern AB --dummies -1 -o x"), "--dummies", "'-1'");
+    let gates = |columns: usize| {
+        args(&format!("array --unit sg13_lv_nmos:w=30u,l=0.13u,ng=100 --pattern {} -o big", repeat("A", columns, "")))
+    };
+    refused("gates", &gates(41), "--unit", "draws 4100 gates, more than the 4096");
+    let side = |pattern: &str| args(&format!("array --unit sg13_lv_nmos:w=1000u,l=10u,ng=100 --pattern {pattern} -o big"));
+    refused("side", &side("ABABA"), "--unit, --pattern", "5.195 mm by 0.016 mm, over the 5 mm");
+
+    written("rows-inside", &array(&repeat("A", 16, "/"), 0).join(" "));
+    written("columns-inside", &array(&row, 0).join(" "));
+    written("slots-inside", &array(&repeat(&row, 16, "/"), 0).join(" "));
+    written("dummies-inside", &array("ABBA/BAAB", 8).join(" "));
+    written("gates-inside", &gates(40).join(" "));
+    written("side-inside", &side("ABAB").join(" "));
+}
+
+#[test]
+fn a_stem_that_names_a_folder_is_refused() {
+    let dir = folder("stem");
+    fs::create_dir(dir.join("out")).unwrap();
+    for stem in ["out/", "out", "out/.", "new/"] {
+        let line = format!("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern AB -o {stem}");
+        let (code, stdout, stderr) = victile(&dir, &args(&line).iter().map(|s| s.as_str()).collect::<Vec<_>>());
+        assert_ne!(code, 0, "{stem}");
+        assert_eq!(stdout, "", "{stem}");
+        assert_eq!(stderr.lines().count(), 1, "{stem}: {stderr}");
+        assert!(stderr.contains(&format!("-o: '{stem}' names a folder")), "{stem}: {stderr}");
+    }
+    let left: Vec<_> = fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(left, vec!["out"]);
+    assert_eq!(fs::read_dir(dir.join("out")).unwrap().count(), 0);
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn a_folder_in_the_place_of_a_view_writes_nothing() {
+    let dir = folder("inplace");
+    fs::create_dir(dir.join("pair.lef")).unwrap();
+    let (code, _, stderr) = victile(&dir, &args("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern AB -o pair").iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_ne!(code, 0);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("-o: cannot write") && stderr.contains("pair.lef: it is a folder"), "{stderr}");
+    let left: Vec<_> = fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(left, vec!["pair.lef"]);
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+/// Renders a description of `AB` changed by `edit`, which must be refused
+/// with `says` and leave nothing beside the description.
+fn render_refused(name: &str, edit: impl Fn(String) -> String, says: &str) {
+    let dir = folder(name);
+    let (code, _, stderr) = victile(&dir, &args("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern AB -o pair").iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{stderr}");
+    let text = fs::read_to_string(dir.join("pair.tile.toml")).unwrap();
+    let changed = edit(text.clone());
+    assert_ne!(changed, text, "{name}: the edit changed nothing");
+    fs::write(dir.join("edited.tile.toml"), changed).unwrap();
+    let before = fs::read_dir(&dir).unwrap().count();
+    let (code, stdout, stderr) = victile(&dir, &["render", "--tile", "edited.tile.toml", "-o", "again"]);
+    assert_ne!(code, 0, "{name}");
+    assert_eq!(stdout, "", "{name}");
+    assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
+    assert!(stderr.contains(says), "{name}: {stderr}");
+    assert_eq!(fs::read_dir(&dir).unwrap().count(), before, "{name}: files were written");
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn render_runs_the_checks_of_array() {
+    render_refused("render-ng", |t| t.replace("\nng = 1\n", "\nng = 0\n"), "--tile: unit: ng must be at least 1");
+    render_refused("render-ng-most", |t| t.replace("\nng = 1\n", "\nng = 101\n"), "--tile: unit: ng=101 is over the kit's 100 gates");
+    render_refused("render-name", |t| t.replace("cell = \"pair\"", "cell = \"9bad\""), "--tile: cell: '9bad' is no cell name");
+    render_refused("render-l", |t| t.replace("l_nm = 500", "l_nm = 10005"), "--tile: unit: l=10.005u is outside the kit's range");
+    render_refused("render-rows", |t| t.replace("pattern = \"AB\"", &format!("pattern = \"{}\"", repeat("AB", 17, "/"))), "--tile: pattern: 17 rows are more than the 16");
+    render_refused("render-dummies", |t| t.replace("dummies = 0", "dummies = 9"), "--tile: dummies: 9 is more than 8");
+    render_refused("render-ring", |t| t.replace("kind = \"ptap\"", "kind = \"ntap\""), "--tile: ring: sg13_lv_nmos sits in the substrate");
+    render_refused("render-slots", |t| t.replace("pattern = \"AB\"", "pattern = \"ABA\""), "--tile: slot: the description holds 2 slots where its pattern and dummies give 3");
+}
+
+#[test]
+fn render_refuses_a_frame_it_cannot_draw_on_the_grid() {
+    // the ring's opening one step wider at the right, inside a frame as wide
+    let wider = |t: String| {
+        let x1 = |key: &str, t: &str| -> i64 {
+            let at = t.find(key).unwrap();
+            let line = t[at..].lines().find(|l| l.starts_with("x1 = ")).unwrap();
+            line[5..].parse().unwrap()
+        };
+        let (size, inner) = (x1("[size]", &t), x1("[ring.inner]", &t));
+        let t = t.replacen(&format!("x1 = {size}\n"), &format!("x1 = {}\n", size + 5), 1);
+        t.replacen(&format!("x1 = {inner}\n"), &format!("x1 = {}\n", inner + 5), 1)
+    };
+    render_refused("render-odd-ring", wider, "--tile: tile description: the ring's opening is an odd number of grid steps");
+    let one_nm_right = |t: String| {
+        let line = t.lines().find(|l| l.starts_with("x = ")).unwrap().to_string();
+        let x: i64 = line[4..].parse().unwrap();
+        t.replacen(&format!("\n{line}\n"), &format!("\nx = {}\n", x + 1), 1)
+    };
+    render_refused("render-off-grid", one_nm_right, "off the 5 nm grid");
+    render_refused("render-outside", |t| t.replacen("\ny = ", "\ny = 9", 1), "lies outside the size");
+    render_refused("render-huge", |t| t.replacen("\ny = ", "\ny = 900000000000", 1), "does not fit GDS");
 }

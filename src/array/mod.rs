@@ -17,7 +17,18 @@ pub const RISER_WIDTH: i64 = 300;
 pub const VIA_REACH: i64 = 145;
 pub const RING_WIDTH: i64 = 400;
 pub const RING_SPACE: i64 = 500;
+
+/// Bounds of one array: its pattern in rows and columns, and the array as
+/// drawn, dummies included, in slots, gates and side. A unit of many
+/// fingers draws as much as as many slots, so gates are bounded too.
+pub const MAX_ROWS: usize = 16;
+pub const MAX_COLUMNS: usize = 64;
+pub const MAX_SLOTS: usize = 1024;
+pub const MAX_GATES: i64 = 4096;
 pub const MAX_DUMMIES: usize = 8;
+/// The largest side of a cell. 5 mm is far past any matched array, and
+/// stops a slip in a unit's size from drawing a ring and a file as large.
+pub const MAX_SIDE: i64 = 5_000_000;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ArraySpec {
@@ -145,6 +156,12 @@ fn grid_down(nm: i64) -> i64 {
     nm.div_euclid(GRID_NM) * GRID_NM
 }
 
+/// A length rounded up to an even number of grid steps.
+fn even_steps(nm: i64) -> i64 {
+    let step = 2 * GRID_NM;
+    (nm + step - 1).div_euclid(step) * step
+}
+
 /// Which way each slot is mirrored: `flipv` alternates with each label's own
 /// occurrence, counted along each row and on from row to row, and `fliph`
 /// with the row. Counting on across rows balances a label that has one
@@ -235,7 +252,22 @@ pub fn default_kind(pattern: &[Vec<char>]) -> Kind {
     }
 }
 
-pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
+/// The grid of slots as drawn: rows, columns and the dummy rows at the
+/// bottom and top. A MOS tile is ringed by dummies; a resistor row has
+/// them at its ends.
+fn drawn_grid(spec: &ArraySpec) -> (usize, usize, usize) {
+    let d = spec.dummies;
+    let columns = spec.pattern[0].len() + 2 * d;
+    match spec.unit.kind() {
+        DeviceKind::Mos => (spec.pattern.len() + 2 * d, columns, d),
+        DeviceKind::Resistor | DeviceKind::Capacitor => (1, columns, 0),
+    }
+}
+
+/// Every check of an array's arguments, made before a shape is drawn: the
+/// cell name, the unit, the ring and the bounds of the array. Errors name
+/// the argument of `victile array`.
+pub fn check_spec(tech: &Tech, spec: &ArraySpec) -> Result<(), String> {
     check_cell_name(&spec.cell)?;
     spec.unit.check(tech)?;
     let device = spec.unit.kind();
@@ -274,6 +306,94 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             spec.unit.device
         ));
     }
+    if spec.pattern.len() > MAX_ROWS {
+        return Err(format!(
+            "--pattern: {} rows are more than the {MAX_ROWS} of one array",
+            spec.pattern.len()
+        ));
+    }
+    if spec.pattern[0].len() > MAX_COLUMNS {
+        return Err(format!(
+            "--pattern: {} slots in a row are more than the {MAX_COLUMNS} of one array",
+            spec.pattern[0].len()
+        ));
+    }
+    let (rows, columns, _) = drawn_grid(spec);
+    let slots = rows * columns;
+    if slots > MAX_SLOTS {
+        return Err(format!(
+            "--pattern: the array draws {slots} slots, dummies included, more than the {MAX_SLOTS} of one array"
+        ));
+    }
+    let gates = slots as i64 * spec.unit.ng;
+    if device == DeviceKind::Mos && gates > MAX_GATES {
+        return Err(format!(
+            "--unit: ng={} in {slots} slots draws {gates} gates, more than the {MAX_GATES} of one array",
+            spec.unit.ng
+        ));
+    }
+    Ok(())
+}
+
+/// The cell's frame against the bound of a side.
+pub fn check_side(size: Rect) -> Result<(), String> {
+    if size.width() > MAX_SIDE || size.height() > MAX_SIDE {
+        return Err(format!(
+            "the cell is {:.3} mm by {:.3} mm, over the {} mm of a side",
+            size.width() as f64 / 1e6,
+            size.height() as f64 / 1e6,
+            MAX_SIDE / 1_000_000
+        ));
+    }
+    Ok(())
+}
+
+/// The arguments of `victile array` and the fields of a tile description
+/// that hold them.
+const FIELDS: [(&str, &str); 5] = [
+    ("-o: ", "cell: "),
+    ("--unit: ", "unit: "),
+    ("--pattern: ", "pattern: "),
+    ("--dummies: ", "dummies: "),
+    ("--ring: ", "ring: "),
+];
+
+fn as_field(e: String) -> String {
+    for (argument, field) in FIELDS {
+        if let Some(rest) = e.strip_prefix(argument) {
+            return format!("{field}{rest}");
+        }
+    }
+    e
+}
+
+/// The checks of `victile array` on a tile description that is drawn as
+/// it stands: its cell name, unit, ring and bounds, a slot for each place
+/// of its pattern, and its side. Errors name the description's field.
+pub fn check_description(tech: &Tech, tile: &TileDescription) -> Result<(), String> {
+    let spec = ArraySpec {
+        cell: tile.cell.clone(),
+        unit: tile.unit.clone(),
+        pattern: parse_pattern(&tile.pattern).map_err(as_field)?,
+        dummies: tile.dummies,
+        ring: tile.ring.as_ref().map_or("none".to_string(), |r| r.kind.clone()),
+        kind: Some(tile.kind),
+    };
+    check_spec(tech, &spec).map_err(as_field)?;
+    let (rows, columns, _) = drawn_grid(&spec);
+    if tile.slot.len() != rows * columns {
+        return Err(format!(
+            "slot: the description holds {} slots where its pattern and dummies give {}",
+            tile.slot.len(),
+            rows * columns
+        ));
+    }
+    check_side(tile.size).map_err(|e| format!("size: {e}"))
+}
+
+pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
+    check_spec(tech, spec)?;
+    let device = spec.unit.kind();
 
     let body = if spec.ring == "ntap" { "vdd" } else { "vss" }.to_string();
     let names = terminals(device);
@@ -311,12 +431,8 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let mut port_nets = signal_nets.clone();
     port_nets.push(body.clone());
 
-    // a MOS tile is ringed by dummies; a resistor row has them at its ends
     let d = spec.dummies;
-    let (rows, columns, dummy_rows) = match device {
-        DeviceKind::Mos => (spec.pattern.len() + 2 * d, spec.pattern[0].len() + 2 * d, d),
-        DeviceKind::Resistor | DeviceKind::Capacitor => (1, spec.pattern[0].len() + 2 * d, 0),
-    };
+    let (rows, columns, dummy_rows) = drawn_grid(spec);
     let grid: Vec<Vec<String>> = (0..rows)
         .map(|r| {
             (0..columns)
@@ -477,10 +593,19 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         s.y = row_y[s.row];
     }
 
+    // the ring is swept about the centre of its opening, so an opening of
+    // an odd number of grid steps is widened by a step at the right or top,
+    // which keeps that centre on the grid
+    let opening = Rect::new(bus_x0, region.y0, bus_x1, region.y1).grow(RING_SPACE);
     let ring = Ring {
         kind: spec.ring.clone(),
         net: body.clone(),
-        inner: Rect::new(bus_x0, region.y0, bus_x1, region.y1).grow(RING_SPACE),
+        inner: Rect::new(
+            opening.x0,
+            opening.y0,
+            opening.x0 + even_steps(opening.width()),
+            opening.y0 + even_steps(opening.height()),
+        ),
         width: RING_WIDTH,
         implant,
     };
@@ -554,7 +679,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     });
 
     let outer = ring.inner.grow(RING_WIDTH + implant);
-    debug_assert_eq!((outer.x0, outer.y0), (0, 0));
+    check_side(outer).map_err(|e| format!("--unit, --pattern: {e}"))?;
     let kind = spec.kind.unwrap_or_else(|| default_kind(&spec.pattern));
     let pattern: Vec<String> = spec.pattern.iter().map(|r| r.iter().collect()).collect();
     let tile = TileDescription {
@@ -742,6 +867,51 @@ mod tests {
         let mut s = spec("ABBA/BAAB", 1);
         s.cell = "2pair".into();
         assert!(compile(&t, &s).unwrap_err().starts_with("-o:"));
+    }
+
+    #[test]
+    fn an_odd_opening_is_widened_by_a_step_at_the_right_and_top() {
+        // l = 0.355 um gives a pitch of 1.395 um, 279 steps, and three
+        // columns give an odd bus span; w = 1.005 um gives an odd row
+        let mut s = spec("ABA", 0);
+        s.unit = parse_unit("sg13_lv_nmos:w=1.005u,l=0.355u").unwrap();
+        let tile = compile(&tech(), &s).unwrap();
+        assert_eq!(tile.pitch_x, 1395);
+        let ring = tile.ring.as_ref().unwrap();
+        let bus = tile.track.iter().find(|t| t.net == "da").unwrap();
+        assert_eq!(bus.x0 - ring.inner.x0, RING_SPACE);
+        assert_eq!(ring.inner.x1 - bus.x1, RING_SPACE + GRID_NM);
+        assert_eq!(ring.inner.width() % (2 * GRID_NM), 0);
+        assert_eq!(ring.inner.height() % (2 * GRID_NM), 0);
+        assert_eq!((tile.size.x0, tile.size.y0), (0, 0));
+        // an even opening is left as it is
+        let even = compile(&tech(), &spec("ABBA/BAAB", 1)).unwrap();
+        let ring = even.ring.as_ref().unwrap();
+        let bus = even.track.iter().find(|t| t.net == "da").unwrap();
+        assert_eq!(ring.inner.x1 - bus.x1, RING_SPACE);
+    }
+
+    #[test]
+    fn pattern_bounds_count_rows_columns_and_drawn_slots() {
+        let t = tech();
+        let rows = |n: usize, m: usize| vec![vec!['A'; m]; n];
+        let mut s = spec("AB", 0);
+        s.pattern = rows(MAX_ROWS, MAX_COLUMNS);
+        assert!(check_spec(&t, &s).is_ok());
+        s.pattern = rows(MAX_ROWS + 1, 1);
+        assert!(check_spec(&t, &s).unwrap_err().contains("rows are more than"));
+        s.pattern = rows(1, MAX_COLUMNS + 1);
+        assert!(check_spec(&t, &s).unwrap_err().contains("in a row are more than"));
+        // 16 x 64 is the most slots; a ring of dummies takes it past them
+        s.pattern = rows(MAX_ROWS, MAX_COLUMNS);
+        s.dummies = 1;
+        assert!(check_spec(&t, &s).unwrap_err().contains("more than the 1024"));
+        // a resistor row counts its dummies at its ends only
+        let mut r = spec("AB", 0);
+        r.unit = parse_unit("rhigh:w=0.5u,l=2u").unwrap();
+        r.pattern = rows(1, MAX_COLUMNS);
+        r.dummies = MAX_DUMMIES;
+        assert!(check_spec(&t, &r).is_ok());
     }
 
     #[test]

@@ -195,5 +195,9 @@ ring = "ptap"
         assert!(build(&tech(), "[[nokit]]\n").is_err());
         let bad = INPAIR.replace("ptap", "nokit_ring");
         assert!(build(&tech(), &bad).unwrap_err().contains("array 1 (inpair): --ring: unknown ring"));
+        let many = INPAIR.replace("l=0.5u", "l=0.5u,ng=101");
+        assert!(build(&tech(), &many).unwrap_err().contains("array 1 (inpair): --unit: ng=101 is over"));
+        let wide = vias.replace("w = 2.0", "w = 80.005");
+        assert!(build(&tech(), &wide).unwrap_err().contains("vias 1: --w: 80.005 um is over the 80 um"));
     }
 }

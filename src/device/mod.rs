@@ -1,6 +1,6 @@
 use serde::{Deserialize, Serialize};
 
-use crate::geom::{Rect, Shapes, GRID_NM};
+use crate::geom::{snap_down, Rect, Shapes, GRID_NM};
 use crate::tech::Tech;
 
 pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"];
@@ -80,6 +80,11 @@ impl UnitParams {
         if self.ng < 1 {
             return Err("--unit: ng must be at least 1".into());
         }
+        for (name, value) in [("w", self.w_nm), ("l", self.l_nm)] {
+            if value % GRID_NM != 0 {
+                return Err(format!("--unit: {name}={}u is not on the {GRID_NM} nm grid", um(value)));
+            }
+        }
         range("l", self.l_nm, limits.min_l, limits.max_l)?;
         match self.kind() {
             DeviceKind::Resistor | DeviceKind::Capacitor => {
@@ -88,7 +93,14 @@ impl UnitParams {
                 }
                 range("w", self.w_nm, limits.min_w, limits.max_w)?;
             }
-            DeviceKind::Mos => {}
+            DeviceKind::Mos => {
+                if self.ng > limits.max_ng {
+                    return Err(format!(
+                        "--unit: ng={} is over the kit's {} gates for {}",
+                        self.ng, limits.max_ng, self.device
+                    ));
+                }
+            }
         }
         if self.kind() == DeviceKind::Capacitor {
             if self.w_nm < MIM_LEAST_SIDE || self.l_nm < MIM_LEAST_SIDE {
@@ -287,9 +299,12 @@ pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let l = p.l_nm;
     let wf = p.finger_width();
     let strip = c + 2 * m1_end;
+    // the gate contact and strip are centred on the grid, half a step left
+    // of the gate's centre where l is an odd number of steps
+    let half_l = snap_down(l / 2);
 
     // the gate's Metal1 strip must clear the source and drain strips
-    let gap = tech.rule("Cnt.f").max(grid_up(m1_space + c / 2 + 2 * m1_end - l / 2));
+    let gap = tech.rule("Cnt.f").max(grid_up(m1_space + c / 2 + 2 * m1_end - half_l));
 
     let mut s = Shapes::new();
     let mut cont_x = vec![ce];
@@ -309,24 +324,19 @@ pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let pad_w = l.max(c + 2 * poly_enc);
     let mut terminals = Vec::new();
     for (k, &g) in gate_x.iter().enumerate() {
-        let gc2 = 2 * g + l;
+        let gx = g + half_l;
+        let pad_x0 = if pad_w == l { g } else { gx - pad_w / 2 };
         s.rect("GatPoly", Rect::new(g, -poly_ext, g + l, pad_y0));
-        s.rect(
-            "GatPoly",
-            Rect::new((gc2 - pad_w) / 2, pad_y0, (gc2 + pad_w) / 2, pad_y1),
-        );
-        s.rect(
-            "Cont",
-            Rect::new((gc2 - c) / 2, cont_gy0, (gc2 + c) / 2, cont_gy0 + c),
-        );
+        s.rect("GatPoly", Rect::new(pad_x0, pad_y0, pad_x0 + pad_w, pad_y1));
+        s.rect("Cont", Rect::new(gx - c / 2, cont_gy0, gx + c / 2, cont_gy0 + c));
         s.rect(
             "Metal1",
-            Rect::new((gc2 - strip) / 2, cont_gy0 - m1_end, (gc2 + strip) / 2, top),
+            Rect::new(gx - strip / 2, cont_gy0 - m1_end, gx + strip / 2, top),
         );
         if k == 0 {
             terminals.push(terminal("s", cont_x[0] + c / 2));
         }
-        terminals.push(terminal("g", gc2 / 2));
+        terminals.push(terminal("g", gx));
         let t = if k % 2 == 0 { "d" } else { "s" };
         terminals.push(terminal(t, cont_x[k + 1] + c / 2));
     }
@@ -412,7 +422,7 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let half_x = grid_up(salblock_space / 2);
     let slot = Rect::new(-salblock_side - half_x, -implant_y, w + salblock_side + half_x, l + implant_y);
     let strip = c + 2 * m1_end;
-    let xc = w / 2;
+    let xc = snap_down(w / 2);
     s.rect("Metal1", Rect::new(xc - strip / 2, slot.y0, xc + strip / 2, bottom));
     s.rect("Metal1", Rect::new(xc - strip / 2, top + c, xc + strip / 2, slot.y1));
     Unit {
@@ -471,6 +481,46 @@ mod tests {
         assert!(g - s >= 440, "{}", g - s);
     }
 
+    fn rect_edges(u: &Unit) -> Vec<i64> {
+        u.shapes
+            .items
+            .iter()
+            .flat_map(|s| match s.geometry {
+                crate::geom::Geometry::Rect(r) => vec![r.x0, r.y0, r.x1, r.y1],
+                _ => vec![],
+            })
+            .collect()
+    }
+
+    #[test]
+    fn an_odd_gate_length_keeps_the_gate_on_the_grid_and_its_strips_apart() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        // 0.355 um is wider than the gate contact's pad, 0.135 um narrower
+        for l in [355, 135, 500, 130] {
+            let u = mos_unit(&t, &params(1005, l, 1));
+            assert!(rect_edges(&u).iter().all(|v| v % GRID_NM == 0), "l = {l}");
+            let x: Vec<i64> = u.terminals.iter().map(|t| t.x).collect();
+            assert!(x.iter().all(|v| v % GRID_NM == 0), "l = {l}");
+            // Metal1 strips 0.26 um wide, M1.b apart on both sides of the gate
+            assert!(x[1] - x[0] - u.strip_width >= t.rule("M1.b"), "l = {l}: {x:?}");
+            assert!(x[2] - x[1] - u.strip_width >= t.rule("M1.b"), "l = {l}: {x:?}");
+        }
+        let u = mos_unit(&t, &params(2000, 355, 1));
+        let g = u.terminals[1].x;
+        // the gate runs from 0.07 + 0.16 + 0.185 = 0.415 um, its centre at 0.5925 um
+        assert_eq!(g, 415 + 175);
+    }
+
+    #[test]
+    fn an_odd_resistor_width_keeps_its_strips_on_the_grid() {
+        let t = Tech::for_kit("ihp-sg13g2").unwrap();
+        let mut p = params(505, 2000, 1);
+        p.device = "rhigh".into();
+        let u = rhigh_unit(&t, &p);
+        assert!(rect_edges(&u).iter().all(|v| v % GRID_NM == 0));
+        assert_eq!(u.terminals[0].x, 250);
+    }
+
     #[test]
     fn limits_are_refused_with_the_argument_named() {
         let t = Tech::for_kit("ihp-sg13g2").unwrap();
@@ -481,6 +531,11 @@ mod tests {
         assert!(params(300, 500, 1).check(&t).is_ok());
         assert!(params(2000, 125, 1).check(&t).is_err());
         assert!(params(2000, 130, 1).check(&t).is_ok());
+        assert!(params(30_000, 500, 100).check(&t).is_ok());
+        assert!(params(30_300, 500, 101).check(&t).unwrap_err().contains("ng=101 is over the kit's 100 gates"));
+        assert!(params(2000, 500, 0).check(&t).unwrap_err().contains("ng must be at least 1"));
+        assert!(params(2001, 500, 1).check(&t).unwrap_err().contains("w=2.001u is not on the 5 nm grid"));
+        assert!(params(2000, 501, 1).check(&t).unwrap_err().contains("l=0.501u is not on the 5 nm grid"));
         let mut p = params(2000, 500, 1);
         p.device = "nokit_nmos".into();
         assert!(p.check(&t).unwrap_err().contains("unknown device 'nokit_nmos'"));

@@ -243,6 +243,9 @@ pub fn polygon(g: &Geometry) -> Vec<Point> {
 
 /// Micrometres to nanometres, refused when off the manufacturing grid.
 pub fn um_to_nm(um: f64) -> Result<i64, String> {
+    if !um.is_finite() {
+        return Err(format!("{um} is not a length"));
+    }
     let nm = (um * 1000.0).round() as i64;
     if ((um * 1000.0) - nm as f64).abs() > 1e-6 || nm % GRID_NM != 0 {
         return Err(format!("{um} um is not on the {GRID_NM} nm grid"));
@@ -346,6 +349,8 @@ mod tests {
         assert_eq!(um_to_nm(0.285).unwrap(), 285);
         assert!(um_to_nm(0.2851).is_err());
         assert!(um_to_nm(0.002).is_err());
+        assert!(um_to_nm(f64::NAN).is_err());
+        assert!(um_to_nm(f64::INFINITY).is_err());
         assert_eq!(snap_down(-3), -5);
     }
 }

@@ -13,7 +13,7 @@ use lef21::{
 use crate::array::VIA_REACH;
 use crate::device::unit;
 use crate::geom::{polygon, Point, Rect, Shapes};
-use crate::prim::{tap_ring, TapKind};
+use crate::prim::{snap_half, tap_ring, TapKind};
 use crate::tech::Tech;
 use crate::tile::TileDescription;
 
@@ -197,7 +197,8 @@ pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, 
             use_: PinUse::Signal,
         });
         shapes.rect(&format!("{metal}.pin"), size);
-        shapes.label(&format!("{metal}.text"), "a", Point::new(size.x0 + size.width() / 2, size.y0 + size.height() / 2));
+        let centre = Point::new(size.x0 + snap_half(size.width()), size.y0 + snap_half(size.height()));
+        shapes.label(&format!("{metal}.text"), "a", centre);
     }
     let d = Drawing { shapes, pins };
     Ok(Views {
@@ -362,6 +363,11 @@ pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
 /// Writes every file beside its final name first and renames them only when
 /// all are written, so a failure leaves no partial view behind.
 pub fn write_all(files: &[(PathBuf, Vec<u8>)]) -> Result<(), String> {
+    // a folder in a file's place would fail its rename after others had
+    // been renamed
+    if let Some((path, _)) = files.iter().find(|(path, _)| path.is_dir()) {
+        return Err(format!("-o: cannot write {}: it is a folder", path.display()));
+    }
     let mut staged = Vec::new();
     for (path, bytes) in files {
         let tmp = temp_name(path);

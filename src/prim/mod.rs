@@ -279,6 +279,10 @@ pub fn tap_ring(
     (s, metal)
 }
 
+/// The widest via stack, the side of the kit's bond pad (bondpad_diameter
+/// in the technology parameters of its KLayout PCell library).
+pub const MAX_VIA_WIDTH: i64 = 80_000;
+
 /// A square via stack of width `w` from metal `from` up to metal `to`: one
 /// pad per metal from the origin and one via array per cut layer.
 pub fn via_stack(tech: &Tech, from: &str, to: &str, w: i64) -> Result<Shapes, String> {
@@ -291,6 +295,13 @@ pub fn via_stack(tech: &Tech, from: &str, to: &str, w: i64) -> Result<Shapes, St
         .ok_or_else(|| format!("--to: unknown metal '{to}' (known: {})", known()))?;
     if upper <= lower {
         return Err(format!("--to: {to} is not above {from}"));
+    }
+    if w > MAX_VIA_WIDTH {
+        return Err(format!(
+            "--w: {:.3} um is over the {} um of one via stack",
+            w as f64 / 1000.0,
+            MAX_VIA_WIDTH / 1000
+        ));
     }
     let mut s = Shapes::new();
     for m in lower..=upper {

@@ -39,6 +39,8 @@ struct DeviceLimitsFile {
     max_w: f64,
     min_l: f64,
     max_l: f64,
+    /// one gate where the kit gives no count
+    max_ng: Option<i64>,
 }
 
 #[derive(Clone, Debug)]
@@ -55,6 +57,7 @@ pub struct DeviceLimits {
     pub max_w: i64,
     pub min_l: i64,
     pub max_l: i64,
+    pub max_ng: i64,
 }
 
 #[derive(Clone, Debug)]
@@ -116,6 +119,7 @@ impl Tech {
                     max_w: conv(d.max_w)?,
                     min_l: conv(d.min_l)?,
                     max_l: conv(d.max_l)?,
+                    max_ng: d.max_ng.unwrap_or(1),
                 },
             );
         }

@@ -3,7 +3,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use serde::{Deserialize, Serialize};
 
 use crate::device::{kind_of, terminals, UnitParams};
-use crate::geom::Rect;
+use crate::geom::{Point, Rect, GRID_NM};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "kebab-case", deny_unknown_fields)]
@@ -175,11 +175,13 @@ impl TileDescription {
 
     /// Every reference in the record resolves: each slot's label is listed,
     /// each terminal of each slot has a net and a track in its row, each
-    /// port names a net of the cell.
+    /// port names a net of the cell. Every length is on the grid and every
+    /// shape inside the cell's frame, whose lower-left corner is the origin.
     pub fn validate(&self) -> Result<(), String> {
         let kind = kind_of(&self.unit.device).ok_or_else(|| {
             format!("tile description: unknown device '{}'", self.unit.device)
         })?;
+        self.check_frame()?;
         let mut nets = BTreeSet::new();
         nets.insert(self.body.clone());
         for s in &self.slot {
@@ -213,6 +215,69 @@ impl TileDescription {
         if let Some(r) = &self.ring {
             if r.net != self.body {
                 return Err("tile description: the ring net is not the body net".into());
+            }
+        }
+        Ok(())
+    }
+
+    fn check_frame(&self) -> Result<(), String> {
+        // every number fits a GDS coordinate before any sum of two is taken
+        let mut numbers = vec![self.pitch_x, self.pitch_y, self.size.x0, self.size.y0, self.size.x1, self.size.y1];
+        numbers.extend(self.slot.iter().flat_map(|s| [s.x, s.y]));
+        numbers.extend(self.track.iter().flat_map(|t| [t.y, t.x0, t.x1, t.width]));
+        numbers.extend(self.riser.iter().flat_map(|r| [r.x, r.y0, r.y1, r.width]));
+        numbers.extend(self.ports.iter().flat_map(|p| [p.x, p.y]));
+        if let Some(r) = &self.ring {
+            numbers.extend([r.inner.x0, r.inner.y0, r.inner.x1, r.inner.y1, r.width, r.implant]);
+        }
+        if let Some(v) = numbers.iter().find(|v| i32::try_from(**v).is_err()) {
+            return Err(format!("tile description: {v} nm does not fit GDS"));
+        }
+
+        let size = self.size;
+        if (size.x0, size.y0) != (0, 0) || size.x1 <= 0 || size.y1 <= 0 {
+            return Err("tile description: the size does not run from the origin".into());
+        }
+        let mut widths = vec![("pitch_x".to_string(), self.pitch_x), ("pitch_y".to_string(), self.pitch_y)];
+        let mut rects = Vec::new();
+        for s in &self.slot {
+            rects.push((format!("slot ({}, {})", s.row, s.column), self.slot_box(s)));
+        }
+        for t in &self.track {
+            widths.push((format!("track of '{}'", t.net), t.width));
+            rects.push((format!("track of '{}'", t.net), Rect::new(t.x0, t.y - t.width / 2, t.x1, t.y + t.width / 2)));
+        }
+        for r in &self.riser {
+            widths.push((format!("riser of '{}'", r.net), r.width));
+            rects.push((format!("riser of '{}'", r.net), Rect::new(r.x - r.width / 2, r.y0, r.x + r.width / 2, r.y1)));
+        }
+        for p in &self.ports {
+            rects.push((format!("port '{}'", p.net), Rect::new(p.x, p.y, p.x, p.y)));
+        }
+        if let Some(r) = &self.ring {
+            widths.push(("ring".into(), r.width));
+            widths.push(("ring implant".into(), r.implant));
+            widths.push(("ring opening".into(), r.inner.width()));
+            widths.push(("ring opening".into(), r.inner.height()));
+            rects.push(("ring".into(), r.inner.grow(r.width + r.implant)));
+        }
+        for (what, w) in &widths {
+            if *w <= 0 || w % GRID_NM != 0 {
+                return Err(format!("tile description: the {what} is {w} nm wide, not a length on the {GRID_NM} nm grid"));
+            }
+        }
+        for (what, r) in &rects {
+            if [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v % GRID_NM != 0) {
+                return Err(format!("tile description: the {what} has an edge off the {GRID_NM} nm grid"));
+            }
+            if !size.contains(Point::new(r.x0, r.y0)) || !size.contains(Point::new(r.x1, r.y1)) {
+                return Err(format!("tile description: the {what} lies outside the size"));
+            }
+        }
+        if let Some(r) = &self.ring {
+            // the ring is swept about the centre of its opening
+            if r.inner.width() % (2 * GRID_NM) != 0 || r.inner.height() % (2 * GRID_NM) != 0 {
+                return Err("tile description: the ring's opening is an odd number of grid steps across, which puts its centre off the grid".into());
             }
         }
         Ok(())

@@ -38,7 +38,19 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE and LEF of a tile description, as the tiler and netlister read it |
 
-Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete.
+Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
+
+Every size and count is checked against its bound before a shape is drawn.
+
+| argument | bound |
+|---|---|
+| `--unit` l | 10 µm for MOS and 1 mm for `rhigh` and `cap_cmim`, the kit's largest |
+| `--unit` w | 10 µm a finger for MOS and 1 mm for `rhigh` and `cap_cmim`, the kit's largest, and 5625 µm² for a `cap_cmim` unit, the largest MIM |
+| `--unit` ng | 100, the kit's largest |
+| `--pattern` | 16 rows of 64 slots |
+| `--dummies` | 8 rings |
+| the array as drawn, dummies included | 1024 slots, 4096 gates and 5 mm a side |
+| `vias --w` | 80 µm, the side of the kit's bond pad |
 
 ### Arrays
 
@@ -50,7 +62,7 @@ Bad input gets a one-line error that names the argument, a non-zero exit, and no
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
@@ -70,6 +82,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 20.88 µm | `da ga sa db gb sb vdd` |
 | `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 7.56 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
+| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 
 The OTA's 28 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
