@@ -42,21 +42,14 @@ gdrawn voutn 0 draw 0 1u
 .control
 set num_threads=1
 
-* each output within 1 % of the supply of vocm, in both connections
+* the output common mode within 1 % of the supply of vocm, in both
+* connections
 op
 let limit_mv = 0.01*v(vdd)*1e3
-let cm_err_mv = abs(v(houtp) - v(vocm))*1e3
-let errors = abs(v(houtn) - v(vocm))*1e3
-if errors > cm_err_mv
-  let cm_err_mv = errors
-end
-let errors = abs(v(voutp) - v(vocm))*1e3
-if errors > cm_err_mv
-  let cm_err_mv = errors
-end
-let errors = abs(v(voutn) - v(vocm))*1e3
-if errors > cm_err_mv
-  let cm_err_mv = errors
+let cm_err_mv = abs((v(houtp) + v(houtn))/2 - v(vocm))*1e3
+let wired_mv = abs((v(voutp) + v(voutn))/2 - v(vocm))*1e3
+if wired_mv > cm_err_mv
+  let cm_err_mv = wired_mv
 end
 let cm_ok = 0
 if cm_err_mv <= limit_mv

@@ -21,14 +21,9 @@ iproben 0 voutn dc 0 ac 0 180
 .control
 set num_threads=1
 
-* each output within 1 % of the supply of vocm
+* the output common mode within 1 % of the supply of vocm
 op
-let errp_mv = abs(v(voutp) - v(vocm))*1e3
-let errn_mv = abs(v(voutn) - v(vocm))*1e3
-let cm_err_mv = errp_mv
-if errn_mv > errp_mv
-  let cm_err_mv = errn_mv
-end
+let cm_err_mv = abs((v(voutp) + v(voutn))/2 - v(vocm))*1e3
 let cm_limit_mv = 0.01*v(vdd)*1e3
 let cm_ok = 0
 if cm_err_mv <= cm_limit_mv

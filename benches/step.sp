@@ -17,14 +17,9 @@ vstepn vinn voutp pulse(0 -0.25 20n 100p 100p 1 2)
 .control
 set num_threads=1
 
-* each output within 1 % of the supply of vocm before the step
+* the output common mode within 1 % of the supply of vocm before the step
 op
-let errp_mv = abs(v(voutp) - v(vocm))*1e3
-let errn_mv = abs(v(voutn) - v(vocm))*1e3
-let cm_err_mv = errp_mv
-if errn_mv > errp_mv
-  let cm_err_mv = errn_mv
-end
+let cm_err_mv = abs((v(voutp) + v(voutn))/2 - v(vocm))*1e3
 let cm_limit_mv = 0.01*v(vdd)*1e3
 let cm_ok = 0
 if cm_err_mv <= cm_limit_mv

@@ -94,17 +94,18 @@ fn offsets(cmoff: f64, vos: f64) -> Standin {
     Standin { cmoff, vos, ..Standin::default() }
 }
 
-// The unequal errors below put 15.9 mV on one output and 0.1 mV on the
-// other, whose mean of 7.9 mV would pass; the small ones put 5.9 and 2.0 mV.
-const UNEQUAL: [(f64, f64); 2] = [(8e-3, 16e-3), (8e-3, -16e-3)];
-const SMALL: (f64, f64) = (4e-3, 4e-3);
+// The unequal errors put 23.9 mV on one output and 1.9 mV on the other,
+// a common mode of 12.9 mV; a check of either output alone would pass one
+// order. The small ones put 19.9 and 1.9 mV, a common mode of 10.9 mV.
+const UNEQUAL: [(f64, f64); 2] = [(13e-3, 22e-3), (13e-3, -22e-3)];
+const SMALL: (f64, f64) = (11e-3, 18e-3);
 
 #[test]
 fn standin_output_errors_by_hand() {
-    let (p, n) = offsets(8e-3, 16e-3).output_errors_mv();
-    assert!((p - 15.91).abs() < 0.01 && (n + 0.07).abs() < 0.01, "{p} {n}");
-    let text = on_standin("op", &offsets(8e-3, 16e-3), 1.2);
-    assert!((common::figure(&text, "cm_err_mv") - p).abs() < 0.01);
+    let (p, n) = offsets(UNEQUAL[0].0, UNEQUAL[0].1).output_errors_mv();
+    assert!((p - 23.86).abs() < 0.01 && (n - 1.88).abs() < 0.01, "{p} {n}");
+    let text = on_standin("op", &offsets(UNEQUAL[0].0, UNEQUAL[0].1), 1.2);
+    assert!((common::figure(&text, "vocm_err_mv") - (p + n) / 2.0).abs() < 0.01);
 }
 
 // One pole: the unity-gain frequency is gm / (2 pi C) with C the 1 pF load
@@ -217,14 +218,17 @@ fn step_fails_shorted_outputs_and_unequal_errors() {
     }
 }
 
+// The row holds each output, so the small unequal errors, whose common
+// mode of 10.9 mV would pass, fail on the 19.9 mV output.
 #[test]
 fn startup_takes_the_worse_output_in_both_orders() {
-    for (cmoff, vos) in UNEQUAL {
+    for (cmoff, vos) in UNEQUAL.into_iter().chain([SMALL, (SMALL.0, -SMALL.1)]) {
+        let (p, n) = offsets(cmoff, vos).output_errors_mv();
         let text = on_standin("startup", &offsets(cmoff, vos), 1.2);
-        assert!((common::figure(&text, "worst_mv") - 15.91).abs() < 0.05, "cmoff {cmoff} vos {vos}");
+        assert!((common::figure(&text, "worst_mv") - p.abs().max(n.abs())).abs() < 0.05, "cmoff {cmoff} vos {vos}");
         assert_eq!(common::figure(&text, "settled"), 0.0, "cmoff {cmoff} vos {vos}");
     }
-    let text = on_standin("startup", &offsets(SMALL.0, SMALL.1), 1.2);
+    let text = on_standin("startup", &offsets(4e-3, 4e-3), 1.2);
     assert_eq!(common::figure(&text, "settled"), 1.0);
 }
 
@@ -255,37 +259,40 @@ fn schematic() -> String {
     build(&tech, &sized.design).unwrap().1
 }
 
-/// A bench at tt on `netlist`, with `lines` added after the bench's own
-/// circuit.
-fn at_typical(name: &str, bench: &str, netlist: &str, lines: &str) -> String {
+/// A bench at tt on `netlist`, with `lines` added before the bench's own
+/// circuit and `extra` lines to its control block.
+fn at_typical(name: &str, bench: &str, netlist: &str, lines: &str, extra: &str) -> String {
     let header = format!(".param vdd=1.2\n{}.include ota_fd.spice\n{lines}\n", common::typical_models());
-    common::ngspice(name, &[("ota_fd.spice", netlist)], &common::bench_deck(bench, &header, ""))
+    common::ngspice(name, &[("ota_fd.spice", netlist)], &common::bench_deck(bench, &header, extra))
 }
 
 // 1 ohm across the outputs left a 25 uV step, from which the bench once
 // read 54.7 V/us.
 #[test]
 fn step_fails_the_sized_block_with_its_outputs_shorted() {
-    let text = at_typical("step-shorted", "step", &schematic(), "rshort voutp voutn 1");
+    let text = at_typical("step-shorted", "step", &schematic(), "rshort voutp voutn 1", "");
     assert!(common::figure(&text, "vstep").abs() < 1e-3);
     assert_eq!(common::figure(&text, "slew_v_us"), 0.0);
 }
 
 // The first bias chain: the vbp cascode's gate on vcn, which a PMOS copy of
 // vbp raises through two stacked NMOS diodes. With no start-up circuit it
-// rests with no current after the ramp.
+// draws under a quarter of its current half a microsecond after the ramp
+// at tt, and it has not settled in the last microsecond.
 #[test]
-fn startup_fails_a_bias_chain_that_rests_with_no_current() {
+fn startup_fails_a_bias_chain_that_starts_late() {
     let netlist = schematic();
     let moved = netlist.replace("Xvbpcascoden vbp vocm vbp_sink vss", "Xvbpcascoden vbp vcn vbp_sink vss");
     assert_ne!(moved, netlist, "the vbp cascode is not where the test expects it");
     let branch = "Xvcnsource vcn vbp vdd vdd ota_fd_vbpdiode\n\
                   Xvcntop vcn vcn vcn_middle vss ota_fd_vbpsink\n\
                   Xvcnbottom vcn_middle vcn_middle vss vss ota_fd_vbpsink\n.ends ota_fd\n";
-    let resting = moved.replace(".ends ota_fd\n", branch);
-    let text = at_typical("startup-resting", "startup", &resting, "");
-    assert!(common::figure(&text, "worst_mv") > 100.0);
+    let late = moved.replace(".ends ota_fd\n", branch);
+    let supply = "meas tran supply_a find i(vsupply) at=1.5u\nlet idd_ua = -supply_a*1e6\nprint idd_ua";
+    let text = at_typical("startup-late", "startup", &late, "", supply);
+    let sized = at_typical("startup-sized", "startup", &netlist, "", supply);
+    let (late_idd, sized_idd) = (common::figure(&text, "idd_ua"), common::figure(&sized, "idd_ua"));
+    assert!(late_idd < 0.25 * sized_idd, "{late_idd} uA against {sized_idd} uA");
     assert_eq!(common::figure(&text, "settled"), 0.0);
-    let text = at_typical("startup-sized", "startup", &netlist, "");
-    assert_eq!(common::figure(&text, "settled"), 1.0);
+    assert_eq!(common::figure(&sized, "settled"), 1.0);
 }

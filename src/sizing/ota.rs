@@ -28,7 +28,8 @@ pub struct Budget {
     pub fixed_sink_ua: f64,
     pub booster_ua: f64,
     pub error_ua: f64,
-    pub bias_branch_ua: f64,
+    pub vbp_branch_ua: f64,
+    pub vcp_branch_ua: f64,
     pub feedforward_ff: f64,
     pub output_wiring_ff: f64,
 }
@@ -62,7 +63,7 @@ pub struct Spec {
     pub headroom: Headroom,
 }
 
-const UNITS: [&str; 7] = ["n_mirror", "n_input", "p_mirror", "p_cascode", "p_load", "vcp_diode", "sense"];
+const UNITS: [&str; 8] = ["n_mirror", "n_input", "n_cmfb", "p_mirror", "p_cascode", "p_load", "vcp_diode", "sense"];
 
 impl Spec {
     pub fn parse(text: &str) -> Result<Spec, String> {
@@ -79,7 +80,7 @@ impl Spec {
                 return Err(format!("--spec: unknown unit '{name}' (known: {})", UNITS.join(", ")));
             }
         }
-        for name in ["n_mirror", "p_mirror", "p_cascode", "p_load"] {
+        for name in ["n_mirror", "n_cmfb", "p_mirror", "p_cascode", "p_load"] {
             if spec.units[name].gm_id.is_none() {
                 return Err(format!("--spec: units.{name} has no gm_id"));
             }
@@ -198,6 +199,7 @@ struct Stack<'a> {
     source: UnitParams,
     source_count: usize,
     mirror: UnitParams,
+    cmfb: UnitParams,
     ncascode_count: usize,
     fixed_count: usize,
     cmfb_count: usize,
@@ -222,7 +224,7 @@ impl Stack<'_> {
         let (gm_nc, ro_nc) = small_signal(&bias(&c.nmos, &self.mirror, self.ncascode_count, b.cascode_ua, h.ncascode_vds, h.sink_vds)?, b.cascode_ua);
         let cmfb_current = b.cascode_ua - b.fixed_sink_ua;
         let (_, ro_fixed) = small_signal(&bias(&c.nmos, &self.mirror, self.fixed_count, b.fixed_sink_ua, h.sink_vds, 0.0)?, b.fixed_sink_ua);
-        let (_, ro_cmfb) = small_signal(&bias(&c.nmos, &self.mirror, self.cmfb_count, cmfb_current, h.sink_vds, 0.0)?, cmfb_current);
+        let (_, ro_cmfb) = small_signal(&bias(&c.nmos, &self.cmfb, self.cmfb_count, cmfb_current, h.sink_vds, 0.0)?, cmfb_current);
         let (gm_b, ro_b) = small_signal(&bias(&c.nmos, &self.mirror, self.booster_count, b.booster_ua, h.booster_vds, 0.0)?, b.booster_ua);
         let (_, ro_bload) = small_signal(&bias(&c.pmos, &self.source, self.booster_load_count, b.booster_ua, h.source_vds, 0.0)?, b.booster_ua);
 
@@ -276,12 +278,13 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     let p_unit = per_unit("p_mirror", &tt.pmos, h.source_vds, 0.0)?;
     let c_unit = per_unit("p_cascode", &tt.pmos, h.pcascode_vds, h.pcascode_vsb)?;
     let l_unit = per_unit("p_load", &tt.pmos, h.source_vds, 0.0)?;
+    let f_unit = per_unit("n_cmfb", &tt.nmos, h.sink_vds, 0.0)?;
 
     // every NMOS mirror copies the ibias diode, every PMOS mirror the vbp diode
     let reference = round_count(t.ibias_ua, n_unit);
     let i_n = t.ibias_ua / reference as f64;
-    let vbp_diode = round_count(b.bias_branch_ua, p_unit);
-    let i_p = b.bias_branch_ua / vbp_diode as f64;
+    let vbp_diode = round_count(b.vbp_branch_ua, p_unit);
+    let i_p = b.vbp_branch_ua / vbp_diode as f64;
     let i1 = b.tail_ua / 2.0;
     let cmfb_current = b.cascode_ua - b.fixed_sink_ua;
 
@@ -294,9 +297,10 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         source: spec.unit("p_mirror"),
         source_count: round_count(i1 + b.cascode_ua, i_p),
         mirror: spec.unit("n_mirror"),
+        cmfb: spec.unit("n_cmfb"),
         ncascode_count: round_count(b.cascode_ua, i_n),
         fixed_count: round_count(b.fixed_sink_ua, i_n),
-        cmfb_count: round_count(cmfb_current, i_n),
+        cmfb_count: round_count(cmfb_current, f_unit),
         booster_count: round_count(b.booster_ua, i_n),
         booster_load_count: round_count(b.booster_ua, i_p),
         feedforward_ff: 0.0,
@@ -351,17 +355,23 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
 
     let input_unit_current = i1 / stack.input_count as f64;
     let error_pair = round_count(b.error_ua / 2.0, input_unit_current);
-    let load_count = round_count(b.error_ua / 2.0, l_unit);
-    let bias_count = round_count(b.bias_branch_ua, i_n);
-    let cascode_bias = round_count(b.bias_branch_ua, c_unit);
+    // the error load in multiples of six units of its reference diode
+    let load_multiple = round_count(b.error_ua / 2.0, 6.0 * l_unit);
 
-    let idd = 2.0 * (i1 + b.cascode_ua) + 2.0 * b.booster_ua + b.error_ua + b.error_ua / 2.0 + 2.0 * b.bias_branch_ua + t.ibias_ua;
+    let idd = 2.0 * (i1 + b.cascode_ua)
+        + 2.0 * b.booster_ua
+        + b.error_ua
+        + b.error_ua / 2.0
+        + b.vbp_branch_ua
+        + b.vcp_branch_ua
+        + t.ibias_ua;
 
     let n = &spec.units["n_mirror"].unit;
     let ni = &spec.units["n_input"].unit;
     let p = &spec.units["p_mirror"].unit;
     let pc = &spec.units["p_cascode"].unit;
     let pl = &spec.units["p_load"].unit;
+    let f = &spec.units["n_cmfb"].unit;
     let counts = vec![
         ("reference", n, reference, t.ibias_ua),
         ("tail", n, round_count(b.tail_ua, i_n), b.tail_ua),
@@ -370,19 +380,19 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("pcascode", pc, stack.pcascode_count, b.cascode_ua),
         ("ncascode", n, stack.ncascode_count, b.cascode_ua),
         ("fixedsink", n, stack.fixed_count, b.fixed_sink_ua),
-        ("cmfbsink", n, stack.cmfb_count, cmfb_current),
+        ("cmfbsink", f, stack.cmfb_count, cmfb_current),
         ("booster", n, stack.booster_count, b.booster_ua),
         ("boosterload", p, stack.booster_load_count, b.booster_ua),
         ("errortail", n, round_count(b.error_ua, i_n), b.error_ua),
         ("errorpair", ni, error_pair, b.error_ua / 2.0),
-        ("errorload", pl, load_count, b.error_ua / 2.0),
-        ("cmfbdiode", n, stack.cmfb_count, cmfb_current),
-        ("vbpsink", n, bias_count, b.bias_branch_ua),
-        ("vbpcascoden", ni, round_count(b.bias_branch_ua, input_unit_current), b.bias_branch_ua),
-        ("vbpcascode", pc, cascode_bias, b.bias_branch_ua),
-        ("vbpdiode", p, vbp_diode, b.bias_branch_ua),
-        ("vcpsink", n, bias_count, b.bias_branch_ua),
-        ("vcpdiode", &spec.units["vcp_diode"].unit, 1, b.bias_branch_ua),
+        ("errorload", pl, load_multiple, b.error_ua / 2.0),
+        ("cmfbdiode", f, stack.cmfb_count, cmfb_current),
+        ("vbpsink", n, round_count(b.vbp_branch_ua, i_n), b.vbp_branch_ua),
+        ("vbpcascoden", ni, round_count(b.vbp_branch_ua, input_unit_current), b.vbp_branch_ua),
+        ("vbpcascode", pc, round_count(b.vbp_branch_ua, c_unit), b.vbp_branch_ua),
+        ("vbpdiode", p, vbp_diode, b.vbp_branch_ua),
+        ("vcpsink", n, round_count(b.vcp_branch_ua, i_n), b.vcp_branch_ua),
+        ("vcpdiode", &spec.units["vcp_diode"].unit, 1, b.vcp_branch_ua),
     ]
     .into_iter()
     .map(|(role, unit, count, current)| Count {
@@ -430,6 +440,15 @@ fn single_pattern(count: usize) -> String {
     }
 }
 
+/// The error load of `multiple` sets of A 4, D 2, B 6 and C 6 units in two
+/// rows, the second the first reversed, so that every label's centroid lies
+/// at the tile's centre.
+fn load_pattern(multiple: usize) -> String {
+    let row = "CBACDCABB".repeat(multiple);
+    let reversed: String = row.chars().rev().collect();
+    format!("{row}/{reversed}")
+}
+
 fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
     pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
 }
@@ -464,15 +483,18 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
     add("errortail", single("errortail"), 0, "ptap", &[("da", "error_tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
     add("errorpair", pair("errorpair"), 0, "ptap", &[("da", "error_sense"), ("ga", "cmsense"), ("sa", "error_tail"), ("db", "error_reference"), ("gb", "vocm"), ("sb", "error_tail"), n_body]);
 
-    // the sense load, the reference load and the mirror into vcmfb are
-    // three matched devices
-    let loads = find("errorload").count;
-    let load_pattern = if loads % 2 == 0 {
-        format!("{}/{}", "ABC".repeat(loads / 2), "CBA".repeat(loads / 2))
-    } else {
-        "ABC".repeat(loads)
-    };
-    add("errorload", load_pattern, 0, "ntap", &[("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"), ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"), ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"), p_body]);
+    // The error load: on the sense side a diode A of 4k units and a mirror D
+    // of 2k units of the reference diode B (6k units), and a mirror C of A
+    // (6k units) into vcmfb. D carries a third of the sense current, which
+    // raises the CMFB's DC gain to (1 + 1/3) / (1 - 1/3) = 2 times that of a
+    // plain diode load and its gain near the loop's crossover to 1.5 times.
+    add("errorload", load_pattern(find("errorload").count), 0, "ntap", &[
+        ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
+        ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),
+        ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"),
+        ("dd", "error_sense"), ("gd", "error_reference"), ("sd", "vdd"),
+        p_body,
+    ]);
     add("cmfbdiode", single("cmfbdiode"), 0, "ptap", &[("da", "vcmfb"), ("ga", "vcmfb"), ("sa", "vss"), n_body]);
 
     add("reference", single("reference"), 0, "ptap", &[("da", "ibias"), ("ga", "ibias"), ("sa", "vss"), n_body]);
@@ -559,7 +581,8 @@ mod tests {
     #[test]
     fn mirror_counts_follow_the_currents() {
         let s = sized(&spec_text()).unwrap();
-        // 5 uA a mirror unit and 10 uA a PMOS unit at their gm/ID
+        // 5 uA a mirror unit and a CMFB mirror unit, 10 uA a PMOS unit and
+        // 2.5 uA an error load unit at their gm/ID
         assert_eq!(count(&s, "reference"), 2);
         assert_eq!(count(&s, "tail"), 20);
         assert_eq!(count(&s, "source"), 7);
@@ -567,10 +590,15 @@ mod tests {
         assert_eq!(count(&s, "fixedsink"), 1);
         assert_eq!(count(&s, "cmfbsink"), 3);
         assert_eq!(count(&s, "pcascode"), 4);
-        assert_eq!(count(&s, "vbpcascode"), 2);
-        assert_eq!(count(&s, "vbpcascoden"), 1);
+        assert_eq!(count(&s, "vbpcascode"), 4);
+        assert_eq!(count(&s, "vbpcascoden"), 2);
+        assert_eq!(count(&s, "vbpsink"), 4);
+        assert_eq!(count(&s, "vbpdiode"), 2);
+        assert_eq!(count(&s, "vcpsink"), 2);
+        assert_eq!(count(&s, "cmfbdiode"), 3);
+        assert_eq!(count(&s, "errorload"), 1);
         assert_eq!(s.feedforward_um, 10.0);
-        assert!((s.idd_ua - 235.0).abs() < 1e-9);
+        assert!((s.idd_ua - 245.0).abs() < 1e-9);
         for p in &s.prediction {
             assert!(p.gain_db >= 52.0 && p.ugf_mhz >= 60.0, "{p:?}");
         }
@@ -619,5 +647,9 @@ mod tests {
         assert_eq!(pair_pattern(4), "ABAB/BABA");
         assert_eq!(single_pattern(20), "AAAAAAAAAA/AAAAAAAAAA");
         assert_eq!(single_pattern(3), "AAA");
+        assert_eq!(load_pattern(1), "CBACDCABB/BBACDCABC");
+        for (label, units) in [('A', 4), ('B', 6), ('C', 6), ('D', 2)] {
+            assert_eq!(load_pattern(1).matches(label).count(), units);
+        }
     }
 }
