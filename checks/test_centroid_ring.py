@@ -95,12 +95,10 @@ def read_tile(path):
     return tomllib.loads(path.read_text())
 
 
-def move_slot(tile, row, column, dx=0, dy=0):
+def slot_at(tile, row, column):
     for slot in tile["slot"]:
         if slot["row"] == row and slot["column"] == column:
-            slot["x"] += dx
-            slot["y"] += dy
-            return
+            return slot
     raise KeyError((row, column))
 
 
@@ -433,6 +431,15 @@ class Verdicts(unittest.TestCase):
         values = self.assertVerdict(gds, tile, 1, "centroids of A and B are 0.6950 um apart in x")
         self.assertEqual(values["kind"], "common-centroid")
 
+    # A listed miss of the compiler, not of the check. Odd rows are mirrored
+    # top to bottom and the gate does not sit at the middle of its slot, so
+    # with three rows A's gates lie 0.966 um higher on average than B's. The
+    # compiler still calls the tile common-centroid.
+    @unittest.expectedFailure
+    def test_three_rows_of_unequal_counts_are_common_centroid(self):
+        gds, tile = compile_cell("aba_bab_aba", "ABA/BAB/ABA")
+        self.assertVerdict(gds, tile, 0)
+
     def test_common_centroid_x_bound_at_and_past_half_a_grid_step(self):
         # the A and B centroids of ABBA coincide; A has two units of equal gate
         # area, so one A unit moved by d moves A's centroid by d / 2
@@ -495,27 +502,29 @@ class Verdicts(unittest.TestCase):
             ("y5", {"dy": 5}, 0, None),
             ("y6", {"dy": 6}, 1, "centroid of B is -0.0030 um from A in y, where 0.0000 um is wanted"),
         ]
+        tile = read_tile(tile_path)
         for name, move, code, says in cases:
             with self.subTest(name):
-                tile = read_tile(tile_path)
-                move_slot(tile, 0, 0, **move)
-                gds, edited = render(tile, f"abab_id_{name}")
-                self.assertVerdict(gds, edited, code, says)
+                edited = moved_unit(gds, tile, f"abab_id_{name}", slot_at(tile, 0, 0), **move)
+                self.assertVerdict(edited, tile_path, code, says)
 
     def test_interdigitated_worst_pair_first_or_last(self):
         gds, tile_path = compile_cell("abcabc", "ABCABC")
         self.assertVerdict(gds, tile_path, 0)
         # A moved 20 nm (A-B 10 nm off) and C 12 nm (B-C 6 nm off), then the other way round
+        tile = read_tile(tile_path)
         for name, a, c, says in (
             ("first", -20, 12, "centroid of B is 1.4000 um from A in x, where 1.3900 um is wanted"),
             ("last", -12, 20, "centroid of C is 1.4000 um from B in x, where 1.3900 um is wanted"),
         ):
             with self.subTest(name):
-                tile = read_tile(tile_path)
-                move_slot(tile, 0, 0, dx=a)
-                move_slot(tile, 0, 2, dx=c)
-                gds, edited = render(tile, f"abcabc_{name}")
-                self.assertVerdict(gds, edited, 1, says)
+
+                def both(layout, cell, a=a, c=c):
+                    move_unit(layout, cell, tile, slot_at(tile, 0, 0), a, 0)
+                    move_unit(layout, cell, tile, slot_at(tile, 0, 2), c, 0)
+
+                edited = edit_gds(gds, f"abcabc_{name}", both)
+                self.assertVerdict(edited, tile_path, 1, says)
 
     def test_orientation_by_column_fails(self):
         gds, tile_path = compile_cell("abab_flip", "ABAB")

@@ -43,7 +43,7 @@ enum Command {
         /// guard ring
         #[arg(long, default_value = "ptap")]
         ring: String,
-        /// tile kind; by default several rows are common-centroid and one row interdigitated
+        /// tile kind; by default several rows, or one row whose labels share one mean column, are common-centroid, and any other row is interdigitated
         #[arg(long, value_enum)]
         kind: Option<KindArg>,
         /// output stem: the cell is named after its last component
