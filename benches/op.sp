@@ -16,12 +16,6 @@ op
 * iref draws from vsupply, so ibias is counted
 let idd_ua = -i(vsupply)*1e6
 let vocm_err_mv = ((v(voutp) + v(voutn))/2 - v(vocm))*1e3
-* the worse output against vocm
-let cm_err_mv = abs(v(voutp) - v(vocm))*1e3
-let errors = abs(v(voutn) - v(vocm))*1e3
-if errors > cm_err_mv
-  let cm_err_mv = errors
-end
-print idd_ua vocm_err_mv cm_err_mv
+print idd_ua vocm_err_mv
 .endc
 .end

@@ -74,7 +74,7 @@ The units of one resistor label are joined in series head to head in slot order,
 
 ## Cells
 
-The cell list `specs/cells.toml` holds the example cells below. The sizes are those that `victile array` printed for the command of each cell.'s line of the list.
+The cell list `specs/cells.toml` holds the example cells below. The sizes are those that `victile array` printed for the command of each cell's line of the list.
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
