@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair.
 
 Findings
 --------
@@ -23,13 +23,13 @@ Findings
      - blocker
      - Every stack device is long, each cascode branch carries half the input current, Rsense is about 2 MΩ, and the sizer reads gm/gds at each device's own VDS and budgets the gain at slow transistors with bcs resistors at 125 °C too.
      - ``spec:dc_gain`` at every corner and over 40 samples on the extracted netlist; a test of the sizer's predicted gain against ngspice; the crossing run.
-     - The sizer budgets the gain at the four corners, and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` gives 52.2 dB at slow transistors with bcs resistors at 125 °C. The extracted figures wait for the OTA's layout: ``ota_fd:spec:dc_gain``.
+     - The sizer budgets the gain at the four corners, and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` runs the crossing; the figures stand in the OTA's description, under Figures. The extracted figures wait for the OTA's layout: ``ota_fd:spec:dc_gain``.
    * - R2
      - The sense resistors and the error pair's input capacitance make a pole near 4 MHz. A CMFB loop slow enough for 45° of phase margin left under 1 µA of correction, too little for the tail-halved fault.
      - blocker
      - A cap_cmim of 100 to 200 fF across each sense resistor cancels the pole. The loop is sized for 45° at every corner and at least 20 µA of correction per side.
      - ``spec:pm_cm`` at every corner; an AC run of the sense network with and without the capacitors against the hand-calculated pole and zero; the tail-halved fault reaching a valid operating point.
-     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, with 73° at the least. The study Hand-sized ota_fd measured at least 24 µA of correction per side. The AC run of the sense network alone has not been run. The tail-halved fault is not planted: ``unbuilt:fault:tail_halved``. The extracted figures wait for the layout: ``ota_fd:spec:pm_cm``.
+     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, in both of the connections that R24 adds; the margins and the correction range stand in the OTA's description. The AC run of the sense network alone has not been run. The tail-halved fault is planted and caught (R28). The extracted figures wait for the layout: ``ota_fd:spec:pm_cm``.
    * - R3
      - Via arrays of more than three cuts each way at the plain cut space break V1.b1 and V2.b1 of the kit's deck, and a width that gives no cut was written silently.
      - major
@@ -59,19 +59,19 @@ Findings
      - minor
      - Every contributor is referred to the input by its gm ratio, and each sink has at least 40 µm² of gate.
      - ``make mc`` with 300 samples on the offset bench.
-     - The offset bench gives a sigma of 0.85 mV over 40 samples at tt in ``signoff run`` and 0.90 mV over the 300 samples of ``make mc``, against a Pelgrom estimate of 0.95 mV.
+     - The offset bench runs over 40 samples at tt in ``signoff run`` and over 300 in ``make mc``; the sigmas and the Pelgrom estimate stand in the OTA's description.
    * - R8
      - Slew and swing had no margin on their stretch rows.
      - minor
      - Budgets for both are written. The slew is expected near 31 V/µs and is listed if unmet.
      - The step and swing benches at the slow corner.
-     - Both benches run in ``signoff run``. At slow the slew rate is 34 V/µs and the swing 0.39 Vpp, so both stretch rows are unmet, and signoff prints them as missed.
+     - Both benches run in ``signoff run``, and both stretch rows are unmet at slow; signoff prints them as missed, and ``signoff/pending`` lists them under ``stretch:swing`` and ``stretch:slew``. The figures stand in the OTA's description.
    * - R9
      - A fault patch on Rust code would rebuild every dependency in each fault copy.
      - minor
      - ``target/`` stays in the project root, so a fault copy rebuilds only the victile crate.
      - The CI duration that the CI script prints.
-     - The duration is printed. No fault patch on Rust code exists yet, so the saving has not been measured.
+     - The duration is printed. Four fault patches change ``src/`` (the Metal2 spacing cut, the tail halved, the inputs swapped and the CMFB sense gate tied), and each fault copy rebuilds only the victile crate; the time of signoff's faults check is in the log of ``.ci/run``. The time without ``target/`` in the copy has not been measured.
    * - R10
      - The port table gave no input common mode, and the differential loop bench held it with an ideal level shift at a value nobody set. At 0.8 V the NMOS tail has ample headroom. In ordinary unity feedback the inputs sit at ``vocm``, 0.6 to 0.7 V, and the tail has up to 0.2 V less.
      - major
@@ -102,13 +102,121 @@ Findings
      - blocker
      - A start-up circuit of a weak PMOS pull-up, a sense device on ``vcn`` and a kick device from ``vbp`` to ``vcn``.
      - ``spec:startup`` on the schematic at tt, slow and fast in ``signoff run``; ``make crossings``.
-     - ``spec:startup`` is met on the schematic at the three corners and at the four crossings of ``make crossings``.
+     - Superseded by R23: with the ``vbp`` cascode on ``vocm`` no branch feeds another, and the start-up circuit and the ``vcn`` branch were taken out.
    * - R15
      - The tail's drain voltage is ``vocm`` less the input's gate-source voltage, while the mirrors' reference sees its own gate-source voltage, so the tail's current moved by −7 % and +5 % at two crossings (ss at −40 °C, and ff at 125 °C with 1.08 V) and the PMOS sources did not. The CMFB loop left the output common mode 37 and 32 mV from ``vocm`` there, and the start-up row missed. ``make crossings`` found it.
      - major
      - The cascode of the ``vbp`` branch is a unit of the input pair with its gate on ``vocm``, so the PMOS sources move with the tail. The PMOS cascodes run at a higher gm/ID, twice as many units, and the ``vcp`` diode is wider, which keeps the gain at the low-supply crossing.
      - ``make crossings``; ``spec:startup`` and the binding rows at the three corners.
      - ``make crossings`` gives at most 3.1 mV of common-mode error and a settled start-up at every crossing, and every row with a bench is met on the schematic.
+   * - R21
+     - With the input pair's gates swapped, which closes the differential loop with positive feedback, ``loop_dm`` printed 58.53 dB, 78.13 MHz and a phase margin of 246.7°, and the rows ``ugf`` and ``pm_dm`` read as met. ``op`` and ``offset`` passed too, on the unstable balance point.
+     - blocker
+     - ``loop_dm`` requires the loop phase at 1 Hz to lie within 20° of 0° and wraps the phase margin into (−180°, 180°]; otherwise it prints 0 dB, 0 MHz and −180°.
+     - The fault ``inputs_swapped``, which signoff reports caught by ``spec:pm_dm`` at −180° at every corner; the stand-in test ``loop_dm_fails_a_positive_loop``.
+     - The bench and the fault exist, and the fault is caught.
+   * - R22
+     - With 1 Ω between the outputs, ``step`` printed a step of 24.6 µV and a slew rate of 54.7 V/µs, over the stretch row, where the real block gives 38.1 V/µs.
+     - major
+     - ``step`` requires the settled step to lie within 2 % of the applied 0.5 V and the common mode to hold before it reports a slew rate; otherwise it prints 0 V/µs. A step that never reaches its levels no longer divides by zero.
+     - ``step_fails_the_sized_block_with_its_outputs_shorted`` on the sized schematic; on the stand-in, a settled step of 0.4889 V fails and 0.4909 V passes, and the slew rate is held within 3 % of 2 imax / C.
+     - The bench and the tests exist and pass.
+   * - R23
+     - ``startup`` could not fail. It held ``ibias`` as an ideal source from the first instant, so the bias chain never started from a state without current, and it judged one instant against a fixed 12 mV. With the three start-up devices deleted it still printed ``settled`` = 1 at every corner. Reading the netlist showed that ``vcn`` drove only the start-up devices once the ``vbp`` cascode had moved to ``vocm``, and that no branch takes its current from another.
+     - major
+     - The supply, ``ibias`` and ``vocm`` ramp together from zero; each output is judged over the whole last microsecond against 1 % of the run's supply. The bias chain has no state without current, so the three start-up devices and the ``vcn`` branch were taken out, which saves 10 µA and six sub-arrays. A DC search from a guess with every PMOS gate at the supply and every NMOS gate at ground was run and returned to the operating point, but it returned there on the late-starting copy below as well, so it tells nothing and was not kept.
+     - ``spec:startup`` on the schematic at the three corners and ``make crossings``; ``startup_fails_a_bias_chain_that_starts_late``, a copy with the first sizing's bias chain, which draws under a quarter of its current half a microsecond after the ramp; the stand-in tests of the worse output in both orders, of 1 % of a 1.08 V supply and of an excursion inside the last microsecond.
+     - The bench, the tests and the design change exist; ``spec:startup`` is met on the schematic at the three corners and settles at the four crossings.
+   * - R24
+     - ``loop_cm`` measured only the loop with the inputs held by ideal sources. With the inputs wired to the outputs, the block's ordinary connection, the input pair and its tail add a second common-mode path, and the CMFB loop measured 14.4 dB, 9.0 MHz and 95.6° at tt against 58.3 dB, 12.0 MHz and 73.1°. With the CMFB sense gate tied to ``vocm``, ``op`` and ``startup`` still passed at every corner.
+     - major
+     - ``loop_cm`` measures two copies of the block, one in each connection, each with its own reference current, and reports the figures of the lesser margin. It also prints the common-mode shift per µA drawn from both outputs and the current that moves the common mode by 1 % of the supply.
+     - The fault ``cmfb_sense_tied``, caught by ``spec:pm_cm``; the stand-in tests of the lesser margin in both orders and of the shift and range against rout / (1 + T). The correction range stands in the OTA's description.
+     - The bench, the fault and the tests exist; the fault is caught.
+   * - R25
+     - No bench checked the operating point. With the tail halved the outputs sat 387, 381 and 378 mV above ``vocm``, yet ``loop_dm`` printed 44.7, 30.2 and 62.2 MHz and 88°, 97° and 81°, so ``ugf`` and ``pm_dm`` passed at fast on a railed circuit.
+     - major
+     - Every loop and step bench, and ``swing`` at its gain peak, first holds the output common mode within 1 % of the run's supply of ``vocm`` and prints failing figures otherwise.
+     - The fault ``tail_halved`` (R28); the stand-in tests of each bench with unequal errors on the two outputs in both orders and with a common mode just inside and just past the bound.
+     - The checks and tests exist and pass, and the tail-halved fault is caught.
+   * - R26
+     - The check of R25 failed the sized block in 2 of the 40 mismatch samples of ``signoff run``, with output common-mode errors of 15.5 and 13.3 mV. The CMFB returned 7.6 mV per µA drawn from each output, and the ``vbp`` branch's two sink units, whose error the PMOS sources multiply 14 times, gave 6.0 of the 7.0 mV rms over 150 samples.
+     - blocker
+     - A mirror of the reference diode on the sense side of the CMFB load doubles the CMFB's gain; the ``vcmfb`` diode and the CMFB sinks move to 2.5/1 µm units, which keeps the ``vcmfb`` node fast enough for the higher crossover; the ``vbp`` branch carries 20 µA. The supply current rises by 10 µA and the least CMFB margin falls from 72.5° to 58.7° at the locked corners.
+     - The 40 samples of ``spec:dc_gain`` in ``signoff run``; ``make mc``; the study Output common mode under mismatch, whose largest term was compared with a hand calculation. The shorter mirror units of the OTA layout plan have a quarter of the gate area and will raise every mirror's mismatch, so this budget must be redone with them.
+     - The design change exists; every binding row is met on the schematic at the three corners and over the 40 samples.
+   * - R27
+     - ``make crossings`` and ``make mc`` piped ``signoff sim`` into ``grep``, which dropped signoff's exit status. With ``let settled = 0`` planted, ``make crossings CROSSINGS=ss_cold`` exited 0.
+     - major
+     - The Makefile's recipes run with ``pipefail``. The benches and the sample count of both targets can be narrowed from the command line.
+     - The faults ``crossings_status`` and ``mc_status``, which run one bench of each target on a copy with a planted failing figure.
+     - The Makefile change and the two faults exist, and both faults are caught.
+   * - R28
+     - The tail-halved fault was not planted, on the reason that it would not reach a valid operating point. That reason does not hold: the fault must fail ``spec:ugf``, and with the check of R25 it does at every corner.
+     - major
+     - The fault ``tail_halved`` patches the sizing so that the tail has 10 units of 20.
+     - Signoff reports ``tail_halved`` caught by ``spec:ugf`` at 0 MHz at every corner. It runs on the schematic until the layout exists.
+     - The fault exists and is caught.
+   * - R29
+     - A size on the 5 nm grid of an odd number of grid steps, in an odd row or column count, put the ring's centre off the grid, and ``victile array`` panicked with exit 101; 38 of 3,000 random command lines did so. An odd gate length or resistor width also put contacts and strips off the grid.
+     - major
+     - An opening of an odd number of grid steps is widened by one step at the right or top, and the gate and resistor strips are snapped to the grid.
+     - The five failing command lines and a fixed sweep of 188 odd command lines in ``tests/cli.rs``, each on the grid and redrawn byte for byte by ``render``; the cell ``oddpitch``, which passes signoff's DRC and LVS.
+     - The change, the tests and the cell exist and pass.
+   * - R30
+     - No size or count had an upper bound: ``vias --w 2000`` aborted on a 2 GB allocation and ``--w 1e7`` ran until stopped. ``render`` panicked on ``ng = 0`` and wrote a cell named ``9bad``; ``--dummies -1`` got an error that did not name the argument, and ``-o out/`` wrote ``./out.*``.
+     - major
+     - Every size and count has a bound, checked before a shape is built; ``render`` makes the checks of ``array``; the error for ``--dummies`` names it; a stem that ends in a separator or names a folder is refused.
+     - Command-line tests just past each bound and just inside it, and of ``render``, ``--dummies -1`` and ``-o out/``.
+     - The bounds and their tests exist and pass.
+   * - R31
+     - All 16 dummy units deleted from ``inpair`` passed the own check, and signoff's DRC and LVS, which drop shorted dummies.
+     - major
+     - The own check counts the devices of every slot of the description, dummies included, and each label's on its own net.
+     - Tests with every dummy deleted, one dummy deleted, one finger of a dummy deleted, an extra device, a resistor dummy deleted and an extra MIM.
+     - The check and its tests exist and pass.
+   * - R32
+     - ``ABBA/ABAB`` places its centroids half a pitch apart and passed as common-centroid, because the bound was half a slot pitch with a strict comparison.
+     - major
+     - A common-centroid group's centroids must coincide within half a grid step, 2.5 nm, in each axis. Every OTA tile measures 0.
+     - Tests just inside and just past the bound in each axis with the offset known by construction, of the worst axis in both orders, and of ``ABBA/ABAB`` and ``ABAB/BAAB``.
+     - The check and its tests exist and pass, and every built tile passes.
+   * - R33
+     - The ring was judged on Activ alone: ``inpair`` with its ring's pSD redrawn on nSD and ``pmirror`` without its NWell passed.
+     - major
+     - The ring is judged on Activ, Metal1, its implant and NWell, and on contacts along all four sides.
+     - Tests of pSD redrawn on nSD, NWell deleted, a Metal1 side removed, one side's contacts removed, implants short of the ring by one grid step and a contact gap just past one pitch.
+     - The check and its tests exist and pass, and every built tile passes.
+   * - R34
+     - The check that a tile starts at the origin was a ``debug_assert_eq!``, which the release build never runs.
+     - minor
+     - It holds by construction, so it became a test.
+     - ``every_tile_of_the_odd_sweep_has_its_lower_left_corner_at_the_origin``.
+     - The test exists and passes.
+   * - R35
+     - A draw of 20 single mutations of ``inpair.gds`` (seed 7129) was caught except for two: a Metal2 bus shrunk at one end, which is harmless, and a contact shrunk to 0.11 × 0.16 µm, which the kit's deck does not measure.
+     - minor
+     - Both stand in ``signoff/pending``, under ``mutation:m2_bus_shrunk`` and ``mutation:cont_not_square``.
+     - To be built: an own check of contact size, ``unbuilt:check:contact_size``.
+     - Open: no check measures contact size yet.
+   * - R36
+     - The documents had drifted from the runs and the code: the gain at the crossing in R1, the least CMFB margin in R2, the claim of R9 that no fault patch changes ``src/``, the README's statement that ``make`` printed the cell sizes, and the help of ``--kind``.
+     - minor
+     - Each figure is given once, in the OTA's description with its run, and the rows point there; R9, the README and the help were corrected.
+     - This table and the OTA's description.
+     - Done.
+   * - R37
+     - The pending list did not hold the missed stretch rows.
+     - minor
+     - ``stretch:swing`` and ``stretch:slew`` stand in ``signoff/pending`` with their least figure and corner.
+     - ``signoff/pending``, which CI prints.
+     - Done.
+   * - R38
+     - Three rows of unequal counts, such as ``ABA/BAB/ABA``, are called common-centroid by the compiler but place A's gates 0.966 µm above B's on average, because odd rows are mirrored top to bottom and the gate does not sit at the middle of its slot. The own check fails the tile. No OTA tile has three rows.
+     - minor
+     - Not mended: the row pairing and the gate position are the compiler's, and the OTA layout will choose its row patterns again.
+     - ``test_three_rows_of_unequal_counts_are_common_centroid``, kept as an expected failure.
+     - Open, a listed miss.
 
 Input common mode and tail headroom
 -----------------------------------

@@ -486,8 +486,8 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
     // The error load: on the sense side a diode A of 4k units and a mirror D
     // of 2k units of the reference diode B (6k units), and a mirror C of A
     // (6k units) into vcmfb. D carries a third of the sense current, which
-    // raises the CMFB's DC gain to (1 + 1/3) / (1 - 1/3) = 2 times that of a
-    // plain diode load and its gain near the loop's crossover to 1.5 times.
+    // raises the CMFB's gain to (1 + 1/3) / (1 - 1/3) = 2 times that of a
+    // plain diode load.
     add("errorload", load_pattern(find("errorload").count), 0, "ntap", &[
         ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
         ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),

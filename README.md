@@ -85,7 +85,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 
-The OTA's 28 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+The OTA's 22 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
 
 ## Own checks
 
@@ -110,7 +110,36 @@ The contacts that lie in both the ring's Activ and its Metal1 must run along the
 
 Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
 
-Three faults are planted by `signoff run` in a copy of the project. The `inpair` example compiled as `AABB/AABB` and the guard ring drawn without its left side must be caught by `make checks`, and the second Metal2 bus of every group moved 15 nm towards the first must be caught by signoff's DRC.
+## Benches
+
+The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by name and print their figures as `name = number`; signoff gives them the models, corners, seeds and netlist. Each checks what its figure assumes before it reports the figure, and prints a failing value when that does not hold, as the OTA's description lists. The loop and step benches first hold the output common mode within 1 % of the run's supply of `vocm`.
+
+| bench | measures |
+|---|---|
+| `op` | supply current with `ibias`, output common-mode error |
+| `loop_dm` | differential loop gain, unity-gain frequency and phase margin in unity feedback |
+| `loop_cm` | CMFB loop gain and margin with the inputs held at `vocm` and wired to the outputs, the lesser of the two, and the common-mode shift per µA drawn from both outputs |
+| `startup` | whether both outputs settle after the supply, `ibias` and `vocm` ramp together from zero |
+| `step` | slew rate and settling of a 0.5 V differential step in unity feedback |
+| `swing` | differential output swing at 1 dB of gain loss |
+| `offset`, `cmrr`, `psrr`, `noise` | input offset, common-mode and supply rejection, input-referred noise |
+
+`tests/bench_checks.rs` runs the benches on a behavioural stand-in of the block in `tests/cases/standin/` and on broken copies of it and of the sized schematic.
+
+## Faults
+
+`signoff run` plants each fault in a copy of the project, and each must be caught.
+
+| fault | planted | caught by |
+|---|---|---|
+| `non_centroid` | the `inpair` example compiled as `AABB/AABB` | `make checks` |
+| `ring_side_removed` | the guard ring drawn without its left side | `make checks` |
+| `m2_spacing_cut` | the second Metal2 bus of every group moved 15 nm towards the first | signoff's DRC |
+| `tail_halved` | the OTA's tail sized with half its units | `spec:ugf` |
+| `inputs_swapped` | the gates of the OTA's input pair swapped | `spec:pm_dm` |
+| `cmfb_sense_tied` | the CMFB error pair's sense gate tied to `vocm` | `spec:pm_cm` |
+| `crossings_status` | the start-up bench made to report an unsettled block | `make crossings` |
+| `mc_status` | the loop bench made to report no gain | `make mc` |
 
 ## Performance
 
@@ -123,4 +152,4 @@ victile ota: 87874 us per run, mean of 20 runs
 
 ## Documents
 
-The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA and of the corner crossings are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.

@@ -13,6 +13,8 @@
 
 `gm` is an instance parameter and the others are model parameters.
 
+The parameters were fitted to the first sizing. The sized block has since changed its CMFB amplifier and bias chain, which moved the CMFB loop's unity-gain frequency to 23.7 MHz and the supply current to 243.2 µA at tt, as the OTA's description gives them. `gcm` and `idd` have not been fitted again, and the figures below are those of the first sizing, apart from the test's run, whose table was made on the block as now sized.
+
 ## Parameters
 
 | parameter | value | fitted to |
@@ -53,7 +55,7 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 
 | run | gain (dB) | UGF (MHz) | PM (°) |
 |---|---|---|---|
-| schematic | 58.53 | 78.15 | 66.7 |
+| schematic | 58.50 | 78.18 | 66.7 |
 | model | 58.52 | 78.17 | 66.7 |
 | model, `gm` halved | 52.50 | 41.52 | 77.2 |
 

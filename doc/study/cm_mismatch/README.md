@@ -1,0 +1,37 @@
+# Output common mode under mismatch
+
+This study finds which devices of `ota_fd` move its output common mode under mismatch. The script writes a bench that prints the output common-mode error in unity feedback and the `delvto` and `factuo` that the kit's mismatch models drew for every MOS unit. It runs that bench with `signoff sim` at tt over a number of samples, averages the draws over the units of each label of each sub-array, and fits the error as a linear function of these averages, each scaled to its own spread. A coefficient is then the error that one sigma of that group's draw adds.
+
+```
+make views
+$PYTHON_EXE doc/study/cm_mismatch/cm_mismatch.py 150
+```
+
+The bench is written to `build/study/cm_mismatch.sp` from `build/ota_fd.spice`, so it always probes the schematic as built.
+
+## Results
+
+The first sizing failed the common-mode check of `loop_dm` in 2 of the 40 samples of `signoff run` (15.5 and 13.3 mV against 12 mV). The study, run with 150 samples on a copy of that schematic, gave an rms error of 7.0 mV, with a fit that left 0.56 mV unexplained. The `vbp` sink alone added 6.0 mV per sigma, because the PMOS sources multiply its two units' error 14 times, and the CMFB returned only 7.6 mV of common-mode shift for each µA drawn from both outputs.
+
+The committed design has a CMFB load with a mirror of the reference diode on the sense side, the CMFB mirror on short units and a `vbp` branch of 20 µA, as the OTA's description says. The script printed the figures below for it with 150 samples.
+
+| figure | value |
+|---|---|
+| rms output common-mode error | 3.55 mV |
+| largest error | 9.12 mV |
+| error left by the fit | 0.23 mV |
+
+| group | label | parameter | error per sigma |
+|---|---|---|---|
+| `vbpsink` | A | delvto | −2.25 mV |
+| `errorpair` | A | delvto | +1.29 mV |
+| `cmfbdiode` | A | delvto | −1.23 mV |
+| `errorpair` | B | delvto | −1.11 mV |
+| `vbpdiode` | A | delvto | +0.85 mV |
+| `tail` | A | delvto | +0.74 mV |
+| `cmfbsink` | B | delvto | +0.61 mV |
+| `cmfbsink` | A | delvto | +0.54 mV |
+
+The largest term was compared with a hand calculation. The mean of four 5/2 µm units has a threshold sigma of 3.9 mV·µm / √10 µm² / √4 = 0.62 mV, which at a gm/ID of 14.7 moves the `vbp` branch by 0.91 %, the 140 µA of the PMOS sources by 1.27 µA, and the common mode by 1.27 µA times 2.2 mV per µA, half of the 4.3 mV that `loop_cm` prints for each µA drawn from each output. That is 2.8 mV against the fitted 2.25 mV. The hand figure leaves out the part of the reference diode's error that the tail cancels.
+
+The script is a study and has no tests of its own.
