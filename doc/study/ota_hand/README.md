@@ -92,7 +92,7 @@ The CMFB correction range was found by injecting equal currents into both output
 
 `loop_dm.sp` breaks both feedback paths with a zero-volt source, in series from the output to the opposite input, and places a current source at the output side of each. Two AC runs drive the voltage sources and then the current sources in antiphase. The voltage run gives Tv, the ratio of returned to injected differential voltage, and the current run gives Ti from the injected and forward differential currents. The loop gain is T = (Tv·Ti − 1)/(Tv + Ti + 2), which keeps the input gate load on the outputs; an L-C break would drop it and read the slow UGF about 25 % high. At DC the probe is a wire, so the inputs take the outputs' common mode. The method returned 2·gm·R and gm/(2π(CL + Cin)) exactly on an ideal transconductor with a known gate load.
 
-`loop_cm.sp` holds the inputs' common mode at `vocm` with ideal differential feedback from the outputs, so the input pair and its tail add no common-mode path. It injects an AC current into the net `vcmfb` inside the OTA and runs twice: once as is, and once with 1 F from each output to ground, which opens the CMFB loop at the outputs without moving the operating point. The ratio of the two driving-point impedances at `vcmfb` is 1 + T. With the inputs wired to the outputs instead, the input pair's tail closes a second common-mode loop, and a variant of the bench read only 15 to 17 dB of CMFB loop gain with 87° to 90° of phase margin, so the held inputs are the harder case. The bench needs the net `vcmfb` to remain a labelled net of the layout's top cell.
+`loop_cm.sp` measures two copies of the block. In one the inputs' common mode is held at `vocm` with ideal differential feedback from the outputs, so the input pair and its tail add no common-mode path; in the other the inputs are wired to the outputs, and the input pair's tail closes a second common-mode loop. Each copy gets an AC current injected into the net `vcmfb` inside the OTA, and the bench runs twice: once as is, and once with 1 F from each output to ground, which opens the CMFB loop at the outputs without moving the operating point. The ratio of the two driving-point impedances at `vcmfb` is 1 + T, and the bench reports the copy with the lesser margin. For this design the wired copy read only 15 to 17 dB of CMFB loop gain with 87° to 90° of phase margin, so the held copy gives the figures above. The bench needs the net `vcmfb` to remain a labelled net of the layout's top cell.
 
 ## Running
 
