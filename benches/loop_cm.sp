@@ -62,15 +62,18 @@ let shift_mv = ((v(voutp) + v(voutn))/2 - v(vocm))*1e3
 meas dc shift_at_0_mv find shift_mv at=0
 meas dc shift_at_1_mv find shift_mv at=1
 let cm_shift_mv_per_ua = shift_at_1_mv - shift_at_0_mv
-* the correction range: the least current, either way, that moves the
-* output common mode by 1 % of the supply
+* The correction range is the least current, either way, that moves the
+* output common mode by 1 % of the supply. A range past the sweep reads as
+* its end, 40 uA.
 let excess = abs(shift_mv - shift_at_0_mv) - op1.limit_mv
 let range_sink_ua = 40
 let range_source_ua = 40
 meas dc range_sink_ua when excess=0 cross=1 from=0 to=40
 meas dc range_source_ua when excess=0 cross=last from=-40 to=0
 
+* no current drawn in the AC runs
 alter vdraw dc=0
+
 * closed loop
 ac dec 20 1 10g
 alter cshorthp 1
