@@ -62,6 +62,13 @@ let shift_mv = ((v(voutp) + v(voutn))/2 - v(vocm))*1e3
 meas dc shift_at_0_mv find shift_mv at=0
 meas dc shift_at_1_mv find shift_mv at=1
 let cm_shift_mv_per_ua = shift_at_1_mv - shift_at_0_mv
+* the shift with 10 uA either way and 20 uA drawn, against no current
+meas dc shift_sink_10_mv find shift_mv at=10
+meas dc shift_source_10_mv find shift_mv at=-10
+meas dc shift_sink_20_mv find shift_mv at=20
+let cm_sink_10ua_mv = shift_sink_10_mv - shift_at_0_mv
+let cm_source_10ua_mv = shift_source_10_mv - shift_at_0_mv
+let cm_sink_20ua_mv = shift_sink_20_mv - shift_at_0_mv
 * The correction range is the least current, either way, that moves the
 * output common mode by 1 % of the supply. A range past the sweep reads as
 * its end, 40 uA.
@@ -144,10 +151,14 @@ end
 
 * the lesser correction of the two directions
 let cm_shift_mv_per_ua = dc1.cm_shift_mv_per_ua
+let cm_sink_10ua_mv = dc1.cm_sink_10ua_mv
+let cm_source_10ua_mv = dc1.cm_source_10ua_mv
+let cm_sink_20ua_mv = dc1.cm_sink_20ua_mv
 let cm_range_ua = dc1.range_sink_ua
 if -dc1.range_source_ua < cm_range_ua
   let cm_range_ua = -dc1.range_source_ua
 end
 print cm_err_mv cm_limit_mv pm_held_deg pm_wired_deg gain_db ugf_mhz pm_deg cm_shift_mv_per_ua cm_range_ua
+print cm_sink_10ua_mv cm_source_10ua_mv cm_sink_20ua_mv
 .endc
 .end

@@ -181,6 +181,26 @@ fn loop_cm_shift_and_range_against_hand_calculation() {
     let range = common::figure(&text, "cm_range_ua");
     assert!((shift + 1e6 / 101.0 * 1e-3).abs() < 0.01, "{shift}");
     assert!((range - 12.0 / (1e3 / 101.0)).abs() < 0.01, "{range}");
+    let sink = common::figure(&text, "cm_sink_10ua_mv");
+    let source = common::figure(&text, "cm_source_10ua_mv");
+    assert!((sink + 99.01).abs() < 0.05 && (source - 99.01).abs() < 0.05, "{sink} {source}");
+}
+
+// Each output's current saturates at imax, so the differential output is
+// 2 rout imax tanh(gm vid / 2 imax) and its gain gm rout sech^2. The gain
+// is 1 dB down where tanh^2 = 1 - 0.891251, at 0.2638 Vpp for imax =
+// 0.2 uA and rout = 1 MOhm.
+#[test]
+fn swing_against_hand_calculation_and_its_common_mode_limit() {
+    let standin = |cmoff: f64| Standin { imax: 0.2e-6, cmoff, ..Standin::default() };
+    let hand = 4.0 * 1e6 * 0.2e-6 * (1.0f64 - 0.891251).sqrt();
+    let text = on_standin("swing", &standin(0.0), 1.2);
+    let swing = common::figure(&text, "vout_pp_v");
+    assert!((swing / hand - 1.0).abs() < 0.005, "{swing} Vpp against {hand} by hand");
+    let inside = on_standin("swing", &standin(11.9e-3), 1.2);
+    assert!((common::figure(&inside, "vout_pp_v") - swing).abs() < 1e-6);
+    let past = on_standin("swing", &standin(12.3e-3), 1.2);
+    assert_eq!(common::figure(&past, "vout_pp_v"), 0.0);
 }
 
 // gm = 5 mS keeps the last 10 % of the step slewing, so 10 % to 90 % of it

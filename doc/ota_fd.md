@@ -29,17 +29,17 @@ The error pair's sense side is loaded by a diode A of 4 units and by D, 2 units 
 
 The loop was made stronger because the common-mode check of the loop benches failed the first sizing in 2 of 40 mismatch samples. The study Output common mode under mismatch traced most of the error to the `vbp` branch, whose 10 µA the PMOS sources multiply 14 times. The branch now carries 20 µA.
 
-`loop_cm` draws an equal current from both outputs of the wired copy and prints the output common-mode shift per µA and the current that moves the common mode by 1 % of the supply. The shift stays proportional to the current up to about 10 µA drawn from each output, and the CMFB sinks run out of range between 10 and 20 µA.
+`loop_cm` draws an equal current from both outputs of the wired copy and prints the output common-mode shift per µA, the current that moves the common mode by 1 % of the supply, and the shift with 10 µA drawn from or fed into each output and with 20 µA drawn. The shift stays proportional to the current up to about 10 µA drawn from each output, and the CMFB sinks run out of range between 10 and 20 µA.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | `loop_cm.cm_shift_mv_per_ua` | −4.31 | −5.72 | −3.41 |
 | `loop_cm.cm_range_ua` | 2.78 | 2.09 | 3.51 |
-| shift with 10 µA drawn from each output (mV) | −43.9 | −58.2 | −34.6 |
-| shift with 10 µA fed into each output (mV) | +43.8 | +58.3 | +34.7 |
-| shift with 20 µA drawn from each output (mV) | −189.2 | −175.5 | −192.8 |
+| `loop_cm.cm_sink_10ua_mv` | −43.9 | −58.2 | −34.6 |
+| `loop_cm.cm_source_10ua_mv` | +43.8 | +58.3 | +34.7 |
+| `loop_cm.cm_sink_20ua_mv` | −189.2 | −175.5 | −192.8 |
 
-The shifts at 10 and 20 µA are the bench's sweep read at those points, less its value with no current, from a copy of `loop_cm` that printed them. The tail-halved fault needs about 25 µA a side, past the range, and leaves the outputs railed, which the common-mode check of every loop bench fails.
+These were made by the `signoff sim` runs that the section Figures names. The tail-halved fault needs about 25 µA a side, past the range, and leaves the outputs railed, which the common-mode check of every loop bench fails.
 
 ## Sizing
 
@@ -165,7 +165,7 @@ The least gain, 51.1 dB, comes at fast transistors, 125 °C and a 1.08 V supply,
 
 A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.50 dB against 57.60 dB, and a unity-gain frequency of 78.2 MHz against 92.3 MHz by hand (gm1 of 834 µS over 1.438 pF), a ratio of 0.85 that the folding node's share of gm1 explains.
 
-On the stand-in, `loop_dm` is held within 2 % of gm / 2π C (156.0 MHz), `step` within 3 % of a slew of 2 imax / C (49.0 V/µs), and `loop_cm` within 0.01 mV per µA of rout / (1 + T) (9.90 mV per µA) and within 0.01 µA of the 1.212 µA that this shift gives for 1 % of the supply.
+On the stand-in, `loop_dm` is held within 2 % of gm / 2π C (156.0 MHz), `step` within 3 % of a slew of 2 imax / C (49.0 V/µs), and `loop_cm` within 0.01 mV per µA of rout / (1 + T) (9.90 mV per µA) within 0.01 µA of the 1.212 µA that this shift gives for 1 % of the supply, and within 0.05 mV of 99.0 mV with 10 µA drawn; `swing` is held within 0.5 % of the 0.2638 Vpp at which a tanh-limited output loses 1 dB.
 
 ## Not simulated
 

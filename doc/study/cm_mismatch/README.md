@@ -11,7 +11,7 @@ The bench is written to `build/study/cm_mismatch.sp` from `build/ota_fd.spice`, 
 
 ## Results
 
-The first sizing failed the common-mode check of `loop_dm` in 2 of the 40 samples of `signoff run` (15.5 and 13.3 mV against 12 mV). The study, run with 150 samples on a copy of that schematic, gave an rms error of 7.0 mV, with a fit that left 0.56 mV unexplained. The `vbp` sink alone added 6.0 mV per sigma, because the PMOS sources multiply its two units' error 14 times, and the CMFB returned only 7.6 mV of common-mode shift for each µA drawn from both outputs.
+The first sizing failed the common-mode check of `loop_dm` in 2 of the 40 samples of `signoff run` (15.5 and 13.3 mV against 12 mV). An earlier form of this script, which printed the same figures from the same bench, run with 150 samples on that schematic, gave an rms error of 7.0 mV, with a fit that left 0.56 mV unexplained. The `vbp` sink alone added 6.0 mV per sigma, because the PMOS sources multiply its two units' error 14 times, and the CMFB returned only 7.6 mV of common-mode shift for each µA drawn from both outputs.
 
 The committed design has a CMFB load with a mirror of the reference diode on the sense side, the CMFB mirror on short units and a `vbp` branch of 20 µA, as the OTA's description says. The script printed the figures below for it with 150 samples.
 
