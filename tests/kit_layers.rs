@@ -101,6 +101,7 @@ fn metals_and_vias_agree_with_the_kit_layer_map() {
             checked += 1;
         }
     }
-    // Metal1 to Metal5 and TopMetal1 with pin and text, Via1 to Via4 and TopVia1
-    assert_eq!(checked, 23);
+    // Metal1 to Metal5 and TopMetal1 with pin and text, Via1 to Via4,
+    // TopVia1 and TopMetal2
+    assert_eq!(checked, 24);
 }
