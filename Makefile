@@ -9,7 +9,7 @@ BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
 
-.PHONY: all views test checks signoff bench tables crossings mc clean
+.PHONY: all views test checks lu-b-tile signoff bench tables crossings mc clean
 
 all: views
 
@@ -36,14 +36,36 @@ test: views
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# own checks on the built cells
-checks: views
+RULE_SCRIPTS := latch_up wide_space contacts
+
+# own checks on the built cells; the rule scripts print one figure per rule
+# and cell
+checks: views lu-b-tile
 	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
 	bash xschem/check_symbol.sh
 	for tile in $(BUILD)/*.tile.toml; do \
 	  $(PYTHON_EXE) checks/centroid_ring.py $${tile%.tile.toml}.gds $$tile | tail -1; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+	for gds in $(BUILD)/*.gds; do \
+	  for script in $(RULE_SCRIPTS); do \
+	    $(PYTHON_EXE) checks/$$script.py $$gds | tail -1 | sed "s|^|$$(basename $$gds .gds): |" || exit 1; \
+	  done; \
+	done
+
+LU_B_PATTERN := ABABABABABABABABABABABABABABABAB/BABABABABABABABABABABABABABABABA/ABABABABABABABABABABABABABABABAB/BABABABABABABABABABABABABABABABA
+LU_B_TILE := --unit sg13_lv_nmos:w=10u,l=0.5u --ring ptap --pattern $(LU_B_PATTERN)
+
+# four rows of 32 NMOS units 10 um wide, whose innermost Activ lies 22.6 um
+# from the ring; the compiler must refuse the tile, or draw it so that the
+# LU.b script passes it
+lu-b-tile: $(VICTILE) | $(BUILD)
+	@mkdir -p $(BUILD)/lu_b
+	@if $(VICTILE) array $(LU_B_TILE) -o $(BUILD)/lu_b/wide 2>$(BUILD)/lu_b/refused; then \
+	  $(PYTHON_EXE) checks/latch_up.py $(BUILD)/lu_b/wide.gds; \
+	else \
+	  grep "past LU.b" $(BUILD)/lu_b/refused; \
+	fi
 
 signoff: views
 	$(SIGNOFF) run signoff/ota_fd.toml

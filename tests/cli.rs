@@ -380,7 +380,9 @@ fn pattern_and_dummies_are_bounded() {
 
     written("rows-inside", &array(&repeat("A", 16, "/"), 0).join(" "));
     written("columns-inside", &array(&row, 0).join(" "));
-    written("slots-inside", &array(&repeat(&row, 16, "/"), 0).join(" "));
+    // 1024 slots pass the bound of slots, but no MOS tile so large keeps
+    // its innermost Activ within LU.b of its ring
+    refused("slots-inside", &array(&repeat(&row, 16, "/"), 0), "--pattern", "past LU.b (20 um)");
     written("dummies-inside", &array("ABBA/BAAB", 8).join(" "));
     written("gates-inside", &gates(40).join(" "));
     written("side-inside", &side("ABAB").join(" "));
@@ -471,4 +473,12 @@ fn render_refuses_a_frame_it_cannot_draw_on_the_grid() {
     render_refused("render-off-grid", one_nm_right, "off the 5 nm grid");
     render_refused("render-outside", |t| t.replacen("\ny = ", "\ny = 9", 1), "lies outside the size");
     render_refused("render-huge", |t| t.replacen("\ny = ", "\ny = 900000000000", 1), "does not fit GDS");
+}
+
+#[test]
+fn an_array_past_lu_b_is_refused_by_its_pattern() {
+    let rows: Vec<String> = (0..4).map(|r| if r % 2 == 0 { "AB" } else { "BA" }.repeat(16)).collect();
+    let pattern = rows.join("/");
+    let line = format!("array --unit sg13_lv_nmos:w=10u,l=0.5u --pattern {pattern} --ring ptap -o wide");
+    refused("lu-b", &args(&line), &format!("--pattern: '{pattern}'"), "22.635 um from the ptap ring, past LU.b (20 um)");
 }

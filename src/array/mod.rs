@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::device::{terminals, unit, DeviceKind, UnitParams, DEVICES};
-use crate::geom::{Rect, GRID_NM};
+use crate::geom::{Geometry, Rect, GRID_NM};
 use crate::tech::Tech;
 use crate::tile::{Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
@@ -388,7 +388,74 @@ pub fn check_description(tech: &Tech, tile: &TileDescription) -> Result<(), Stri
             rows * columns
         ));
     }
-    check_side(tile.size).map_err(|e| format!("size: {e}"))
+    check_side(tile.size).map_err(|e| format!("size: {e}"))?;
+    check_latch_up(tech, tile).map_err(as_field)
+}
+
+/// Twice the farthest distance, in nm, from any point of the units' Activ
+/// to the ring's Activ. The nearest ring point of a point in the opening
+/// lies on the opening's edge, so the farthest point of a slot's Activ is
+/// its point nearest the opening's centre, taken along each axis apart.
+pub fn ring_reach_twice(tech: &Tech, tile: &TileDescription) -> Option<i64> {
+    let ring = tile.ring.as_ref()?;
+    if tile.unit.kind() != DeviceKind::Mos {
+        return None;
+    }
+    let u = unit(tech, &tile.unit);
+    let activ: Vec<Rect> = u
+        .shapes
+        .items
+        .iter()
+        .filter(|s| s.layer == "Activ")
+        .filter_map(|s| match s.geometry {
+            Geometry::Rect(r) => Some(r),
+            Geometry::Trapezoid(_) => None,
+        })
+        .collect();
+    let o = ring.inner;
+    let along = |lo: i64, hi: i64, o0: i64, o1: i64| {
+        let x = (o0 + o1).clamp(2 * lo, 2 * hi);
+        (x - 2 * o0).min(2 * o1 - x)
+    };
+    let (pw, ph) = (tile.pitch_x, tile.pitch_y);
+    let mut reach = None;
+    for s in &tile.slot {
+        for r in &activ {
+            let (mut x0, mut x1) = (r.x0 - u.slot.x0, r.x1 - u.slot.x0);
+            let (mut y0, mut y1) = (r.y0 - u.slot.y0, r.y1 - u.slot.y0);
+            if s.flipv {
+                (x0, x1) = (pw - x1, pw - x0);
+            }
+            if s.fliph {
+                (y0, y1) = (ph - y1, ph - y0);
+            }
+            let here = along(s.x + x0, s.x + x1, o.x0, o.x1).min(along(s.y + y0, s.y + y1, o.y0, o.y1));
+            reach = Some(reach.map_or(here, |r: i64| r.max(here)));
+        }
+    }
+    reach
+}
+
+/// The units' Activ against the latch-up rule of its well: LU.b for NMOS in
+/// the substrate and LU.a for PMOS in NWell. The kit's deck flags only an
+/// Activ area that lies wholly past the rule, so it does not flag a large
+/// tile whose innermost Activ is too far from the ring.
+pub fn check_latch_up(tech: &Tech, tile: &TileDescription) -> Result<(), String> {
+    let Some(reach) = ring_reach_twice(tech, tile) else {
+        return Ok(());
+    };
+    let rule = if tile.unit.is_pmos() { "LU.a" } else { "LU.b" };
+    let limit = tech.rule(rule);
+    if reach > 2 * limit {
+        return Err(format!(
+            "--pattern: '{}' leaves Activ {:.3} um from the {} ring, past {rule} ({} um); draw fewer rows or columns",
+            tile.pattern,
+            reach as f64 / 2000.0,
+            tile.ring.as_ref().map_or("", |r| r.kind.as_str()),
+            limit as f64 / 1000.0
+        ));
+    }
+    Ok(())
 }
 
 pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String> {
@@ -701,6 +768,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         riser: risers,
     };
     tile.validate()?;
+    check_latch_up(tech, &tile)?;
     Ok(tile)
 }
 
@@ -867,6 +935,73 @@ mod tests {
         let mut s = spec("ABBA/BAAB", 1);
         s.cell = "2pair".into();
         assert!(compile(&t, &s).unwrap_err().starts_with("-o:"));
+    }
+
+    fn wide_tile(device: &str, l: &str, columns: usize) -> ArraySpec {
+        let row = |odd: bool| if odd { "BA" } else { "AB" }.repeat(columns / 2);
+        let pattern: Vec<String> = (0..4).map(|r| row(r % 2 == 1)).collect();
+        ArraySpec {
+            cell: "wide".into(),
+            unit: parse_unit(&format!("{device}:w=10u,l={l}")).unwrap(),
+            pattern: parse_pattern(&pattern.join("/")).unwrap(),
+            dummies: 0,
+            ring: if device.ends_with("pmos") { "ntap" } else { "ptap" }.into(),
+            kind: None,
+        }
+    }
+
+    #[test]
+    fn a_tile_just_inside_lu_b_compiles_and_one_just_past_is_refused() {
+        let t = tech();
+        // checks/latch_up.py measured 19.960 um on this tile as drawn
+        let inside = compile(&t, &wide_tile("sg13_lv_nmos", "0.615u", 26)).unwrap();
+        assert_eq!(ring_reach_twice(&t, &inside), Some(39_920));
+        let past = wide_tile("sg13_lv_nmos", "0.62u", 26);
+        let e = compile(&t, &past).unwrap_err();
+        assert!(e.starts_with("--pattern: 'ABABABABABABABABABABABABAB/BABA"), "{e}");
+        assert!(e.contains("20.025 um from the ptap ring, past LU.b (20 um)"), "{e}");
+    }
+
+    #[test]
+    fn the_tile_of_four_rows_of_32_is_refused() {
+        // checks/latch_up.py measured 22.635 um on this tile as drawn before
+        // the compiler refused it
+        let e = compile(&tech(), &wide_tile("sg13_lv_nmos", "0.5u", 32)).unwrap_err();
+        assert!(e.contains("22.635 um from the ptap ring, past LU.b"), "{e}");
+    }
+
+    #[test]
+    fn a_pmos_tile_is_held_to_lu_a() {
+        let e = compile(&tech(), &wide_tile("sg13_lv_pmos", "0.62u", 26)).unwrap_err();
+        assert!(e.contains("from the ntap ring, past LU.a (20 um)"), "{e}");
+    }
+
+    #[test]
+    fn the_reach_is_the_greatest_over_the_slots_in_either_order() {
+        let t = tech();
+        let mut tile = compile(&t, &spec("ABBA/BAAB", 1)).unwrap();
+        let reach = ring_reach_twice(&t, &tile).unwrap();
+        // the innermost Activ of inpair, measured by checks/latch_up.py
+        assert_eq!(reach, 9_130);
+        tile.slot.reverse();
+        assert_eq!(ring_reach_twice(&t, &tile), Some(reach));
+        let one = tile.slot.iter().position(|s| s.row == 0 && s.column == 0).unwrap();
+        tile.slot.truncate(one + 1);
+        tile.slot.drain(..one);
+        assert!(ring_reach_twice(&t, &tile).unwrap() < reach);
+    }
+
+    #[test]
+    fn a_description_past_lu_b_is_refused() {
+        let t = tech();
+        let mut tile = compile(&t, &wide_tile("sg13_lv_nmos", "0.615u", 26)).unwrap();
+        assert_eq!(check_description(&t, &tile), Ok(()));
+        let ring = tile.ring.as_mut().unwrap();
+        ring.inner = ring.inner.grow(100);
+        tile.size = Rect::new(0, 0, tile.size.x1 + 200, tile.size.y1 + 200);
+        let e = check_description(&t, &tile).unwrap_err();
+        assert!(e.starts_with("pattern: 'ABAB"), "{e}");
+        assert!(e.contains("20.060 um from the ptap ring, past LU.b"), "{e}");
     }
 
     #[test]
