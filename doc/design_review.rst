@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here.
 
 Findings
 --------
@@ -196,9 +196,9 @@ Findings
    * - R35
      - A draw of 20 single mutations of ``inpair.gds`` (seed 7129) was caught except for two: a Metal2 bus shrunk at one end, which is harmless, and a contact shrunk to 0.11 × 0.16 µm, which the kit's deck does not measure.
      - minor
-     - Both stand in ``signoff/pending``, under ``mutation:m2_bus_shrunk`` and ``mutation:cont_not_square``.
-     - To be built: an own check of contact size, ``unbuilt:check:contact_size``.
-     - Open: no check measures contact size yet.
+     - The shrunk bus stands in ``signoff/pending`` under ``mutation:m2_bus_shrunk``. The own contact check ``checks/contacts.py`` holds every Cont to 0.16 × 0.16 µm and every ContBar to the kit's ContBar rule, and ``make checks`` runs it on every built cell.
+     - ``test_the_shrunk_contact_of_inpair_is_caught`` shrinks a contact of ``inpair`` to 0.11 × 0.16 µm; the cases of ``tests/cases/rules/``; the fault ``contact_shrunk``.
+     - The contact check, its tests and its fault exist and pass. The shrunk bus is open, a listed miss.
    * - R36
      - The documents had drifted from the runs and the code: the gain at the crossing in R1, the least CMFB margin in R2, the claim of R9 that no fault patch changes ``src/``, the README's statement that ``make`` printed the cell sizes, and the help of ``--kind``.
      - minor
@@ -217,6 +217,12 @@ Findings
      - Not mended: the row pairing and the gate position are the compiler's, and the OTA layout will choose its row patterns again.
      - ``test_three_rows_of_unequal_counts_are_common_centroid``, kept as an expected failure.
      - Open, a listed miss.
+   * - R39
+     - Four rows of 32 NMOS units of 10 × 0.5 µm compiled into a tile 46.5 × 57.0 µm whose innermost N+ Activ lies 22.635 µm from its ring, past LU.b, and nothing caught it. The latch-up rules of the kit's deck flag only an Activ area that lies wholly past 20 µm, and each unit's Activ reaches within 20 µm at its near edge.
+     - major
+     - The compiler refuses a MOS tile whose farthest Activ point lies past LU.b, or LU.a for PMOS, from its ring, and ``render`` refuses such a description. The own script ``checks/latch_up.py`` measures the farthest point of every cell's N+ and P+ Activ from a contacted tie.
+     - ``make lu-b-tile``, and the fault ``latch_up_unguarded``, in which the compiler draws the tile and the script fails it at 22.635 µm; the compiler's tests of a tile at 19.960 µm, which it draws, and at 20.025 µm, which it refuses; the cases of ``tests/cases/rules/``.
+     - The refusal, the script, their tests and the fault exist and pass.
 
 Input common mode and tail headroom
 -----------------------------------

@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up.
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 
@@ -51,6 +51,8 @@ Every size and count is checked against its bound before a shape is drawn.
 | `--dummies` | 8 rings |
 | the array as drawn, dummies included | 1024 slots, 4096 gates and 5 mm a side |
 | `vias --w` | 80 µm, the side of the kit's bond pad |
+
+A MOS tile is also refused when any point of its units' Activ lies farther from its ring's Activ than the latch-up rule of its well allows, LU.b (20 µm) for NMOS and LU.a (20 µm) for PMOS, and the error names the pattern and the distance. The latch-up rules of the kit's KLayout deck flag only an Activ area that lies wholly past the rule, so they do not flag such a tile. Four rows of 32 NMOS units of 10 × 0.5 µm reach 22.635 µm and are refused, as `make lu-b-tile` shows.
 
 ### Arrays
 
@@ -93,6 +95,9 @@ The OTA's 22 sub-arrays, which the OTA's description lists, are built from `spec
 |---|---|
 | `checks/centroid_ring.py GDS TILE` | the devices of every slot, each label's centroid from the layout (the gates on the label's gate net, the bodies of the label's resistor chain, or the MIMs on the label's top plate) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring on each of its layers |
 | `checks/one_net.py GDS NET` | every metal and via shape of a cell forms the one net of that name |
+| `checks/latch_up.py GDS` | the farthest distance from any point of N+ Activ outside NWell to a substrate tie (LU.b), and from any point of P+ Activ in NWell to a well tie (LU.a) |
+| `checks/wide_space.py GDS` | the least space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
+| `checks/contacts.py GDS` | the size of every Cont (Cnt.a) and ContBar (CntB.a, CntB.a1) |
 
 The layout must hold exactly as many devices as the slots of the tile description place, dummies included, and each label and the dummies must have that many on their own net. A device is one finger's gate of a MOS unit, the body of a resistor or a MIM. The centroids of the labels of a common-centroid tile must coincide within half a grid step, 2.5 nm, in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within the same bound. The drain-side counts of a label may differ by one at most.
 
@@ -108,7 +113,13 @@ The guard ring is judged on the layers that the compiler draws it with, which th
 
 The contacts that lie in both the ring's Activ and its Metal1 must run along the straight part of all four sides, with no stretch longer than one contact pitch of 0.34 µm between two contacts or between a contact and the end of the straight part.
 
-Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass.
+A tie counts only where its Activ carries a contact under Metal1, and an Activ area without such a tie fails. A tie then counts whole, however far its Activ reaches past its contacts, which the kit's LU.d1 limits to 6 µm and no own check measures. The distance is Euclidean, from each point of the Activ to the nearest point of a tie's Activ. The ties are grown by a band on each side of every edge and a 512-sided polygon at every vertex, so a distance reads at most 0.4 nm long, and the figure is the least growth that covers every part of the Activ, found to 1 nm.
+
+A line is wide where the line less half the rule's width on each side still holds metal, as in the kit's deck, and TopMetal2 inside the kit's inductor marker is exempt from TM2.bR. The space is measured between facing edges of a wide part and any metal whose parallel run is longer than the rule's run, and the least one up to four times the rule is printed. The rule values and the width and run of each rule are in `tech/sg13g2.toml`, and a test holds them equal to the kit's DRC rule table.
+
+A square Cont must be 0.16 µm on a side, and any other rectangle is a ContBar of width 0.16 µm and length at least 0.34 µm. A Cont that is not a rectangle fails.
+
+Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass. The last line of the three rule scripts also gives each rule's figure as `rule=figure`, and `make checks` prints it for every built cell. Their hand-written cases are in `tests/cases/rules/`. LU.a, LU.b, Cnt.a, CntB.a, M1.e, M1.f, M2.e, M4.f and TM2.bR each have a case at or just inside the limit and one just past it, the other wide-line rules a case just past it, and the five wide-line rules named have cases with the width and with the run at the threshold. Areas, ties and neighbours are drawn in both orders, and ties without a contact or without Metal1 are drawn beside the Activ.
 
 ## Benches
 
@@ -140,6 +151,8 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 | `cmfb_sense_tied` | the CMFB error pair's sense gate tied to `vocm` | `spec:pm_cm` |
 | `crossings_status` | the start-up bench made to report an unsettled block | `make crossings` |
 | `mc_status` | the loop bench made to report no gain | `make mc` |
+| `latch_up_unguarded` | the compiler no longer refuses a tile past LU.b | `make lu-b-tile` |
+| `contact_shrunk` | every MOS gate contact drawn 0.11 µm wide | `make checks` |
 
 ## Performance
 
