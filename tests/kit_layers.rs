@@ -101,7 +101,54 @@ fn metals_and_vias_agree_with_the_kit_layer_map() {
             checked += 1;
         }
     }
-    // Metal1 to Metal5 and TopMetal1 with pin and text, Via1 to Via4,
-    // TopVia1 and TopMetal2
-    assert_eq!(checked, 24);
+    // Metal1 to Metal5, TopMetal1 and TopMetal2 with pin and text, Via1 to
+    // Via4, TopVia1 and TopVia2
+    assert_eq!(checked, 27);
+}
+
+/// RPSQ of each conductor and RPV of each via in the kit's typical
+/// interconnect technology file.
+fn itf_values(text: &str) -> BTreeMap<String, f64> {
+    let mut out = BTreeMap::new();
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        let (Some(kind), Some(name)) = (words.next(), words.next()) else { continue };
+        let key = match kind {
+            "CONDUCTOR" => "RPSQ=",
+            "VIA" => "RPV=",
+            _ => continue,
+        };
+        let at = line.find(key).unwrap_or_else(|| panic!("no {key} in '{line}'")) + key.len();
+        let value = line[at..].split(|c: char| c.is_whitespace() || c == '}').next().unwrap();
+        out.insert(name.to_string(), value.parse().unwrap_or_else(|_| panic!("unparsed '{line}'")));
+    }
+    out
+}
+
+fn resistance_disagreements(tech: &Tech, itf: &BTreeMap<String, f64>) -> Vec<String> {
+    let mut out = Vec::new();
+    let mut check = |name: &str, ours: f64| match itf.get(name) {
+        Some(theirs) if (theirs - ours).abs() < 1e-9 => {}
+        theirs => out.push(format!("{name}: {ours} against the kit's {theirs:?}")),
+    };
+    for m in &tech.metals {
+        check(&m.name, m.sheet);
+        if let (Some(via), Some(r)) = (&m.via, m.via_resistance) {
+            check(via, r);
+        }
+    }
+    out
+}
+
+#[test]
+fn sheet_and_via_resistances_agree_with_the_kit_interconnect_file() {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
+    let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf");
+    let text = fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+    let itf = itf_values(&text);
+    let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+    assert_eq!(tech.metals.len(), 7);
+    assert_eq!(resistance_disagreements(&tech, &itf), Vec::<String>::new());
+    let wrong = Tech::parse(&include_str!("../tech/sg13g2.toml").replace("sheet = 0.011", "sheet = 0.022")).unwrap();
+    assert_eq!(resistance_disagreements(&wrong, &itf), vec!["TopMetal2: 0.022 against the kit's Some(0.011)".to_string()]);
 }

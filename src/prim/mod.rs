@@ -13,20 +13,15 @@ pub struct ViaCount {
 }
 
 /// Metal enclosure that the generator applies to a cut on every side: the
-/// larger of the normal and endcap enclosure of both metals.
+/// largest of the enclosure rules of the via's two metals, normal and
+/// endcap.
 pub fn via_overplot(tech: &Tech, below: usize) -> i64 {
-    let lower = &tech.metals[below];
-    let upper = &tech.metals[below + 1];
-    let vr = lower.via_rule.as_deref().expect("metal with a via");
-    [
-        tech.rule(&format!("{vr}.c")),
-        tech.rule(&format!("{vr}.c1")),
-        tech.rule(&format!("{}.c", upper.rule)),
-        tech.rule(&format!("{}.c1", upper.rule)),
-    ]
-    .into_iter()
-    .max()
-    .unwrap()
+    tech.metals[below]
+        .enclosure
+        .iter()
+        .map(|r| tech.rule(r))
+        .max()
+        .expect("a via with its enclosure rules")
 }
 
 fn cuts(w: i64, overplot: i64, size: i64, space: i64) -> i64 {
@@ -34,27 +29,28 @@ fn cuts(w: i64, overplot: i64, size: i64, space: i64) -> i64 {
 }
 
 /// n = floor((W - 2 overplot + s) / (a + s)) along each axis; where both axes
-/// would hold more than three cuts, the y axis is counted again at the array
-/// space (Vn.b1).
+/// would hold more than three cuts and the kit sets an array space (Vn.b1),
+/// the y axis is counted again at that space.
 pub fn via_count(tech: &Tech, below: usize, w: i64) -> Result<ViaCount, String> {
-    let vr = tech.metals[below]
+    let metal = &tech.metals[below];
+    let vr = metal
         .via_rule
         .clone()
-        .ok_or_else(|| format!("{} has no via above it", tech.metals[below].name))?;
+        .ok_or_else(|| format!("{} has no via above it", metal.name))?;
     let size = tech.rule(&format!("{vr}.a"));
     let space = tech.rule(&format!("{vr}.b"));
-    let array_space = tech.rule(&format!("{vr}.b1"));
     let ov = via_overplot(tech, below);
     let n = cuts(w, ov, size, space);
     if n == 0 {
         return Err(format!(
             "a {} pad {:.3} um wide holds no cut ({:.3} um is the least)",
-            tech.metals[below].via.as_deref().unwrap_or("via"),
+            metal.via.as_deref().unwrap_or("via"),
             w as f64 / 1000.0,
             (size + 2 * ov) as f64 / 1000.0
         ));
     }
-    if n > 3 {
+    if let (true, Some(rule)) = (n > 3, &metal.array_space) {
+        let array_space = tech.rule(rule);
         let ny = cuts(w, ov, size, array_space);
         return Ok(ViaCount {
             nx: n,
@@ -315,7 +311,7 @@ pub fn via_stack(tech: &Tech, from: &str, to: &str, w: i64) -> Result<Shapes, St
                 least as f64 / 1000.0
             ));
         }
-        let least_area = tech.rule(&format!("{}.d", metal.rule));
+        let least_area = metal.area.as_ref().map_or(0, |r| tech.rule(r));
         if w * w < least_area {
             return Err(format!(
                 "--w: a {:.3} um pad has {:.4} um2 of {}, under the least area of {:.3} um2",
@@ -382,6 +378,39 @@ mod tests {
         let bbox = cuts.iter().fold(cuts[0], |a, b| a.union(b));
         assert!(bbox.x0 >= -1000 + 50 && bbox.x1 <= 1000 - 50);
         assert!(bbox.y0 >= -1000 + 50 && bbox.y1 <= 1000 - 50);
+    }
+
+    #[test]
+    fn top_via_counts_by_hand() {
+        let t = tech();
+        let metal5 = t.metal_index("Metal5").unwrap();
+        let top1 = t.metal_index("TopMetal1").unwrap();
+        let count = |below: usize, w: i64| via_count(&t, below, w).map(|c| (c.nx, c.ny, c.space_y));
+        // TopVia1: overplot 0.42 (TV1.d), n = floor((3.50 - 0.84 + 0.42) / 0.84)
+        // = floor(3.67) = 3, where rounding would give 4; no array space
+        assert_eq!(count(metal5, 3_500), Ok((3, 3, 420)));
+        assert_eq!(count(metal5, 1_260), Ok((1, 1, 420)));
+        assert!(count(metal5, 1_255).unwrap_err().contains("holds no cut (1.260 um is the least)"));
+        // TopVia2: overplot 0.50, n = floor((9.00 - 1.00 + 1.06) / 1.96) =
+        // floor(4.62) = 4, where rounding would give 5
+        assert_eq!(count(top1, 9_000), Ok((4, 4, 1_060)));
+        assert_eq!(count(top1, 8_000), Ok((4, 4, 1_060)));
+        assert_eq!(count(top1, 1_900), Ok((1, 1, 1_060)));
+        assert!(count(top1, 1_895).unwrap_err().contains("TopVia2 pad 1.895 um wide holds no cut"));
+        assert!(via_count(&t, t.metal_index("TopMetal2").unwrap(), 9_000).unwrap_err().contains("TopMetal2 has no via above it"));
+    }
+
+    #[test]
+    fn a_stack_reaches_topmetal2() {
+        let t = tech();
+        let s = via_stack(&t, "Metal1", "TopMetal2", 2_000).unwrap();
+        let count = |layer: &str| s.items.iter().filter(|i| i.layer == layer).count();
+        assert_eq!((count("Via4"), count("TopVia1"), count("TopVia2")), (20, 1, 1));
+        assert_eq!((count("TopMetal1"), count("TopMetal2")), (1, 1));
+        // TM2.a is 2 um and TM1.a 1.64 um
+        assert!(via_stack(&t, "Metal5", "TopMetal2", 1_995).unwrap_err().contains("least TopMetal2 width of 2.000 um"));
+        assert!(via_stack(&t, "Metal5", "TopMetal1", 1_635).unwrap_err().contains("least TopMetal1 width of 1.640 um"));
+        assert!(via_stack(&t, "Metal5", "TopMetal1", 1_640).is_ok());
     }
 
     #[test]

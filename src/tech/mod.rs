@@ -29,8 +29,14 @@ struct RuleGroup {
 struct MetalFile {
     name: String,
     rule: String,
+    area: Option<String>,
+    sheet: f64,
     via: Option<String>,
     via_rule: Option<String>,
+    #[serde(default)]
+    enclosure: Vec<String>,
+    array_space: Option<String>,
+    via_resistance: Option<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -43,12 +49,22 @@ struct DeviceLimitsFile {
     max_ng: Option<i64>,
 }
 
+/// One metal of the stack and the via above it. The enclosure rules of a
+/// via are those of both metals, and the array space applies where both
+/// axes of an array hold more than three cuts.
 #[derive(Clone, Debug)]
 pub struct Metal {
     pub name: String,
     pub rule: String,
+    pub area: Option<String>,
+    /// ohm per square
+    pub sheet: f64,
     pub via: Option<String>,
     pub via_rule: Option<String>,
+    pub enclosure: Vec<String>,
+    pub array_space: Option<String>,
+    /// ohm per cut
+    pub via_resistance: Option<f64>,
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -99,16 +115,27 @@ impl Tech {
                 }
             }
         }
-        let metals = file
-            .metal
-            .into_iter()
-            .map(|m| Metal {
+        let mut metals = Vec::new();
+        for m in file.metal {
+            let named = [&m.area, &m.array_space].into_iter().flatten().chain(&m.enclosure);
+            if let Some(missing) = named.into_iter().find(|r| !rules.contains_key(*r)) {
+                return Err(format!("metal {}: rule {missing} is not in the technology file", m.name));
+            }
+            if m.via.is_some() && (m.via_rule.is_none() || m.enclosure.is_empty() || m.via_resistance.is_none()) {
+                return Err(format!("metal {}: its via lacks a rule, an enclosure or a resistance", m.name));
+            }
+            metals.push(Metal {
                 name: m.name,
                 rule: m.rule,
+                area: m.area,
+                sheet: m.sheet,
                 via: m.via,
                 via_rule: m.via_rule,
-            })
-            .collect();
+                enclosure: m.enclosure,
+                array_space: m.array_space,
+                via_resistance: m.via_resistance,
+            });
+        }
         let mut devices = BTreeMap::new();
         for (name, d) in file.devices {
             let conv = |v: f64| um_to_nm(v).map_err(|e| format!("device {name}: {e}"));
@@ -200,5 +227,9 @@ mod tests {
         assert!(Tech::parse("kit = ").is_err());
         let off_grid = SG13G2.replace("\"M2.b\" = 0.21", "\"M2.b\" = 0.2101");
         assert!(Tech::parse(&off_grid).unwrap_err().contains("M2.b"));
+        let unknown = SG13G2.replace("enclosure = [\"TV2.c\", \"TV2.d\"]", "enclosure = [\"TV2.c\", \"TV2.nokit\"]");
+        assert_eq!(Tech::parse(&unknown).unwrap_err(), "metal TopMetal1: rule TV2.nokit is not in the technology file");
+        let bare = SG13G2.replace("via_resistance = 1.1\n", "");
+        assert!(Tech::parse(&bare).unwrap_err().contains("metal TopMetal1: its via lacks"));
     }
 }
