@@ -30,8 +30,14 @@ def measure(drawn):
             results.append(Result(rule, "none", [f"{rule} = none: no {layer} wider than {um(width)} um"], True))
             continue
 
-        # a run counts where it is longer than the rule's run, as in the kit's deck
-        pairs = metal.separation_check(wide, SEARCH * space, False, db.Metrics.Projection, None, length + 1, None)
+        # A run counts where it is longer than the rule's run, as in the kit's
+        # deck. The space between a wide part and the rest of the metal is
+        # measured on the two apart, and the wide parts among themselves as
+        # space and notch, since a separation between a polygon and its own
+        # wide part does not see the polygon's notches.
+        limits = (SEARCH * space, False, db.Metrics.Projection, None, length + 1, None)
+        pairs = wide.space_check(*limits)
+        pairs += (metal - wide).separation_check(wide, *limits)
         if pairs.is_empty():
             text = f"{rule} = none: no space under {um(SEARCH * space)} um {condition}"
             results.append(Result(rule, "none", [text], True))

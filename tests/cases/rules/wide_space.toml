@@ -296,3 +296,21 @@ shapes = [
 ]
 verdict = "fail"
 figures = { "M5.f" = 0.595 }
+
+[[case]]
+name = "m1e_notch_just_past"
+about = "one Metal1 polygon whose two arms 0.305 um wide face each other 0.215 um apart over 1.005 um, a notch that a separation from the polygon's own wide part does not see"
+shapes = [
+    { layer = "Metal1", points = [[0, 0], [0.825, 0], [0.825, 1.315], [0.52, 1.315], [0.52, 0.31], [0.305, 0.31], [0.305, 1.315], [0, 1.315]] },
+]
+verdict = "fail"
+figures = { "M1.e" = 0.215 }
+
+[[case]]
+name = "tm2br_notch_just_past"
+about = "one TopMetal2 polygon whose two arms 5.005 um wide face each other 4.995 um apart over 50.005 um"
+shapes = [
+    { layer = "TopMetal2", points = [[0, 0], [15.005, 0], [15.005, 55.005], [10.0, 55.005], [10.0, 5.0], [5.005, 5.0], [5.005, 55.005], [0, 55.005]] },
+]
+verdict = "fail"
+figures = { "TM2.bR" = 4.995 }
