@@ -8,6 +8,8 @@ VICTILE := target/release/victile
 BUILD := build
 SOURCES := Cargo.toml Cargo.lock $(shell find src tech -type f)
 INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap
+SQUARE := square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1
+SYMSQ := symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100
 
 .PHONY: all views test checks lu-b-tile signoff bench tables crossings mc clean
 
@@ -42,6 +44,8 @@ RULE_SCRIPTS := latch_up wide_space contacts
 # and cell
 checks: views lu-b-tile
 	$(PYTHON_EXE) checks/one_net.py $(BUILD)/vias_metal1_metal3_2000.gds a
+	$(PYTHON_EXE) checks/one_net.py $(BUILD)/square.gds a b
+	$(PYTHON_EXE) checks/one_net.py $(BUILD)/symsq.gds a b ct
 	bash xschem/check_symbol.sh
 	for tile in $(BUILD)/*.tile.toml; do \
 	  $(PYTHON_EXE) checks/centroid_ring.py $${tile%.tile.toml}.gds $$tile | tail -1; \
@@ -76,6 +80,14 @@ bench: $(VICTILE) | $(BUILD)
 	for i in $$(seq $$runs); do $(VICTILE) $(INPAIR) -o $(BUILD)/bench/inpair >/dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
 	echo "victile array (inpair): $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+	@runs=200; start=$$(date +%s%N); \
+	for i in $$(seq $$runs); do $(VICTILE) $(SQUARE) -o $(BUILD)/bench/square >/dev/null || exit 1; done; \
+	end=$$(date +%s%N); \
+	echo "victile square: $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
+	@runs=200; start=$$(date +%s%N); \
+	for i in $$(seq $$runs); do $(VICTILE) $(SYMSQ) -o $(BUILD)/bench/symsq >/dev/null || exit 1; done; \
+	end=$$(date +%s%N); \
+	echo "victile symsq: $$(( (end - start) / runs / 1000 )) us per run, mean of $$runs runs"
 	@runs=20; start=$$(date +%s%N); \
 	for i in $$(seq $$runs); do $(VICTILE) ota --spec specs/ota_fd.toml -o $(BUILD)/bench >/dev/null || exit 1; done; \
 	end=$$(date +%s%N); \

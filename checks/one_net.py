@@ -1,12 +1,12 @@
-"""Usage: one_net.py GDS NET -- every metal and via shape of the top cell forms the one net labelled NET."""
+"""Usage: one_net.py GDS NET [NET ...] -- every metal and via shape of the top cell forms one net, labelled with each NET and nothing else."""
 
 import sys
 
 import klayout.db as db
 
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
-TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
 
 
 def error(message):
@@ -15,9 +15,9 @@ def error(message):
 
 
 def main(argv):
-    if len(argv) != 3:
-        error("usage: one_net.py GDS NET")
-    path, net_name = argv[1], argv[2]
+    if len(argv) < 3:
+        error("usage: one_net.py GDS NET [NET ...]")
+    path, wanted = argv[1], sorted(set(argv[2:]))
     layout = db.Layout()
     try:
         layout.read(path)
@@ -57,8 +57,10 @@ def main(argv):
     if len(nets) != 1:
         print(f"ONE_NET FAIL: {len(nets)} nets where one is meant")
         return 1
-    if nets[0].name != net_name:
-        print(f"ONE_NET FAIL: the net is named '{nets[0].name}', not '{net_name}'")
+    # a net that carries several labels is named by all of them, joined by commas
+    labels = sorted(set(nets[0].name.split(","))) if nets[0].name else []
+    if labels != wanted:
+        print(f"ONE_NET FAIL: the net is labelled '{','.join(labels)}', not '{','.join(wanted)}'")
         return 1
     print("ONE_NET PASS")
     return 0

@@ -11,8 +11,8 @@ VICTILE = os.path.join(ROOT, "target", "release", "victile")
 CHECK = os.path.join(ROOT, "checks", "one_net.py")
 
 
-def run_check(gds, net="a"):
-    result = subprocess.run([sys.executable, CHECK, gds, net], capture_output=True, text=True, timeout=60)
+def run_check(gds, *nets):
+    result = subprocess.run([sys.executable, CHECK, gds, *(nets or ("a",))], capture_output=True, text=True, timeout=60)
     return result.returncode, result.stdout
 
 
@@ -65,6 +65,44 @@ class OneNet(unittest.TestCase):
             f.write(b"not a layout")
         code, out = run_check(garbled)
         self.assertEqual(code, 2, out)
+
+
+class Spirals(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="one_net_spiral_")
+
+    def spiral(self, *args):
+        stem = os.path.join(self.folder, args[0])
+        subprocess.run([VICTILE, *args, "-o", stem], check=True, capture_output=True)
+        return stem + ".gds"
+
+    def side_removed(self, gds):
+        layout = db.Layout()
+        layout.read(gds)
+        # the third side, inside the path from a to b
+        shapes = layout.top_cell().shapes(layout.layer(134, 0))
+        shapes.erase(list(shapes.each())[2])
+        path = os.path.join(self.folder, "side_removed.gds")
+        layout.write(path)
+        return path
+
+    def test_the_square_spiral_is_one_net(self):
+        gds = self.spiral("square", "--len", "150", "--w", "8", "--s", "2", "--turns", "3")
+        code, out = run_check(gds, "a", "b")
+        self.assertEqual(code, 0, out)
+        code, out = run_check(self.side_removed(gds), "a", "b")
+        self.assertEqual(code, 1, out)
+        self.assertIn("2 nets", out)
+
+    def test_the_symmetric_spiral_is_one_net(self):
+        gds = self.spiral("symsq", "--len", "150", "--w", "8", "--s", "2", "--turns", "2", "--ilen", "15", "--org", "100,100")
+        code, out = run_check(gds, "a", "b", "ct")
+        self.assertEqual(code, 0, out)
+        code, out = run_check(gds, "a", "b")
+        self.assertEqual(code, 1, out)
+        code, out = run_check(self.side_removed(gds), "a", "b", "ct")
+        self.assertEqual(code, 1, out)
+        self.assertIn("2 nets", out)
 
 
 if __name__ == "__main__":

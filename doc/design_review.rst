@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built.
 
 Findings
 --------
@@ -51,9 +51,9 @@ Findings
    * - R6
      - The symmetric spiral's crossover runs at 56.3°, and the kit allows only 0°, 45° and 90° on every metal.
      - major
-     - Each crossover is a 45° section across one pitch and a straight section over the rest of the gap.
-     - A unit test that every non-Manhattan edge is at 45° after snapping; signoff ``drc`` on the spiral example.
-     - To be built: ``unbuilt:command:symsq``.
+     - Each crossover is a 45° section across one pitch between two straight sections that share the rest of the gap. By hand calculation, a single straight section at either end leaves the 45° section S/√2, 1.41 µm, from the arm end at the edge of the gap that it meets, under TM2.b, so the rest is split in two halves, which keep both arms at least S clear. The 45° section keeps the trace's width W along x, W/√2 across it, since a full width across would leave no clearance at all in the example's 15 µm gap.
+     - ``every_edge_is_on_the_grid_and_manhattan_or_45_degrees``; ``spirals_that_cannot_be_drawn_are_refused`` for the least gap; signoff ``drc`` on ``symsq``.
+     - The tests exist and pass, and ``symsq`` passes signoff's DRC.
    * - R7
      - The offset budget summed to about 2.84 mV against the 3 mV stretch row, with the NMOS sinks contributing as much as the input pair.
      - minor
@@ -223,6 +223,12 @@ Findings
      - The compiler refuses a MOS tile whose farthest Activ point lies past LU.b, or LU.a for PMOS, from its ring, and ``render`` refuses such a description. The own script ``checks/latch_up.py`` measures the farthest point of every cell's N+ and P+ Activ from a contacted tie.
      - ``make lu-b-tile``, and the fault ``latch_up_unguarded``, in which the compiler draws the tile and the script fails it at 22.635 µm; the compiler's tests of a tile at 19.960 µm, which it draws, and at 20.025 µm, which it refuses; the cases of ``tests/cases/rules/``.
      - The refusal, the script, their tests and the fault exist and pass.
+   * - R40
+     - The kit's wide-line rules are measured as a separation between a metal and its own wide part, which does not see a notch of one polygon. The square spiral with its inductor marker deleted, whose turns are one polygon 2 µm apart, passed the kit's BEOL deck with recommended rules on, with no TM2.bR item. The own wide-space script had the same blind spot.
+     - minor
+     - The own script measures the wide parts among themselves as space and notch, and the rest of the metal against the wide parts apart. The kit's deck is not the project's to change.
+     - The cases ``m1e_notch_just_past`` and ``tm2br_notch_just_past`` of ``tests/cases/rules/``.
+     - The script's cases exist and pass. The kit's deck still passes such a notch.
 
 Input common mode and tail headroom
 -----------------------------------

@@ -7,5 +7,6 @@ pub mod netlist;
 pub mod ota;
 pub mod prim;
 pub mod sizing;
+pub mod spiral;
 pub mod tech;
 pub mod tile;

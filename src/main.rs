@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand, ValueEnum};
 use victile::array::{check_cell_name, check_description, compile, parse_pattern, parse_unit, ArraySpec};
 use victile::geom::um_to_nm;
 use victile::prim::via_stack;
-use victile::io::{tile_views, via_stack_views, write_all};
+use victile::io::{spiral_views, tile_views, via_stack_views, write_all};
 use victile::tech::Tech;
 use victile::tile::{Kind, TileDescription};
 
@@ -62,6 +62,63 @@ enum Command {
         #[arg(long, allow_negative_numbers = true)]
         w: f64,
         /// output stem; by default build/vias_FROM_TO_W with W in nanometres
+        #[arg(short = 'o', value_name = "PATH")]
+        output: Option<PathBuf>,
+    },
+    /// Draw a square spiral with its exit under the turns, as one cell with GDS, SPICE and LEF
+    Square {
+        /// outer side in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        len: f64,
+        /// trace width in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        w: f64,
+        /// space between turns in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        s: f64,
+        /// turns; a fraction adds round(4 x fraction) sides
+        #[arg(long, allow_negative_numbers = true)]
+        turns: f64,
+        /// the spiral's metal
+        #[arg(long, default_value = "TopMetal2")]
+        metal: String,
+        /// the metal of the exit under the turns
+        #[arg(long, default_value = "TopMetal1")]
+        exit: String,
+        /// lower-left corner, X,Y in micrometres
+        #[arg(long, default_value = "0,0", allow_hyphen_values = true)]
+        org: String,
+        /// output stem; by default build/square
+        #[arg(short = 'o', value_name = "PATH")]
+        output: Option<PathBuf>,
+    },
+    /// Draw a symmetric centre-tapped square spiral, as one cell with GDS, SPICE and LEF
+    Symsq {
+        /// outer side in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        len: f64,
+        /// trace width in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        w: f64,
+        /// space between turns in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        s: f64,
+        /// whole turns, at least 2
+        #[arg(long, allow_negative_numbers = true)]
+        turns: f64,
+        /// the gap in the middle of each side where the paths cross, in micrometres
+        #[arg(long, allow_negative_numbers = true)]
+        ilen: f64,
+        /// the spiral's metal
+        #[arg(long, default_value = "TopMetal2")]
+        metal: String,
+        /// the metal of the crossings and the centre tap
+        #[arg(long, default_value = "TopMetal1")]
+        exit: String,
+        /// lower-left corner of the spiral's L by L square, X,Y in micrometres
+        #[arg(long, default_value = "0,0", allow_hyphen_values = true)]
+        org: String,
+        /// output stem; by default build/symsq
         #[arg(short = 'o', value_name = "PATH")]
         output: Option<PathBuf>,
     },
@@ -231,6 +288,64 @@ fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&Path>) -> Resul
     ))
 }
 
+/// The default stem of a command's cell, in build/, made when missing.
+fn default_stem(output: Option<&Path>, name: &str) -> Result<PathBuf, String> {
+    match output {
+        Some(o) => Ok(o.to_path_buf()),
+        None => {
+            fs::create_dir_all("build").map_err(|e| format!("-o: cannot make build: {e}"))?;
+            Ok(PathBuf::from("build").join(name))
+        }
+    }
+}
+
+fn spiral_summary(cell: &str, what: &str, spiral: &victile::spiral::Spiral, folder: &Path) -> String {
+    let size = spiral.shapes.bbox().unwrap_or(victile::geom::Rect::new(0, 0, 0, 0));
+    let mut text = format!(
+        "{cell}: {what}, {:.3} x {:.3} um, DC resistance {:.3} ohm from the sheet resistance of its metals and its cuts, written to {}.{{gds,spice,lef}}",
+        size.width() as f64 / 1000.0,
+        size.height() as f64 / 1000.0,
+        spiral.resistance,
+        folder.join(cell).display()
+    );
+    if let Some(note) = &spiral.note {
+        text.push_str(&format!("\n{cell}: {note}"));
+    }
+    text
+}
+
+#[allow(clippy::too_many_arguments)]
+fn spiral(
+    kit: &str,
+    kind: &str,
+    len: f64,
+    w: f64,
+    s: f64,
+    turns: f64,
+    ilen: Option<f64>,
+    metal: &str,
+    exit: &str,
+    org: &str,
+    output: Option<&Path>,
+) -> Result<String, String> {
+    let tech = Tech::for_kit(kit)?;
+    let org = victile::spiral::parse_org(org)?;
+    let trace = victile::spiral::Trace::new(&tech, len, w, s, metal, exit, org)?;
+    let (drawn, what) = match ilen {
+        None => (victile::spiral::square(&tech, &trace, turns)?, format!("square spiral of {turns} turns on {metal}")),
+        Some(ilen) => (
+            victile::spiral::symsq(&tech, &trace, turns, ilen)?,
+            format!("symmetric spiral of {turns} turns on {metal}"),
+        ),
+    };
+    let stem = default_stem(output, kind)?;
+    let (folder, cell) = output_folder(&stem)?;
+    check_cell_name(&cell)?;
+    let views = spiral_views(&tech, &cell, &what, &drawn)?;
+    write_all(&views.files(&folder, &cell))?;
+    Ok(spiral_summary(&cell, &what, &drawn, &folder))
+}
+
 fn cells(kit: &str, list: &Path, output: &Path) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
     if !output.is_dir() {
@@ -311,6 +426,27 @@ fn main() -> ExitCode {
             w,
             output,
         } => vias(&cli.kit, from, to, *w, output.as_deref()),
+        Command::Square {
+            len,
+            w,
+            s,
+            turns,
+            metal,
+            exit,
+            org,
+            output,
+        } => spiral(&cli.kit, "square", *len, *w, *s, *turns, None, metal, exit, org, output.as_deref()),
+        Command::Symsq {
+            len,
+            w,
+            s,
+            turns,
+            ilen,
+            metal,
+            exit,
+            org,
+            output,
+        } => spiral(&cli.kit, "symsq", *len, *w, *s, *turns, Some(*ilen), metal, exit, org, output.as_deref()),
     };
     match result {
         Ok(summary) => {

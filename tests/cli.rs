@@ -482,3 +482,100 @@ fn an_array_past_lu_b_is_refused_by_its_pattern() {
     let line = format!("array --unit sg13_lv_nmos:w=10u,l=0.5u --pattern {pattern} --ring ptap -o wide");
     refused("lu-b", &args(&line), &format!("--pattern: '{pattern}'"), "22.635 um from the ptap ring, past LU.b (20 um)");
 }
+
+/// The boundaries of one GDS layer, each as its points without the closing one.
+fn gds_boundaries(path: &Path, layer: i16) -> Vec<Vec<(i32, i32)>> {
+    let lib = GdsLibrary::load(path).unwrap_or_else(|e| panic!("{}: {e:?}", path.display()));
+    let mut out = Vec::new();
+    for s in &lib.structs {
+        for e in &s.elems {
+            if let GdsElement::GdsBoundary(b) = e {
+                if b.layer == layer && b.datatype == 0 {
+                    out.push(b.xy[..b.xy.len() - 1].iter().map(|p| (p.x, p.y)).collect());
+                }
+            }
+        }
+    }
+    out
+}
+
+fn bounds(polygons: &[Vec<(i32, i32)>]) -> (i32, i32, i32, i32) {
+    let points = polygons.iter().flatten();
+    let xs: Vec<i32> = points.clone().map(|p| p.0).collect();
+    let ys: Vec<i32> = points.map(|p| p.1).collect();
+    (*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap())
+}
+
+#[test]
+fn the_example_spirals_write_three_views() {
+    let dir = folder("spirals");
+    let (code, stdout, stderr) = victile(&dir, &args("square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1").iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{stderr}");
+    assert!(stdout.contains("DC resistance 2.167 ohm"), "{stdout}");
+    assert!(stdout.contains("under TM2.bR"), "{stdout}");
+    let (code, stdout, stderr) = victile(&dir, &args("symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100").iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{stderr}");
+    assert!(stdout.contains("DC resistance 1.654 ohm"), "{stdout}");
+    for cell in ["square", "symsq"] {
+        for ext in ["gds", "spice", "lef"] {
+            assert!(dir.join("build").join(format!("{cell}.{ext}")).is_file(), "{cell}.{ext}");
+        }
+    }
+    let spice = fs::read_to_string(dir.join("build/symsq.spice")).unwrap();
+    assert!(spice.contains(".subckt symsq a b ct\n.ends symsq"), "{spice}");
+    assert!(spice.contains("holds no element"), "{spice}");
+
+    // the drawn GDS against the SYMSQ formulas: TopMetal2 spans X to X + L and
+    // Y + ILEN/2 to Y + L + ILEN/2, and the inner loop, bottom ring 1, spans
+    // X + p to X + L - p and Y + ILEN/2 + p to Y + L/2
+    let (l, w, s, ilen, x, y) = (150_000, 8_000, 2_000, 15_000, 100_000, 100_000);
+    let p = w + s;
+    let metal = gds_boundaries(&dir.join("build/symsq.gds"), 134);
+    assert_eq!(bounds(&metal), (x, y + ilen / 2, x + l, y + l + ilen / 2));
+    let inner: Vec<Vec<(i32, i32)>> = metal
+        .iter()
+        .filter(|poly| {
+            let (x0, _, x1, y1) = bounds(std::slice::from_ref(poly));
+            x0 >= x + p && x1 <= x + l - p && y1 <= y + l / 2 && poly.len() == 4
+        })
+        .cloned()
+        .collect();
+    // its three sides and the pad of the crossover's cluster in its arm
+    assert_eq!(inner.len(), 4, "{inner:?}");
+    assert_eq!(bounds(&inner), (x + p, y + ilen / 2 + p, x + l - p, y + l / 2));
+    assert_eq!((y + ilen / 2 + p, y + l / 2), (117_500, 175_000));
+
+    // the square spiral: TopMetal2 fills 0 to L, and its exit lead on
+    // TopMetal1 ends one pitch past the top
+    let metal = gds_boundaries(&dir.join("build/square.gds"), 134);
+    assert_eq!(metal.len(), 12 + 1);
+    assert_eq!(bounds(&metal), (0, 0, l, l));
+    let exit = gds_boundaries(&dir.join("build/square.gds"), 126);
+    assert_eq!(bounds(&exit).3, l + p);
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn spirals_that_cannot_be_drawn_write_nothing() {
+    let square = |change: &str| {
+        let mut a = args("square --len 150 --w 8 --s 2 --turns 3 -o sq");
+        let (key, value) = change.split_once(' ').unwrap();
+        let i = a.iter().position(|x| x == key).unwrap();
+        a[i + 1] = value.to_string();
+        a
+    };
+    refused("sq-fit", &square("--len 60"), "--turns", "do not fit in --len 60.000 um");
+    refused("sq-space", &square("--s 1.995"), "--s", "under the least TopMetal2 space of 2.000 um");
+    refused("sq-width", &square("--w 1.995"), "--w", "under the least TopMetal2 width of 2.000 um");
+    refused("sq-negative", &square("--w -8"), "--w", "not a positive length");
+    refused("sq-turns", &square("--turns 0"), "--turns", "outside 1 to 50");
+    refused("sq-metal", &args("square --len 150 --w 8 --s 2 --turns 3 --metal nokit_metal -o sq"), "--metal", "unknown metal 'nokit_metal'");
+    refused("sq-exit", &args("square --len 150 --w 8 --s 2 --turns 3 --exit nokit_metal -o sq"), "--exit", "unknown metal 'nokit_metal'");
+    refused("sq-missing", &args("square --w 8 --s 2 --turns 3 -o sq"), "--len", "required");
+    refused("sq-garbled", &args("square --len many --w 8 --s 2 --turns 3 -o sq"), "--len", "many");
+    refused("sym-half", &args("symsq --len 150 --w 8 --s 2 --turns 2.5 --ilen 15 -o sym"), "--turns", "not a whole number");
+    refused("sym-ilen", &args("symsq --len 150 --w 8 --s 2 --turns 2 --ilen 11.6 -o sym"), "--ilen", "leaves the crossovers");
+    refused("sym-odd", &args("symsq --len 150.005 --w 8 --s 2 --turns 2 --ilen 15 -o sym"), "--len", "odd number of grid steps");
+    refused("sym-missing", &args("symsq --len 150 --w 8 --s 2 --turns 2 -o sym"), "--ilen", "required");
+    refused("sym-org", &args("symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100 -o sym"), "--org", "not X,Y");
+}

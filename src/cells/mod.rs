@@ -5,7 +5,8 @@ use serde::Deserialize;
 
 use crate::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec};
 use crate::geom::um_to_nm;
-use crate::io::{tile_views, via_stack_views, Views};
+use crate::io::{spiral_views, tile_views, via_stack_views, Views};
+use crate::spiral::{square, symsq, Trace};
 use crate::prim::via_stack;
 use crate::tech::Tech;
 use crate::tile::Kind;
@@ -18,7 +19,51 @@ pub struct CellList {
     pub array: Vec<ArrayEntry>,
     #[serde(default)]
     pub vias: Vec<ViasEntry>,
+    #[serde(default)]
+    pub square: Vec<SpiralEntry>,
+    #[serde(default)]
+    pub symsq: Vec<SpiralEntry>,
     pub ota: Option<OtaEntry>,
+}
+
+/// A spiral of `victile square` or `victile symsq`, with the same
+/// arguments; `ilen` is for `symsq` alone.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SpiralEntry {
+    pub name: String,
+    pub len: f64,
+    pub w: f64,
+    pub s: f64,
+    pub turns: f64,
+    pub ilen: Option<f64>,
+    #[serde(default = "spiral_metal")]
+    pub metal: String,
+    #[serde(default = "exit_metal")]
+    pub exit: String,
+    #[serde(default)]
+    pub org: [f64; 2],
+}
+
+fn spiral_metal() -> String {
+    "TopMetal2".into()
+}
+
+fn exit_metal() -> String {
+    "TopMetal1".into()
+}
+
+/// A spiral entry drawn, with the summary of what it is.
+pub fn spiral_entry(tech: &Tech, kind: &str, e: &SpiralEntry) -> Result<Views, String> {
+    check_cell_name(&e.name)?;
+    let trace = Trace::new(tech, e.len, e.w, e.s, &e.metal, &e.exit, (e.org[0], e.org[1]))?;
+    let (drawn, what) = match (kind, e.ilen) {
+        ("square", None) => (square(tech, &trace, e.turns)?, format!("square spiral of {} turns on {}", e.turns, e.metal)),
+        ("symsq", Some(ilen)) => (symsq(tech, &trace, e.turns, ilen)?, format!("symmetric spiral of {} turns on {}", e.turns, e.metal)),
+        ("square", Some(_)) => return Err("--ilen: a square spiral takes no centre gap".into()),
+        _ => return Err("--ilen: a symmetric spiral needs its centre gap".into()),
+    };
+    spiral_views(tech, &e.name, &what, &drawn)
 }
 
 /// The sized OTA: its sub-arrays join the list's cells, and its schematic
@@ -125,6 +170,13 @@ pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
         let views = via_stack_views(tech, &name, shapes, &v.from, &v.to).map_err(context)?;
         add(name, format!("vias {}", i + 1), views)?;
     }
+    for (kind, entries) in [("square", &list.square), ("symsq", &list.symsq)] {
+        for (i, e) in entries.iter().enumerate() {
+            let context = |err: String| format!("cell list: {kind} {} ({}): {err}", i + 1, e.name);
+            let views = spiral_entry(tech, kind, e).map_err(context)?;
+            add(e.name.clone(), format!("{kind} {}", i + 1), views)?;
+        }
+    }
     let mut files = Vec::new();
     let mut report = None;
     if let Some(o) = &list.ota {
@@ -199,5 +251,21 @@ ring = "ptap"
         assert!(build(&tech(), &many).unwrap_err().contains("array 1 (inpair): --unit: ng=101 is over"));
         let wide = vias.replace("w = 2.0", "w = 80.005");
         assert!(build(&tech(), &wide).unwrap_err().contains("vias 1: --w: 80.005 um is over the 80 um"));
+    }
+
+    #[test]
+    fn spiral_entries_are_built_and_checked() {
+        let square = "[[square]]\nname = \"coil\"\nlen = 150.0\nw = 8.0\ns = 2.0\nturns = 3.0\n";
+        let symsq = "[[symsq]]\nname = \"tapped\"\nlen = 150.0\nw = 8.0\ns = 2.0\nturns = 2.0\nilen = 15.0\norg = [100.0, 100.0]\n";
+        let built = build(&tech(), &format!("{square}\n{symsq}")).unwrap();
+        let names: Vec<&str> = built.cells.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, vec!["coil", "tapped"]);
+        assert!(built.cells[1].1.spice.contains(".subckt tapped a b ct"));
+        let with_gap = square.replace("turns = 3.0", "turns = 3.0\nilen = 15.0");
+        assert!(build(&tech(), &with_gap).unwrap_err().contains("square 1 (coil): --ilen: a square spiral takes no centre gap"));
+        let without = symsq.replace("ilen = 15.0\n", "");
+        assert!(build(&tech(), &without).unwrap_err().contains("symsq 1 (tapped): --ilen: a symmetric spiral needs its centre gap"));
+        let unknown = square.replace("turns = 3.0", "turns = 3.0\nmetal = \"nokit_metal\"");
+        assert!(build(&tech(), &unknown).unwrap_err().contains("--metal: unknown metal 'nokit_metal'"));
     }
 }

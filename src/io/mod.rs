@@ -209,6 +209,33 @@ pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, 
     })
 }
 
+/// A spiral's views: its ports as pins with labels on their metals, and a
+/// subcircuit of its ports with no element, since the spiral is drawn as
+/// geometry only.
+pub fn spiral_views(tech: &Tech, cell: &str, what: &str, spiral: &crate::spiral::Spiral) -> Result<Views, String> {
+    let mut shapes = spiral.shapes.clone();
+    for p in &spiral.pins {
+        shapes.rect(&format!("{}.pin", p.layer), p.rect);
+        let centre = Point::new(p.rect.x0 + snap_half(p.rect.width()), p.rect.y0 + snap_half(p.rect.height()));
+        shapes.label(&format!("{}.text", p.layer), &p.net, centre);
+    }
+    let size = shapes.bbox().ok_or("a spiral with no shape")?;
+    let d = Drawing {
+        shapes,
+        pins: spiral.pins.clone(),
+    };
+    let ports: Vec<&str> = spiral.pins.iter().map(|p| p.net.as_str()).collect();
+    Ok(Views {
+        gds: gds_bytes(tech, cell, &d)?,
+        spice: format!(
+            "* {cell}: {what}, written by victile; geometry only, so the subcircuit holds no element\n.subckt {cell} {}\n.ends {cell}\n",
+            ports.join(" ")
+        ),
+        lef: lef_text(cell, size, &d)?,
+        description: None,
+    })
+}
+
 fn fixed_dates() -> GdsDateTimes {
     // a fixed stamp keeps two builds of one description byte-identical
     let epoch = NaiveDate::from_ymd_opt(1970, 1, 1)
@@ -349,8 +376,9 @@ pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
         macros: vec![LefMacro {
             name: cell.to_string(),
             class: Some(LefMacroClass::Block { tp: None }),
-            origin: Some(LefPoint::new(um(0), um(0))),
-            size: Some((um(size.x1), um(size.y1))),
+            // a cell drawn away from the origin is placed by its lower-left corner
+            origin: Some(LefPoint::new(um(-size.x0), um(-size.y0))),
+            size: Some((um(size.width()), um(size.height()))),
             pins,
             obs,
             ..Default::default()

@@ -16,6 +16,29 @@ struct TechFile {
     group: Vec<RuleGroup>,
     metal: Vec<MetalFile>,
     devices: BTreeMap<String, DeviceLimitsFile>,
+    wide_space: Vec<WideSpaceFile>,
+}
+
+#[derive(Debug, Deserialize)]
+struct WideSpaceFile {
+    rule: String,
+    layer: String,
+    width: f64,
+    run: f64,
+    outside: Option<String>,
+}
+
+/// A wide-line space: the rule's space applies beside a line of the layer
+/// wider than `width` over a parallel run longer than `run`, outside the
+/// layer named by `outside`.
+#[derive(Clone, Debug)]
+pub struct WideSpace {
+    pub rule: String,
+    pub layer: String,
+    pub space: i64,
+    pub width: i64,
+    pub run: i64,
+    pub outside: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -85,6 +108,7 @@ pub struct Tech {
     rules: BTreeMap<String, i64>,
     pub metals: Vec<Metal>,
     devices: BTreeMap<String, DeviceLimits>,
+    pub wide_spaces: Vec<WideSpace>,
 }
 
 impl Tech {
@@ -150,6 +174,21 @@ impl Tech {
                 },
             );
         }
+        let mut wide_spaces = Vec::new();
+        for w in file.wide_space {
+            let space = *rules
+                .get(&w.rule)
+                .ok_or_else(|| format!("wide space: rule {} is not in the technology file", w.rule))?;
+            let conv = |v: f64| um_to_nm(v).map_err(|e| format!("wide space {}: {e}", w.rule));
+            wide_spaces.push(WideSpace {
+                space,
+                width: conv(w.width)?,
+                run: conv(w.run)?,
+                rule: w.rule,
+                layer: w.layer,
+                outside: w.outside,
+            });
+        }
         Ok(Tech {
             kit: file.kit,
             grid,
@@ -157,6 +196,7 @@ impl Tech {
             rules,
             metals,
             devices,
+            wide_spaces,
         })
     }
 

@@ -33,7 +33,9 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | command | writes |
 |---|---|
 | `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
-| `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
+| `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack from any metal to any above it, TopMetal2 included, as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
+| `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
+| `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
 | `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
 | `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE and LEF of a tile description, as the tiler and netlister read it |
@@ -53,6 +55,20 @@ Every size and count is checked against its bound before a shape is drawn.
 | `vias --w` | 80 µm, the side of the kit's bond pad |
 
 A MOS tile is also refused when any point of its units' Activ lies farther from its ring's Activ than the latch-up rule of its well allows, LU.b (20 µm) for NMOS and LU.a (20 µm) for PMOS, and the error names the pattern and the distance. The latch-up rules of the kit's KLayout deck flag only an Activ area that lies wholly past the rule, so they do not flag such a tile. Four rows of 32 NMOS units of 10 × 0.5 µm reach 22.635 µm and are refused, as `make lu-b-tile` shows.
+
+### Via arrays
+
+A via array on a pad of width W holds n = floor((W − 2·overplot + s)/(a + s)) cuts along each axis, where a and s are the cut size and space and the overplot is the largest enclosure rule of the via's two metals, as `tech/sg13g2.toml` names them for each via. Where both axes would hold more than three cuts and the kit sets an array space (V1.b1 to V4.b1), one axis is counted again at that space. TopVia1 and TopVia2 have no array space. At 9 µm a TopVia2 pad holds 4 × 4 cuts, where rounding would give 5, and at 3.5 µm a TopVia1 pad holds 3 × 3, where rounding would give 4.
+
+### Spirals
+
+Both spirals are geometry only and claim no inductance. Lengths are in micrometres, and `--org` is the lower-left corner of the spiral's L by L square. Every side is one four-corner record, and two sides meet in a 45° mitre computed from their centrelines. The command prints the size and the DC resistance from end to end: each record's centreline length over its width across the centreline, times the sheet resistance of its metal, plus each cluster's cuts in parallel at the resistance per cut. Both values are the typical ones of the kit's interconnect technology file, and a test holds them equal to it.
+
+The square spiral runs clockwise from the top-left corner at a pitch of W + S, four sides a turn and round(4·frac(N)) sides more. Its last side is trimmed by W, and a via cluster of the floor rule joins a W square pad on each metal to a lead on the exit metal. The lead runs on in the last side's direction under the turns until it lies one pitch past the spiral's outer edge. The ports are `a` at the outer end, on the spiral metal, and `b` at the end of the lead.
+
+The symmetric spiral follows the SYMSQ construction of the ASITIC geometry notes. N whole turns, 2 or more, make N bottom rings that open upwards and N top rings that open downwards, with a gap of ILEN between their arm ends in the middle of the left and right sides. The path runs from port `a` at the left end of the outer bottom ring through the bottom and top rings of each level in turn, crossing one level inwards in the gap at alternate sides. At the innermost level a straight stub joins the two rings, and the path returns by the other half of each crossover to port `b` at the left end of the outer top ring. A crossover carries the path from bottom ring k to top ring k + 1 on the spiral metal and the other one under it on the exit metal, with a via cluster at each end. Its 45° piece crosses one pitch between two straight pieces of (ILEN − W − S)/2 each, rounded down to the grid, which keeps it S clear of both arm ends that face the gap, so ILEN must be at least W + 1.83·S. The centre tap `ct` leaves the middle of the stub on the exit metal and runs up its column under the top rings to the spiral's top edge. Each cluster's pad reaches from the cluster to the nearest edge, in each axis, of the first record in emit order that holds it.
+
+Both spirals carry the kit's inductor marker `IND` over all their metal. In the kit's KLayout DRC the marker only exempts TopMetal2 from TM2.bR, the 5 µm space beside lines wider than 5 µm over runs above 50 µm, which the examples' 2 µm space breaks, and the command prints that fact. The own wide-space script applies the same exception. In the kit's KLayout LVS, TopMetal1 and TopMetal2 inside the marker leave the wiring, and an inductor is extracted only where `IND.pin` shapes labelled LA and LB and a text naming `inductor2` mark it, which the spirals do not draw. Run with `--net_only` on `symsq`, with and without the marker, that LVS wrote a netlist with no subcircuit. Signoff's LVS stops on both spirals, whose subcircuits hold no device, so the own one-net check stands in: every metal and via shape forms one net that carries each port's label.
 
 ### Arrays
 
@@ -86,15 +102,17 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
+| `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
+| `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
 
-The OTA's 22 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack because its schematic holds no device, so that item stands open in `signoff/pending` under a `tool:` row, and the own one-net check stands in for it.
+The OTA's 22 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them.
 
 ## Own checks
 
 | check | what it measures |
 |---|---|
 | `checks/centroid_ring.py GDS TILE` | the devices of every slot, each label's centroid from the layout (the gates on the label's gate net, the bodies of the label's resistor chain, or the MIMs on the label's top plate) against the bound of the tile's kind, the drain side of every gate of each MOS label, and the closure of the guard ring on each of its layers |
-| `checks/one_net.py GDS NET` | every metal and via shape of a cell forms the one net of that name |
+| `checks/one_net.py GDS NET [NET ...]` | every metal and via shape of a cell, from Metal1 to TopMetal2, forms one net that carries each of the names and no other |
 | `checks/latch_up.py GDS` | the farthest distance from any point of N+ Activ outside NWell to a substrate tie (LU.b), and from any point of P+ Activ in NWell to a well tie (LU.a) |
 | `checks/wide_space.py GDS` | the least space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
 | `checks/contacts.py GDS` | the size of every Cont (Cnt.a) and ContBar (CntB.a, CntB.a1) |
@@ -115,7 +133,7 @@ The contacts that lie in both the ring's Activ and its Metal1 must run along the
 
 A tie counts only where its Activ carries a contact under Metal1, and an Activ area without such a tie fails. A tie then counts whole, however far its Activ reaches past its contacts, which the kit's LU.d1 limits to 6 µm and no own check measures. The distance is Euclidean, from each point of the Activ to the nearest point of a tie's Activ. The ties are grown by a band on each side of every edge and a 512-sided polygon at every vertex, so a distance reads at most 0.4 nm long, and the figure is the least growth that covers every part of the Activ, found to 1 nm.
 
-A line is wide where the line less half the rule's width on each side still holds metal, as in the kit's deck, and TopMetal2 inside the kit's inductor marker is exempt from TM2.bR. The space is measured between facing edges of a wide part and any metal whose parallel run is longer than the rule's run, and the least one up to four times the rule is printed. The rule values and the width and run of each rule are in `tech/sg13g2.toml`, and a test holds them equal to the kit's DRC rule table.
+A line is wide where the line less half the rule's width on each side still holds metal, as in the kit's deck, and TopMetal2 inside the kit's inductor marker is exempt from TM2.bR. The space is measured between facing edges of a wide part and any metal whose parallel run is longer than the rule's run, and the least one up to four times the rule is printed. A notch of one polygon counts as a space. The kit's deck measures these rules as a separation between the metal and its own wide part, which does not see such a notch. The square spiral with its marker deleted, whose turns are one polygon 2 µm apart, passed the kit's BEOL deck with recommended rules on and no TM2.bR item, while the own script fails it at 2.000 µm. The rule values and the width and run of each rule are in `tech/sg13g2.toml`, and a test holds them equal to the kit's DRC rule table.
 
 A square Cont must be 0.16 µm on a side, and any other rectangle is a ContBar of width 0.16 µm and length at least 0.34 µm. A Cont that is not a rectangle fails.
 
@@ -156,11 +174,13 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 
 ## Performance
 
-`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, 200 times, and `victile ota --spec specs/ota_fd.toml` 20 times, and prints the mean time of one whole command, including the writing of its files. On the 8-core development machine it printed the lines below, against goals of 20 ms and 0.5 s.
+`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, and the two spiral examples of the cell list, `victile square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1` and `victile symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100`, 200 times each, and `victile ota --spec specs/ota_fd.toml` 20 times. It prints the mean time of one whole command, including the writing of its files. On the 8-core development machine it printed the lines below, against goals of 20 ms for each cell command and 0.5 s for the OTA.
 
 ```
-victile array (inpair): 4592 us per run, mean of 200 runs
-victile ota: 87874 us per run, mean of 20 runs
+victile array (inpair): 5719 us per run, mean of 200 runs
+victile square: 3992 us per run, mean of 200 runs
+victile symsq: 3738 us per run, mean of 200 runs
+victile ota: 84135 us per run, mean of 20 runs
 ```
 
 ## Documents
