@@ -362,8 +362,8 @@ class Verdicts(unittest.TestCase):
         values = self.assertVerdict(gds, tile, 0)
         self.assertEqual(values["bodies_A"], "2")
         self.assertEqual(values["ring_activ_bodies_inside"], "4 of 4")
-        # the unit pitch is 1.32 um
-        self.assertEqual(values["interdigit_A_B_dx_um"], "1.3200")
+        # the unit pitch is the body's 0.5 um and Gat.b's 0.18 um
+        self.assertEqual(values["interdigit_A_B_dx_um"], "0.6800")
         gds, tile = compile_cell("rabba", "ABBA", "--ring", "ntap", unit=unit)
         values = self.assertVerdict(gds, tile, 0)
         self.assertEqual(values["kind"], "common-centroid")

@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. R16 to R20 come from the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built.
 
 Findings
 --------
@@ -109,6 +109,36 @@ Findings
      - The cascode of the ``vbp`` branch is a unit of the input pair with its gate on ``vocm``, so the PMOS sources move with the tail. The PMOS cascodes run at a higher gm/ID, twice as many units, and the ``vcp`` diode is wider, which keeps the gain at the low-supply crossing.
      - ``make crossings``; ``spec:startup`` and the binding rows at the three corners.
      - ``make crossings`` gives at most 3.1 mV of common-mode error and a settled start-up at every crossing, and every row with a bench is met on the schematic.
+   * - R16
+     - A row tile without its ring fails on its own: an NMOS row of twelve 2.5/1 µm units without its ring gave LU.b on all 12 N+ areas and an untied substrate in LVS, and a PMOS row of eight 8/1 µm units gave LU.a on 8 and an untied well.
+     - blocker
+     - Every row tile keeps its own ring, and the rows of a region abut so that adjacent rows share one ring side.
+     - Signoff's DRC and LVS of every row tile; the own ring check per tile; the merged frame per ring net in ``ota_fd``.
+     - To be built: the row tiles, ``unbuilt:layout:ota_fd``. Every compiled tile keeps its ring, and the compiler refuses a tile whose Activ lies past LU.a or LU.b from it (R39).
+   * - R17
+     - The own ring check requires one ring per tile, and the centroid and ring faults patch ``ota_fd_inpair``, which no longer exists once the input pair is a group in a row.
+     - major
+     - The check keeps one ring per row tile and judges ``ota_fd``'s merged frames per ring net; the non-centroid fault names the input-pair group, and the ring fault removes one side of that row's ring.
+     - The two faults in ``signoff run``; tests of the check on a two-group tile.
+     - To be built with the row tiles.
+   * - R18
+     - With half the tail units removed, the outputs sat 387, 381 and 378 mV above ``vocm``, and ``loop_dm`` still passed ``ugf`` and ``pm_dm`` at fast on a railed circuit.
+     - major
+     - Every loop and step bench first holds the output common mode within 1 % of the supply of ``vocm`` and prints failing figures otherwise.
+     - The fault ``tail_halved`` failing ``spec:ugf``; ``loop_dm_common_mode_limit`` and the other common-mode tests of ``tests/bench_checks.rs``.
+     - The checks, their tests and the fault exist and pass.
+   * - R19
+     - The plan's largest area saving was not derived from the sizer's counts, and with the buses kept beside the rows the row tiles come to about 3,725 µm² before any channel, over the 3,600 µm² budget.
+     - major
+     - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
+     - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
+     - To be built with the row tiles. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it.
+   * - R20
+     - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
+     - major
+     - Each resistor row has its own SalBlock strip; EXTBlock and the implants are shared by the block.
+     - ``every_rhigh_contact_lies_exactly_rhi_d_outside_its_rows_salblock``, on three rows of the multi-row example; signoff's DRC and LVS of ``sensebank``.
+     - The test exists and passes, and ``sensebank`` passes signoff's DRC and LVS.
    * - R21
      - With the input pair's gates swapped, which closes the differential loop with positive feedback, ``loop_dm`` printed 58.53 dB, 78.13 MHz and a phase margin of 246.7°, and the rows ``ugf`` and ``pm_dm`` read as met. ``op`` and ``offset`` passed too, on the unstable balance point.
      - blocker

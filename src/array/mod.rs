@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use crate::device::{terminals, unit, DeviceKind, UnitParams, DEVICES};
 use crate::geom::{Geometry, Rect, GRID_NM};
 use crate::tech::Tech;
-use crate::tile::{Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
+use crate::tile::{Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
 pub const RINGS: &[&str] = &["ptap", "ntap"];
 
@@ -237,19 +237,38 @@ pub fn default_kind(pattern: &[Vec<char>]) -> Kind {
     if pattern.len() > 1 {
         return Kind::CommonCentroid;
     }
-    let mut columns: BTreeMap<char, (usize, usize)> = BTreeMap::new();
-    for (c, label) in pattern[0].iter().enumerate() {
-        let e = columns.entry(*label).or_insert((0, 0));
-        e.0 += c;
-        e.1 += 1;
+    shared_mean_column(pattern)
+}
+
+/// Common-centroid where every label's mean column over the whole pattern is
+/// the same, otherwise interdigitated: the kind of a resistor or MIM tile,
+/// whose rows repeat one another.
+pub fn shared_mean_column(pattern: &[Vec<char>]) -> Kind {
+    let mut sums: BTreeMap<char, (usize, usize)> = BTreeMap::new();
+    for row in pattern {
+        for (c, label) in row.iter().enumerate() {
+            let e = sums.entry(*label).or_insert((0, 0));
+            e.0 += c;
+            e.1 += 1;
+        }
     }
-    let means: Vec<(usize, usize)> = columns.values().copied().collect();
+    let means: Vec<(usize, usize)> = sums.values().copied().collect();
     let shared = means.iter().all(|&(sum, n)| sum * means[0].1 == means[0].0 * n);
     if shared && means.len() > 1 {
         Kind::CommonCentroid
     } else {
         Kind::Interdigitated
     }
+}
+
+fn pattern_text(pattern: &[Vec<char>]) -> String {
+    pattern.iter().map(|r| r.iter().collect::<String>()).collect::<Vec<_>>().join("/")
+}
+
+/// Whether a unit's terminal reaches the top of its slot as the slot is
+/// mirrored.
+fn unit_strip_side(unit: &crate::device::Unit, t: &crate::device::UnitTerminal, s: &Slot) -> bool {
+    unit.strip(t, s.flipv, s.fliph).1
 }
 
 /// The grid of slots as drawn: rows, columns and the dummy rows at the
@@ -260,7 +279,8 @@ fn drawn_grid(spec: &ArraySpec) -> (usize, usize, usize) {
     let columns = spec.pattern[0].len() + 2 * d;
     match spec.unit.kind() {
         DeviceKind::Mos => (spec.pattern.len() + 2 * d, columns, d),
-        DeviceKind::Resistor | DeviceKind::Capacitor => (1, columns, 0),
+        DeviceKind::Resistor => (spec.pattern.len(), columns, 0),
+        DeviceKind::Capacitor => (1, columns, 0),
     }
 }
 
@@ -300,7 +320,7 @@ pub fn check_spec(tech: &Tech, spec: &ArraySpec) -> Result<(), String> {
     if device == DeviceKind::Capacitor && spec.dummies > 0 {
         return Err("--dummies: cap_cmim arrays take no dummies".into());
     }
-    if device != DeviceKind::Mos && spec.pattern.len() > 1 {
+    if device == DeviceKind::Capacitor && spec.pattern.len() > 1 {
         return Err(format!(
             "--pattern: {} arrays are built in one row so far",
             spec.unit.device
@@ -545,7 +565,11 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     }
 
     // each unit of a chain joins the next one head to head, bottom and top
-    // heads in turn, so that every joint lies on one side of the row
+    // heads in turn along a row, so that every joint of a row lies on one
+    // side of it; a chain that goes on into the next row leaves its last
+    // unit of a row at the top and enters the next row's first at the
+    // bottom, in the same column, over a jumper
+    let mut jumped: Vec<(String, usize, usize)> = Vec::new();
     if device == DeviceKind::Resistor {
         for l in labels.iter().filter(|l| l.name != DUMMY) {
             let n = l.name.to_ascii_lowercase();
@@ -560,12 +584,27 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                     format!("{n}_{k}")
                 }
             };
+            let mut in_row = 0;
             for (k, &i) in members.iter().enumerate() {
-                let (bottom, top) = if k % 2 == 0 {
+                if k > 0 && slots[members[k - 1]].row != slots[i].row {
+                    let before = &slots[members[k - 1]];
+                    let turns = slots[i].row == before.row + 1 && slots[i].column == before.column && in_row % 2 == 1;
+                    if !turns {
+                        return Err(format!(
+                            "--pattern: label {} of '{}' must have an odd number of units in each row, the last of a row in the column of the first of the next, so that its chain runs on from row to row",
+                            l.name,
+                            pattern_text(&spec.pattern)
+                        ));
+                    }
+                    jumped.push((chain_net(k), members[k - 1], i));
+                    in_row = 0;
+                }
+                let (bottom, top) = if in_row % 2 == 0 {
                     (chain_net(k), chain_net(k + 1))
                 } else {
                     (chain_net(k + 1), chain_net(k))
                 };
+                in_row += 1;
                 let (a, b) = if slots[i].fliph { (top, bottom) } else { (bottom, top) };
                 slots[i].nets = Some(BTreeMap::from([("a".to_string(), a), ("b".to_string(), b)]));
             }
@@ -582,6 +621,9 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                 Some(nets) => nets[t.name].clone(),
                 None => l.net(t.name).to_string(),
             };
+            if jumped.iter().any(|(n, _, _)| *n == net) {
+                continue;
+            }
             reaches.push(Reach {
                 row: s.row,
                 above,
@@ -641,6 +683,12 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let riser_pitch = RISER_WIDTH + tech.rule("M3.b") + GRID_NM;
     let riser_span = array_width.max(signal_nets.len() as i64 * riser_pitch);
     let pad_x = (riser_span - array_width + 2 * GRID_NM - 1) / (2 * GRID_NM) * GRID_NM;
+    // the implants of an rhigh row reach Sal.c past its outer bodies, which
+    // is more than the half space at the slot's edge
+    let pad_x = match device {
+        DeviceKind::Resistor => pad_x.max(tech.rule("Sal.c") - (pitch_x - spec.unit.w_nm) / 2),
+        _ => pad_x,
+    };
     let region_x0 = margin + pad_x;
     let region_x1 = region_x0 + array_width;
     let bus_x0 = region_x0 - pad_x;
@@ -745,9 +793,32 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         y: ring.inner.y0 + grid_down(ring.inner.height() / 2),
     });
 
+    let mut jumper = Vec::new();
+    for (net, lower, upper) in &jumped {
+        let (lower, upper) = (&slots[*lower], &slots[*upper]);
+        let strip = |s: &Slot, top: bool| {
+            let t = cell_unit.terminals.iter().find(|t| unit_strip_side(&cell_unit, t, s) == top).unwrap();
+            s.x + cell_unit.strip(t, s.flipv, s.fliph).0
+        };
+        let (x, x_upper) = (strip(lower, true), strip(upper, false));
+        if x != x_upper {
+            return Err(format!("--unit: the strips of {net} stand {} nm apart in x, so no jumper joins them", (x - x_upper).abs()));
+        }
+        jumper.push(Jumper {
+            net: net.clone(),
+            x,
+            y0: lower.y + pitch_y,
+            y1: upper.y,
+            width: cell_unit.strip_width,
+        });
+    }
+
     let outer = ring.inner.grow(RING_WIDTH + implant);
     check_side(outer).map_err(|e| format!("--unit, --pattern: {e}"))?;
-    let kind = spec.kind.unwrap_or_else(|| default_kind(&spec.pattern));
+    let kind = spec.kind.unwrap_or_else(|| match device {
+        DeviceKind::Mos => default_kind(&spec.pattern),
+        DeviceKind::Resistor | DeviceKind::Capacitor => shared_mean_column(&spec.pattern),
+    });
     let pattern: Vec<String> = spec.pattern.iter().map(|r| r.iter().collect()).collect();
     let tile = TileDescription {
         cell: spec.cell.clone(),
@@ -766,6 +837,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         slot: slots,
         track: tracks,
         riser: risers,
+        jumper,
     };
     tile.validate()?;
     check_latch_up(tech, &tile)?;
@@ -960,6 +1032,30 @@ mod tests {
         let e = compile(&t, &past).unwrap_err();
         assert!(e.starts_with("--pattern: 'ABABABABABABABABABABABABAB/BABA"), "{e}");
         assert!(e.contains("20.025 um from the ptap ring, past LU.b (20 um)"), "{e}");
+    }
+
+    #[test]
+    fn a_resistor_chain_that_cannot_run_from_row_to_row_is_refused() {
+        let t = tech();
+        let rows = |pattern: &str, unit: &str| ArraySpec {
+            cell: "bank".into(),
+            unit: parse_unit(unit).unwrap(),
+            pattern: parse_pattern(pattern).unwrap(),
+            dummies: 0,
+            ring: "ntap".into(),
+            kind: None,
+        };
+        let rhigh = "rhigh:w=0.5u,l=8u";
+        assert!(compile(&t, &rows("ABABAB/ABABAB", rhigh)).is_ok());
+        for pattern in ["ABAB/ABAB", "ABABAB/BABABA"] {
+            let e = compile(&t, &rows(pattern, rhigh)).unwrap_err();
+            assert!(e.starts_with(&format!("--pattern: label A of '{pattern}' must have an odd number of units in each row")), "{e}");
+        }
+        let e = compile(&t, &rows("ABAB/ABAB", "cap_cmim:w=5u,l=5u")).unwrap_err();
+        assert!(e.contains("cap_cmim arrays are built in one row so far"), "{e}");
+        // rows that repeat one another are interdigitated, one pitch apart
+        assert_eq!(compile(&t, &rows("ABABAB/ABABAB", rhigh)).unwrap().kind, Kind::Interdigitated);
+        assert_eq!(compile(&t, &rows("ABBA", rhigh)).unwrap().kind, Kind::CommonCentroid);
     }
 
     #[test]

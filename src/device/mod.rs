@@ -373,10 +373,31 @@ pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
     }
 }
 
+/// The layers that the rhigh units of a tile share, over the bodies of a
+/// row or of the whole block: the SalBlock strip of one row, Sal.c past the
+/// row's outer bodies and flush with their ends, so that Rhi.d holds its
+/// edge 0.2 um from every head contact.
+pub fn rhigh_salblock(tech: &Tech, bodies: Rect) -> Rect {
+    let side = tech.rule("Sal.c");
+    Rect::new(bodies.x0 - side, bodies.y0, bodies.x1 + side, bodies.y1)
+}
+
+/// pSD, nSD and EXTBlock over the bodies and heads of a block of rhigh
+/// units, because the kit's extraction recognises rhigh only where all
+/// five layers overlap.
+pub fn rhigh_implant(tech: &Tech, bodies: Rect) -> Rect {
+    let head = tech.rule("Cnt.d") + tech.rule("Cnt.a") + tech.rule("Rhi.d");
+    let end = head + tech.rule("Rhi.c");
+    let side = tech.rule("Sal.c");
+    Rect::new(bodies.x0 - side, bodies.y0 - end, bodies.x1 + side, bodies.y1 + end)
+}
+
 /// A straight rhigh body from y = 0 to l with a contacted head at each
-/// end: head `a` at the bottom, head `b` at the top. The body is PolyRes
-/// under SalBlock; pSD, nSD and EXTBlock cover body and heads, because the
-/// kit's extraction recognises rhigh only where all five overlap.
+/// end: head `a` at the bottom, head `b` at the top. The body is PolyRes;
+/// SalBlock and the implants belong to the row and the block
+/// (`rhigh_salblock`, `rhigh_implant`). Units sit at the least pitch that
+/// the kit's deck passes, the body's width and the GatPoly space of their
+/// heads (Gat.b).
 pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let w = p.w_nm;
     let l = p.l_nm;
@@ -385,9 +406,8 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let m1_end = tech.rule("M1.c1");
     let poly_enc = tech.rule("Cnt.d");
     let salblock_to_cont = tech.rule("Rhi.d");
-    let salblock_side = tech.rule("Sal.c");
     let implant_end = tech.rule("Rhi.c");
-    let salblock_space = tech.rule("Sal.b");
+    let poly_space = tech.rule("Gat.b");
 
     let head = poly_enc + c + salblock_to_cont;
     let implant_y = head + implant_end;
@@ -395,10 +415,6 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     s.rect("PolyRes", Rect::new(0, 0, w, l));
     s.rect("GatPoly", Rect::new(0, -head, w, 0));
     s.rect("GatPoly", Rect::new(0, l, w, l + head));
-    s.rect("SalBlock", Rect::new(-salblock_side, 0, w + salblock_side, l));
-    for layer in ["pSD", "nSD", "EXTBlock"] {
-        s.rect(layer, Rect::new(-salblock_side, -implant_y, w + salblock_side, l + implant_y));
-    }
 
     // a row of contacts across each head, Metal1 over the head's width
     let n = ((w - 2 * poly_enc + cs) / (c + cs)).max(1);
@@ -419,8 +435,8 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     s.rect("Metal1", Rect::new(m1_x0, top - m1_end, m1_x1, top + c + m1_end));
 
     // the strips run from the heads to the slot edges
-    let half_x = grid_up(salblock_space / 2);
-    let slot = Rect::new(-salblock_side - half_x, -implant_y, w + salblock_side + half_x, l + implant_y);
+    let half_x = grid_up(poly_space / 2);
+    let slot = Rect::new(-half_x, -implant_y, w + half_x, l + implant_y);
     let strip = c + 2 * m1_end;
     let xc = snap_down(w / 2);
     s.rect("Metal1", Rect::new(xc - strip / 2, slot.y0, xc + strip / 2, bottom));

@@ -11,7 +11,7 @@ use lef21::{
 };
 
 use crate::array::VIA_REACH;
-use crate::device::unit;
+use crate::device::{rhigh_implant, rhigh_salblock, unit, DeviceKind};
 use crate::geom::{polygon, Point, Rect, Shapes};
 use crate::prim::{snap_half, tap_ring, TapKind};
 use crate::tech::Tech;
@@ -67,13 +67,17 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
         shapes.translate(s.x, s.y);
         out.extend(shapes);
 
-        // a Metal1 stub from each strip's end to its net's bus
+        // a Metal1 stub from each strip's end to its net's bus, where no
+        // jumper carries the net to the next row
         for t in &unit.terminals {
             let (x, above) = unit.strip(t, s.flipv, s.fliph);
             let x = x + s.x;
             let net = tile.slot_net(s, t.name).ok_or_else(|| {
                 format!("tile description: slot ({}, {}) has no net for {}", s.row, s.column, t.name)
             })?;
+            if tile.jumper.iter().any(|j| j.net == net && j.x == x) {
+                continue;
+            }
             let track = tile.track(s.row, net, above).ok_or_else(|| {
                 let side = if above { "above" } else { "below" };
                 format!("tile description: row {} has no track for '{net}' {side} it", s.row)
@@ -85,6 +89,32 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
             };
             out.rect("Metal1", stub);
             vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
+        }
+    }
+
+    for j in &tile.jumper {
+        out.rect("Metal1", Rect::new(j.x - j.width / 2, j.y0, j.x + j.width / 2, j.y1));
+    }
+
+    // the SalBlock strip of each rhigh row, and the implants over the block
+    if tile.unit.kind() == DeviceKind::Resistor {
+        let bodies: Vec<(usize, Rect)> = tile
+            .slot
+            .iter()
+            .map(|s| {
+                let x0 = s.x - unit.slot.x0;
+                let y0 = s.y - unit.slot.y0;
+                (s.row, Rect::new(x0, y0, x0 + tile.unit.w_nm, y0 + tile.unit.l_nm))
+            })
+            .collect();
+        let union = |rects: Vec<Rect>| rects.iter().skip(1).fold(rects[0], |a, b| a.union(b));
+        for r in 0..tile.rows() {
+            let row: Vec<Rect> = bodies.iter().filter(|(k, _)| *k == r).map(|(_, b)| *b).collect();
+            out.rect("SalBlock", rhigh_salblock(tech, union(row)));
+        }
+        let block = rhigh_implant(tech, union(bodies.iter().map(|(_, b)| *b).collect()));
+        for layer in ["pSD", "nSD", "EXTBlock"] {
+            out.rect(layer, block);
         }
     }
 
@@ -425,6 +455,8 @@ fn temp_name(path: &Path) -> PathBuf {
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeMap;
+
     use super::*;
     use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
     use crate::geom::Geometry;
@@ -453,6 +485,76 @@ mod tests {
                 _ => None,
             })
             .collect()
+    }
+
+    fn bank(pattern: &str, dummies: usize) -> (Tech, TileDescription) {
+        let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+        let spec = ArraySpec {
+            cell: "bank".into(),
+            unit: parse_unit("rhigh:w=0.5u,l=8u").unwrap(),
+            pattern: parse_pattern(pattern).unwrap(),
+            dummies,
+            ring: "ntap".into(),
+            kind: None,
+        };
+        let t = compile(&tech, &spec).unwrap();
+        (tech, t)
+    }
+
+    #[test]
+    fn every_rhigh_contact_lies_exactly_rhi_d_outside_its_rows_salblock() {
+        let (tech, t) = bank("ABABAB/ABABAB/ABABAB", 1);
+        let d = draw(&tech, &t).unwrap();
+        let strips = rects(&d, "SalBlock");
+        assert_eq!(strips.len(), 3);
+        let contacts = rects(&d, "Cont").into_iter().filter(|c| strips.iter().any(|s| c.x0 >= s.x0 && c.x1 <= s.x1 && c.y1 > s.y0 - 1_000 && c.y0 < s.y1 + 1_000));
+        let mut heads = 0;
+        for c in contacts {
+            let gaps: Vec<i64> = strips
+                .iter()
+                .filter(|s| c.x0 >= s.x0 && c.x1 <= s.x1)
+                .flat_map(|s| [s.y0 - c.y1, c.y0 - s.y1])
+                .filter(|g| *g >= 0 && *g < 1_000)
+                .collect();
+            assert_eq!(gaps, vec![tech.rule("Rhi.d")], "contact {c:?}");
+            heads += 1;
+        }
+        // 3 rows of 8 units, dummies included, a head at each end
+        assert_eq!(heads, 3 * 8 * 2);
+        // one strip per row, Sal.c past the outer bodies
+        let side = tech.rule("Sal.c");
+        let bodies = rects(&d, "PolyRes");
+        let x0 = bodies.iter().map(|b| b.x0).min().unwrap();
+        assert!(strips.iter().all(|s| s.x0 == x0 - side && s.height() == 8_000));
+    }
+
+    #[test]
+    fn a_chain_runs_on_from_row_to_row_at_alternate_ends() {
+        let (_, t) = bank("ABABAB/ABABAB/ABABAB", 1);
+        // two joints per chain between three rows, at the right end and
+        // then the left
+        for n in ["a", "b"] {
+            let xs: Vec<i64> = t.jumper.iter().filter(|j| j.net.starts_with(n)).map(|j| j.x).collect();
+            assert_eq!(xs.len(), 2, "{n}");
+            assert!(xs[0] > xs[1], "{n}: {xs:?}");
+        }
+        // the netlist joins each chain end to end through every unit
+        let spice = crate::netlist::spice(&t);
+        for n in ["a", "b"] {
+            let mut ends: BTreeMap<String, usize> = BTreeMap::new();
+            for line in spice.lines().filter(|l| l.starts_with('X')) {
+                let nets: Vec<&str> = line.split_whitespace().skip(1).take(2).collect();
+                if nets.iter().all(|net| net.starts_with(n)) {
+                    for net in nets {
+                        *ends.entry(net.to_string()).or_insert(0) += 1;
+                    }
+                }
+            }
+            let once: Vec<&String> = ends.iter().filter(|(_, k)| **k == 1).map(|(net, _)| net).collect();
+            assert_eq!(once, vec![&format!("{n}1"), &format!("{n}2")], "{n}: {ends:?}");
+            assert!(ends.values().all(|k| *k <= 2));
+            assert_eq!(ends.len(), 10, "{n}");
+        }
     }
 
     #[test]

@@ -88,6 +88,18 @@ pub struct Track {
     pub width: i64,
 }
 
+/// A Metal1 vertical from one row's slot edge to the next row's, which
+/// joins two rhigh units of a chain that stand in one column of adjacent
+/// rows, so that the chain runs from row to row without a bus.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Jumper {
+    pub net: String,
+    pub x: i64,
+    pub y0: i64,
+    pub y1: i64,
+    pub width: i64,
+}
+
 /// A Metal3 vertical joining the tracks of one net, with a Via2 on each.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Riser {
@@ -126,6 +138,8 @@ pub struct TileDescription {
     pub slot: Vec<Slot>,
     pub track: Vec<Track>,
     pub riser: Vec<Riser>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub jumper: Vec<Jumper>,
 }
 
 pub const DUMMY: &str = "dummy";
@@ -198,7 +212,8 @@ impl TileDescription {
                         s.row, s.column
                     )
                 })?;
-                if !self.track.iter().any(|k| k.row == s.row && k.net == net) {
+                let jumped = self.jumper.iter().any(|j| j.net == net);
+                if !jumped && !self.track.iter().any(|k| k.row == s.row && k.net == net) {
                     return Err(format!(
                         "tile description: row {} has no track for net '{net}'",
                         s.row
@@ -226,6 +241,7 @@ impl TileDescription {
         numbers.extend(self.slot.iter().flat_map(|s| [s.x, s.y]));
         numbers.extend(self.track.iter().flat_map(|t| [t.y, t.x0, t.x1, t.width]));
         numbers.extend(self.riser.iter().flat_map(|r| [r.x, r.y0, r.y1, r.width]));
+        numbers.extend(self.jumper.iter().flat_map(|j| [j.x, j.y0, j.y1, j.width]));
         numbers.extend(self.ports.iter().flat_map(|p| [p.x, p.y]));
         if let Some(r) = &self.ring {
             numbers.extend([r.inner.x0, r.inner.y0, r.inner.x1, r.inner.y1, r.width, r.implant]);
@@ -250,6 +266,10 @@ impl TileDescription {
         for r in &self.riser {
             widths.push((format!("riser of '{}'", r.net), r.width));
             rects.push((format!("riser of '{}'", r.net), Rect::new(r.x - r.width / 2, r.y0, r.x + r.width / 2, r.y1)));
+        }
+        for j in &self.jumper {
+            widths.push((format!("jumper of '{}'", j.net), j.width));
+            rects.push((format!("jumper of '{}'", j.net), Rect::new(j.x - j.width / 2, j.y0, j.x + j.width / 2, j.y1)));
         }
         for p in &self.ports {
             rects.push((format!("port '{}'", p.net), Rect::new(p.x, p.y, p.x, p.y)));
