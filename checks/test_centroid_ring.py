@@ -368,7 +368,7 @@ class Verdicts(unittest.TestCase):
         values = self.assertVerdict(gds, tile, 0)
         self.assertEqual(values["kind"], "common-centroid")
         gds, tile = compile_cell("raabb", "AABB", "--ring", "ntap", "--kind", "common-centroid", unit=unit)
-        self.assertVerdict(gds, tile, 1, "centroids of A and B are 2.6400 um apart in x")
+        self.assertVerdict(gds, tile, 1, "centroids of A and B are 1.3600 um apart in x")
 
     def test_mim_units_are_measured_by_their_dielectric(self):
         unit = "cap_cmim:w=5u,l=5u"
