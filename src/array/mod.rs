@@ -279,8 +279,7 @@ fn drawn_grid(spec: &ArraySpec) -> (usize, usize, usize) {
     let columns = spec.pattern[0].len() + 2 * d;
     match spec.unit.kind() {
         DeviceKind::Mos => (spec.pattern.len() + 2 * d, columns, d),
-        DeviceKind::Resistor => (spec.pattern.len(), columns, 0),
-        DeviceKind::Capacitor => (1, columns, 0),
+        DeviceKind::Resistor | DeviceKind::Capacitor => (spec.pattern.len(), columns, 0),
     }
 }
 
@@ -319,12 +318,6 @@ pub fn check_spec(tech: &Tech, spec: &ArraySpec) -> Result<(), String> {
     }
     if device == DeviceKind::Capacitor && spec.dummies > 0 {
         return Err("--dummies: cap_cmim arrays take no dummies".into());
-    }
-    if device == DeviceKind::Capacitor && spec.pattern.len() > 1 {
-        return Err(format!(
-            "--pattern: {} arrays are built in one row so far",
-            spec.unit.device
-        ));
     }
     if spec.pattern.len() > MAX_ROWS {
         return Err(format!(
@@ -1051,8 +1044,8 @@ mod tests {
             let e = compile(&t, &rows(pattern, rhigh)).unwrap_err();
             assert!(e.starts_with(&format!("--pattern: label A of '{pattern}' must have an odd number of units in each row")), "{e}");
         }
-        let e = compile(&t, &rows("ABAB/ABAB", "cap_cmim:w=5u,l=5u")).unwrap_err();
-        assert!(e.contains("cap_cmim arrays are built in one row so far"), "{e}");
+        // MIMs join in parallel, so any rows will do
+        assert!(compile(&t, &rows("ABAB/BABA", "cap_cmim:w=5u,l=5u")).is_ok());
         // rows that repeat one another are interdigitated, one pitch apart
         assert_eq!(compile(&t, &rows("ABABAB/ABABAB", rhigh)).unwrap().kind, Kind::Interdigitated);
         assert_eq!(compile(&t, &rows("ABBA", rhigh)).unwrap().kind, Kind::CommonCentroid);
