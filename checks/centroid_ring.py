@@ -34,7 +34,7 @@ LAYERS = {
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rhigh",)
 CAPACITORS = ("cap_cmim",)
-KINDS = ("common-centroid", "interdigitated")
+KINDS = ("common-centroid", "interdigitated", "single")
 RINGS = ("ptap", "ntap")
 DUMMY = "dummy"
 
@@ -111,6 +111,25 @@ def read_tile(path):
     ring = need(tile, "ring", dict, "the description")
     if need(ring, "kind", str, "[ring]") not in RINGS:
         raise CheckError(f"tile description: unknown ring '{ring['kind']}' (known: {', '.join(RINGS)})")
+
+    # a tile of one group holds every label under its own kind
+    groups = []
+    for entry in tile.get("group", []):
+        name = need(entry, "name", str, "a [[group]]")
+        group_kind = need(entry, "kind", str, f"group '{name}'")
+        if group_kind not in KINDS:
+            raise CheckError(f"tile description: unknown kind '{group_kind}' of group '{name}'")
+        members = need(entry, "labels", list, f"group '{name}'")
+        for label in members:
+            if label not in labels or label == DUMMY or any(label in g[2] for g in groups):
+                raise CheckError(f"tile description: group '{name}' names label '{label}', which is no label of its own")
+        groups.append((name, group_kind, members))
+    if not groups:
+        groups = [("tile", kind, [name for name in labels if name != DUMMY])]
+    grouped = {label for _, _, members in groups for label in members}
+    if grouped != {name for name in labels if name != DUMMY}:
+        raise CheckError("tile description: a label belongs to no group")
+    tile["groups"] = groups
     return tile, labels, units
 
 
@@ -329,6 +348,11 @@ def check(gds_path, tile_path):
     for name in measured:
         net_name = labels[name][terminal]
         gate_net, gates = shapes_on(l2n, nets, net_name, device, name)
+        if not (resistor or capacitor):
+            # labels of two groups may share a gate net, as a mirror's diode
+            # and output do, so a label's gates are those beside its drain
+            _, own_drains = shapes_on(l2n, nets, labels[name]["d"], diffusion, name)
+            gates = gates.interacting(own_drains)
         count = gates.merged().count()
         if count == 0:
             raise CheckError(f"label {name}: no device on net '{net_name}'")
@@ -356,38 +380,44 @@ def check(gds_path, tile_path):
             failures.append(f"{name} has {left} drains left and {right} right of its gates")
 
     print(f"centroid_limit_um = {um(CENTROID_TOLERANCE_NM)}")
-    if tile["kind"] == "common-centroid":
-        worst = None
-        for i, a in enumerate(measured):
-            for b in measured[i + 1:]:
-                dx = abs(centres[a][0] - centres[b][0])
-                dy = abs(centres[a][1] - centres[b][1])
-                print(f"centroid_{a}_{b}_dx_um = {um(dx)}")
-                print(f"centroid_{a}_{b}_dy_um = {um(dy)}")
-                for axis, d in (("x", dx), ("y", dy)):
-                    if d > CENTROID_TOLERANCE_NM and (worst is None or d > worst[0]):
-                        worst = (d, a, b, axis)
-        if worst:
-            d, a, b, axis = worst
-            failures.append(f"centroids of {a} and {b} are {um(d)} um apart in {axis}, over {um(CENTROID_TOLERANCE_NM)} um")
-    else:
-        order = first_appearance(tile["pattern"], measured)
-        if sorted(order) != sorted(measured):
-            raise CheckError("tile description: the pattern does not hold every label")
-        print(f"interdigit_order = {' '.join(order)}")
-        worst = None
-        for a, b in zip(order, order[1:]):
-            dx = centres[b][0] - centres[a][0]
-            dy = centres[b][1] - centres[a][1]
-            print(f"interdigit_{a}_{b}_dx_um = {um(dx)}")
-            print(f"interdigit_{a}_{b}_dy_um = {um(dy)}")
-            for axis, d, want in (("x", dx, pitch_x), ("y", dy, 0)):
-                error = abs(d - want)
-                if error > CENTROID_TOLERANCE_NM and (worst is None or error > worst[0]):
-                    worst = (error, a, b, axis, d, want)
-        if worst:
-            _, a, b, axis, d, want = worst
-            failures.append(f"centroid of {b} is {um(d)} um from {a} in {axis}, where {um(want)} um is wanted")
+    for group, group_kind, members in tile["groups"]:
+        named = "" if group == "tile" else f"group {group}: "
+        if group != "tile":
+            print(f"group_{group}_kind = {group_kind}")
+        if group_kind == "common-centroid":
+            worst = None
+            for i, a in enumerate(members):
+                for b in members[i + 1:]:
+                    dx = abs(centres[a][0] - centres[b][0])
+                    dy = abs(centres[a][1] - centres[b][1])
+                    print(f"centroid_{a}_{b}_dx_um = {um(dx)}")
+                    print(f"centroid_{a}_{b}_dy_um = {um(dy)}")
+                    for axis, d in (("x", dx), ("y", dy)):
+                        if d > CENTROID_TOLERANCE_NM and (worst is None or d > worst[0]):
+                            worst = (d, a, b, axis)
+            if worst:
+                d, a, b, axis = worst
+                failures.append(f"{named}centroids of {a} and {b} are {um(d)} um apart in {axis}, over {um(CENTROID_TOLERANCE_NM)} um")
+        elif group_kind == "interdigitated":
+            order = first_appearance(tile["pattern"], members)
+            if sorted(order) != sorted(members):
+                raise CheckError("tile description: the pattern does not hold every label")
+            print(f"interdigit_order = {' '.join(order)}")
+            worst = None
+            for a, b in zip(order, order[1:]):
+                dx = centres[b][0] - centres[a][0]
+                dy = centres[b][1] - centres[a][1]
+                print(f"interdigit_{a}_{b}_dx_um = {um(dx)}")
+                print(f"interdigit_{a}_{b}_dy_um = {um(dy)}")
+                for axis, d, want in (("x", dx, pitch_x), ("y", dy, 0)):
+                    error = abs(d - want)
+                    if error > CENTROID_TOLERANCE_NM and (worst is None or error > worst[0]):
+                        worst = (error, a, b, axis, d, want)
+            if worst:
+                _, a, b, axis, d, want = worst
+                failures.append(f"{named}centroid of {b} is {um(d)} um from {a} in {axis}, where {um(want)} um is wanted")
+        elif len(members) != 1:
+            failures.append(f"{named}a single group holds {len(members)} labels")
 
     # the ring's Activ is the merged Activ that holds no gate, and any Activ
     # with a hole, so that a ring merged into a device is still measured

@@ -65,9 +65,17 @@ def toml_value(value):
 
 
 def toml_text(table, prefix=""):
-    lines = [f"{k} = {toml_value(v)}" for k, v in table.items() if not isinstance(v, (dict, list))]
+    def scalar(v):
+        return not isinstance(v, (dict, list)) or isinstance(v, list) and not any(isinstance(e, dict) for e in v)
+
+    def value_text(v):
+        return "[" + ", ".join(toml_value(e) for e in v) + "]" if isinstance(v, list) else toml_value(v)
+
+    lines = [f"{k} = {value_text(v)}" for k, v in table.items() if scalar(v)]
     for key, value in table.items():
         name = f"{prefix}{key}"
+        if scalar(value):
+            continue
         if isinstance(value, dict):
             lines += ["", f"[{name}]", toml_text(value, f"{name}.")]
         elif isinstance(value, list):
@@ -803,3 +811,55 @@ class Verdicts(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+GROUPS = ROOT / "tests" / "cases" / "groups" / "twogroups.toml"
+
+
+def compile_list(name, text):
+    folder = run_folder / name
+    folder.mkdir()
+    listing = folder / "cells.toml"
+    listing.write_text(text)
+    victile("cells", "--list", str(listing), "-o", str(folder))
+    return folder / "twogroups.gds", folder / "twogroups.tile.toml"
+
+
+class Groups(unittest.TestCase):
+    assertVerdict = Verdicts.assertVerdict
+
+    def test_two_groups_pass_each_by_its_kind(self):
+        gds, tile = compile_list("groups", GROUPS.read_text())
+        values = self.assertVerdict(gds, tile, 0)
+        self.assertEqual(values["group_inpair_kind"], "common-centroid")
+        self.assertEqual(values["group_tail_kind"], "common-centroid")
+        # the tail's diode and output share the gate net bias, and each
+        # label is counted by its own drain
+        self.assertEqual(values["gates_C"], "2")
+        self.assertEqual(values["gates_D"], "2")
+        self.assertEqual(values["gates_total"], "10")
+
+    def test_a_non_centroid_group_fails_and_the_other_passes(self):
+        text = GROUPS.read_text().replace('pattern = "ABBACDDC"', 'pattern = "AABBCDDC"')
+        gds, tile = compile_list("groups_aabb", text)
+        rc, values, last, out = run_check(gds, tile)
+        self.assertEqual(rc, 1, out)
+        self.assertIn("group inpair: centroids of A and B", last)
+        self.assertNotIn("group tail", last)
+        self.assertEqual(values["centroid_C_D_dx_um"], "0.0000")
+
+    def test_a_missing_slot_fails(self):
+        gds, tile = compile_list("groups_slot", GROUPS.read_text())
+        description = read_tile(tile)
+        description["slot"] = description["slot"][:-1]
+        edited = run_folder / "groups_slot" / "edited.tile.toml"
+        write_tile(description, edited)
+        self.assertVerdict(gds, edited, 1, "the layout holds 10 gates, where the description's 9 slots of 1 place 9")
+
+    def test_a_group_naming_a_label_twice_is_an_error(self):
+        gds, tile = compile_list("groups_twice", GROUPS.read_text())
+        description = read_tile(tile)
+        description["group"][1]["labels"] = ["A", "D"]
+        edited = run_folder / "groups_twice" / "edited.tile.toml"
+        write_tile(description, edited)
+        self.assertVerdict(gds, edited, 2, "group 'tail' names label 'A', which is no label of its own")

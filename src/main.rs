@@ -191,6 +191,7 @@ fn array(
             KindArg::CommonCentroid => Kind::CommonCentroid,
             KindArg::Interdigitated => Kind::Interdigitated,
         }),
+        groups: Vec::new(),
     };
     let tile = compile(&tech, &spec)?;
     write_views(&tech, &tile, &folder, &cell, true)?;

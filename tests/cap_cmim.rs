@@ -30,6 +30,7 @@ fn array_capacitance_against_hand_and_ngspice() {
         dummies: 0,
         ring: "ptap".into(),
         kind: None,
+        groups: Vec::new(),
     };
     let tile = compile(&tech, &spec).unwrap();
     let netlist = spice(&tile);

@@ -314,6 +314,7 @@ fn every_tile_of_the_odd_sweep_has_its_lower_left_corner_at_the_origin() {
             dummies: a.iter().position(|s| s == "--dummies").map_or(0, |_| value("--dummies").parse().unwrap()),
             ring: value("--ring"),
             kind: None,
+            groups: Vec::new(),
         };
         let tile = compile(&tech, &spec).unwrap_or_else(|e| panic!("{line}: {e}"));
         assert_eq!((tile.size.x0, tile.size.y0), (0, 0), "{line}");

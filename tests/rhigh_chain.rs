@@ -31,6 +31,7 @@ fn chain_resistance_against_hand_and_ngspice() {
         dummies: 0,
         ring: "ntap".into(),
         kind: None,
+        groups: Vec::new(),
     };
     let tile = compile(&tech, &spec).unwrap();
     let netlist = spice(&tile);

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use crate::device::{terminals, unit, DeviceKind, UnitParams, DEVICES};
 use crate::geom::{Geometry, Rect, GRID_NM};
 use crate::tech::Tech;
-use crate::tile::{Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
+use crate::tile::{Group, Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
 pub const RINGS: &[&str] = &["ptap", "ntap"];
 
@@ -38,6 +38,70 @@ pub struct ArraySpec {
     pub dummies: usize,
     pub ring: String,
     pub kind: Option<Kind>,
+    /// The groups of a tile that holds several, each label with its own
+    /// nets; none for a tile of one group whose nets follow its labels.
+    pub groups: Vec<GroupSpec>,
+}
+
+/// A group of a tile: its role, its kind and its labels with their nets.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct GroupSpec {
+    pub name: String,
+    pub kind: Kind,
+    pub labels: Vec<LabelNets>,
+}
+
+fn is_net_name(name: &str) -> bool {
+    let mut chars = name.chars();
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// The groups against the pattern: each label of one group only, one
+/// letter that the pattern uses, a net on every terminal; a common-centroid
+/// or interdigitated group of two labels or more, a single group of one.
+fn check_groups(spec: &ArraySpec) -> Result<(), String> {
+    let device = spec.unit.kind();
+    let mut seen: Vec<&str> = Vec::new();
+    let mut names: Vec<&str> = Vec::new();
+    for g in &spec.groups {
+        if !is_net_name(&g.name) || names.contains(&g.name.as_str()) {
+            return Err(format!("--group: '{}' is no name of its own", g.name));
+        }
+        names.push(&g.name);
+        let wanted = if g.kind == Kind::Single { 1..=1 } else { 2..=usize::MAX };
+        if !wanted.contains(&g.labels.len()) {
+            return Err(format!("--group: {} is {} and has {} labels", g.name, g.kind.name(), g.labels.len()));
+        }
+        for l in &g.labels {
+            let letter = l.name.chars().next().filter(|c| l.name.len() == 1 && c.is_ascii_uppercase());
+            if letter.is_none() || seen.contains(&l.name.as_str()) {
+                return Err(format!("--group: label '{}' of {} is no letter of its own", l.name, g.name));
+            }
+            if !spec.pattern.iter().flatten().any(|c| Some(*c) == letter) {
+                return Err(format!("--group: label {} of {} stands nowhere in the pattern", l.name, g.name));
+            }
+            seen.push(&l.name);
+            for terminal in terminals(device) {
+                match l.nets.get(*terminal) {
+                    Some(net) if is_net_name(net) => {}
+                    _ => return Err(format!("--group: label {} of {} has no net on its {terminal}", l.name, g.name)),
+                }
+            }
+        }
+    }
+    if !spec.groups.is_empty() {
+        if let Some(c) = spec.pattern.iter().flatten().find(|c| !seen.contains(&c.to_string().as_str())) {
+            return Err(format!("--pattern: {c} is a label of no group"));
+        }
+    }
+    // the centroid check tells labels apart by their nets
+    let all: Vec<&LabelNets> = spec.groups.iter().flat_map(|g| g.labels.iter()).collect();
+    for (i, a) in all.iter().enumerate() {
+        if let Some(b) = all[i + 1..].iter().find(|b| b.nets == a.nets) {
+            return Err(format!("--group: labels {} and {} have the same nets", a.name, b.name));
+        }
+    }
+    Ok(())
 }
 
 /// A SPICE number with an optional scale suffix, in nanometres.
@@ -278,6 +342,8 @@ fn drawn_grid(spec: &ArraySpec) -> (usize, usize, usize) {
     let d = spec.dummies;
     let columns = spec.pattern[0].len() + 2 * d;
     match spec.unit.kind() {
+        // the dummies of a tile of groups stand at its row ends
+        DeviceKind::Mos if !spec.groups.is_empty() => (spec.pattern.len(), columns, 0),
         DeviceKind::Mos => (spec.pattern.len() + 2 * d, columns, d),
         DeviceKind::Resistor | DeviceKind::Capacitor => (spec.pattern.len(), columns, 0),
     }
@@ -331,6 +397,7 @@ pub fn check_spec(tech: &Tech, spec: &ArraySpec) -> Result<(), String> {
             spec.pattern[0].len()
         ));
     }
+    check_groups(spec)?;
     let (rows, columns, _) = drawn_grid(spec);
     let slots = rows * columns;
     if slots > MAX_SLOTS {
@@ -391,6 +458,15 @@ pub fn check_description(tech: &Tech, tile: &TileDescription) -> Result<(), Stri
         dummies: tile.dummies,
         ring: tile.ring.as_ref().map_or("none".to_string(), |r| r.kind.clone()),
         kind: Some(tile.kind),
+        groups: tile
+            .group
+            .iter()
+            .map(|g| GroupSpec {
+                name: g.name.clone(),
+                kind: g.kind,
+                labels: g.labels.iter().filter_map(|l| tile.labels(l).cloned()).collect(),
+            })
+            .collect(),
     };
     check_spec(tech, &spec).map_err(as_field)?;
     let (rows, columns, _) = drawn_grid(&spec);
@@ -484,18 +560,22 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         name: name.to_string(),
         nets: names.iter().map(|t| t.to_string()).zip(nets.iter().cloned()).collect(),
     };
-    let mut labels: Vec<LabelNets> = letters
-        .iter()
-        .map(|c| {
-            let n = c.to_ascii_lowercase();
-            let nets: Vec<String> = match device {
-                DeviceKind::Mos => vec![format!("d{n}"), format!("g{n}"), format!("s{n}")],
-                DeviceKind::Resistor => vec![format!("{n}1"), format!("{n}2")],
-                DeviceKind::Capacitor => vec![format!("t{n}"), format!("b{n}")],
-            };
-            label_nets(&c.to_string(), &nets)
-        })
-        .collect();
+    let mut labels: Vec<LabelNets> = if spec.groups.is_empty() {
+        letters
+            .iter()
+            .map(|c| {
+                let n = c.to_ascii_lowercase();
+                let nets: Vec<String> = match device {
+                    DeviceKind::Mos => vec![format!("d{n}"), format!("g{n}"), format!("s{n}")],
+                    DeviceKind::Resistor => vec![format!("{n}1"), format!("{n}2")],
+                    DeviceKind::Capacitor => vec![format!("t{n}"), format!("b{n}")],
+                };
+                label_nets(&c.to_string(), &nets)
+            })
+            .collect()
+    } else {
+        spec.groups.iter().flat_map(|g| g.labels.iter().cloned()).collect()
+    };
     if spec.dummies > 0 {
         labels.push(label_nets(DUMMY, &vec![body.clone(); names.len()]));
     }
@@ -570,9 +650,9 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             let count = members.len();
             let chain_net = |k: usize| -> String {
                 if k == 0 {
-                    format!("{n}1")
+                    l.net("a").to_string()
                 } else if k == count {
-                    format!("{n}2")
+                    l.net("b").to_string()
                 } else {
                     format!("{n}_{k}")
                 }
@@ -808,10 +888,24 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
 
     let outer = ring.inner.grow(RING_WIDTH + implant);
     check_side(outer).map_err(|e| format!("--unit, --pattern: {e}"))?;
-    let kind = spec.kind.unwrap_or_else(|| match device {
-        DeviceKind::Mos => default_kind(&spec.pattern),
-        DeviceKind::Resistor | DeviceKind::Capacitor => shared_mean_column(&spec.pattern),
-    });
+    let kind = match (&spec.kind, spec.groups.as_slice()) {
+        (Some(k), _) => *k,
+        (None, []) => match device {
+            DeviceKind::Mos => default_kind(&spec.pattern),
+            DeviceKind::Resistor | DeviceKind::Capacitor => shared_mean_column(&spec.pattern),
+        },
+        (None, groups) if groups.iter().all(|g| g.kind == Kind::CommonCentroid) => Kind::CommonCentroid,
+        (None, _) => Kind::Interdigitated,
+    };
+    let group = spec
+        .groups
+        .iter()
+        .map(|g| Group {
+            name: g.name.clone(),
+            kind: g.kind,
+            labels: g.labels.iter().map(|l| l.name.clone()).collect(),
+        })
+        .collect();
     let pattern: Vec<String> = spec.pattern.iter().map(|r| r.iter().collect()).collect();
     let tile = TileDescription {
         cell: spec.cell.clone(),
@@ -831,6 +925,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         track: tracks,
         riser: risers,
         jumper,
+        group,
     };
     tile.validate()?;
     check_latch_up(tech, &tile)?;
@@ -853,6 +948,7 @@ mod tests {
             dummies,
             ring: "ptap".into(),
             kind: None,
+            groups: Vec::new(),
         }
     }
 
@@ -1012,6 +1108,7 @@ mod tests {
             dummies: 0,
             ring: if device.ends_with("pmos") { "ntap" } else { "ptap" }.into(),
             kind: None,
+            groups: Vec::new(),
         }
     }
 
@@ -1027,6 +1124,67 @@ mod tests {
         assert!(e.contains("20.025 um from the ptap ring, past LU.b (20 um)"), "{e}");
     }
 
+    fn two_groups() -> ArraySpec {
+        let mos = |name: &str, d: &str, g: &str, s: &str| LabelNets::mos(name, d, g, s);
+        ArraySpec {
+            cell: "pairs".into(),
+            unit: parse_unit("sg13_lv_nmos:w=2u,l=0.5u").unwrap(),
+            pattern: parse_pattern("ABBACDDC").unwrap(),
+            dummies: 1,
+            ring: "ptap".into(),
+            kind: None,
+            groups: vec![
+                GroupSpec {
+                    name: "inpair".into(),
+                    kind: Kind::CommonCentroid,
+                    labels: vec![mos("A", "outp", "inp", "tail"), mos("B", "outn", "inn", "tail")],
+                },
+                GroupSpec {
+                    name: "tail".into(),
+                    kind: Kind::CommonCentroid,
+                    labels: vec![mos("C", "bias", "bias", "vss"), mos("D", "tail", "bias", "vss")],
+                },
+            ],
+        }
+    }
+
+    #[test]
+    fn groups_share_a_bus_where_they_share_a_net() {
+        let tile = compile(&tech(), &two_groups()).unwrap();
+        // one row with a dummy at each end, and no dummy rows
+        assert_eq!(tile.slot.len(), 10);
+        assert!(tile.slot.iter().all(|s| s.row == 0));
+        let ports: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
+        assert_eq!(ports, vec!["outp", "inp", "tail", "outn", "inn", "bias", "vss"]);
+        // the pair's sources and the tail's drains meet on one track
+        let tail: Vec<&Track> = tile.track.iter().filter(|t| t.net == "tail").collect();
+        assert_eq!(tail.len(), 1, "{tail:?}");
+        assert_eq!(tile.group.len(), 2);
+        assert_eq!(tile.group[1].labels, vec!["C".to_string(), "D".to_string()]);
+        let description = TileDescription::from_toml(&tile.to_toml()).unwrap();
+        assert_eq!(check_description(&tech(), &description), Ok(()));
+    }
+
+    #[test]
+    fn groups_that_do_not_cover_the_pattern_are_refused() {
+        let t = tech();
+        let refused = |change: &dyn Fn(&mut ArraySpec), says: &str| {
+            let mut s = two_groups();
+            change(&mut s);
+            let e = compile(&t, &s).unwrap_err();
+            assert!(e.contains(says), "{e}");
+        };
+        refused(&|s| s.pattern = parse_pattern("ABBACDDE").unwrap(), "--pattern: E is a label of no group");
+        refused(&|s| s.groups[1].labels[0].name = "A".into(), "label 'A' of tail is no letter of its own");
+        refused(&|s| s.groups[1].kind = Kind::Single, "tail is single and has 2 labels");
+        refused(&|s| s.groups[1].name = "inpair".into(), "'inpair' is no name of its own");
+        refused(&|s| {
+            s.groups[0].labels[0].nets.remove("g");
+        }, "label A of inpair has no net on its g");
+        refused(&|s| s.groups[1].labels[1].nets = s.groups[1].labels[0].nets.clone(), "labels C and D have the same nets");
+        refused(&|s| s.groups[0].labels.push(LabelNets::mos("E", "x", "y", "z")), "label E of inpair stands nowhere in the pattern");
+    }
+
     #[test]
     fn a_resistor_chain_that_cannot_run_from_row_to_row_is_refused() {
         let t = tech();
@@ -1037,6 +1195,7 @@ mod tests {
             dummies: 0,
             ring: "ntap".into(),
             kind: None,
+            groups: Vec::new(),
         };
         let rhigh = "rhigh:w=0.5u,l=8u";
         assert!(compile(&t, &rows("ABABAB/ABABAB", rhigh)).is_ok());

@@ -3,13 +3,13 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec};
+use crate::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec, GroupSpec};
 use crate::geom::um_to_nm;
 use crate::io::{spiral_views, tile_views, via_stack_views, Views};
 use crate::spiral::{square, symsq, Trace};
 use crate::prim::via_stack;
 use crate::tech::Tech;
-use crate::tile::Kind;
+use crate::tile::{Kind, LabelNets};
 
 /// A list of cells that are built into one folder together.
 #[derive(Debug, Deserialize)]
@@ -94,6 +94,18 @@ pub struct ArrayEntry {
     pub dummies: usize,
     pub ring: String,
     pub kind: Option<Kind>,
+    #[serde(default)]
+    pub group: Vec<GroupEntry>,
+}
+
+/// A group of an array entry: its labels, each with the net of every
+/// terminal.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GroupEntry {
+    pub name: String,
+    pub kind: Kind,
+    pub labels: Vec<LabelNets>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -156,6 +168,15 @@ pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
             dummies: a.dummies,
             ring: a.ring.clone(),
             kind: a.kind,
+            groups: a
+                .group
+                .iter()
+                .map(|g| GroupSpec {
+                    name: g.name.clone(),
+                    kind: g.kind,
+                    labels: g.labels.clone(),
+                })
+                .collect(),
         };
         let tile = compile(tech, &spec).map_err(context)?;
         let views = tile_views(tech, &tile).map_err(context)?;

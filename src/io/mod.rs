@@ -470,6 +470,7 @@ mod tests {
             dummies,
             ring: "ptap".into(),
             kind: None,
+            groups: Vec::new(),
         };
         let t = compile(&tech, &spec).unwrap();
         (tech, t)
@@ -496,6 +497,7 @@ mod tests {
             dummies,
             ring: "ntap".into(),
             kind: None,
+            groups: Vec::new(),
         };
         let t = compile(&tech, &spec).unwrap();
         (tech, t)

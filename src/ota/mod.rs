@@ -49,6 +49,7 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
             dummies: g.dummies,
             ring: g.ring.clone(),
             kind: None,
+            groups: Vec::new(),
         };
         let tile = compile(tech, &spec).map_err(context)?;
         let mut wires = Vec::new();

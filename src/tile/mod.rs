@@ -10,6 +10,8 @@ use crate::geom::{Point, Rect, GRID_NM};
 pub enum Kind {
     CommonCentroid,
     Interdigitated,
+    /// a bank of one label, which no centroid binds
+    Single,
 }
 
 impl Kind {
@@ -17,12 +19,24 @@ impl Kind {
         match self {
             Kind::CommonCentroid => "common-centroid",
             Kind::Interdigitated => "interdigitated",
+            Kind::Single => "single",
         }
     }
 }
 
+/// One group of a tile: a role with its own labels, whose units the
+/// centroid check holds to the group's kind.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Group {
+    pub name: String,
+    pub kind: Kind,
+    pub labels: Vec<String>,
+}
+
 /// The net of each terminal of one label's units.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct LabelNets {
     pub name: String,
     pub nets: BTreeMap<String, String>,
@@ -140,6 +154,8 @@ pub struct TileDescription {
     pub riser: Vec<Riser>,
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub jumper: Vec<Jumper>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub group: Vec<Group>,
 }
 
 pub const DUMMY: &str = "dummy";

@@ -90,9 +90,25 @@ Every slot holds the same unit on a fixed pitch. The ring is drawn about the cen
 
 The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn along a row, and the netlister writes the chain in that order. A joint between two units of a row uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. A resistor pattern may take several rows, which are emitted left to right and right to left in turn, so that a chain runs on from row to row at alternate ends. Its last unit of a row leaves at the top, and a Metal1 jumper joins it to its first unit of the next row, which stands in the same column. Each label therefore needs an odd number of units in each row, with the last of a row in the column of the first of the next, as in `ABABAB/ABABAB`; any other multi-row resistor pattern is refused. Resistor rows whose labels have different mean columns are interdigitated by default. The units of a resistor row sit at a pitch of the body's width and the GatPoly space of the heads (Gat.b), 0.68 µm for w = 0.5 µm, the least pitch that signoff's DRC passes: at 0.67 µm it flags Gat.b between the heads. Each row has its own SalBlock strip over its bodies, Sal.c past the outer ones, so that every head contact lies exactly Rhi.d (0.2 µm) outside it, and pSD, nSD and EXTBlock cover the whole block. The units of one MIM label are joined in parallel. A MIM unit is a Metal5 bottom plate, the MIM with its Vmim cuts and a TopMetal1 top plate; the bottom plate reaches Metal1 through a Metal5 tab and the top plate through a TopMetal1 strip and a TopVia1 onto a Metal5 island, each over a stack of Via4 to Via1. A MIM pattern may take several rows, whose units join in parallel like those of one row. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
 
+### Groups
+
+An entry of a cell list may give its array several groups of the one unit, each a role with its own labels, its own nets on every terminal of each label and its own kind: `common-centroid`, `interdigitated`, or `single` for a bank of one label.
+
+```
+[[array.group]]
+name = "tail"
+kind = "common-centroid"
+labels = [
+    { name = "C", nets = { d = "bias", g = "bias", s = "vss" } },
+    { name = "D", nets = { d = "tail", g = "bias", s = "vss" } },
+]
+```
+
+Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. The Metal2 buses of a tile of groups still run beside its rows, and a bank too long for one row does not fold into two rows yet.
+
 ## Cells
 
-The cell list `specs/cells.toml` holds the example cells below. The sizes are those that `victile array` printed for the command of each cell's line of the list.
+The cell list `specs/cells.toml` holds the example cells below. The sizes are the cells' frames as the compiler drew them.
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
@@ -102,6 +118,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.94 µm × 41.38 µm | `a1 a2 b1 b2 vdd` |
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.20 µm × 24.04 µm | `ta ba tb bb vss` |
+| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 8.80 µm | `outp inp tail outn inn bias sink vss` |
 | `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
@@ -119,7 +136,7 @@ The OTA's 22 sub-arrays, which the OTA's description lists, are built from `spec
 | `checks/wide_space.py GDS` | the least space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
 | `checks/contacts.py GDS` | the size of every Cont (Cnt.a) and ContBar (CntB.a, CntB.a1) |
 
-The layout must hold exactly as many devices as the slots of the tile description place, dummies included, and each label and the dummies must have that many on their own net. A device is one finger's gate of a MOS unit, the body of a resistor or a MIM. The centroids of the labels of a common-centroid tile must coincide within half a grid step, 2.5 nm, in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within the same bound. The drain-side counts of a label may differ by one at most.
+The layout must hold exactly as many devices as the slots of the tile description place, dummies included, and each label and the dummies must have that many on their own net. A MOS label's devices are the gates on its gate net beside its drain net, since labels of two groups may share a gate net. In a tile of groups each group is held to its own kind, and a single group to none. A device is one finger's gate of a MOS unit, the body of a resistor or a MIM. The centroids of the labels of a common-centroid tile must coincide within half a grid step, 2.5 nm, in each axis. An interdigitated tile is held to exactly one pitch along the row and none across it, within the same bound. The drain-side counts of a label may differ by one at most.
 
 The guard ring is judged on the layers that the compiler draws it with, which the table below lists. A frame is one merged polygon with one hole that holds every device. The compiler draws no nSD for an ntap ring, so none is asked for.
 
