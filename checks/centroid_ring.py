@@ -7,30 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "PolyRes": (128, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "MIM": (36, 0),
-    "Vmim": (129, 0),
-}
+from drawn import CheckError, read_tech
+
+# the layers that the check reads, by their names in the technology file
+LAYER_NAMES = (
+    "Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal1.text", "Via1", "Metal2", "pSD", "Via2", "Metal3",
+    "Metal3.text", "NWell", "PolyRes", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim",
+)
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rhigh",)
 CAPACITORS = ("cap_cmim",)
@@ -44,10 +27,6 @@ CENTROID_TOLERANCE_NM = Fraction(5, 2)
 # one contact pitch, Cnt.a + Cnt.b: no stretch of a ring side's straight run
 # may be longer than this without a contact
 CONTACT_GAP_NM = 160 + 180
-
-
-class CheckError(Exception):
-    pass
 
 
 def um(value):
@@ -152,7 +131,11 @@ def read_layout(path, cell_name):
 def extract(layout, cell):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layer = {}
-    for name, (number, datatype) in LAYERS.items():
+    tech, _ = read_tech()
+    for name in LAYER_NAMES:
+        if name not in tech.get("layers", {}):
+            raise CheckError(f"technology file: no layer {name}")
+        number, datatype = tech["layers"][name]
         index = layout.layer(number, datatype)
         if name.endswith(".text"):
             layer[name] = l2n.make_text_layer(index, name)

@@ -4,9 +4,25 @@ import sys
 
 import klayout.db as db
 
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)]
+from drawn import CheckError, read_tech
+
+
+def stack():
+    """The metals from Metal1 up, the via above each but the last, and each
+    metal's text layer, as layer and datatype from the technology file."""
+    tech, _ = read_tech()
+    layers = tech.get("layers", {})
+
+    def number(name):
+        if name not in layers:
+            raise CheckError(f"technology file: no layer {name}")
+        return tuple(layers[name])
+
+    metals = tech.get("metal", [])
+    if not metals:
+        raise CheckError("technology file: no [[metal]] stack")
+    vias = [number(m["via"]) for m in metals if "via" in m]
+    return [number(m["name"]) for m in metals], vias, [number(m["name"] + ".text") for m in metals]
 
 
 def error(message):
@@ -27,6 +43,10 @@ def main(argv):
     if len(tops) != 1:
         error(f"{path} has {len(tops)} top cells")
 
+    try:
+        METALS, VIAS, TEXTS = stack()
+    except CheckError as e:
+        error(str(e))
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
     metals = []
     for number, (layer, datatype) in enumerate(METALS):
