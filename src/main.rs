@@ -195,7 +195,7 @@ fn array(
     let tile = compile(&tech, &spec)?;
     write_views(&tech, &tile, &folder, &cell, true)?;
     Ok(format!(
-        "{cell}: {} {}-slot array, {:.3} x {:.3} um, written to {}.{{gds,spice,lef,tile.toml}}",
+        "{cell}: {} {}-slot array, {:.3} x {:.3} um, written to {}.{{gds,spice,cdl,lef,tile.toml}}",
         tile.kind.name(),
         tile.slot.len(),
         tile.size.width() as f64 / 1000.0,
@@ -251,7 +251,7 @@ fn render(kit: &str, tile: &Path, output: &Path) -> Result<String, String> {
     check_description(&tech, &description).map_err(|e| format!("--tile: {e}"))?;
     write_views(&tech, &description, &folder, &stem, false)?;
     Ok(format!(
-        "{}: drawn from {} into {}.{{gds,spice,lef}}",
+        "{}: drawn from {} into {}.{{gds,spice,cdl,lef}}",
         description.cell,
         tile.display(),
         folder.join(&stem).display()
@@ -283,7 +283,7 @@ fn vias(kit: &str, from: &str, to: &str, w: f64, output: Option<&Path>) -> Resul
     let views = via_stack_views(&tech, &cell, shapes, from, to)?;
     write_all(&views.files(&folder, &cell))?;
     Ok(format!(
-        "{cell}: {from} to {to}, {w:.3} um square, written to {}.{{gds,spice,lef}}",
+        "{cell}: {from} to {to}, {w:.3} um square, written to {}.{{gds,spice,cdl,lef}}",
         folder.join(&cell).display()
     ))
 }
@@ -302,7 +302,7 @@ fn default_stem(output: Option<&Path>, name: &str) -> Result<PathBuf, String> {
 fn spiral_summary(cell: &str, what: &str, spiral: &victile::spiral::Spiral, folder: &Path) -> String {
     let size = spiral.shapes.bbox().unwrap_or(victile::geom::Rect::new(0, 0, 0, 0));
     let mut text = format!(
-        "{cell}: {what}, {:.3} x {:.3} um, DC resistance {:.3} ohm from the sheet resistance of its metals and its cuts, written to {}.{{gds,spice,lef}}",
+        "{cell}: {what}, {:.3} x {:.3} um, DC resistance {:.3} ohm from the sheet resistance of its metals and its cuts, written to {}.{{gds,spice,cdl,lef}}",
         size.width() as f64 / 1000.0,
         size.height() as f64 / 1000.0,
         spiral.resistance,

@@ -54,12 +54,12 @@ fn refused(name: &str, args: &[String], argument: &str, says: &str) {
 }
 
 #[test]
-fn inpair_writes_four_views() {
+fn inpair_writes_five_views() {
     let dir = folder("inpair");
     let (code, stdout, stderr) = victile(&dir, &INPAIR);
     assert_eq!(code, 0, "{stderr}");
     assert!(stdout.starts_with("inpair: common-centroid 24-slot array"), "{stdout}");
-    for ext in ["gds", "spice", "lef", "tile.toml"] {
+    for ext in ["gds", "spice", "cdl", "lef", "tile.toml"] {
         assert!(dir.join(format!("inpair.{ext}")).is_file(), "{ext}");
     }
     let tile = TileDescription::from_toml(&fs::read_to_string(dir.join("inpair.tile.toml")).unwrap()).unwrap();
@@ -68,7 +68,11 @@ fn inpair_writes_four_views() {
     assert!(netlist.contains(".subckt inpair da ga sa db gb sb vss\n"));
     assert_eq!(netlist.matches(" sg13_lv_nmos w=2u l=0.5u ng=1\n").count(), 24);
     assert!(!netlist.contains(" m="));
-    assert_eq!(fs::read_dir(&dir).unwrap().count(), 4);
+    let cdl = fs::read_to_string(dir.join("inpair.cdl")).unwrap();
+    assert!(cdl.contains(".SUBCKT inpair da ga sa db gb sb vss\n"), "{cdl}");
+    assert_eq!(cdl.matches(" sg13_lv_nmos w=2u l=0.5u ng=1\n").count(), 8, "{cdl}");
+    assert!(!cdl.contains("DUMMY"), "{cdl}");
+    assert_eq!(fs::read_dir(&dir).unwrap().count(), 5);
 
     // a second build of the same description is byte for byte the same
     let first = fs::read(dir.join("inpair.gds")).unwrap();
@@ -123,6 +127,7 @@ fn render_draws_the_same_cell_from_its_description() {
     assert_eq!(code, 0, "{stderr}");
     assert_eq!(fs::read(dir.join("again.gds")).unwrap(), fs::read(dir.join("inpair.gds")).unwrap());
     assert_eq!(fs::read(dir.join("again.spice")).unwrap(), fs::read(dir.join("inpair.spice")).unwrap());
+    assert_eq!(fs::read(dir.join("again.cdl")).unwrap(), fs::read(dir.join("inpair.cdl")).unwrap());
     assert!(!dir.join("again.tile.toml").exists());
 
     fs::write(dir.join("garbled.tile.toml"), "cell = [").unwrap();
@@ -143,7 +148,7 @@ fn via_stack_is_written_and_bad_input_refused() {
     let (code, stdout, stderr) = victile(&dir, &["vias", "--from", "Metal1", "--to", "Metal3", "--w", "2.0", "-o", "stack"]);
     assert_eq!(code, 0, "{stderr}");
     assert!(stdout.starts_with("stack: Metal1 to Metal3"), "{stdout}");
-    for ext in ["gds", "spice", "lef"] {
+    for ext in ["gds", "spice", "cdl", "lef"] {
         assert!(dir.join(format!("stack.{ext}")).is_file(), "{ext}");
     }
     fs::remove_dir_all(&dir).unwrap();
@@ -168,6 +173,40 @@ fn a_cell_list_with_one_name_twice_writes_nothing() {
     assert_eq!(stderr.lines().count(), 1, "{stderr}");
     assert!(stderr.contains("'pair' is written by two different cells"), "{stderr}");
     assert_eq!(fs::read_dir(&dir).unwrap().count(), 1);
+    fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn cells_and_ota_write_a_cdl_view_of_every_cell() {
+    let dir = folder("cdl");
+    let list = "[[array]]\nname = \"pair\"\nunit = \"sg13_lv_nmos:w=2u,l=0.5u\"\npattern = \"AB\"\ndummies = 1\nring = \"ptap\"\n\
+                [[vias]]\nfrom = \"Metal1\"\nto = \"Metal2\"\nw = 1.0\n";
+    fs::write(dir.join("cells.toml"), list).unwrap();
+    let (code, _, stderr) = victile(&dir, &["cells", "--list", "cells.toml", "-o", "."]);
+    assert_eq!(code, 0, "{stderr}");
+    let pair = fs::read_to_string(dir.join("pair.cdl")).unwrap();
+    assert!(pair.contains("\nMA1 da ga sa vss sg13_lv_nmos w=2u l=0.5u ng=1\n"), "{pair}");
+    assert!(pair.contains("\nMB1 db gb sb vss sg13_lv_nmos w=2u l=0.5u ng=1\n"), "{pair}");
+    assert!(!pair.contains("DUMMY"), "{pair}");
+    let stack = fs::read_to_string(dir.join("vias_metal1_metal2_1000.cdl")).unwrap();
+    assert!(stack.ends_with(".SUBCKT vias_metal1_metal2_1000 a\n.ENDS vias_metal1_metal2_1000\n"), "{stack}");
+
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let spec = root.join("specs/ota_fd.toml");
+    let tables = root.join("tables");
+    let (code, _, stderr) = victile(&dir, &["ota", "--spec", spec.to_str().unwrap(), "--tables", tables.to_str().unwrap(), "-o", "."]);
+    assert_eq!(code, 0, "{stderr}");
+    let mut cells = 0;
+    for entry in fs::read_dir(&dir).unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_string_lossy().to_string();
+        if let Some(stem) = name.strip_suffix(".tile.toml") {
+            let cdl = fs::read_to_string(dir.join(format!("{stem}.cdl"))).unwrap_or_else(|e| panic!("{stem}.cdl: {e}"));
+            assert!(cdl.contains(&format!("\n.SUBCKT {stem} ")), "{cdl}");
+            cells += 1;
+        }
+    }
+    assert!(cells > 20, "{cells} sub-arrays");
     fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -507,7 +546,7 @@ fn bounds(polygons: &[Vec<(i32, i32)>]) -> (i32, i32, i32, i32) {
 }
 
 #[test]
-fn the_example_spirals_write_three_views() {
+fn the_example_spirals_write_four_views() {
     let dir = folder("spirals");
     let (code, stdout, stderr) = victile(&dir, &args("square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1").iter().map(|s| s.as_str()).collect::<Vec<_>>());
     assert_eq!(code, 0, "{stderr}");
@@ -517,7 +556,7 @@ fn the_example_spirals_write_three_views() {
     assert_eq!(code, 0, "{stderr}");
     assert!(stdout.contains("DC resistance 1.654 ohm"), "{stdout}");
     for cell in ["square", "symsq"] {
-        for ext in ["gds", "spice", "lef"] {
+        for ext in ["gds", "spice", "cdl", "lef"] {
             assert!(dir.join("build").join(format!("{cell}.{ext}")).is_file(), "{cell}.{ext}");
         }
     }

@@ -156,6 +156,7 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
 pub struct Views {
     pub gds: Vec<u8>,
     pub spice: String,
+    pub cdl: String,
     pub lef: String,
     pub description: Option<String>,
 }
@@ -170,6 +171,7 @@ impl Views {
         }
         files.push((path("gds"), self.gds.clone()));
         files.push((path("spice"), self.spice.clone().into_bytes()));
+        files.push((path("cdl"), self.cdl.clone().into_bytes()));
         files.push((path("lef"), self.lef.clone().into_bytes()));
         files
     }
@@ -180,6 +182,7 @@ pub fn tile_views(tech: &Tech, tile: &TileDescription) -> Result<Views, String> 
     Ok(Views {
         gds: gds_bytes(tech, &tile.cell, &drawing)?,
         spice: crate::netlist::spice(tile),
+        cdl: crate::netlist::cdl(tile),
         lef: lef_text(&tile.cell, tile.size, &drawing)?,
         description: Some(tile.to_toml()),
     })
@@ -204,6 +207,7 @@ pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, 
     Ok(Views {
         gds: gds_bytes(tech, cell, &d)?,
         spice: format!("* {cell}: via stack from {from} to {to}, written by victile vias\n.subckt {cell} a\n.ends {cell}\n"),
+        cdl: crate::netlist::empty_cdl(cell, &["a"], &format!("the via stack from {from} to {to}")),
         lef: lef_text(cell, size, &d)?,
         description: None,
     })
@@ -231,6 +235,7 @@ pub fn spiral_views(tech: &Tech, cell: &str, what: &str, spiral: &crate::spiral:
             "* {cell}: {what}, written by victile; geometry only, so the subcircuit holds no element\n.subckt {cell} {}\n.ends {cell}\n",
             ports.join(" ")
         ),
+        cdl: crate::netlist::empty_cdl(cell, &ports, &format!("the {what}")),
         lef: lef_text(cell, size, &d)?,
         description: None,
     })
