@@ -11,7 +11,7 @@ INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 
 SQUARE := square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1
 SYMSQ := symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100
 
-.PHONY: all views test checks lu-b-tile signoff bench tables crossings mc clean
+.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc clean
 
 all: views
 
@@ -34,6 +34,7 @@ test: views
 	$(CARGO) test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s checks -p 'test_*.py'
 	$(MAKE) checks
+	$(MAKE) klayout-lvs
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -56,6 +57,14 @@ checks: views lu-b-tile
 	    $(PYTHON_EXE) checks/$$script.py $$gds | tail -1 | sed "s|^|$$(basename $$gds .gds): |" || exit 1; \
 	  done; \
 	done
+
+KIT_LVS_JOBS ?= 2
+
+# the kit's run_lvs.py on every built cell against its CDL view, one run
+# folder per cell; the verdict is read from each run's log, since run_lvs.py
+# exits 0 on a mismatch
+klayout-lvs: views
+	$(PYTHON_EXE) checks/kit_lvs.py $(BUILD) $(BUILD)/klayout_lvs --jobs $(KIT_LVS_JOBS)
 
 LU_B_PATTERN := ABABABABABABABABABABABABABABABAB/BABABABABABABABABABABABABABABABA/ABABABABABABABABABABABABABABABAB/BABABABABABABABABABABABABABABABA
 LU_B_TILE := --unit sg13_lv_nmos:w=10u,l=0.5u --ring ptap --pattern $(LU_B_PATTERN)
