@@ -1,6 +1,6 @@
 # Victile
 
-Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A SPICE netlister reads the same tile description as the GDS tiler, so a cell's layout and netlist come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled sub-arrays; its assembled layout is not built yet.
+Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled sub-arrays; its assembled layout is not built yet.
 
 ## Commands
 
@@ -8,10 +8,10 @@ On a fresh machine these two commands do all the set-up.
 
 | command | does |
 |---|---|
-| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
+| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 
@@ -19,8 +19,9 @@ On a fresh machine these two commands do all the set-up.
 |---|---|
 | Rust toolchain (`cargo`, with `RUSTUP_HOME=/root/.rustup`) | the crate and its tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
-| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, and the decks and models that `signoff` runs |
+| IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, the KLayout LVS deck that `make klayout-lvs` runs, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
+| KLayout (`klayout`) | the kit's KLayout LVS, which runs it in batch mode |
 | ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
 | OpenVAF | the behavioural model's test, which compiles `veriloga/ota_fd.va` |
 | xschem | the check of the OTA's symbol `xschem/ota_fd.sym` |
@@ -32,13 +33,13 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | command | writes |
 |---|---|
-| `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
+| `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.cdl`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
 | `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack from any metal to any above it, TopMetal2 included, as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
 | `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
 | `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
 | `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
 | `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
-| `victile render --tile FILE -o PATH` | the GDS, SPICE and LEF of a tile description, as the tiler and netlister read it |
+| `victile render --tile FILE -o PATH` | the GDS, SPICE, CDL and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
 
@@ -138,6 +139,29 @@ A line is wide where the line less half the rule's width on each side still hold
 A square Cont must be 0.16 µm on a side, and any other rectangle is a ContBar of width 0.16 µm and length at least 0.34 µm. A Cont that is not a rectangle fails.
 
 Each check prints its figures as `name = value` and ends in one line of PASS, FAIL or ERROR; an input it cannot read is an error, never a pass. The last line of the three rule scripts also gives each rule's figure as `rule=figure`, and `make checks` prints it for every built cell. Their hand-written cases are in `tests/cases/rules/`. LU.a, LU.b, Cnt.a, CntB.a, M1.e, M1.f, M2.e, M4.f and TM2.bR each have a case at or just inside the limit and one just past it, the other wide-line rules a case just past it, and the five wide-line rules named have cases with the width and with the run at the threshold. Areas, ties and neighbours are drawn in both orders, and ties without a contact or without Metal1 are drawn beside the Activ.
+
+## Kit KLayout LVS
+
+Every command that writes a cell's views also writes `STEM.cdl` beside `STEM.spice`, a CDL subcircuit for the kit's KLayout LVS. The kit's schematic reader takes a MOS device only as an `M` card and reads an `X` instance of `sg13_lv_nmos` as an unknown subcircuit, so the CDL view writes each unit of a tile as the element card of the kit's model, with the same ports, nets and slot order as the SPICE view.
+
+| device | card of label A |
+|---|---|
+| `sg13_lv_nmos`, `sg13_lv_pmos` | `MA1 da ga sa vss sg13_lv_nmos w= l= ng=` |
+| `rhigh` | `RA1 a1 a_1 vdd rhigh w= l= b=0` |
+| `cap_cmim` | `CA1 ta ba cap_cmim w= l=` |
+
+The deck compares the width and length of each device. A card with another width or length failed the comparison in runs with w = 2.5 µm on `inpair`, l = 9 µm on `cmsense` and l = 6 µm on `capmim`. The reader does not read ng, which is written as in the SPICE view. The deck merges the series units of a resistor chain into one resistor of their summed length on both sides, so the chains match with its default simplification.
+
+Dummies are left out of the CDL view. The deck's layout extraction drops a dummy whose terminals all lie on the body net, while its reader keeps the same dummy in the schematic, so a CDL view with the dummies fails on them alone. `inpair` with its 16 dummies in the CDL view failed and matched without them, and a row of `rhigh` units with one dummy at each end did the same. The CDL view therefore leaves out every dummy whose terminals all lie on the body net and gives their count in its first line, and the SPICE view keeps every dummy. The CDL view of a via stack or a spiral holds its ports and no card.
+
+`make klayout-lvs` runs the kit's `run_lvs.py` in its flat mode on every GDS in `build/` against the CDL view beside it, two cells at a time (`KIT_LVS_JOBS`). Each cell has its own run folder `build/klayout_lvs/CELL`, which is emptied first. `run_lvs.py` exits 0 on a mismatch, so `checks/kit_lvs.py` reads the verdict from the summary table of the run's own log, `lvs_run_*.log`. A cell matches only where that log holds one status line that reads PASS and one outcome line that reads `Comparison mode: PASS (netlists match).`. A missing CDL view, run folder, log, status line or outcome line, a second log or status line, and a non-zero exit of `run_lvs.py` are failures. The script prints `CELL = match` or `CELL = no match` with the reason for every cell, then the counts and the seconds taken, and ends in one line of KIT_LVS PASS, FAIL or ERROR. Its hand-written logs are in `tests/cases/kit_lvs/`.
+
+| cells | status line | outcome line |
+|---|---|---|
+| the five array examples and the OTA's 22 sub-arrays | PASS | Comparison mode: PASS (netlists match). |
+| `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
+
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. `make klayout-lvs` therefore ends in KIT_LVS FAIL on these three cells, and `make test` stops there. The target took 83 s on the 8-core development machine.
 
 ## Benches
 
