@@ -13,6 +13,9 @@ MATCH = "Comparison mode: PASS (netlists match)."
 ROW = re.compile(r"\|\s*(Status|Outcome)\s*\|\s*(.*?)\s*\|\s*$")
 
 
+STANDS_IN = "no device on either side"
+
+
 class InputError(Exception):
     pass
 
@@ -79,6 +82,43 @@ def run_cell(script, gds, cdl, folder):
     return read_status(folder)
 
 
+def cdl_ports_and_cards(cdl):
+    """The ports of the CDL's one subcircuit and the number of its device
+    cards."""
+    ports, cards = None, 0
+    with open(cdl, encoding="utf-8", errors="replace") as f:
+        for line in f:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                ports = words[2:]
+            elif words[0][0].upper() in "MRCXQD":
+                cards += 1
+    if ports is None:
+        raise InputError(f"{cdl}: no .subckt line")
+    return ports, cards
+
+
+def device_free(folder, gds, ports):
+    """A cell with no device, which the kit's LVS cannot compare: it passes
+    only where the extracted netlist holds no device either and the own
+    one-net check passes on its GDS with its ports."""
+    extracted = glob.glob(os.path.join(folder, "*_extracted.cir"))
+    if len(extracted) != 1:
+        return False, "no extracted netlist"
+    with open(extracted[0], encoding="utf-8", errors="replace") as f:
+        lines = [l for l in f if l.strip() and not l.lstrip().startswith("*")]
+    if lines:
+        return False, f"the extracted netlist holds {len(lines)} lines, where no device is drawn"
+    one_net = os.path.join(os.path.dirname(os.path.abspath(__file__)), "one_net.py")
+    done = subprocess.run([sys.executable, one_net, gds, *ports], capture_output=True, text=True)
+    last = done.stdout.strip().splitlines()[-1] if done.stdout.strip() else "no verdict"
+    if done.returncode != 0:
+        return False, f"no device on either side, and the one-net check that stands in says {last}"
+    return True, f"{STANDS_IN}, which the kit's LVS cannot compare; the one-net check stands in: {last}"
+
+
 def check(build, runs, jobs):
     if not os.path.isdir(build):
         raise InputError(f"BUILD: folder '{build}' does not exist")
@@ -95,7 +135,12 @@ def check(build, runs, jobs):
         cdl = os.path.abspath(os.path.join(build, f"{cell}.cdl"))
         if not os.path.isfile(cdl):
             return False, "no CDL view"
-        return run_cell(script, gds, cdl, os.path.abspath(os.path.join(runs, cell)))
+        folder = os.path.abspath(os.path.join(runs, cell))
+        ports, cards = cdl_ports_and_cards(cdl)
+        verdict = run_cell(script, gds, cdl, folder)
+        if cards == 0 and not verdict[0]:
+            return device_free(folder, gds, ports)
+        return verdict
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -103,15 +148,18 @@ def check(build, runs, jobs):
     seconds = time.monotonic() - start
 
     for cell, (matched, reason) in zip(cells, verdicts):
-        print(f"{cell} = {'match' if matched else 'no match'} ({reason})")
+        said = "no match" if not matched else "one net" if reason.startswith(STANDS_IN) else "match"
+        print(f"{cell} = {said} ({reason})")
     failed = [cell for cell, (matched, _) in zip(cells, verdicts) if not matched]
+    stood_in = [cell for cell, (matched, reason) in zip(cells, verdicts) if matched and reason.startswith(STANDS_IN)]
     print(f"cells = {len(cells)}")
-    print(f"matched = {len(cells) - len(failed)}")
+    print(f"matched = {len(cells) - len(failed) - len(stood_in)}")
+    print(f"one_net_stands_in = {len(stood_in)}")
     print(f"seconds = {seconds:.0f}")
     if failed:
         print(f"KIT_LVS FAIL: {len(failed)} of {len(cells)} cells do not match: {' '.join(failed)}")
         return 1
-    print(f"KIT_LVS PASS: {len(cells)} of {len(cells)} cells match")
+    print(f"KIT_LVS PASS: {len(cells) - len(stood_in)} of {len(cells)} cells match, and the one-net check stands in for {len(stood_in)} without a device")
     return 0
 
 

@@ -49,6 +49,60 @@ class ReadStatus(unittest.TestCase):
         self.assertEqual(kit_lvs.read_status(CASES / "no_outcome"), (False, "status PASS, but 0 outcome lines"))
 
 
+class DeviceFree(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="kit_lvs_free_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def stack(self):
+        stem = self.folder / "stack"
+        subprocess.run([str(VICTILE), "vias", "--from", "Metal1", "--to", "Metal3", "--w", "2", "-o", str(stem)], check=True, capture_output=True)
+        return stem
+
+    def run_folder(self, extracted):
+        run = self.folder / "run"
+        run.mkdir()
+        (run / "stack_extracted.cir").write_text(extracted)
+        return run
+
+    def test_an_empty_extraction_and_one_net_pass(self):
+        stem = self.stack()
+        run = self.run_folder("* Extracted by KLayout\n")
+        matched, reason = kit_lvs.device_free(str(run), f"{stem}.gds", ["a"])
+        self.assertTrue(matched, reason)
+        self.assertIn("the one-net check stands in: ONE_NET PASS", reason)
+
+    def test_a_device_in_the_extraction_fails(self):
+        stem = self.stack()
+        run = self.run_folder("* Extracted by KLayout\n.SUBCKT stack a\nM1 a a a a sg13_lv_nmos W=1u L=1u\n.ENDS stack\n")
+        matched, reason = kit_lvs.device_free(str(run), f"{stem}.gds", ["a"])
+        self.assertFalse(matched)
+        self.assertIn("where no device is drawn", reason)
+
+    def test_a_wrong_port_fails_the_one_net_check(self):
+        stem = self.stack()
+        run = self.run_folder("")
+        matched, reason = kit_lvs.device_free(str(run), f"{stem}.gds", ["b"])
+        self.assertFalse(matched)
+        self.assertIn("ONE_NET FAIL", reason)
+
+    def test_no_extracted_netlist_fails(self):
+        stem = self.stack()
+        run = self.folder / "empty"
+        run.mkdir()
+        self.assertEqual(kit_lvs.device_free(str(run), f"{stem}.gds", ["a"]), (False, "no extracted netlist"))
+
+    def test_the_cards_of_a_cdl_are_counted(self):
+        cdl = self.folder / "x.cdl"
+        cdl.write_text("* x\n.subckt x a b\nMA1 a b a a sg13_lv_nmos w=1u l=1u ng=1\n.ends x\n")
+        self.assertEqual(kit_lvs.cdl_ports_and_cards(str(cdl)), (["a", "b"], 1))
+        cdl.write_text("* nothing\n")
+        with self.assertRaises(kit_lvs.InputError):
+            kit_lvs.cdl_ports_and_cards(str(cdl))
+
+
 class Command(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="kit_lvs_"))
@@ -104,7 +158,7 @@ class Command(unittest.TestCase):
         (self.build / "spiceview.gds").unlink()
         code, out = run_script(self.build, self.folder / "runs")
         self.assertEqual(code, 0, out)
-        self.assertTrue(out.endswith("KIT_LVS PASS: 1 of 1 cells match\n"), out)
+        self.assertTrue(out.endswith("KIT_LVS PASS: 1 of 1 cells match, and the one-net check stands in for 0 without a device\n"), out)
 
 
 if __name__ == "__main__":

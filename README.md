@@ -173,14 +173,14 @@ The deck compares the width and length of each device. A card with another width
 
 Dummies are left out of the CDL view. The deck's layout extraction drops a dummy whose terminals all lie on the body net, while its reader keeps the same dummy in the schematic, so a CDL view with the dummies fails on them alone. `inpair` with its 16 dummies in the CDL view failed and matched without them, and a row of `rhigh` units with one dummy at each end did the same. The CDL view therefore leaves out every dummy whose terminals all lie on the body net and gives their count in its first line, and the SPICE view keeps every dummy. The CDL view of a via stack or a spiral holds its ports and no card.
 
-`make klayout-lvs` runs the kit's `run_lvs.py` in its flat mode on every GDS in `build/` against the CDL view beside it, two cells at a time (`KIT_LVS_JOBS`). Each cell has its own run folder `build/klayout_lvs/CELL`, which is emptied first. `run_lvs.py` exits 0 on a mismatch, so `checks/kit_lvs.py` reads the verdict from the summary table of the run's own log, `lvs_run_*.log`. A cell matches only where that log holds one status line that reads PASS and one outcome line that reads `Comparison mode: PASS (netlists match).`. A missing CDL view, run folder, log, status line or outcome line, a second log or status line, and a non-zero exit of `run_lvs.py` are failures. The script prints `CELL = match` or `CELL = no match` with the reason for every cell, then the counts and the seconds taken, and ends in one line of KIT_LVS PASS, FAIL or ERROR. Its hand-written logs are in `tests/cases/kit_lvs/`.
+`make klayout-lvs` runs the kit's `run_lvs.py` in its flat mode on every GDS in `build/` against the CDL view beside it, two cells at a time (`KIT_LVS_JOBS`). Each cell has its own run folder `build/klayout_lvs/CELL`, which is emptied first. `run_lvs.py` exits 0 on a mismatch, so `checks/kit_lvs.py` reads the verdict from the summary table of the run's own log, `lvs_run_*.log`. A cell matches only where that log holds one status line that reads PASS and one outcome line that reads `Comparison mode: PASS (netlists match).`. A missing CDL view, run folder, log, status line or outcome line, a second log or status line, and a non-zero exit of `run_lvs.py` are failures. The script prints `CELL = match`, `CELL = one net` or `CELL = no match` with the reason for every cell, then the counts and the seconds taken, and ends in one line of KIT_LVS PASS, FAIL or ERROR. Its hand-written logs are in `tests/cases/kit_lvs/`.
 
 | cells | status line | outcome line |
 |---|---|---|
-| the five array examples and the OTA's 22 sub-arrays | PASS | Comparison mode: PASS (netlists match). |
+| the array examples and the OTA's 22 sub-arrays | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
-A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. `make klayout-lvs` therefore ends in KIT_LVS FAIL on these three cells, and `make test` stops there. The target took 83 s on the 8-core development machine.
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 82 s for 33 cells on the 8-core development machine.
 
 ## Benches
 
