@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::device::{terminals, unit, DeviceKind, UnitParams, DEVICES};
-use crate::geom::{Geometry, Rect, GRID_NM};
+use crate::geom::{grid_down, grid_up, Geometry, Rect, GRID_NM};
 use crate::tech::Tech;
 use crate::tile::{Group, Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
@@ -216,9 +216,6 @@ pub fn check_cell_name(name: &str) -> Result<(), String> {
     Ok(())
 }
 
-fn grid_down(nm: i64) -> i64 {
-    nm.div_euclid(GRID_NM) * GRID_NM
-}
 
 /// A length rounded up to an even number of grid steps.
 fn even_steps(nm: i64) -> i64 {
@@ -832,7 +829,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let n = signal_nets.len() as i64;
     let width = bus_x1 - bus_x0;
     let least_riser = (tech.rule("M3.d") + RISER_WIDTH - 1) / RISER_WIDTH;
-    let least_riser = (least_riser + GRID_NM - 1) / GRID_NM * GRID_NM;
+    let least_riser = grid_up(least_riser);
     let mut risers = Vec::new();
     let mut ports = Vec::new();
     for (k, net) in signal_nets.iter().enumerate() {

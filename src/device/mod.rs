@@ -1,6 +1,6 @@
 use serde::{Deserialize, Serialize};
 
-use crate::geom::{snap_down, Rect, Shapes, GRID_NM};
+use crate::geom::{grid_down, grid_up, half_down, Rect, Shapes, GRID_NM};
 use crate::tech::Tech;
 
 pub const DEVICES: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"];
@@ -199,7 +199,7 @@ pub fn unit(tech: &Tech, p: &UnitParams) -> Unit {
 fn cut_row(from: i64, to: i64, size: i64, space: i64, inset: i64) -> Vec<i64> {
     let n = ((to - from - 2 * inset + space) / (size + space)).max(1);
     let span = n * size + (n - 1) * space;
-    let first = from + ((to - from - span) / 2).div_euclid(GRID_NM) * GRID_NM;
+    let first = from + half_down(to - from - span);
     (0..n).map(|i| first + i * (size + space)).collect()
 }
 
@@ -278,9 +278,6 @@ pub fn mim_unit(tech: &Tech, p: &UnitParams) -> Unit {
     }
 }
 
-fn grid_up(nm: i64) -> i64 {
-    (nm + GRID_NM - 1).div_euclid(GRID_NM) * GRID_NM
-}
 
 fn terminal(name: &'static str, x: i64) -> UnitTerminal {
     UnitTerminal { name, x, top: true }
@@ -301,7 +298,7 @@ pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let strip = c + 2 * m1_end;
     // the gate contact and strip are centred on the grid, half a step left
     // of the gate's centre where l is an odd number of steps
-    let half_l = snap_down(l / 2);
+    let half_l = grid_down(l / 2);
 
     // the gate's Metal1 strip must clear the source and drain strips
     let gap = tech.rule("Cnt.f").max(grid_up(m1_space + c / 2 + 2 * m1_end - half_l));
@@ -419,7 +416,7 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     // a row of contacts across each head, Metal1 over the head's width
     let n = ((w - 2 * poly_enc + cs) / (c + cs)).max(1);
     let span = n * c + (n - 1) * cs;
-    let x0 = ((w - span) / 2).div_euclid(GRID_NM) * GRID_NM;
+    let x0 = half_down(w - span);
     let bottom = -salblock_to_cont - c;
     let top = l + salblock_to_cont;
     for y in [bottom, top] {
@@ -438,7 +435,7 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let half_x = grid_up(poly_space / 2);
     let slot = Rect::new(-half_x, -implant_y, w + half_x, l + implant_y);
     let strip = c + 2 * m1_end;
-    let xc = snap_down(w / 2);
+    let xc = grid_down(w / 2);
     s.rect("Metal1", Rect::new(xc - strip / 2, slot.y0, xc + strip / 2, bottom));
     s.rect("Metal1", Rect::new(xc - strip / 2, top + c, xc + strip / 2, slot.y1));
     Unit {

@@ -253,8 +253,24 @@ pub fn um_to_nm(um: f64) -> Result<i64, String> {
     Ok(nm)
 }
 
-pub fn snap_down(nm: i64) -> i64 {
+/// A length rounded down to the grid.
+pub fn grid_down(nm: i64) -> i64 {
     nm.div_euclid(GRID_NM) * GRID_NM
+}
+
+/// A length rounded up to the grid.
+pub fn grid_up(nm: i64) -> i64 {
+    (nm + GRID_NM - 1).div_euclid(GRID_NM) * GRID_NM
+}
+
+/// Half a length, rounded down to the grid.
+pub fn half_down(len: i64) -> i64 {
+    grid_down(len / 2)
+}
+
+/// Nanometres as micrometres.
+pub fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
 }
 
 #[cfg(test)]
@@ -351,6 +367,6 @@ mod tests {
         assert!(um_to_nm(0.002).is_err());
         assert!(um_to_nm(f64::NAN).is_err());
         assert!(um_to_nm(f64::INFINITY).is_err());
-        assert_eq!(snap_down(-3), -5);
+        assert_eq!(grid_down(-3), -5);
     }
 }

@@ -12,8 +12,8 @@ use lef21::{
 
 use crate::array::VIA_REACH;
 use crate::device::{rhigh_implant, rhigh_salblock, unit, DeviceKind};
-use crate::geom::{polygon, Point, Rect, Shapes};
-use crate::prim::{snap_half, tap_ring, TapKind};
+use crate::geom::{half_down, polygon, Point, Rect, Shapes};
+use crate::prim::{tap_ring, TapKind};
 use crate::tech::Tech;
 use crate::tile::TileDescription;
 
@@ -230,7 +230,7 @@ pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, 
             use_: PinUse::Signal,
         });
         shapes.rect(&format!("{metal}.pin"), size);
-        let centre = Point::new(size.x0 + snap_half(size.width()), size.y0 + snap_half(size.height()));
+        let centre = Point::new(size.x0 + half_down(size.width()), size.y0 + half_down(size.height()));
         shapes.label(&format!("{metal}.text"), "a", centre);
     }
     let d = Drawing { shapes, pins };
@@ -250,7 +250,7 @@ pub fn spiral_views(tech: &Tech, cell: &str, what: &str, spiral: &crate::spiral:
     let mut shapes = spiral.shapes.clone();
     for p in &spiral.pins {
         shapes.rect(&format!("{}.pin", p.layer), p.rect);
-        let centre = Point::new(p.rect.x0 + snap_half(p.rect.width()), p.rect.y0 + snap_half(p.rect.height()));
+        let centre = Point::new(p.rect.x0 + half_down(p.rect.width()), p.rect.y0 + half_down(p.rect.height()));
         shapes.label(&format!("{}.text", p.layer), &p.net, centre);
     }
     let size = shapes.bbox().ok_or("a spiral with no shape")?;

@@ -4,8 +4,7 @@ use crate::device::{terminals, DeviceKind};
 use crate::tile::{Slot, TileDescription, DUMMY};
 
 fn um(nm: i64) -> String {
-    let v = nm as f64 / 1000.0;
-    format!("{}u", v)
+    format!("{}u", crate::geom::um(nm))
 }
 
 fn parameters(tile: &TileDescription) -> String {

@@ -1,6 +1,6 @@
 use std::f64::consts::PI;
 
-use crate::geom::{Point, Rect, Shapes, Trapezoid, GRID_NM};
+use crate::geom::{half_down, Point, Rect, Shapes, Trapezoid, GRID_NM};
 use crate::tech::Tech;
 
 /// Cuts of a via array on a square pad, with the space used along each axis.
@@ -74,8 +74,8 @@ pub fn via_array(tech: &Tech, below: usize, centre: Point, w: i64) -> Result<Vec
     let size = tech.rule(&format!("{vr}.a"));
     let span_x = count.nx * size + (count.nx - 1) * count.space_x;
     let span_y = count.ny * size + (count.ny - 1) * count.space_y;
-    let x0 = centre.x - snap_half(span_x);
-    let y0 = centre.y - snap_half(span_y);
+    let x0 = centre.x - half_down(span_x);
+    let y0 = centre.y - half_down(span_y);
     let mut out = Vec::new();
     for j in 0..count.ny {
         for i in 0..count.nx {
@@ -87,10 +87,6 @@ pub fn via_array(tech: &Tech, below: usize, centre: Point, w: i64) -> Result<Vec
     Ok(out)
 }
 
-/// Half a length, rounded down to the grid.
-pub fn snap_half(len: i64) -> i64 {
-    (len / 2).div_euclid(GRID_NM) * GRID_NM
-}
 
 /// A ring sweep of `sides - 1` segments around 2 pi - gap, one trapezoid
 /// record per segment, on a path of half-sizes hx and hy through the vertices
@@ -253,14 +249,14 @@ pub fn tap_ring(
         let len = if horizontal { run.width() } else { run.height() };
         let n = (len - 2 * ce + cs) / (c + cs);
         let span = n * c + (n - 1) * cs;
-        let start = snap_half(len - span);
+        let start = half_down(len - span);
         for i in 0..n {
             let along = start + i * (c + cs);
             let r = if horizontal {
-                let y = run.y0 + snap_half(width - c);
+                let y = run.y0 + half_down(width - c);
                 Rect::new(run.x0 + along, y, run.x0 + along + c, y + c)
             } else {
-                let x = run.x0 + snap_half(width - c);
+                let x = run.x0 + half_down(width - c);
                 Rect::new(x, run.y0 + along, x + c, run.y0 + along + c)
             };
             s.rect("Cont", r);
@@ -325,7 +321,7 @@ pub fn via_stack(tech: &Tech, from: &str, to: &str, w: i64) -> Result<Shapes, St
     }
     for m in lower..upper {
         let via = tech.metals[m].via.clone().expect("a metal below another has a via");
-        let centre = Point::new(snap_half(w), snap_half(w));
+        let centre = Point::new(half_down(w), half_down(w));
         let cuts = via_array(tech, m, centre, w).map_err(|e| format!("--w: {e}"))?;
         for c in cuts {
             s.rect(&via, c);

@@ -1,4 +1,4 @@
-use crate::geom::{polygon, um_to_nm, Geometry, Point, Rect, Shapes, Trapezoid, GRID_NM};
+use crate::geom::{half_down, polygon, um_to_nm, Geometry, Point, Rect, Shapes, Trapezoid, GRID_NM};
 use crate::io::{Pin, PinUse};
 use crate::prim::via_array;
 use crate::tech::Tech;
@@ -491,7 +491,7 @@ pub fn symsq(tech: &Tech, t: &Trace, turns: f64, ilen: f64) -> Result<Spiral, St
     // the 45 degree piece starts `rise` above the gap's bottom, which keeps
     // it S from the arm that ends at each edge of the gap: a + S >= sqrt(2) S
     // below and ILEN - W - a >= sqrt(2) S above
-    let rise = (ilen - p) / 2 / GRID_NM * GRID_NM;
+    let rise = half_down(ilen - p);
     let clear = |d: i64| d > 0 && d * d >= 2 * s * s;
     if rise < 0 || !clear(rise + s) || !clear(ilen - w - rise) {
         return Err(format!(
