@@ -129,6 +129,7 @@ mod tests {
             dummies,
             ring: ring.into(),
             kind: None,
+            groups: Vec::new(),
         };
         compile(&tech, &spec).unwrap()
     }

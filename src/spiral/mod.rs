@@ -1,5 +1,5 @@
 use crate::geom::{half_down, polygon, um_to_nm, Geometry, Point, Rect, Shapes, Trapezoid, GRID_NM};
-use crate::io::{Pin, PinUse};
+use crate::tile::draw::{Pin, PinUse};
 use crate::prim::via_array;
 use crate::tech::Tech;
 

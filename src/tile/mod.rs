@@ -1,3 +1,5 @@
+pub mod draw;
+
 use std::collections::{BTreeMap, BTreeSet};
 
 use serde::{Deserialize, Serialize};
