@@ -5,6 +5,7 @@ pub mod geom;
 pub mod io;
 pub mod netlist;
 pub mod ota;
+pub mod parse;
 pub mod prim;
 pub mod sizing;
 pub mod spiral;

@@ -4,7 +4,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand, ValueEnum};
 
-use victile::array::{check_cell_name, check_description, compile, parse_pattern, parse_unit, ArraySpec};
+use victile::array::{check_cell_name, check_description, compile, ArraySpec};
+use victile::parse::{parse_pattern, parse_unit};
 use victile::geom::um_to_nm;
 use victile::prim::via_stack;
 use victile::io::{spiral_views, tile_views, via_stack_views, write_all};

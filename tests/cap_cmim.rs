@@ -1,6 +1,7 @@
 mod common;
 
-use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
+use victile::array::{compile, ArraySpec};
+use victile::parse::{parse_pattern, parse_unit};
 use victile::netlist::spice;
 use victile::tech::Tech;
 

@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use gds21::{GdsElement, GdsLibrary};
-use victile::array::{compile, parse_pattern, parse_unit, ArraySpec};
+use victile::array::{compile, ArraySpec};
+use victile::parse::{parse_pattern, parse_unit};
 use victile::tech::Tech;
 use victile::tile::TileDescription;
 

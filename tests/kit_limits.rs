@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::PathBuf;
 
-use victile::array::spice_length_nm;
+use victile::parse::spice_length_nm;
 use victile::prim::MAX_VIA_WIDTH;
 use victile::tech::Tech;
 

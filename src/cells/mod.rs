@@ -3,7 +3,8 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::array::{check_cell_name, compile, parse_pattern, parse_unit, ArraySpec, GroupSpec};
+use crate::array::{check_cell_name, compile, ArraySpec, GroupSpec};
+use crate::parse::{parse_pattern, parse_unit};
 use crate::geom::um_to_nm;
 use crate::io::{spiral_views, tile_views, via_stack_views, Views};
 use crate::spiral::{square, symsq, Trace};

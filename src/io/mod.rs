@@ -295,7 +295,8 @@ fn temp_name(path: &Path) -> PathBuf {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
+    use crate::array::{compile, ArraySpec};
+use crate::parse::{parse_pattern, parse_unit};
 
     #[test]
     fn lef_lists_every_port() {

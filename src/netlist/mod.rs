@@ -117,7 +117,8 @@ pub fn empty_cdl(cell: &str, ports: &[&str], what: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
+    use crate::array::{compile, ArraySpec};
+use crate::parse::{parse_pattern, parse_unit};
     use crate::tech::Tech;
 
     fn tile(unit: &str, pattern: &str, dummies: usize, ring: &str) -> TileDescription {

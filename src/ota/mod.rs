@@ -2,7 +2,8 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
-use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
+use crate::array::{compile, ArraySpec};
+use crate::parse::{parse_pattern, parse_unit};
 use crate::io::{tile_views, Views};
 use crate::tech::Tech;
 

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::array::parse_unit;
+use crate::parse::parse_unit;
 use crate::device::UnitParams;
 use crate::ota::{Design, Group};
 use crate::sizing::tables::{Point, Table};

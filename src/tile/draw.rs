@@ -174,7 +174,8 @@ mod tests {
     use std::collections::BTreeMap;
 
     use super::*;
-    use crate::array::{compile, parse_pattern, parse_unit, ArraySpec};
+    use crate::array::{compile, ArraySpec};
+use crate::parse::{parse_pattern, parse_unit};
     use crate::geom::{polygon, Geometry};
 
     fn tile(pattern: &str, dummies: usize) -> (Tech, TileDescription) {
