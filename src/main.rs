@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand, ValueEnum};
+use clap::{Args, Parser, Subcommand, ValueEnum};
 
 use victile::array::{check_cell_name, check_description, compile, ArraySpec};
 use victile::parse::{parse_pattern, parse_unit};
@@ -26,6 +26,29 @@ struct Cli {
 enum KindArg {
     CommonCentroid,
     Interdigitated,
+}
+
+/// The arguments that both spirals take.
+#[derive(Args)]
+struct TraceArgs {
+    /// outer side in micrometres
+    #[arg(long, allow_negative_numbers = true)]
+    len: f64,
+    /// trace width in micrometres
+    #[arg(long, allow_negative_numbers = true)]
+    w: f64,
+    /// space between turns in micrometres
+    #[arg(long, allow_negative_numbers = true)]
+    s: f64,
+    /// the spiral's metal
+    #[arg(long, default_value = "TopMetal2")]
+    metal: String,
+    /// the metal of the exit, the crossings and the centre tap
+    #[arg(long, default_value = "TopMetal1")]
+    exit: String,
+    /// lower-left corner of the spiral's L by L square, X,Y in micrometres
+    #[arg(long, default_value = "0,0", allow_hyphen_values = true)]
+    org: String,
 }
 
 #[derive(Subcommand)]
@@ -68,57 +91,25 @@ enum Command {
     },
     /// Draw a square spiral with its exit under the turns, as one cell with GDS, SPICE and LEF
     Square {
-        /// outer side in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        len: f64,
-        /// trace width in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        w: f64,
-        /// space between turns in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        s: f64,
+        #[command(flatten)]
+        trace: TraceArgs,
         /// turns; a fraction adds round(4 x fraction) sides
         #[arg(long, allow_negative_numbers = true)]
         turns: f64,
-        /// the spiral's metal
-        #[arg(long, default_value = "TopMetal2")]
-        metal: String,
-        /// the metal of the exit under the turns
-        #[arg(long, default_value = "TopMetal1")]
-        exit: String,
-        /// lower-left corner, X,Y in micrometres
-        #[arg(long, default_value = "0,0", allow_hyphen_values = true)]
-        org: String,
         /// output stem; by default build/square
         #[arg(short = 'o', value_name = "PATH")]
         output: Option<PathBuf>,
     },
     /// Draw a symmetric centre-tapped square spiral, as one cell with GDS, SPICE and LEF
     Symsq {
-        /// outer side in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        len: f64,
-        /// trace width in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        w: f64,
-        /// space between turns in micrometres
-        #[arg(long, allow_negative_numbers = true)]
-        s: f64,
+        #[command(flatten)]
+        trace: TraceArgs,
         /// whole turns, at least 2
         #[arg(long, allow_negative_numbers = true)]
         turns: f64,
         /// the gap in the middle of each side where the paths cross, in micrometres
         #[arg(long, allow_negative_numbers = true)]
         ilen: f64,
-        /// the spiral's metal
-        #[arg(long, default_value = "TopMetal2")]
-        metal: String,
-        /// the metal of the crossings and the centre tap
-        #[arg(long, default_value = "TopMetal1")]
-        exit: String,
-        /// lower-left corner of the spiral's L by L square, X,Y in micrometres
-        #[arg(long, default_value = "0,0", allow_hyphen_values = true)]
-        org: String,
         /// output stem; by default build/symsq
         #[arg(short = 'o', value_name = "PATH")]
         output: Option<PathBuf>,
@@ -316,23 +307,11 @@ fn spiral_summary(cell: &str, what: &str, spiral: &victile::spiral::Spiral, fold
     text
 }
 
-#[allow(clippy::too_many_arguments)]
-fn spiral(
-    kit: &str,
-    kind: &str,
-    len: f64,
-    w: f64,
-    s: f64,
-    turns: f64,
-    ilen: Option<f64>,
-    metal: &str,
-    exit: &str,
-    org: &str,
-    output: Option<&Path>,
-) -> Result<String, String> {
+fn spiral(kit: &str, kind: &str, args: &TraceArgs, turns: f64, ilen: Option<f64>, output: Option<&Path>) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
-    let org = victile::spiral::parse_org(org)?;
-    let trace = victile::spiral::Trace::new(&tech, len, w, s, metal, exit, org)?;
+    let org = victile::spiral::parse_org(&args.org)?;
+    let trace = victile::spiral::Trace::new(&tech, args.len, args.w, args.s, &args.metal, &args.exit, org)?;
+    let metal = &args.metal;
     let (drawn, what) = match ilen {
         None => (victile::spiral::square(&tech, &trace, turns)?, format!("square spiral of {turns} turns on {metal}")),
         Some(ilen) => (
@@ -428,27 +407,13 @@ fn main() -> ExitCode {
             w,
             output,
         } => vias(&cli.kit, from, to, *w, output.as_deref()),
-        Command::Square {
-            len,
-            w,
-            s,
-            turns,
-            metal,
-            exit,
-            org,
-            output,
-        } => spiral(&cli.kit, "square", *len, *w, *s, *turns, None, metal, exit, org, output.as_deref()),
+        Command::Square { trace, turns, output } => spiral(&cli.kit, "square", trace, *turns, None, output.as_deref()),
         Command::Symsq {
-            len,
-            w,
-            s,
+            trace,
             turns,
             ilen,
-            metal,
-            exit,
-            org,
             output,
-        } => spiral(&cli.kit, "symsq", *len, *w, *s, *turns, Some(*ilen), metal, exit, org, output.as_deref()),
+        } => spiral(&cli.kit, "symsq", trace, *turns, Some(*ilen), output.as_deref()),
     };
     match result {
         Ok(summary) => {

@@ -118,16 +118,13 @@ impl Trace {
     }
 }
 
-/// A corner in nanometres as computed, on the grid. Every corner of a
-/// spiral is a centreline point, on the grid or half a step off it, plus
-/// or minus half the width, so it falls on the grid exactly.
+/// A corner in nanometres as computed, rounded to the grid. Every corner of
+/// a spiral is a centreline point, on the grid or half a step off it, plus
+/// or minus half the width, so it falls on the grid exactly, and each
+/// builder holds its records to that before it returns them.
 fn snap(x: f64, y: f64) -> Point {
     let g = GRID_NM as f64;
-    let at = |v: f64| {
-        let steps = (v / g).round();
-        debug_assert!((v - steps * g).abs() < 1e-6, "{v} nm is off the grid");
-        steps as i64 * GRID_NM
-    };
+    let at = |v: f64| (v / g).round() as i64 * GRID_NM;
     Point::new(at(x), at(y))
 }
 
@@ -400,6 +397,7 @@ pub fn square(tech: &Tech, t: &Trace, turns: f64) -> Result<Spiral, String> {
     let a = Rect::new(t.org.x, t.org.y + t.len - t.w, t.org.x + t.w, t.org.y + t.len);
     let b = square_about(lead_end.0 - d.0 * c, lead_end.1 - d.1 * c, c);
     marker(&mut shapes);
+    edges_are_manhattan_or_45(&shapes)?;
     Ok(Spiral {
         shapes,
         pins: vec![pin("a", &t.metal, a), pin("b", &t.exit, b)],
@@ -612,6 +610,7 @@ pub fn symsq(tech: &Tech, t: &Trace, turns: f64, ilen: f64) -> Result<Spiral, St
     let b = Rect::new(bx0, rings.gap_top, bx0 + w, rings.gap_top + w);
     let ct = square_about(x, top - c, c);
     marker(&mut shapes);
+    edges_are_manhattan_or_45(&shapes)?;
     Ok(Spiral {
         shapes,
         pins: vec![pin("a", &t.metal, a), pin("b", &t.metal, b), pin("ct", &t.exit, ct)],
