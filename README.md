@@ -69,7 +69,7 @@ The square spiral runs clockwise from the top-left corner at a pitch of W + S, f
 
 The symmetric spiral follows the SYMSQ construction of the ASITIC geometry notes. N whole turns, 2 or more, make N bottom rings that open upwards and N top rings that open downwards, with a gap of ILEN between their arm ends in the middle of the left and right sides. The path runs from port `a` at the left end of the outer bottom ring through the bottom and top rings of each level in turn, crossing one level inwards in the gap at alternate sides. At the innermost level a straight stub joins the two rings, and the path returns by the other half of each crossover to port `b` at the left end of the outer top ring. A crossover carries the path from bottom ring k to top ring k + 1 on the spiral metal and the other one under it on the exit metal, with a via cluster at each end. Its 45° piece crosses one pitch between two straight pieces of (ILEN − W − S)/2 each, rounded down to the grid, which keeps it S clear of both arm ends that face the gap, so ILEN must be at least W + 1.83·S. The centre tap `ct` leaves the middle of the stub on the exit metal and runs up its column under the top rings to the spiral's top edge. Each cluster's pad reaches from the cluster to the nearest edge, in each axis, of the first record in emit order that holds it.
 
-Both spirals carry the kit's inductor marker `IND` over all their metal. In the kit's KLayout DRC the marker only exempts TopMetal2 from TM2.bR, the 5 µm space beside lines wider than 5 µm over runs above 50 µm, which the examples' 2 µm space breaks, and the command prints that fact. The own wide-space script applies the same exception. In the kit's KLayout LVS, TopMetal1 and TopMetal2 inside the marker leave the wiring, and an inductor is extracted only where `IND.pin` shapes labelled LA and LB and a text naming `inductor2` mark it, which the spirals do not draw. Run with `--net_only` on `symsq`, with and without the marker, that LVS wrote a netlist with no subcircuit. Signoff's LVS stops on both spirals, whose subcircuits hold no device, so the own one-net check stands in: every metal and via shape forms one net that carries each port's label.
+Both spirals carry the kit's inductor marker `IND` over all their metal. In the kit's KLayout DRC the marker only exempts TopMetal2 from TM2.bR, the 5 µm space beside lines wider than 5 µm over runs above 50 µm, which the examples' 2 µm space breaks, and the command prints that fact. The kit's deck does not see the break even without the marker, since the turns of a spiral are one polygon (finding R40 of the design review), but the own wide-space script does, and it applies the same exception. In the kit's KLayout LVS, TopMetal1 and TopMetal2 inside the marker leave the wiring, and an inductor is extracted only where `IND.pin` shapes labelled LA and LB and a text naming `inductor2` mark it, which the spirals do not draw. Run with `--net_only` on `symsq`, with and without the marker, that LVS wrote a netlist with no subcircuit. Signoff's LVS stops on both spirals, whose subcircuits hold no device, so the own one-net check stands in: every metal and via shape forms one net that carries each port's label.
 
 ### Arrays
 
