@@ -132,7 +132,7 @@ Findings
      - major
      - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
      - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
-     - To be built with the row tiles. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it.
+     - To be built with the row tiles. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler does not draw them there yet.
    * - R20
      - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
      - major
