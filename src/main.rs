@@ -5,7 +5,7 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand, ValueEnum};
 
 use victile::array::{check_cell_name, check_description, compile, ArraySpec};
-use victile::parse::{parse_pattern, parse_unit};
+use victile::parse::{fold_pattern, parse_pattern, parse_unit};
 use victile::geom::um_to_nm;
 use victile::prim::via_stack;
 use victile::io::{spiral_views, tile_views, via_stack_views, write_all};
@@ -26,6 +26,32 @@ struct Cli {
 enum KindArg {
     CommonCentroid,
     Interdigitated,
+}
+
+/// The arguments of `victile array`.
+#[derive(Args)]
+struct ArrayArgs {
+    /// unit device, DEVICE:w=...,l=...[,ng=...] with SPICE suffixes
+    #[arg(long)]
+    unit: String,
+    /// rows separated by '/', one label letter per slot
+    #[arg(long)]
+    pattern: String,
+    /// rings of dummy slots around the pattern
+    #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
+    dummies: usize,
+    /// fold a one-row pattern longer than this many slots into two interleaved rows
+    #[arg(long)]
+    fold: Option<usize>,
+    /// guard ring
+    #[arg(long, default_value = "ptap")]
+    ring: String,
+    /// tile kind; by default several rows, or one row whose labels share one mean column, are common-centroid, and any other row is interdigitated
+    #[arg(long, value_enum)]
+    kind: Option<KindArg>,
+    /// output stem: the cell is named after its last component
+    #[arg(short = 'o', value_name = "PATH")]
+    output: PathBuf,
 }
 
 /// The arguments that both spirals take.
@@ -54,26 +80,7 @@ struct TraceArgs {
 #[derive(Subcommand)]
 enum Command {
     /// Compile an array of one unit device into GDS, SPICE, LEF and its tile description
-    Array {
-        /// unit device, DEVICE:w=...,l=...[,ng=...] with SPICE suffixes
-        #[arg(long)]
-        unit: String,
-        /// rows separated by '/', one label letter per slot
-        #[arg(long)]
-        pattern: String,
-        /// rings of dummy slots around the pattern
-        #[arg(long, default_value_t = 0, allow_negative_numbers = true)]
-        dummies: usize,
-        /// guard ring
-        #[arg(long, default_value = "ptap")]
-        ring: String,
-        /// tile kind; by default several rows, or one row whose labels share one mean column, are common-centroid, and any other row is interdigitated
-        #[arg(long, value_enum)]
-        kind: Option<KindArg>,
-        /// output stem: the cell is named after its last component
-        #[arg(short = 'o', value_name = "PATH")]
-        output: PathBuf,
-    },
+    Array(ArrayArgs),
     /// Write a square via stack as one cell with GDS, SPICE and LEF
     Vias {
         /// the lowest metal
@@ -162,24 +169,20 @@ fn one_line(e: &clap::Error) -> String {
     parts.join(" ")
 }
 
-fn array(
-    kit: &str,
-    unit: &str,
-    pattern: &str,
-    dummies: usize,
-    ring: &str,
-    kind: Option<KindArg>,
-    output: &Path,
-) -> Result<String, String> {
+fn array(kit: &str, args: &ArrayArgs) -> Result<String, String> {
     let tech = Tech::for_kit(kit)?;
-    let (folder, cell) = output_folder(output)?;
+    let (folder, cell) = output_folder(&args.output)?;
+    let pattern = parse_pattern(&args.pattern)?;
     let spec = ArraySpec {
         cell: cell.clone(),
-        unit: parse_unit(unit)?,
-        pattern: parse_pattern(pattern)?,
-        dummies,
-        ring: ring.to_string(),
-        kind: kind.map(|k| match k {
+        unit: parse_unit(&args.unit)?,
+        pattern: match args.fold {
+            Some(most) => fold_pattern(pattern, most)?,
+            None => pattern,
+        },
+        dummies: args.dummies,
+        ring: args.ring.clone(),
+        kind: args.kind.map(|k| match k {
             KindArg::CommonCentroid => Kind::CommonCentroid,
             KindArg::Interdigitated => Kind::Interdigitated,
         }),
@@ -390,14 +393,7 @@ fn main() -> ExitCode {
         }
     };
     let result = match &cli.command {
-        Command::Array {
-            unit,
-            pattern,
-            dummies,
-            ring,
-            kind,
-            output,
-        } => array(&cli.kit, unit, pattern, *dummies, ring, *kind, output),
+        Command::Array(args) => array(&cli.kit, args),
         Command::Render { tile, output } => render(&cli.kit, tile, output),
         Command::Cells { list, output } => cells(&cli.kit, list, output),
         Command::Ota { spec, tables, output } => ota(&cli.kit, spec, tables, output),

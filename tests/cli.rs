@@ -620,3 +620,15 @@ fn spirals_that_cannot_be_drawn_write_nothing() {
     refused("sym-missing", &args("symsq --len 150 --w 8 --s 2 --turns 2 -o sym"), "--ilen", "required");
     refused("sym-org", &args("symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100 -o sym"), "--org", "not X,Y");
 }
+
+#[test]
+fn a_long_row_folds_into_two_rows() {
+    let dir = folder("fold");
+    let (code, stdout, stderr) = victile(&dir, &args("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBAABBA --fold 4 -o folded").iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    assert_eq!(code, 0, "{stderr}");
+    assert!(stdout.contains("common-centroid 8-slot array"), "{stdout}");
+    let tile = TileDescription::from_toml(&fs::read_to_string(dir.join("folded.tile.toml")).unwrap()).unwrap();
+    assert_eq!(tile.pattern, "ABAB/BABA");
+    fs::remove_dir_all(&dir).unwrap();
+    refused("fold-odd", &args("array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBAABBAA --fold 5 -o folded"), "--fold", "a row of 9 slots");
+}

@@ -4,7 +4,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::array::{check_cell_name, compile, ArraySpec, GroupSpec};
-use crate::parse::{parse_pattern, parse_unit};
+use crate::parse::{fold_pattern, parse_pattern, parse_unit};
 use crate::geom::um_to_nm;
 use crate::io::{spiral_views, tile_views, via_stack_views, Views};
 use crate::spiral::{square, symsq, Trace};
@@ -93,6 +93,7 @@ pub struct ArrayEntry {
     pub pattern: String,
     #[serde(default)]
     pub dummies: usize,
+    pub fold: Option<usize>,
     pub ring: String,
     pub kind: Option<Kind>,
     #[serde(default)]
@@ -165,7 +166,10 @@ pub fn build(tech: &Tech, text: &str) -> Result<Built, String> {
         let spec = ArraySpec {
             cell: a.name.clone(),
             unit: parse_unit(&a.unit).map_err(context)?,
-            pattern: parse_pattern(&a.pattern).map_err(context)?,
+            pattern: match a.fold {
+                Some(most) => fold_pattern(parse_pattern(&a.pattern).map_err(context)?, most).map_err(context)?,
+                None => parse_pattern(&a.pattern).map_err(context)?,
+            },
             dummies: a.dummies,
             ring: a.ring.clone(),
             kind: a.kind,

@@ -100,9 +100,46 @@ pub fn parse_pattern(text: &str) -> Result<Vec<Vec<char>>, String> {
     Ok(rows)
 }
 
+/// A one-row pattern longer than `most` slots folded into two interleaved
+/// rows, the even slots in the first and the odd ones in the second, so
+/// that a bank too long for one row keeps its order and its centroid.
+pub fn fold_pattern(pattern: Vec<Vec<char>>, most: usize) -> Result<Vec<Vec<char>>, String> {
+    if most == 0 {
+        return Err("--fold: a row holds at least one slot".into());
+    }
+    if pattern.iter().all(|row| row.len() <= most) {
+        return Ok(pattern);
+    }
+    let row = match pattern.as_slice() {
+        [row] => row,
+        _ => return Err("--fold: only a pattern of one row folds".into()),
+    };
+    if row.len() % 2 == 1 || row.len() > 2 * most {
+        return Err(format!(
+            "--fold: a row of {} slots folds into two rows of at most {most} only where it is even and at most {}",
+            row.len(),
+            2 * most
+        ));
+    }
+    let even = row.iter().step_by(2).copied().collect();
+    let odd = row.iter().skip(1).step_by(2).copied().collect();
+    Ok(vec![even, odd])
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_long_row_folds_into_two_interleaved_rows() {
+        let fold = |text: &str, most: usize| fold_pattern(parse_pattern(text).unwrap(), most).map(|rows| rows.iter().map(|r| r.iter().collect::<String>()).collect::<Vec<_>>().join("/"));
+        assert_eq!(fold("ABBAABBA", 4), Ok("ABAB/BABA".to_string()));
+        assert_eq!(fold("ABBAABBA", 8), Ok("ABBAABBA".to_string()));
+        assert_eq!(fold("ABBA/BAAB", 2).unwrap_err(), "--fold: only a pattern of one row folds");
+        assert!(fold("ABBAABBAA", 5).unwrap_err().contains("a row of 9 slots"));
+        assert!(fold("ABBAABBA", 3).unwrap_err().contains("at most 6"));
+        assert!(fold("AB", 0).is_err());
+    }
 
     #[test]
     fn lengths_take_spice_suffixes() {

@@ -78,6 +78,7 @@ Both spirals carry the kit's inductor marker `IND` over all their metal. In the 
 | `--unit DEVICE:w=W,l=L[,ng=N]` | the unit with SPICE suffixes: `sg13_lv_nmos` or `sg13_lv_pmos` with w the total width over N fingers, `rhigh`, or `cap_cmim` of at least 3 µm a side |
 | `--pattern ROWS` | rows separated by `/`, one capital letter per slot; each letter is a label |
 | `--dummies N` | N rings of dummy MOS slots around the pattern, or N dummy resistors at each end of a resistor row (default 0); a MIM array takes none |
+| `--fold N` | a one-row pattern longer than N slots folds into two interleaved rows, its even slots in the first and its odd ones in the second; the row must be even and at most 2N long |
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
@@ -105,7 +106,7 @@ labels = [
 ]
 ```
 
-Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. The Metal2 buses of a tile of groups still run beside its rows, and a bank too long for one row does not fold into two rows yet.
+Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. The Metal2 buses of a tile of groups still run beside its rows. A bank too long for one row folds into two interleaved rows with `--fold` or the entry's `fold`.
 
 ## Cells
 
