@@ -33,7 +33,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | command | writes |
 |---|---|
-| `victile array --unit UNIT --pattern ROWS [--dummies N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.cdl`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
+| `victile array --unit UNIT --pattern ROWS [--dummies N] [--fold N] [--ring ptap\|ntap] [--kind KIND] -o PATH` | `PATH.gds`, `PATH.spice`, `PATH.cdl`, `PATH.lef` and `PATH.tile.toml`, a cell named after the last component of `PATH` |
 | `victile vias --from METAL --to METAL --w WIDTH [-o PATH]` | a square via stack from any metal to any above it, TopMetal2 included, as one cell, by default `build/vias_FROM_TO_W` with W in nanometres |
 | `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
 | `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
