@@ -16,7 +16,12 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODEL_LIB = KIT / "models" / "cornerMOSlv.lib"
 
-CORNERS = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 125), "ff": ("mos_ff", -40)}
+CORNERS = {
+    "tt": ("mos_tt", 27),
+    "ss": ("mos_ss", 125),
+    "ff": ("mos_ff", -40),
+    "ff_hot": ("mos_ff", 125),
+}
 LENGTHS = (0.13, 0.3, 0.5, 1, 2, 4)
 WIDTH = 5
 VGS = tuple(round(0.1 + 0.025 * step, 3) for step in range(45))
@@ -30,9 +35,9 @@ NODES = {
 }
 
 # PSP operating-point outputs; cgg leaves out the overlap capacitances
-OUTPUTS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
+OUTPUTS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol")
 VOLTAGES = ("v(g)", "v(d)", "v(b)")
-HEADER = "l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um"
+HEADER = "l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um,gmb_gm"
 TIMEOUT = 600
 
 
@@ -154,6 +159,7 @@ def derive(outputs, where):
         outputs["gm"] / outputs["gds"],
         outputs["gm"] / (2 * math.pi * capacitance) / 1e9,
         capacitance * 1e15 / WIDTH,
+        outputs["gmb"] / outputs["gm"],
     )
 
 
@@ -173,7 +179,7 @@ def write_table(path, corner, rows):
 
 def row_is_sound(line, key, derived):
     fields = line.split(",")
-    if len(fields) != 9:
+    if len(fields) != 10:
         return False
     try:
         values = [float(field) for field in fields]

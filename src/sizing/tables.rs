@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::Path;
 
-const HEADER: &str = "l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um";
+const HEADER: &str = "l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um,gmb_gm";
 
 /// One bias point of a device of unit width.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -12,6 +12,7 @@ pub struct Point {
     pub gm_gds: f64,
     pub ft_ghz: f64,
     pub cgg_w_ff_um: f64,
+    pub gmb_gm: f64,
 }
 
 impl Point {
@@ -24,6 +25,7 @@ impl Point {
             gm_gds: m(a.gm_gds, b.gm_gds),
             ft_ghz: m(a.ft_ghz, b.ft_ghz),
             cgg_w_ff_um: m(a.cgg_w_ff_um, b.cgg_w_ff_um),
+            gmb_gm: m(a.gmb_gm, b.gmb_gm),
         }
     }
 }
@@ -102,10 +104,10 @@ impl Table {
                 continue;
             }
             let fields: Vec<&str> = line.split(',').collect();
-            if fields.len() != 9 {
-                return Err(format!("line {}: {} fields where 9 are meant", n + 1, fields.len()));
+            if fields.len() != 10 {
+                return Err(format!("line {}: {} fields where 10 are meant", n + 1, fields.len()));
             }
-            let mut v = [0.0; 9];
+            let mut v = [0.0; 10];
             for (k, f) in fields.iter().enumerate() {
                 v[k] = f
                     .trim()
@@ -123,6 +125,7 @@ impl Table {
                     gm_gds: v[6],
                     ft_ghz: v[7],
                     cgg_w_ff_um: v[8],
+                    gmb_gm: v[9],
                 },
             ));
         }
@@ -269,19 +272,19 @@ mod tests {
     // every line, and the figures are chosen so that interpolation is easy
     // to follow by hand
     const SMALL: &str = "# a hand-written table for the reader's tests
-l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um
-1,0,0.2,0.3,1,20,10,1,1
-1,0,0.2,0.4,3,15,20,2,1.2
-1,0,0.2,0.5,7,10,30,3,1.4
-1,0,0.6,0.3,2,20,20,1,1
-1,0,0.6,0.4,6,15,40,2,1.2
-1,0,0.6,0.5,14,10,60,3,1.4
-2,0,0.2,0.3,0.5,22,30,0.5,2
-2,0,0.2,0.4,1.5,16,50,1,2.4
-2,0,0.2,0.5,3.5,12,70,1.5,2.8
-2,0,0.6,0.3,1,22,60,0.5,2
-2,0,0.6,0.4,3,16,100,1,2.4
-2,0,0.6,0.5,7,12,140,1.5,2.8
+l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um,gmb_gm
+1,0,0.2,0.3,1,20,10,1,1,0.3
+1,0,0.2,0.4,3,15,20,2,1.2,0.2
+1,0,0.2,0.5,7,10,30,3,1.4,0.1
+1,0,0.6,0.3,2,20,20,1,1,0.3
+1,0,0.6,0.4,6,15,40,2,1.2,0.2
+1,0,0.6,0.5,14,10,60,3,1.4,0.1
+2,0,0.2,0.3,0.5,22,30,0.5,2,0.35
+2,0,0.2,0.4,1.5,16,50,1,2.4,0.25
+2,0,0.2,0.5,3.5,12,70,1.5,2.8,0.15
+2,0,0.6,0.3,1,22,60,0.5,2,0.35
+2,0,0.6,0.4,3,16,100,1,2.4,0.25
+2,0,0.6,0.5,7,12,140,1.5,2.8,0.15
 ";
 
     fn small() -> Table {
@@ -307,6 +310,7 @@ l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um
         assert!((p.vgs - 0.45).abs() < 1e-12, "{p:?}");
         assert!((p.id_w_ua_um - 7.5).abs() < 1e-12, "{p:?}");
         assert!((p.gm_gds - 37.5).abs() < 1e-12, "{p:?}");
+        assert!((p.gmb_gm - 0.15).abs() < 1e-12, "{p:?}");
         // halfway in L at a table VDS: gm/ID 16 is at VGS 0.38 for L = 1 um
         // (ID/W 2.6) and at VGS 0.4 for L = 2 um (ID/W 1.5)
         let q = small().by_gm_id(16.0, 1.5, 0.2, 0.0).unwrap();
@@ -341,10 +345,18 @@ l_um,vsb_v,vds_v,vgs_v,id_w_ua_um,gm_id,gm_gds,ft_ghz,cgg_w_ff_um
         assert!(Table::load(Path::new("tables/nokit_nmos_tt.csv")).unwrap_err().contains("nokit_nmos_tt.csv"));
         assert!(Table::parse("t", "").unwrap_err().contains("no header"));
         assert!(Table::parse("t", "a,b\n").unwrap_err().contains("header"));
-        let short = SMALL.replace("2,0,0.6,0.5,7,12,140,1.5,2.8\n", "");
+        let short = SMALL.replace("2,0,0.6,0.5,7,12,140,1.5,2.8,0.15\n", "");
         assert!(Table::parse("t", &short).unwrap_err().contains("do not fill a grid"));
         let garbled = SMALL.replace("140", "1x0");
         assert!(Table::parse("t", &garbled).unwrap_err().contains("'1x0' is not a number"));
+        let without_gmb: String = SMALL
+            .lines()
+            .map(|l| if l.starts_with('#') { l.to_string() } else { l.rsplit_once(',').unwrap().0.to_string() })
+            .collect::<Vec<String>>()
+            .join("\n");
+        assert!(Table::parse("t", &without_gmb).unwrap_err().contains("header"));
+        let row_without_gmb = SMALL.replace("2,0,0.6,0.5,7,12,140,1.5,2.8,0.15", "2,0,0.6,0.5,7,12,140,1.5,2.8");
+        assert!(Table::parse("t", &row_without_gmb).unwrap_err().contains("9 fields where 10 are meant"));
         let nan = SMALL.replace("140", "nan");
         assert!(Table::parse("t", &nan).is_err());
         let twice = SMALL.replace("2,0,0.6,0.5,7", "2,0,0.6,0.4,7");

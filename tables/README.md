@@ -7,8 +7,9 @@ These tables hold the gm/ID characterisation of the IHP SG13G2 low-voltage devic
 | `sg13_lv_nmos_tt.csv`, `sg13_lv_pmos_tt.csv` | `mos_tt` | 27 C |
 | `sg13_lv_nmos_ss.csv`, `sg13_lv_pmos_ss.csv` | `mos_ss` | 125 C |
 | `sg13_lv_nmos_ff.csv`, `sg13_lv_pmos_ff.csv` | `mos_ff` | -40 C |
+| `sg13_lv_nmos_ff_hot.csv`, `sg13_lv_pmos_ff_hot.csv` | `mos_ff` | 125 C |
 
-The corners come from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`.
+The corners come from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`. The first three are the transistor corners of the specification's tt, slow and fast corners. The sizer reads the fourth at the crossing of fast transistors, 125 C and a 1.08 V supply, where the OTA's gain is least.
 
 ## Grid
 
@@ -35,6 +36,7 @@ The first line is a comment naming the generator, the deck, the kit corner, the 
 | `gm_gds` | 1 | `gm` / `gds` |
 | `ft_ghz` | GHz | `gm` / (2 pi (`cgg` + `cgsol` + `cgdol`)) |
 | `cgg_w_ff_um` | fF/um | (`cgg` + `cgsol` + `cgdol`) / W |
+| `gmb_gm` | 1 | `gmb` / `gm` |
 
 The outputs are read from the inner device `n.xm.nsg13_lv_nmos` or `n.xm.nsg13_lv_pmos` of the kit's subcircuit. PSP reports them with positive signs for both polarities. `ids` is the channel current alone, without gate, junction, GIDL or avalanche current. PSP's `cgg` leaves out the gate overlap capacitances, so `cgsol` and `cgdol` are added. The resulting fT differs from PSP's own `fug` output by less than 1e-8 relative. Per-width figures divide by the drawn W of 5 um. The model's effective widths are 5.02 um for the NMOS and 4.97 um for the PMOS.
 
@@ -44,7 +46,7 @@ The outputs are read from the inner device `n.xm.nsg13_lv_nmos` or `n.xm.nsg13_l
 python3 tables/sweep.py [--run /tmp/tables_run] [--jobs 4]
 ```
 
-The script needs ngspice on `PATH` and the kit under `$PDK_ROOT` (default `/opt/pdk`). It runs one deck per device, corner and length, 36 in all, and `--jobs` sets how many run at once. Each deck runs in its own folder `RUN/<device>_<corner>_l<L>/`. The folder holds the filled-in deck, a copy of the kit's `.spiceinit`, `ngspice.log` and the raw `points.txt`. ngspice runs with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`. The script fails with a message naming the point in these cases:
+The script needs ngspice on `PATH` and the kit under `$PDK_ROOT` (default `/opt/pdk`). It runs one deck per device, corner and length, 48 in all, and `--jobs` sets how many run at once. Each deck runs in its own folder `RUN/<device>_<corner>_l<L>/`. The folder holds the filled-in deck, a copy of the kit's `.spiceinit`, `ngspice.log` and the raw `points.txt`. ngspice runs with `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`. The script fails with a message naming the point in these cases:
 
 - ngspice fails.
 - A value is not finite.
@@ -53,12 +55,12 @@ The script needs ngspice on `PATH` and the kit under `$PDK_ROOT` (default `/opt/
 
 After writing each CSV, the script reads it back and checks every row against the grid and the computed values.
 
-| jobs | run time (36 runs, ngspice-45) |
+| jobs | run time (48 runs, ngspice-45) |
 |---|---|
-| 4 | 3.0 to 3.3 s |
-| 1 | 9.9 s |
+| 3 | 4.8 to 5.2 s |
+| 1 | 13.6 s |
 
-Together the six files take 1.8 MB.
+Together the eight files take 2.7 MB.
 
 ## Sanity check
 
@@ -83,4 +85,4 @@ The tables reproduce VGS within 6 mV and ID/W within 5 % at all four points. The
 
 ## Weak inversion
 
-Along a VGS sweep, gm/ID is not monotonic at the low end. It peaks at VGS between 0.1 and 0.33 V. In 654 of the 756 curves the peak lies at most 1.3 % above the value at 0.1 V. In pmos ff with L >= 0.3 um and VSB > 0, gm/ID and gm/gds fall steeply towards VGS = 0.1 V, where ID/W is at most 1.4e-6 uA/um. The worst case is L = 4 um, VSB = 0.4 V and VDS = 1.2 V, where gm/ID is 12.9 at 0.1 V against a peak of 42.9. A reader that inverts gm/ID to VGS must use the branch above the peak.
+Along a VGS sweep, gm/ID is not monotonic at the low end. It peaks at VGS between 0.1 and 0.33 V. In 906 of the 1008 curves the peak lies at most 1.3 % above the value at 0.1 V, and in all 252 curves of the `ff_hot` tables. In pmos ff with L >= 0.3 um and VSB > 0, gm/ID and gm/gds fall steeply towards VGS = 0.1 V, where ID/W is at most 1.4e-6 uA/um. The worst case is L = 4 um, VSB = 0.4 V and VDS = 1.2 V, where gm/ID is 12.9 at 0.1 V against a peak of 42.9. A reader that inverts gm/ID to VGS must use the branch above the peak.
