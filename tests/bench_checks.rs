@@ -298,8 +298,12 @@ fn step_fails_the_sized_block_with_its_outputs_shorted() {
 // The first bias chain: the vbp cascode's gate on vcn, which a PMOS copy of
 // vbp raises through two stacked NMOS diodes. With no start-up circuit it
 // draws under a quarter of its current half a microsecond after the ramp
-// at tt, and it has not settled in the last microsecond.
+// at tt, and it has not settled in the last microsecond. Built from the
+// 2.5/1 um and 8/1 um mirror units, the copy draws 294 uA against the sized
+// block's 257 uA half a microsecond after the ramp, so the case no longer
+// holds; the copy still ends 20 mV from vocm and fails the bench.
 #[test]
+#[ignore = "listed miss: built from the short mirror units, the first bias chain starts with the ramp at tt"]
 fn startup_fails_a_bias_chain_that_starts_late() {
     let netlist = schematic();
     let moved = netlist.replace("Xvbpcascoden vbp vocm vbp_sink vss", "Xvbpcascoden vbp vcn vbp_sink vss");

@@ -28,6 +28,7 @@ pub struct Budget {
     pub fixed_sink_ua: f64,
     pub booster_ua: f64,
     pub error_ua: f64,
+    pub error_diode_ua: f64,
     pub vbp_branch_ua: f64,
     pub vcp_branch_ua: f64,
     pub feedforward_ff: f64,
@@ -93,14 +94,15 @@ impl Spec {
     }
 }
 
-/// One corner of the predictions: the tables of its transistors and the
+/// One corner of the predictions: the tables of its transistors, the
 /// factor on the typical sense resistance of its resistor corner and
-/// temperature.
+/// temperature, and its supply against the nominal one.
 pub struct Corner {
     pub name: &'static str,
     pub nmos: Table,
     pub pmos: Table,
     pub rsense_factor: f64,
+    pub supply_factor: f64,
 }
 
 /// rhigh sheet resistance against typical at a resistor corner, with the
@@ -117,11 +119,23 @@ pub fn rhigh_factor(corner: &str, temp: f64) -> f64 {
 
 pub fn corners(tables: &Path) -> Result<Vec<Corner>, String> {
     let load = |device: &str, corner: &str| Table::load(&tables.join(format!("{device}_{corner}.csv")));
+    let corner = |name, transistors, rsense_factor, supply_factor| -> Result<Corner, String> {
+        Ok(Corner {
+            name,
+            nmos: load("sg13_lv_nmos", transistors)?,
+            pmos: load("sg13_lv_pmos", transistors)?,
+            rsense_factor,
+            supply_factor,
+        })
+    };
+
+    // the locked corners, then the two crossings that give the least gain
     Ok(vec![
-        Corner { name: "tt", nmos: load("sg13_lv_nmos", "tt")?, pmos: load("sg13_lv_pmos", "tt")?, rsense_factor: rhigh_factor("typ", 27.0) },
-        Corner { name: "slow", nmos: load("sg13_lv_nmos", "ss")?, pmos: load("sg13_lv_pmos", "ss")?, rsense_factor: rhigh_factor("wcs", 125.0) },
-        Corner { name: "fast", nmos: load("sg13_lv_nmos", "ff")?, pmos: load("sg13_lv_pmos", "ff")?, rsense_factor: rhigh_factor("bcs", -40.0) },
-        Corner { name: "cross", nmos: load("sg13_lv_nmos", "ss")?, pmos: load("sg13_lv_pmos", "ss")?, rsense_factor: rhigh_factor("bcs", 125.0) },
+        corner("tt", "tt", rhigh_factor("typ", 27.0), 1.0)?,
+        corner("slow", "ss", rhigh_factor("wcs", 125.0), 1.0)?,
+        corner("fast", "ff", rhigh_factor("bcs", -40.0), 1.0)?,
+        corner("ss_bcs_hot", "ss", rhigh_factor("bcs", 125.0), 1.0)?,
+        corner("ff_hot_low", "ff_hot", rhigh_factor("typ", 125.0), 0.9)?,
     ])
 }
 
@@ -147,9 +161,21 @@ pub struct Count {
     pub current_ua: f64,
 }
 
+/// The units of the CMFB amplifier's load: on the sense side the diode A
+/// and D, a copy of the reference side's diode B, and C, a copy of A that
+/// feeds the vcmfb diode.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct ErrorLoad {
+    pub a: usize,
+    pub b: usize,
+    pub c: usize,
+    pub d: usize,
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct Sized {
     pub counts: Vec<Count>,
+    pub error_load: ErrorLoad,
     pub sense_units: usize,
     pub sense_unit_ohm: f64,
     pub feedforward_um: f64,
@@ -214,19 +240,33 @@ impl Stack<'_> {
         let b = &self.spec.budget;
         let i1 = b.tail_ua / 2.0;
         let source_current = i1 + b.cascode_ua;
-        let input = bias(&c.nmos, &self.input, self.input_count, i1, h.input_vds, h.input_vsb)?;
+
+        // A lower supply shortens only the input devices and the PMOS
+        // cascodes. The folding nodes sit a fixed VSG difference below vdd,
+        // set by the vcp diode and the cascodes, while the outputs stay at
+        // vocm and the tail stays at vocm less the input's VGS.
+        let drop = self.spec.targets.vdd * (1.0 - c.supply_factor);
+        let input_vds = h.input_vds - drop;
+        let pcascode_vds = h.pcascode_vds - drop;
+
+        let input = bias(&c.nmos, &self.input, self.input_count, i1, input_vds, h.input_vsb)?;
         let (gm1, ro_in) = small_signal(&input, i1);
         let (_, ro_source) = small_signal(&bias(&c.pmos, &self.source, self.source_count, source_current, h.source_vds, 0.0)?, source_current);
-        let (gm_pc, ro_pc) = small_signal(
-            &bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, h.pcascode_vds, h.pcascode_vsb)?,
-            b.cascode_ua,
-        );
-        let (gm_nc, ro_nc) = small_signal(&bias(&c.nmos, &self.mirror, self.ncascode_count, b.cascode_ua, h.ncascode_vds, h.sink_vds)?, b.cascode_ua);
+        let pcascode = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, pcascode_vds, h.pcascode_vsb)?;
+        let (gm_pc, ro_pc) = small_signal(&pcascode, b.cascode_ua);
+        let ncascode = bias(&c.nmos, &self.mirror, self.ncascode_count, b.cascode_ua, h.ncascode_vds, h.sink_vds)?;
+        let (gm_nc, ro_nc) = small_signal(&ncascode, b.cascode_ua);
         let cmfb_current = b.cascode_ua - b.fixed_sink_ua;
         let (_, ro_fixed) = small_signal(&bias(&c.nmos, &self.mirror, self.fixed_count, b.fixed_sink_ua, h.sink_vds, 0.0)?, b.fixed_sink_ua);
         let (_, ro_cmfb) = small_signal(&bias(&c.nmos, &self.cmfb, self.cmfb_count, cmfb_current, h.sink_vds, 0.0)?, cmfb_current);
         let (gm_b, ro_b) = small_signal(&bias(&c.nmos, &self.mirror, self.booster_count, b.booster_ua, h.booster_vds, 0.0)?, b.booster_ua);
         let (_, ro_bload) = small_signal(&bias(&c.pmos, &self.source, self.booster_load_count, b.booster_ua, h.source_vds, 0.0)?, b.booster_ua);
+
+        // Both cascodes have their source on a signal node and their body on
+        // a rail, so gmb adds to gm in every cascode term. Left out, it read
+        // the gain 1 to 2 dB low.
+        let gm_pc = gm_pc * (1.0 + pcascode.gmb_gm);
+        let gm_nc = gm_nc * (1.0 + ncascode.gmb_gm);
 
         // gm in uS and resistances in MOhm make gm * r a plain ratio
         let r_fold = parallel(&[ro_in, ro_source]);
@@ -316,10 +356,13 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     let mut found = false;
     for count in 1..=64 {
         stack.input_count = count;
+        // a wide pair runs so weakly inverted that the hot fast table ends
+        // first, which is as far as the search can go
         let worst = corners
             .iter()
             .map(|c| stack.predict(c, 1e6).map(|p| p.ugf_mhz))
-            .collect::<Result<Vec<f64>, String>>()?
+            .collect::<Result<Vec<f64>, String>>()
+            .map_err(|e| format!("ota: no input pair of up to {count} units reaches {} MHz ({e})", t.ugf_mhz))?
             .into_iter()
             .fold(f64::INFINITY, f64::min);
         if worst >= t.ugf_mhz {
@@ -332,7 +375,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     }
 
     // the sense chains: the fewest units that hold the gain target at every
-    // corner, the crossing with bcs resistors at 125 C among them
+    // corner, both crossings among them
     let sense = spec.unit("sense");
     let unit_ohm = rhigh_unit_ohm(&sense);
     let mut sense_units = 0;
@@ -355,13 +398,26 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
 
     let input_unit_current = i1 / stack.input_count as f64;
     let error_pair = round_count(b.error_ua / 2.0, input_unit_current);
-    // the error load in multiples of six units of its reference diode
-    let load_multiple = round_count(b.error_ua / 2.0, 6.0 * l_unit);
+    let error_load = ErrorLoad {
+        a: round_count(b.error_diode_ua, l_unit),
+        b: round_count(b.error_ua / 2.0, l_unit),
+        c: round_count(cmfb_current, l_unit),
+        d: 0,
+    };
+    if error_load.a >= error_load.b {
+        return Err(format!(
+            "ota: budget.error_diode_ua ({} uA) leaves none of the sense side's {} uA to the copy of the reference diode",
+            b.error_diode_ua,
+            b.error_ua / 2.0
+        ));
+    }
+    let error_load = ErrorLoad { d: error_load.b - error_load.a, ..error_load };
+    let error_load_pattern = load_pattern(&error_load)?;
 
     let idd = 2.0 * (i1 + b.cascode_ua)
         + 2.0 * b.booster_ua
         + b.error_ua
-        + b.error_ua / 2.0
+        + cmfb_current
         + b.vbp_branch_ua
         + b.vcp_branch_ua
         + t.ibias_ua;
@@ -385,7 +441,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("boosterload", p, stack.booster_load_count, b.booster_ua),
         ("errortail", n, round_count(b.error_ua, i_n), b.error_ua),
         ("errorpair", ni, error_pair, b.error_ua / 2.0),
-        ("errorload", pl, load_multiple, b.error_ua / 2.0),
+        ("errorload", pl, error_load.a + error_load.b + error_load.c + error_load.d, b.error_ua / 2.0),
         ("cmfbdiode", f, stack.cmfb_count, cmfb_current),
         ("vbpsink", n, round_count(b.vbp_branch_ua, i_n), b.vbp_branch_ua),
         ("vbpcascoden", ni, round_count(b.vbp_branch_ua, input_unit_current), b.vbp_branch_ua),
@@ -403,9 +459,10 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     })
     .collect::<Vec<Count>>();
 
-    let design = design(&counts, &spec.units["sense"].unit, sense_units, side);
+    let design = design(&counts, &error_load_pattern, &spec.units["sense"].unit, sense_units, side);
     Ok(Sized {
         counts,
+        error_load,
         sense_units,
         sense_unit_ohm: unit_ohm,
         feedforward_um: side,
@@ -440,20 +497,41 @@ fn single_pattern(count: usize) -> String {
     }
 }
 
-/// The error load of `multiple` sets of A 4, D 2, B 6 and C 6 units in two
-/// rows, the second the first reversed, so that every label's centroid lies
-/// at the tile's centre.
-fn load_pattern(multiple: usize) -> String {
-    let row = "CBACDCABB".repeat(multiple);
+/// The error load in two rows, the second the first reversed, so that every
+/// label's centroid lies at the tile's centre. Each row takes half of each
+/// label's units, spread along it in proportion to their counts.
+fn load_pattern(load: &ErrorLoad) -> Result<String, String> {
+    let labels = [('A', load.a), ('B', load.b), ('C', load.c), ('D', load.d)];
+    if let Some((label, count)) = labels.iter().find(|(_, count)| count % 2 == 1) {
+        return Err(format!(
+            "ota: the error load's {label} has {count} units; two rows, the second the first reversed, share a centroid only with an even count of each label"
+        ));
+    }
+    let half: Vec<usize> = labels.iter().map(|(_, count)| count / 2).collect();
+    let slots: usize = half.iter().sum();
+    let mut placed = [0usize; 4];
+    let mut row = String::new();
+    for k in 0..slots {
+        // the label furthest behind its share of the row so far, the first
+        // in label order on a tie
+        let along = (k as f64 + 0.5) / slots as f64;
+        let behind = |i: usize| half[i] as f64 * along - placed[i] as f64;
+        let next = (0..4)
+            .filter(|&i| placed[i] < half[i])
+            .max_by(|&i, &j| behind(i).partial_cmp(&behind(j)).unwrap().then(j.cmp(&i)))
+            .unwrap();
+        placed[next] += 1;
+        row.push(labels[next].0);
+    }
     let reversed: String = row.chars().rev().collect();
-    format!("{row}/{reversed}")
+    Ok(format!("{row}/{reversed}"))
 }
 
 fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
     pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
 }
 
-fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um: f64) -> Design {
+fn design(counts: &[Count], error_load_pattern: &str, sense_unit: &str, sense_units: usize, feedforward_um: f64) -> Design {
     let find = |role: &str| counts.iter().find(|c| c.role == role).unwrap();
     let mut group = Vec::new();
     let mut add = |role: &str, pattern: String, dummies: usize, ring: &str, wiring: &[(&str, &str)]| {
@@ -483,12 +561,11 @@ fn design(counts: &[Count], sense_unit: &str, sense_units: usize, feedforward_um
     add("errortail", single("errortail"), 0, "ptap", &[("da", "error_tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
     add("errorpair", pair("errorpair"), 0, "ptap", &[("da", "error_sense"), ("ga", "cmsense"), ("sa", "error_tail"), ("db", "error_reference"), ("gb", "vocm"), ("sb", "error_tail"), n_body]);
 
-    // The error load: on the sense side a diode A of 4k units and a mirror D
-    // of 2k units of the reference diode B (6k units), and a mirror C of A
-    // (6k units) into vcmfb. D carries a third of the sense current, which
-    // raises the CMFB's gain to (1 + 1/3) / (1 - 1/3) = 2 times that of a
-    // plain diode load.
-    add("errorload", load_pattern(find("errorload").count), 0, "ntap", &[
+    // The error load: on the sense side a diode A and a mirror D of the
+    // reference diode B, and a mirror C of A into vcmfb. D carries a share s
+    // of the sense current, which raises the CMFB's gain to (1 + s) / (1 - s)
+    // times that of a plain diode load.
+    add("errorload", error_load_pattern.to_string(), 0, "ntap", &[
         ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
         ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),
         ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"),
@@ -582,7 +659,7 @@ mod tests {
     fn mirror_counts_follow_the_currents() {
         let s = sized(&spec_text()).unwrap();
         // 5 uA a mirror unit and a CMFB mirror unit, 10 uA a PMOS unit and
-        // 2.5 uA an error load unit at their gm/ID
+        // 2.5 uA an error load unit at their gm/ID, and 12.5 uA an input unit
         assert_eq!(count(&s, "reference"), 2);
         assert_eq!(count(&s, "tail"), 20);
         assert_eq!(count(&s, "source"), 7);
@@ -596,11 +673,17 @@ mod tests {
         assert_eq!(count(&s, "vbpdiode"), 2);
         assert_eq!(count(&s, "vcpsink"), 2);
         assert_eq!(count(&s, "cmfbdiode"), 3);
-        assert_eq!(count(&s, "errorload"), 1);
+        assert_eq!(count(&s, "errortail"), 10);
+        assert_eq!(count(&s, "errorpair"), 2);
+        assert_eq!(s.error_load, ErrorLoad { a: 4, b: 10, c: 6, d: 6 });
+        assert_eq!(count(&s, "errorload"), 26);
         assert_eq!(s.feedforward_um, 10.0);
-        assert!((s.idd_ua - 245.0).abs() < 1e-9);
+        assert!((s.idd_ua - 265.0).abs() < 1e-9);
+        let spec = Spec::parse(&spec_text()).unwrap();
+        let names: Vec<&str> = s.prediction.iter().map(|p| p.corner.as_str()).collect();
+        assert_eq!(names, ["tt", "slow", "fast", "ss_bcs_hot", "ff_hot_low"]);
         for p in &s.prediction {
-            assert!(p.gain_db >= 52.0 && p.ugf_mhz >= 60.0, "{p:?}");
+            assert!(p.gain_db >= spec.targets.gain_db && p.ugf_mhz >= spec.targets.ugf_mhz, "{p:?}");
         }
     }
 
@@ -624,7 +707,7 @@ mod tests {
         assert_eq!(count(&sized(&above).unwrap(), "inpair"), count(&s, "inpair") + 1);
         let far = spec_text().replace("ugf_mhz = 60.0", "ugf_mhz = 1000.0");
         assert!(sized(&far).unwrap_err().contains("no input pair"));
-        let gain = spec_text().replace("gain_db = 52.0", "gain_db = 80.0");
+        let gain = spec_text().replace("gain_db = 51.0", "gain_db = 80.0");
         assert!(sized(&gain).unwrap_err().contains("no sense chain"));
     }
 
@@ -633,7 +716,7 @@ mod tests {
         assert!(Spec::parse("[targets]").is_err());
         let missing = spec_text().replace("p_load = ", "p_spare = ");
         assert!(Spec::parse(&missing).unwrap_err().contains("unknown unit 'p_spare'") || Spec::parse(&missing).unwrap_err().contains("no p_load"));
-        let device = spec_text().replace("sg13_lv_nmos:w=5u", "nokit_nmos:w=5u");
+        let device = spec_text().replace("n_mirror = { unit = \"sg13_lv_nmos:", "n_mirror = { unit = \"nokit_nmos:");
         assert!(Spec::parse(&device).unwrap_err().contains("unknown device 'nokit_nmos'"));
         let no_gm_id = spec_text().replace(", gm_id = 14.7", "");
         assert!(Spec::parse(&no_gm_id).unwrap_err().contains("units.n_mirror has no gm_id"));
@@ -647,9 +730,53 @@ mod tests {
         assert_eq!(pair_pattern(4), "ABAB/BABA");
         assert_eq!(single_pattern(20), "AAAAAAAAAA/AAAAAAAAAA");
         assert_eq!(single_pattern(3), "AAA");
-        assert_eq!(load_pattern(1), "CBACDCABB/BBACDCABC");
-        for (label, units) in [('A', 4), ('B', 6), ('C', 6), ('D', 2)] {
-            assert_eq!(load_pattern(1).matches(label).count(), units);
+        let load = ErrorLoad { a: 4, b: 10, c: 6, d: 6 };
+        let pattern = load_pattern(&load).unwrap();
+        assert_eq!(pattern, "BCDABCBDABCDB/BDCBADBCBADCB");
+        let (first, second) = pattern.split_once('/').unwrap();
+        assert_eq!(second, first.chars().rev().collect::<String>());
+        for (label, units) in [('A', 4), ('B', 10), ('C', 6), ('D', 6)] {
+            assert_eq!(pattern.matches(label).count(), units);
         }
+    }
+
+    #[test]
+    fn the_sense_chain_is_the_shortest_that_holds_the_gain_at_every_corner() {
+        let s = sized(&spec_text()).unwrap();
+        let spec = Spec::parse(&spec_text()).unwrap();
+        let least = s.prediction.iter().map(|p| p.gain_db).fold(f64::INFINITY, f64::min);
+        assert!(least >= spec.targets.gain_db);
+        // a target just above the least predicted gain takes at least one
+        // more unit, and the low-supply crossing is the corner that decides
+        let above = spec_text().replace("gain_db = 51.0", &format!("gain_db = {:.2}", least + 0.01));
+        assert!(sized(&above).unwrap().sense_units > s.sense_units);
+        let worst = s.prediction.iter().min_by(|a, b| a.gain_db.partial_cmp(&b.gain_db).unwrap()).unwrap();
+        assert_eq!(worst.corner, "ff_hot_low");
+    }
+
+    #[test]
+    fn a_lower_supply_shortens_only_the_upper_stack() {
+        let spec = Spec::parse(&spec_text()).unwrap();
+        let mut c = corners(Path::new("tables")).unwrap();
+        let nominal = size(&spec, &c).unwrap();
+        let low = c.iter_mut().find(|c| c.name == "ff_hot_low").unwrap();
+        low.supply_factor = 1.0;
+        let full = size(&spec, &c).unwrap();
+        let at = |s: &Sized| s.prediction.iter().find(|p| p.corner == "ff_hot_low").unwrap().clone();
+        let (reduced, whole) = (at(&nominal), at(&full));
+        assert!(reduced.rout_p_mohm < 0.6 * whole.rout_p_mohm, "{reduced:?} against {whole:?}");
+        assert!((reduced.rout_n_mohm - whole.rout_n_mohm).abs() < 1e-9);
+        assert!(reduced.gain_db < whole.gain_db);
+    }
+
+    #[test]
+    fn error_loads_that_cannot_be_drawn_are_refused() {
+        assert!(load_pattern(&ErrorLoad { a: 5, b: 10, c: 6, d: 5 }).unwrap_err().contains("A has 5 units"));
+        assert!(load_pattern(&ErrorLoad { a: 4, b: 10, c: 7, d: 6 }).unwrap_err().contains("C has 7 units"));
+        // the diode at the whole sense side leaves no current for D
+        let whole = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 25.0");
+        assert!(sized(&whole).unwrap_err().contains("error_diode_ua"));
+        let inside = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 20.0");
+        assert_eq!(sized(&inside).unwrap().error_load, ErrorLoad { a: 8, b: 10, c: 6, d: 2 });
     }
 }
