@@ -659,7 +659,8 @@ mod tests {
     fn mirror_counts_follow_the_currents() {
         let s = sized(&spec_text()).unwrap();
         // 5 uA a mirror unit and a CMFB mirror unit, 10 uA a PMOS unit and
-        // 2.5 uA an error load unit at their gm/ID, and 12.5 uA an input unit
+        // 2.5 uA an error load unit at their gm/ID; the input pair's three
+        // units run at 16.7 uA each
         assert_eq!(count(&s, "reference"), 2);
         assert_eq!(count(&s, "tail"), 20);
         assert_eq!(count(&s, "source"), 7);
@@ -668,7 +669,8 @@ mod tests {
         assert_eq!(count(&s, "cmfbsink"), 3);
         assert_eq!(count(&s, "pcascode"), 4);
         assert_eq!(count(&s, "vbpcascode"), 4);
-        assert_eq!(count(&s, "vbpcascoden"), 2);
+        assert_eq!(count(&s, "inpair"), 3);
+        assert_eq!(count(&s, "vbpcascoden"), 1);
         assert_eq!(count(&s, "vbpsink"), 4);
         assert_eq!(count(&s, "vbpdiode"), 2);
         assert_eq!(count(&s, "vcpsink"), 2);
@@ -677,7 +679,7 @@ mod tests {
         assert_eq!(count(&s, "errorpair"), 2);
         assert_eq!(s.error_load, ErrorLoad { a: 4, b: 10, c: 6, d: 6 });
         assert_eq!(count(&s, "errorload"), 26);
-        assert_eq!(s.feedforward_um, 10.0);
+        assert_eq!(s.feedforward_um, 7.0);
         assert!((s.idd_ua - 265.0).abs() < 1e-9);
         let spec = Spec::parse(&spec_text()).unwrap();
         let names: Vec<&str> = s.prediction.iter().map(|p| p.corner.as_str()).collect();
