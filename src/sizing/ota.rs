@@ -294,6 +294,13 @@ impl Stack<'_> {
     }
 }
 
+/// `unit` with its width scaled by `ratio`, on the grid of each finger.
+fn scaled_unit(unit: &UnitParams, ratio: f64) -> String {
+    let step = 5 * unit.ng;
+    let w_nm = ((unit.w_nm as f64 * ratio / step as f64).round() as i64).max(1) * step;
+    format!("{}:w={}u,l={}u,ng={}", unit.device, w_nm as f64 / 1000.0, um(unit.l_nm), unit.ng)
+}
+
 fn round_count(current: f64, per_unit: f64) -> usize {
     ((current / per_unit).round() as usize).max(1)
 }
@@ -398,6 +405,16 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
 
     let input_unit_current = i1 / stack.input_count as f64;
     let error_pair = round_count(b.error_ua / 2.0, input_unit_current);
+
+    // The cascode of the vbp branch runs at the input units' current density,
+    // so that its source sits at the tail's voltage. Its units are the input
+    // unit widened or narrowed by the ratio of the currents, since the branch
+    // rarely carries a whole number of input units' currents.
+    let vbp_cascode_count = round_count(b.vbp_branch_ua, input_unit_current);
+    let vbp_cascode_unit = scaled_unit(
+        &stack.input,
+        b.vbp_branch_ua / (vbp_cascode_count as f64 * input_unit_current),
+    );
     let error_load = ErrorLoad {
         a: round_count(b.error_diode_ua, l_unit),
         b: round_count(b.error_ua / 2.0, l_unit),
@@ -444,7 +461,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ("errorload", pl, error_load.a + error_load.b + error_load.c + error_load.d, b.error_ua / 2.0),
         ("cmfbdiode", f, stack.cmfb_count, cmfb_current),
         ("vbpsink", n, round_count(b.vbp_branch_ua, i_n), b.vbp_branch_ua),
-        ("vbpcascoden", ni, round_count(b.vbp_branch_ua, input_unit_current), b.vbp_branch_ua),
+        ("vbpcascoden", &vbp_cascode_unit, vbp_cascode_count, b.vbp_branch_ua),
         ("vbpcascode", pc, round_count(b.vbp_branch_ua, c_unit), b.vbp_branch_ua),
         ("vbpdiode", p, vbp_diode, b.vbp_branch_ua),
         ("vcpsink", n, round_count(b.vcp_branch_ua, i_n), b.vcp_branch_ua),
@@ -671,6 +688,8 @@ mod tests {
         assert_eq!(count(&s, "vbpcascode"), 4);
         assert_eq!(count(&s, "inpair"), 3);
         assert_eq!(count(&s, "vbpcascoden"), 1);
+        let vbp_cascode = s.counts.iter().find(|c| c.role == "vbpcascoden").unwrap();
+        assert_eq!(vbp_cascode.unit, "sg13_lv_nmos:w=12u,l=1u,ng=2");
         assert_eq!(count(&s, "vbpsink"), 4);
         assert_eq!(count(&s, "vbpdiode"), 2);
         assert_eq!(count(&s, "vcpsink"), 2);
@@ -769,6 +788,20 @@ mod tests {
         assert!(reduced.rout_p_mohm < 0.6 * whole.rout_p_mohm, "{reduced:?} against {whole:?}");
         assert!((reduced.rout_n_mohm - whole.rout_n_mohm).abs() < 1e-9);
         assert!(reduced.gain_db < whole.gain_db);
+    }
+
+    #[test]
+    fn a_scaled_unit_stays_on_the_grid_of_each_finger() {
+        let unit = parse_unit("sg13_lv_nmos:w=10u,l=1u,ng=2").unwrap();
+        assert_eq!(scaled_unit(&unit, 1.2), "sg13_lv_nmos:w=12u,l=1u,ng=2");
+        assert_eq!(scaled_unit(&unit, 0.8), "sg13_lv_nmos:w=8u,l=1u,ng=2");
+        // 10 um by 1.0003 is 10.003 um, which rounds to 10.0 um over two
+        // fingers of 5 nm steps
+        assert_eq!(scaled_unit(&unit, 1.0003), "sg13_lv_nmos:w=10u,l=1u,ng=2");
+        assert_eq!(scaled_unit(&unit, 1.0007), "sg13_lv_nmos:w=10.01u,l=1u,ng=2");
+        for ratio in [0.37, 1.19, 1.2345] {
+            parse_unit(&scaled_unit(&unit, ratio)).unwrap();
+        }
     }
 
     #[test]
