@@ -694,12 +694,12 @@ mod tests {
         assert_eq!(count(&s, "vbpdiode"), 2);
         assert_eq!(count(&s, "vcpsink"), 2);
         assert_eq!(count(&s, "cmfbdiode"), 3);
-        assert_eq!(count(&s, "errortail"), 10);
+        assert_eq!(count(&s, "errortail"), 12);
         assert_eq!(count(&s, "errorpair"), 2);
-        assert_eq!(s.error_load, ErrorLoad { a: 4, b: 10, c: 6, d: 6 });
-        assert_eq!(count(&s, "errorload"), 26);
+        assert_eq!(s.error_load, ErrorLoad { a: 4, b: 12, c: 6, d: 8 });
+        assert_eq!(count(&s, "errorload"), 30);
         assert_eq!(s.feedforward_um, 7.0);
-        assert!((s.idd_ua - 265.0).abs() < 1e-9);
+        assert!((s.idd_ua - 275.0).abs() < 1e-9);
         let spec = Spec::parse(&spec_text()).unwrap();
         let names: Vec<&str> = s.prediction.iter().map(|p| p.corner.as_str()).collect();
         assert_eq!(names, ["tt", "slow", "fast", "ss_bcs_hot", "ff_hot_low"]);
@@ -809,9 +809,9 @@ mod tests {
         assert!(load_pattern(&ErrorLoad { a: 5, b: 10, c: 6, d: 5 }).unwrap_err().contains("A has 5 units"));
         assert!(load_pattern(&ErrorLoad { a: 4, b: 10, c: 7, d: 6 }).unwrap_err().contains("C has 7 units"));
         // the diode at the whole sense side leaves no current for D
-        let whole = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 25.0");
+        let whole = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 30.0");
         assert!(sized(&whole).unwrap_err().contains("error_diode_ua"));
-        let inside = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 20.0");
-        assert_eq!(sized(&inside).unwrap().error_load, ErrorLoad { a: 8, b: 10, c: 6, d: 2 });
+        let inside = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 25.0");
+        assert_eq!(sized(&inside).unwrap().error_load, ErrorLoad { a: 10, b: 12, c: 6, d: 2 });
     }
 }
