@@ -299,9 +299,9 @@ fn step_fails_the_sized_block_with_its_outputs_shorted() {
 // vbp raises through two stacked NMOS diodes. With no start-up circuit it
 // draws under a quarter of its current half a microsecond after the ramp
 // at tt, and it has not settled in the last microsecond. Built from the
-// 2.5/1 um and 8/1 um mirror units, the copy draws 294 uA against the sized
-// block's 257 uA half a microsecond after the ramp, so the case no longer
-// holds; the copy still ends 20 mV from vocm and fails the bench.
+// 2.5/1 um and 8/1 um mirror units, the copy draws 301 uA against the sized
+// block's 264 uA half a microsecond after the ramp and settles within
+// 8.2 mV, so the case no longer holds at tt.
 #[test]
 #[ignore = "listed miss: built from the short mirror units, the first bias chain starts with the ramp at tt"]
 fn startup_fails_a_bias_chain_that_starts_late() {
