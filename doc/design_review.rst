@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. The numbers R16 to R20 belong to the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built. R41 was found by running the project after the shorter mirror units of the OTA layout plan were put into the sizer.
 
 Findings
 --------
@@ -23,13 +23,13 @@ Findings
      - blocker
      - Every stack device is long, each cascode branch carries half the input current, Rsense is about 2 MΩ, and the sizer reads gm/gds at each device's own VDS and budgets the gain at slow transistors with bcs resistors at 125 °C too.
      - ``spec:dc_gain`` at every corner and over 40 samples on the extracted netlist; a test of the sizer's predicted gain against ngspice; the crossing run.
-     - The sizer budgets the gain at the four corners, and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` runs the crossing; the figures stand in the OTA's description, under Figures. The extracted figures wait for the OTA's layout: ``ota_fd:spec:dc_gain``.
+     - The sizer budgets the gain at the three corners and at the two crossings of least gain (R41), and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` runs both crossings; the figures stand in the OTA's description, under Figures. The extracted figures wait for the OTA's layout: ``ota_fd:spec:dc_gain``.
    * - R2
      - The sense resistors and the error pair's input capacitance make a pole near 4 MHz. A CMFB loop slow enough for 45° of phase margin left under 1 µA of correction, too little for the tail-halved fault.
      - blocker
      - A cap_cmim of 100 to 200 fF across each sense resistor cancels the pole. The loop is sized for 45° at every corner and at least 20 µA of correction per side.
      - ``spec:pm_cm`` at every corner; an AC run of the sense network with and without the capacitors against the hand-calculated pole and zero; the tail-halved fault reaching a valid operating point.
-     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, in both of the connections that R24 adds; the margins and the correction range stand in the OTA's description. The AC run of the sense network alone has not been run. The tail-halved fault is planted and caught (R28). The extracted figures wait for the layout: ``ota_fd:spec:pm_cm``.
+     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, in both of the connections that R24 adds; the margins and the correction range stand in the OTA's description. The capacitors are 75 fF since R41, so that start-up settles with the longer sense chains. The AC run of the sense network alone has not been run. The tail-halved fault is planted and caught (R28). The extracted figures wait for the layout: ``ota_fd:spec:pm_cm``.
    * - R3
      - Via arrays of more than three cuts each way at the plain cut space break V1.b1 and V2.b1 of the kit's deck, and a width that gives no cut was written silently.
      - major
@@ -108,7 +108,7 @@ Findings
      - major
      - The cascode of the ``vbp`` branch is a unit of the input pair with its gate on ``vocm``, so the PMOS sources move with the tail. The PMOS cascodes run at a higher gm/ID, twice as many units, and the ``vcp`` diode is wider, which keeps the gain at the low-supply crossing.
      - ``make crossings``; ``spec:startup`` and the binding rows at the three corners.
-     - ``make crossings`` gives at most 3.1 mV of common-mode error and a settled start-up at every crossing, and every row with a bench is met on the schematic.
+     - ``make crossings`` gives at most 2.0 mV of common-mode error and a settled start-up at every crossing, and every row with a bench is met on the schematic. Since R41 the cascode is the input unit widened to the input units' current density.
    * - R21
      - With the input pair's gates swapped, which closes the differential loop with positive feedback, ``loop_dm`` printed 58.53 dB, 78.13 MHz and a phase margin of 246.7°, and the rows ``ugf`` and ``pm_dm`` read as met. ``op`` and ``offset`` passed too, on the unstable balance point.
      - blocker
@@ -126,7 +126,7 @@ Findings
      - major
      - The supply, ``ibias`` and ``vocm`` ramp together from zero; each output is judged over the whole last microsecond against 1 % of the run's supply. The bias chain has no state without current, so the three start-up devices and the ``vcn`` branch were taken out, which saves 10 µA and six sub-arrays. A DC search from a guess with every PMOS gate at the supply and every NMOS gate at ground was run and returned to the operating point, but it returned there on the late-starting copy below as well, so it tells nothing and was not kept.
      - ``spec:startup`` on the schematic at the three corners and ``make crossings``; ``startup_fails_a_bias_chain_that_starts_late``, a copy with the first sizing's bias chain, which draws under a quarter of its current half a microsecond after the ramp; the stand-in tests of the worse output in both orders, of 1 % of a 1.08 V supply and of an excursion inside the last microsecond.
-     - The bench, the tests and the design change exist; ``spec:startup`` is met on the schematic at the three corners and settles at the four crossings.
+     - The bench, the tests and the design change exist; ``spec:startup`` is met on the schematic at the three corners and settles at the four crossings. Built from the shorter mirror units of R41, the late-starting copy starts with the ramp and settles at the three corners, so ``startup_fails_a_bias_chain_that_starts_late`` is kept as a listed miss that does not run. Open.
    * - R24
      - ``loop_cm`` measured only the loop with the inputs held by ideal sources. With the inputs wired to the outputs, the block's ordinary connection, the input pair and its tail add a second common-mode path, and the CMFB loop measured 14.4 dB, 9.0 MHz and 95.6° at tt against 58.3 dB, 12.0 MHz and 73.1°. With the CMFB sense gate tied to ``vocm``, ``op`` and ``startup`` still passed at every corner.
      - major
@@ -144,7 +144,7 @@ Findings
      - blocker
      - A mirror of the reference diode on the sense side of the CMFB load doubles the CMFB's gain; the ``vcmfb`` diode and the CMFB sinks move to 2.5/1 µm units, which keeps the ``vcmfb`` node fast enough for the higher crossover; the ``vbp`` branch carries 20 µA. The supply current rises by 10 µA and the least CMFB margin falls from 72.5° to 58.7° at the locked corners.
      - The 40 samples of ``spec:dc_gain`` in ``signoff run``; ``make mc``; the study Output common mode under mismatch, whose largest term was compared with a hand calculation. The shorter mirror units of the OTA layout plan have a quarter of the gate area and will raise every mirror's mismatch, so this budget must be redone with them.
-     - The design change exists; every binding row is met on the schematic at the three corners and over the 40 samples.
+     - The design change exists; every binding row is met on the schematic at the three corners and over the 40 samples. The budget was redone with the shorter mirror units under R41.
    * - R27
      - ``make crossings`` and ``make mc`` piped ``signoff sim`` into ``grep``, which dropped signoff's exit status. With ``let settled = 0`` planted, ``make crossings CROSSINGS=ss_cold`` exited 0.
      - major
@@ -229,6 +229,12 @@ Findings
      - The own script measures the wide parts among themselves as space and notch, and the rest of the metal against the wide parts apart. The kit's deck is not the project's to change.
      - The cases ``m1e_notch_just_past`` and ``tm2br_notch_just_past`` of ``tests/cases/rules/``.
      - The script's cases exist and pass. The kit's deck still passes such a notch.
+   * - R41
+     - With the layout plan's mirror units, NMOS 2.5/1 µm and PMOS 8/1 µm with two fingers, the least gain came at fast transistors, 125 °C and 1.08 V, which the sizer did not budget, and without the cascodes' body effect its prediction there read 1.9 dB low and asked for 18 sense units a side. The quarter gate area doubled the mirrors' threshold sigma, and the output common-mode check of ``loop_dm`` failed 2 of 40 samples at up to 13.6 mV. With chains of 11 units and the 151.6 fF feed-forward capacitors, start-up ended 12.6 and 23.5 mV from ``vocm`` at two crossings.
+     - blocker
+     - The sizer holds 51 dB at the three corners and at both crossings of least gain, reads the low-supply crossing from ``mos_ff`` tables at 125 °C with the supply's drop taken from the input devices' and PMOS cascodes' drain voltage, and counts each cascode's gmb. The CMFB amplifier carries 60 µA, with D at two thirds of the sense side on 1.5/0.5 µm load units; the ``vbp`` branch's NMOS cascode is the input unit widened to the input units' current density; the feed-forward capacitors are 75 fF.
+     - ``signoff run`` with its 40 samples; ``make mc``; ``make crossings``; the sizer's tests of the corners, the low-supply headroom, the error load and the scaled unit; the test of a table's gmb/gm against a fresh ngspice run.
+     - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300, and the least crossing gain is 52.09 dB. The sub-arrays take 6,486 µm² against 6,933 µm², because the sense chains grew from 7 to 12 units a side; the sizer reads the low-supply crossing 1.0 dB low, and 9 units would hold 51.22 dB there. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
 
 Input common mode and tail headroom
 -----------------------------------

@@ -13,14 +13,14 @@
 
 `gm` is an instance parameter and the others are model parameters.
 
-The parameters were fitted to the first sizing. The sized block has since changed its CMFB amplifier and bias chain, which moved the CMFB loop's unity-gain frequency to 23.7 MHz and the supply current to 243.2 µA at tt, as the OTA's description gives them. `gcm` and `idd` have not been fitted again, and the figures below are those of the first sizing, apart from the test's run, whose table was made on the block as now sized.
+The parameters were fitted to the first sizing, and `rout` again to the gain of the block as now sized. The sized block has since changed its mirror units, CMFB amplifier and bias chain, which moved the CMFB loop's unity-gain frequency to 36.6 MHz and the supply current to 263.9 µA at tt, as the OTA's description gives them. `gcm` and `idd` have not been fitted again, and the figures below are those of the first sizing, apart from `rout` and the test's run, whose table was made on the block as now sized.
 
 ## Parameters
 
 | parameter | value | fitted to |
 |---|---|---|
 | `gm` | 796 µS | `loop_dm.ugf_mhz`, 78.15 MHz, together with `fp2` |
-| `rout` | 1.060 MΩ | `loop_dm.gain_db`, 58.53 dB, as gm · rout |
+| `rout` | 1.254 MΩ | `loop_dm.gain_db`, 59.98 dB, as gm · rout |
 | `cout` | 0.224 pF | the schematic's output capacitance, measured |
 | `cin` | 0.265 pF | the schematic's input capacitance, measured |
 | `fp2` | 181 MHz | `loop_dm.pm_deg`, 66.7° |
@@ -55,9 +55,9 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 
 | run | gain (dB) | UGF (MHz) | PM (°) |
 |---|---|---|---|
-| schematic | 58.50 | 78.18 | 66.7 |
-| model | 58.52 | 78.17 | 66.7 |
-| model, `gm` halved | 52.50 | 41.52 | 77.2 |
+| schematic | 59.98 | 78.27 | 69.8 |
+| model | 59.98 | 78.17 | 66.7 |
+| model, `gm` halved | 53.96 | 41.52 | 77.2 |
 
 The other benches were run once by hand on the model at tt, in the same way.
 
