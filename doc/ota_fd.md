@@ -92,7 +92,7 @@ The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`
 
 The simulated supply current lies about 11 µA below the sizer's figure, because the 2.5/1 µm mirror units at their drain voltage of about 0.26 V carry some 5 % less than the reference diode at its own gate-source voltage.
 
-The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well. The drawn area of the 22 sub-arrays, each in its own guard ring, is 6,486 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. With the 5/2 µm and 16/2 µm mirror units it was 6,933 µm². The ten sub-arrays on the mirror units shrank by 1,387 µm², the feed-forward capacitors by 167 µm² and the input pair by 46 µm², while the sense chains grew from 7 to 12 units a side and by 1,114 µm², and the CMFB amplifier by 64 µm². The sense chains alone take 2,842 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well. The drawn area of the 22 sub-arrays, each in its own guard ring, is 5,208 µm² in the area figures of `signoff run signoff/ota_fd.toml` on commit a59b429, against the specification's 4,000 µm² for the whole block. The sense chains take 1,564 µm² of it, in one row of 24 units at the 0.68 µm pitch, each unit 78.2 µm long. The input pair takes 665 µm², most of it in its ring of dummies.
 
 ## Benches
 
@@ -165,7 +165,7 @@ Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor 
 | `loop_dm.pm_deg` | 68.6 | 72.1 | 72.3 | 67.7 |
 | `loop_cm.pm_deg` | 68.1 | 73.6 | 76.4 | 65.4 |
 
-The least gain, 52.09 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 2.1 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C, where it predicts 54.66 dB against 54.85 dB simulated. With the sense chains rebuilt by `victile array` at 9, 10 and 11 units a side in the same schematic, `loop_dm` at the low-supply crossing gave 51.22, 51.55 and 51.84 dB, so the 1.0 dB that the sizer reads low there costs three units of each chain, about 710 µm² in the chains' present row. The least CMFB margin, 65.4°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C.
+The least gain, 52.09 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 2.1 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C, where it predicts 54.66 dB against 54.85 dB simulated. With the sense chains rebuilt by `victile array` at 9, 10 and 11 units a side in the same schematic, `loop_dm` at the low-supply crossing gave 51.22, 51.55 and 51.84 dB, so the 1.0 dB that the sizer reads low there costs three units of each chain, about 340 µm² in the chains' present row at the 0.68 µm pitch. The least CMFB margin, 65.4°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C.
 
 ## Checks of the figures
 
