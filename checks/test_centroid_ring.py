@@ -21,6 +21,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
 POLYRES = (128, 0)
+VIA2 = (29, 0)
 RING_LAYERS = [ACTIV, PSD, METAL1]
 
 run_folder = None
@@ -246,15 +247,20 @@ class Verdicts(unittest.TestCase):
         tile = read_tile(tile_path)
         erased = []
 
+        # the Via2 of a riser that lies over an end dummy joins the riser to
+        # its bus and stays
         def delete(layout, cell):
+            via2 = layout.layer(*VIA2)
             for slot in tile["slot"]:
                 if slot["label"] == "dummy":
-                    shapes = unit_shapes(layout, cell, tile, slot)
+                    shapes = [(index, shape) for index, shape in unit_shapes(layout, cell, tile, slot) if index != via2]
                     erased.append(len(shapes))
                     erase(layout, cell, shapes)
 
         edited = edit_gds(gds, "no_dummies_deleted", delete)
-        self.assertEqual((len(erased), sum(erased)), (16, 304))
+        # 19 shapes in each of the 16 dummies, and a Via1 on the source and
+        # drain of each of the 12 dummies under the vss bus over the dummy rows
+        self.assertEqual((len(erased), sum(erased)), (16, 16 * 19 + 12 * 2))
         values = self.assertVerdict(edited, tile_path, 1, (
             "the layout holds 8 gates, where the description's 24 slots of 1 place 24",
             "the dummies have 0 gates on vss, the description places 16 units of 1",
@@ -613,9 +619,9 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*PSD)).erase(shape)
 
         edited = edit_gds(gds, "psd_on_nsd_redrawn", redraw)
-        # the whole ring's Activ, 10.14 x 20.68 um less the 9.34 x 19.88 um opening
+        # the whole ring's Activ, 10.14 x 16.52 um less the 9.34 x 15.72 um opening
         area = f"{(outer.area() - inner.area()) / 1e6:.6f}"
-        self.assertEqual(area, "24.016000")
+        self.assertEqual(area, "20.688000")
         values = self.assertVerdict(edited, tile_path, 1, (
             "the ring pSD is no closed frame (0 polygons, 0 holes)",
             f"{area} um2 of the ring's Activ lie outside pSD",
@@ -668,10 +674,10 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*CONT)).erase(shape)
 
         edited = edit_gds(gds, "contacts_side_removed", remove)
-        self.assertEqual(removed, [58])
+        self.assertEqual(removed, [46])
         values = self.assertVerdict(edited, tile_path, 1, f"the ring's left side runs {inner.height() / 1000:.4f} um without a contact (0 contacts), over 0.3400 um")
         self.assertEqual(values["ring_contacts_left"], "0")
-        self.assertEqual(values["ring_contacts_right"], "58")
+        self.assertEqual(values["ring_contacts_right"], "46")
         self.assertEqual(values["ring_metal1_holes"], "1")
 
     def test_ring_contact_gap_at_and_past_one_pitch(self):

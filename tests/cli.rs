@@ -417,7 +417,7 @@ fn pattern_and_dummies_are_bounded() {
     };
     refused("gates", &gates(41), "--unit", "draws 4100 gates, more than the 4096");
     let side = |pattern: &str| args(&format!("array --unit sg13_lv_nmos:w=1000u,l=10u,ng=100 --pattern {pattern} -o big"));
-    refused("side", &side("ABABA"), "--unit, --pattern", "5.195 mm by 0.016 mm, over the 5 mm");
+    refused("side", &side("ABABA"), "--unit, --pattern", "5.195 mm by 0.014 mm, over the 5 mm");
 
     written("rows-inside", &array(&repeat("A", 16, "/"), 0).join(" "));
     written("columns-inside", &array(&row, 0).join(" "));

@@ -153,6 +153,20 @@ struct Reach {
     above: bool,
     x: i64,
     net: String,
+    through: bool,
+}
+
+/// Centres of the Metal2 lanes over a row of MOS units, from the slot's
+/// bottom edge. Each takes a via inside the source and drain strips, and
+/// lies at least TRACK_FIRST inside the slot, which keeps it one track
+/// pitch from a bus beside the row and from a lane of the next row.
+fn over_lanes(unit: &crate::device::Unit) -> Vec<i64> {
+    let Some((y0, y1)) = unit.through else {
+        return Vec::new();
+    };
+    let lo = (y0 + VIA_REACH).max(unit.slot.y0 + TRACK_FIRST) - unit.slot.y0;
+    let hi = (y1 - VIA_REACH).min(unit.slot.y1 - TRACK_FIRST) - unit.slot.y0;
+    (0..).map(|k| lo + k * TRACK_PITCH).take_while(|y| *y <= hi).collect()
 }
 
 /// A net's bus in its group: the track index counted from the row, and the
@@ -601,9 +615,26 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                 above,
                 x: s.x + x,
                 net,
+                through: cell_unit.runs_through(t),
             });
         }
     }
+
+    // the source and drain nets of a MOS row take the lanes over its
+    // devices, those that no gate of the row also needs first, and the
+    // rest go to buses beside the row
+    let lanes = over_lanes(&cell_unit);
+    let mut over: Vec<Vec<String>> = vec![Vec::new(); rows];
+    for (r, nets) in over.iter_mut().enumerate() {
+        let here: Vec<&Reach> = reaches.iter().filter(|q| q.row == r).collect();
+        let mut wanted: Vec<&String> = port_nets
+            .iter()
+            .filter(|n| here.iter().any(|q| q.through && q.net == **n))
+            .collect();
+        wanted.sort_by_key(|n| here.iter().any(|q| !q.through && q.net == **n));
+        *nets = wanted.into_iter().take(lanes.len()).cloned().collect();
+    }
+    reaches.retain(|q| !(q.through && over[q.row].contains(&q.net)));
 
     // bus groups: port nets in port order, then inner nets by interval
     let space = tech.rule("M2.b");
@@ -700,6 +731,26 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     let ring_via_x1 = ring.inner.x1 + RING_WIDTH / 2;
 
     let mut tracks = Vec::new();
+    for (r, nets) in over.iter().enumerate() {
+        let fliph = flips[r][0].1;
+        for (net, lane) in nets.iter().zip(&lanes) {
+            let (x0, x1) = if *net == body {
+                (ring_via_x0 - VIA_REACH, ring_via_x1 + VIA_REACH)
+            } else {
+                (bus_x0, bus_x1)
+            };
+            tracks.push(Track {
+                net: net.clone(),
+                row: r,
+                above: false,
+                y: row_y[r] + if fliph { pitch_y - lane } else { *lane },
+                x0,
+                x1,
+                width: TRACK_WIDTH,
+                over: true,
+            });
+        }
+    }
     for (&(r, above), group) in &groups {
         for Bus { net, index, x0, x1 } in group {
             let offset = TRACK_FIRST + *index as i64 * TRACK_PITCH;
@@ -723,6 +774,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                 x0,
                 x1,
                 width: TRACK_WIDTH,
+                over: false,
             });
         }
     }
@@ -905,10 +957,39 @@ mod tests {
         assert_eq!(ports, vec!["da", "ga", "sa", "db", "gb", "sb", "vss"]);
         assert_eq!(tile.kind, Kind::CommonCentroid);
         assert_eq!((tile.pitch_x, tile.pitch_y), (1390, 2640));
-        // dummy rows reach only vss, the pattern rows every net
-        assert_eq!(tile.track.iter().filter(|t| t.row == 0).count(), 1);
-        assert_eq!(tile.track.iter().filter(|t| t.row == 1).count(), 7);
-        assert!(tile.track.iter().all(|t| t.above == (t.row % 2 == 0)));
+        // a 2 um unit has four lanes over it: a dummy row puts vss over its
+        // devices and beside them for its gates, a pattern row its four
+        // source and drain nets over them, and its gates and the dummies'
+        // vss beside them
+        let over = |row: usize| -> Vec<&str> {
+            tile.track.iter().filter(|t| t.row == row && t.over).map(|t| t.net.as_str()).collect()
+        };
+        let beside = |row: usize| -> Vec<&str> {
+            tile.track.iter().filter(|t| t.row == row && !t.over).map(|t| t.net.as_str()).collect()
+        };
+        assert_eq!((over(0), beside(0)), (vec!["vss"], vec!["vss"]));
+        assert_eq!((over(1), beside(1)), (vec!["da", "sa", "db", "sb"], vec!["ga", "gb", "vss"]));
+        assert!(tile.track.iter().filter(|t| !t.over).all(|t| t.above == (t.row % 2 == 0)));
+    }
+
+    #[test]
+    fn lanes_over_a_unit_by_hand() {
+        // w = 2 um: six contacts from 0.07 um, so the strips run from 0.02 um
+        // to the slot top at 2.37 um, and the slot from -0.27 um; lanes from
+        // 0.165 um to 2.11 um in the unit's frame
+        let u = crate::device::unit(&tech(), &parse_unit("sg13_lv_nmos:w=2u,l=0.5u").unwrap());
+        assert_eq!(over_lanes(&u), vec![435, 955, 1475, 1995]);
+        // w = 0.3 um: one contact row from 0.07 um, one lane, so an AB row
+        // puts one of its four source and drain nets over it
+        let short = parse_unit("sg13_lv_nmos:w=0.3u,l=0.5u").unwrap();
+        assert_eq!(over_lanes(&crate::device::unit(&tech(), &short)), vec![435]);
+        let tile = compile(&tech(), &ArraySpec { unit: short, ..spec("AB", 0) }).unwrap();
+        let over: Vec<&str> = tile.track.iter().filter(|t| t.over).map(|t| t.net.as_str()).collect();
+        assert_eq!(over, vec!["da"]);
+        assert_eq!(tile.track.len(), 6);
+        // an rhigh unit has no lane
+        let rhigh = crate::device::unit(&tech(), &parse_unit("rhigh:w=0.5u,l=8u").unwrap());
+        assert!(over_lanes(&rhigh).is_empty());
     }
 
     #[test]

@@ -173,6 +173,9 @@ pub struct Unit {
     pub shapes: Shapes,
     pub terminals: Vec<UnitTerminal>,
     pub strip_width: i64,
+    /// The span in y that every source and drain strip of a MOS unit
+    /// covers, where a Metal2 bus over the unit can take a via.
+    pub through: Option<(i64, i64)>,
 }
 
 impl Unit {
@@ -183,6 +186,12 @@ impl Unit {
         let x = t.x - self.slot.x0;
         let x = if flipv { self.slot.width() - x } else { x };
         (x, t.top != fliph)
+    }
+
+    /// Whether a terminal's strip runs through the unit's `through` span:
+    /// the source and drain strips of a MOS unit, but not its gate's.
+    pub fn runs_through(&self, t: &UnitTerminal) -> bool {
+        self.through.is_some() && t.name != "g"
     }
 }
 
@@ -275,6 +284,7 @@ pub fn mim_unit(tech: &Tech, p: &UnitParams) -> Unit {
             UnitTerminal { name: "t", x: island_x, top: true },
         ],
         strip_width: strip,
+        through: None,
     }
 }
 
@@ -367,6 +377,7 @@ pub fn mos_unit(tech: &Tech, p: &UnitParams) -> Unit {
         shapes: s,
         terminals,
         strip_width: strip,
+        through: Some((y0 - m1_end, top)),
     }
 }
 
@@ -446,6 +457,7 @@ pub fn rhigh_unit(tech: &Tech, p: &UnitParams) -> Unit {
             UnitTerminal { name: "b", x: xc, top: true },
         ],
         strip_width: strip,
+        through: None,
     }
 }
 

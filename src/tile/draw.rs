@@ -66,6 +66,10 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
             if tile.jumper.iter().any(|j| j.net == net && j.x == x) {
                 continue;
             }
+            if let Some(track) = tile.over_track(s.row, net).filter(|_| unit.runs_through(t)) {
+                vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
+                continue;
+            }
             let track = tile.track(s.row, net, above).ok_or_else(|| {
                 let side = if above { "above" } else { "below" };
                 format!("tile description: row {} has no track for '{net}' {side} it", s.row)
@@ -280,8 +284,9 @@ use crate::parse::{parse_pattern, parse_unit};
     fn inpair_via_counts_by_hand() {
         let (tech, t) = tile("ABBA/BAAB", 1);
         let d = draw(&tech, &t).unwrap();
-        // 24 slots of three terminals, and both ends of four vss buses
-        assert_eq!(rects(&d, "Via1").len(), 24 * 3 + 4 * 2);
+        // 24 slots of three terminals, and both ends of six vss buses, one
+        // beside each row and one over each dummy row
+        assert_eq!(rects(&d, "Via1").len(), 24 * 3 + 6 * 2);
         // six signal nets with a bus in each of the two pattern rows
         assert_eq!(rects(&d, "Via2").len(), 6 * 2);
         assert_eq!(rects(&d, "Metal3").len(), 6);
@@ -295,7 +300,7 @@ use crate::parse::{parse_pattern, parse_unit};
         // slot's left edge, and the other way round when mirrored
         let (tech, t) = tile("ABAB", 0);
         let d = draw(&tech, &t).unwrap();
-        let da = t.track(0, "da", true).unwrap().y;
+        let da = t.over_track(0, "da").unwrap().y;
         let vias: Vec<i64> = rects(&d, "Via1")
             .iter()
             .filter(|r| r.y0 + 95 == da)

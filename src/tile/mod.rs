@@ -92,7 +92,8 @@ pub struct Ring {
 }
 
 /// A Metal2 bus of one net serving the slots of one row from above or
-/// below.
+/// below, or over the row, where it takes a via on each source and drain
+/// strip of its net.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Track {
     pub net: String,
@@ -102,6 +103,12 @@ pub struct Track {
     pub x0: i64,
     pub x1: i64,
     pub width: i64,
+    #[serde(default, skip_serializing_if = "is_false")]
+    pub over: bool,
+}
+
+fn is_false(value: &bool) -> bool {
+    !value
 }
 
 /// A Metal1 vertical from one row's slot edge to the next row's, which
@@ -185,7 +192,11 @@ impl TileDescription {
     pub fn track(&self, row: usize, net: &str, above: bool) -> Option<&Track> {
         self.track
             .iter()
-            .find(|t| t.row == row && t.net == net && t.above == above)
+            .find(|t| t.row == row && t.net == net && t.above == above && !t.over)
+    }
+
+    pub fn over_track(&self, row: usize, net: &str) -> Option<&Track> {
+        self.track.iter().find(|t| t.row == row && t.net == net && t.over)
     }
 
     /// The net of a slot's terminal: the slot's own, or else its label's.

@@ -82,7 +82,7 @@ Both spirals carry the kit's inductor marker `IND` over all their metal. In the 
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The lanes lie one track pitch (0.52 µm) apart and at least half a pitch inside the row, so a unit 2 µm wide has four and a unit 2.5 µm wide five. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
@@ -106,7 +106,7 @@ labels = [
 ]
 ```
 
-Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. The Metal2 buses of a tile of groups still run beside its rows. A bank too long for one row folds into two interleaved rows with `--fold` or the entry's `fold`.
+Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. A bank too long for one row folds into two interleaved rows with `--fold` or the entry's `fold`.
 
 ## Cells
 
@@ -114,14 +114,14 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
-| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 20.88 µm | `da ga sa db gb sb vss` |
-| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 20.88 µm | `da ga sa db gb sb vdd` |
+| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 16.72 µm | `da ga sa db gb sb vss` |
+| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 18.80 µm | `da ga sa db gb sb vdd` |
 | `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 5.22 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
 | `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.94 µm × 41.38 µm | `a1 a2 b1 b2 vdd` |
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.20 µm × 24.04 µm | `ta ba tb bb vss` |
-| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 8.80 µm | `outp inp tail outn inn bias sink vss` |
-| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
+| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 6.72 µm | `outp inp tail outn inn bias sink vss` |
+| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 5.73 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
