@@ -131,7 +131,7 @@ pub fn ota(tech: &Tech, spec: &Path, tables: &Path) -> Result<Built, String> {
     let spec = crate::sizing::ota::load_spec(spec)?;
     let corners = crate::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
     let sized = crate::sizing::ota::size(&spec, &corners)?;
-    let (cells, netlist) = crate::ota::build(tech, &sized.design)?;
+    let (cells, netlist) = crate::ota::build(tech, &crate::ota::design(&sized)?)?;
     let (sizes, table) = crate::sizing::ota::report(&sized);
     Ok(Built {
         cells,
@@ -247,13 +247,13 @@ ring = "ptap"
     fn an_example_under_an_ota_name_is_refused() {
         let list = format!(
             "{}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n",
-            INPAIR.replace("name = \"inpair\"", "name = \"ota_fd_inpair\"")
+            INPAIR.replace("name = \"inpair\"", "name = \"ota_fd_ninput\"")
         );
         let e = build(&tech(), &list).unwrap_err();
-        assert_eq!(e, "cell list: 'ota_fd_inpair' is written by two different cells (array 1 and ota)");
+        assert_eq!(e, "cell list: 'ota_fd_ninput' is written by two different cells (array 1 and ota)");
         let fine = format!("{INPAIR}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n");
         let built = build(&tech(), &fine).unwrap();
-        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_inpair"));
+        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_ninput"));
         assert!(built.cells.iter().any(|(n, _)| n == "inpair"));
         assert_eq!(built.files[0].0, "ota_fd.spice");
     }

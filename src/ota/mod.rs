@@ -1,78 +1,84 @@
 use std::collections::BTreeMap;
 
-use serde::{Deserialize, Serialize};
-
-use crate::array::{compile, ArraySpec};
-use crate::parse::{parse_pattern, parse_unit};
+use crate::array::{compile, ArraySpec, GroupSpec};
 use crate::io::{tile_views, Views};
+use crate::parse::{parse_pattern, parse_unit};
+use crate::sizing::ota::{Count, ErrorLoad, Sized};
 use crate::tech::Tech;
+use crate::tile::{Kind, LabelNets};
 
 pub const PORTS: [&str; 8] = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "vocm", "ibias"];
 
-/// One sub-array of the OTA: its role names the cell `ota_fd_ROLE`, and
-/// each port of the cell is tied to a net of the OTA.
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Group {
-    pub role: String,
+/// A tile of the OTA, the cell `ota_fd_NAME`. A row tile holds several
+/// groups whose labels carry the OTA's nets, so its ports are nets of the
+/// OTA. A tile of one group names its ports after its labels, and `nets`
+/// ties each port to a net of the OTA.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tile {
+    pub name: String,
     pub unit: String,
     pub pattern: String,
-    #[serde(default)]
     pub dummies: usize,
     pub ring: String,
+    pub groups: Vec<GroupSpec>,
     pub nets: BTreeMap<String, String>,
 }
 
-impl Group {
+impl Tile {
     pub fn cell(&self) -> String {
-        format!("ota_fd_{}", self.role)
+        format!("ota_fd_{}", self.name)
     }
 }
 
-/// The OTA as sub-arrays and the wiring between them.
-#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+/// The OTA as tiles and the wiring between them.
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Design {
-    pub group: Vec<Group>,
+    pub tile: Vec<Tile>,
 }
 
-/// Every sub-array compiled and drawn, and the OTA's schematic: the
-/// sub-arrays' subcircuits followed by `ota_fd`, which instantiates each
-/// once. No instance carries m.
+/// Every tile compiled and drawn, and the OTA's schematic: the tiles'
+/// subcircuits followed by `ota_fd`, which instantiates each once. No
+/// instance carries m.
 pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, String), String> {
     let mut cells = Vec::new();
     let mut body = String::new();
     let mut subcircuits = String::new();
-    for g in &design.group {
-        let context = |e: String| format!("ota_fd: sub-array {}: {e}", g.role);
+    for t in &design.tile {
+        let context = |e: String| format!("ota_fd: tile {}: {e}", t.name);
         let spec = ArraySpec {
-            cell: g.cell(),
-            unit: parse_unit(&g.unit).map_err(context)?,
-            pattern: parse_pattern(&g.pattern).map_err(context)?,
-            dummies: g.dummies,
-            ring: g.ring.clone(),
+            cell: t.cell(),
+            unit: parse_unit(&t.unit).map_err(context)?,
+            pattern: parse_pattern(&t.pattern).map_err(context)?,
+            dummies: t.dummies,
+            ring: t.ring.clone(),
             kind: None,
-            groups: Vec::new(),
+            groups: t.groups.clone(),
         };
         let tile = compile(tech, &spec).map_err(context)?;
         let mut wires = Vec::new();
         for p in &tile.ports {
-            let net = g
+            if !t.groups.is_empty() {
+                wires.push(p.net.as_str());
+                continue;
+            }
+            let net = t
                 .nets
                 .get(&p.net)
                 .ok_or_else(|| context(format!("port {} is tied to no net of the OTA", p.net)))?;
             wires.push(net.as_str());
         }
-        for port in g.nets.keys() {
+        for port in t.nets.keys() {
             if !tile.ports.iter().any(|p| &p.net == port) {
                 return Err(context(format!("the cell has no port {port}")));
             }
         }
         let views = tile_views(tech, &tile).map_err(context)?;
         subcircuits.push_str(&views.spice);
-        body.push_str(&format!("X{} {} {}\n", g.role, wires.join(" "), g.cell()));
-        if cells.iter().any(|(n, _): &(String, Views)| *n == g.cell()) {
-            return Err(format!("ota_fd: two sub-arrays are named {}", g.cell()));
+        body.push_str(&format!("X{} {} {}\n", t.name, wires.join(" "), t.cell()));
+        if cells.iter().any(|(n, _): &(String, Views)| *n == t.cell()) {
+            return Err(format!("ota_fd: two tiles are named {}", t.cell()));
         }
-        cells.push((g.cell(), views));
+        cells.push((t.cell(), views));
     }
     let netlist = format!(
         "* ota_fd: folded-cascode OTA with continuous-time CMFB, written by victile ota\n\
@@ -82,36 +88,255 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
     Ok((cells, netlist))
 }
 
+/// A role of the OTA in a row tile: its units per label, and the drain,
+/// gate and source net of each label.
+struct Member<'a> {
+    role: &'a str,
+    count: usize,
+    labels: Vec<[&'a str; 3]>,
+}
+
+/// A row tile of one unit in `rows` rows, with one dummy at each row end.
+/// A role of one label is a single bank. A pair of an even count stands in
+/// ABBA blocks, each common-centroid on its own. A pair of an odd count
+/// stands in AB blocks, whose B lies one pitch right of its A, so the pair
+/// is interdigitated wherever its blocks lie. Each block stays in one row,
+/// the longest blocks are placed first, each into the shorter row, and
+/// within a row every role's blocks are spread in proportion to their
+/// number.
+fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, members: &[Member]) -> Result<Tile, String> {
+    let mut letters = ('A'..='Z').map(|c| c.to_string());
+    let mut groups = Vec::new();
+    let mut blocks: Vec<(usize, String)> = Vec::new();
+    for (m, member) in members.iter().enumerate() {
+        let names: Vec<String> = member.labels.iter().map(|_| letters.next()).collect::<Option<_>>().ok_or_else(|| format!("ota: the row tile {name} holds more than 26 labels"))?;
+        let (kind, block, count) = match names.as_slice() {
+            [a] => (Kind::Single, a.clone(), member.count),
+            [a, b] if member.count.is_multiple_of(2) => (Kind::CommonCentroid, format!("{a}{b}{b}{a}"), member.count / 2),
+            [a, b] => (Kind::Interdigitated, format!("{a}{b}"), member.count),
+            _ => return Err(format!("ota: {} has {} labels, where a row tile takes one or two", member.role, names.len())),
+        };
+        blocks.extend((0..count).map(|_| (m, block.clone())));
+        let labels = names
+            .iter()
+            .zip(&member.labels)
+            .map(|(name, [d, g, s])| LabelNets::mos(name, d, g, s))
+            .collect();
+        groups.push(GroupSpec { name: member.role.to_string(), kind, labels });
+    }
+
+    let mut split: Vec<Vec<(usize, String)>> = vec![Vec::new(); rows];
+    let length = |row: &[(usize, String)]| row.iter().map(|(_, b)| b.len()).sum::<usize>();
+    let mut order: Vec<&(usize, String)> = blocks.iter().collect();
+    order.sort_by_key(|(_, b)| std::cmp::Reverse(b.len()));
+    for block in order {
+        let shortest = (0..rows).min_by_key(|&r| length(&split[r])).unwrap();
+        split[shortest].push(block.clone());
+    }
+    let lengths: Vec<usize> = split.iter().map(|r| length(r)).collect();
+    if lengths.iter().any(|l| *l != lengths[0]) {
+        return Err(format!("ota: the units of the row tile {name} split into rows of {lengths:?} slots, not of one length"));
+    }
+
+    let mut pattern = Vec::new();
+    for row in &split {
+        let share: Vec<usize> = (0..members.len()).map(|m| row.iter().filter(|(k, _)| *k == m).count()).collect();
+        let mut placed = vec![0usize; members.len()];
+        let mut text = String::new();
+        for k in 0..row.len() {
+            // the role furthest behind its share of the row so far, the
+            // first in role order on a tie
+            let along = (k as f64 + 0.5) / row.len() as f64;
+            let behind = |m: usize| share[m] as f64 * along - placed[m] as f64;
+            let next = (0..members.len())
+                .filter(|&m| placed[m] < share[m])
+                .max_by(|&i, &j| behind(i).partial_cmp(&behind(j)).unwrap().then(j.cmp(&i)))
+                .unwrap();
+            placed[next] += 1;
+            text.push_str(&row.iter().find(|(m, _)| *m == next).unwrap().1);
+        }
+        pattern.push(text);
+    }
+    Ok(Tile {
+        name: name.to_string(),
+        unit: unit.to_string(),
+        pattern: pattern.join("/"),
+        dummies: 1,
+        ring: ring.to_string(),
+        groups,
+        nets: BTreeMap::new(),
+    })
+}
+
+/// The error load in two rows, the second the first reversed, so that every
+/// label's centroid lies at the tile's centre. Each row takes half of each
+/// label's units, spread along it in proportion to their counts.
+pub fn load_pattern(load: &ErrorLoad) -> Result<String, String> {
+    let labels = [('A', load.a), ('B', load.b), ('C', load.c), ('D', load.d)];
+    if let Some((label, count)) = labels.iter().find(|(_, count)| count % 2 == 1) {
+        return Err(format!(
+            "ota: the error load's {label} has {count} units; two rows, the second the first reversed, share a centroid only with an even count of each label"
+        ));
+    }
+    let half: Vec<usize> = labels.iter().map(|(_, count)| count / 2).collect();
+    let slots: usize = half.iter().sum();
+    let mut placed = [0usize; 4];
+    let mut row = String::new();
+    for k in 0..slots {
+        // the label furthest behind its share of the row so far, the first
+        // in label order on a tie
+        let along = (k as f64 + 0.5) / slots as f64;
+        let behind = |i: usize| half[i] as f64 * along - placed[i] as f64;
+        let next = (0..4)
+            .filter(|&i| placed[i] < half[i])
+            .max_by(|&i, &j| behind(i).partial_cmp(&behind(j)).unwrap().then(j.cmp(&i)))
+            .unwrap();
+        placed[next] += 1;
+        row.push(labels[next].0);
+    }
+    let reversed: String = row.chars().rev().collect();
+    Ok(format!("{row}/{reversed}"))
+}
+
+fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
+    pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
+}
+
+fn single(name: &str, count: &Count, ring: &str, wiring: &[(&str, &str)]) -> Tile {
+    Tile {
+        name: name.to_string(),
+        unit: count.unit.clone(),
+        pattern: "A".repeat(count.count),
+        dummies: 0,
+        ring: ring.to_string(),
+        groups: Vec::new(),
+        nets: nets(wiring),
+    }
+}
+
+/// The OTA's tiles from the sizer's counts: the row tiles of the
+/// floorplan, the error load, the two devices of their own size, the sense
+/// chains and the feed-forward capacitors.
+pub fn design(s: &Sized) -> Result<Design, String> {
+    let find = |role: &str| -> Result<&Count, String> {
+        s.counts.iter().find(|c| c.role == role).ok_or_else(|| format!("ota: the sizer gave no {role}"))
+    };
+    let member = |role: &'static str, labels: Vec<[&'static str; 3]>| -> Result<Member<'static>, String> {
+        Ok(Member { role, count: find(role)?.count, labels })
+    };
+    let row = |name: &str, ring: &str, rows: usize, members: Vec<Member>| -> Result<Tile, String> {
+        let unit = &find(members[0].role)?.unit;
+        for m in &members {
+            if &find(m.role)?.unit != unit {
+                return Err(format!("ota: {} and {} share the row tile {name} but not a unit", members[0].role, m.role));
+            }
+        }
+        row_tile(name, unit, ring, rows, &members)
+    };
+
+    let mut tile = vec![
+        // the mirrors of ibias, each interleaved with the reference diode
+        row("nbias", "ptap", 2, vec![
+            member("reference", vec![["ibias", "ibias", "vss"]])?,
+            member("tail", vec![["tail", "ibias", "vss"]])?,
+            member("errortail", vec![["error_tail", "ibias", "vss"]])?,
+            member("vbpsink", vec![["vbp_sink", "ibias", "vss"]])?,
+            member("vcpsink", vec![["vcp", "ibias", "vss"]])?,
+            member("fixedsink", vec![["sinkp", "ibias", "vss"], ["sinkn", "ibias", "vss"]])?,
+        ])?,
+        // the boosted cascodes over the CMFB's sinks, and the sinks' diode
+        row("nsink", "ptap", 1, vec![
+            member("ncascode", vec![["voutp", "boostp", "sinkp"], ["voutn", "boostn", "sinkn"]])?,
+            member("cmfbsink", vec![["sinkp", "vcmfb", "vss"], ["sinkn", "vcmfb", "vss"]])?,
+            member("cmfbdiode", vec![["vcmfb", "vcmfb", "vss"]])?,
+            member("booster", vec![["boostp", "sinkp", "vss"], ["boostn", "sinkn", "vss"]])?,
+        ])?,
+        row("ninput", "ptap", 1, vec![
+            member("inpair", vec![["foldn", "vinp", "tail"], ["foldp", "vinn", "tail"]])?,
+            member("errorpair", vec![["error_sense", "cmsense", "error_tail"], ["error_reference", "vocm", "error_tail"]])?,
+        ])?,
+        // the PMOS mirrors of vbp, interleaved with the vbp branch's top
+        row("psource", "ntap", 2, vec![
+            member("source", vec![["foldp", "vbp", "vdd"], ["foldn", "vbp", "vdd"]])?,
+            member("boosterload", vec![["boostp", "vbp", "vdd"], ["boostn", "vbp", "vdd"]])?,
+            member("vbpdiode", vec![["vbp_source", "vbp", "vdd"]])?,
+        ])?,
+        row("pcascode", "ntap", 1, vec![
+            member("pcascode", vec![["voutp", "vcp", "foldp"], ["voutn", "vcp", "foldn"]])?,
+            member("vbpcascode", vec![["vbp", "vcp", "vbp_source"]])?,
+        ])?,
+    ];
+
+    // The error load: on the sense side a diode A and a mirror D of the
+    // reference diode B, and a mirror C of A into vcmfb. D carries a share s
+    // of the sense current, which raises the CMFB's gain to (1 + s) / (1 - s)
+    // times that of a plain diode load.
+    tile.push(Tile {
+        name: "errorload".into(),
+        unit: find("errorload")?.unit.clone(),
+        pattern: load_pattern(&s.error_load)?,
+        dummies: 0,
+        ring: "ntap".into(),
+        groups: Vec::new(),
+        nets: nets(&[
+            ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
+            ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),
+            ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"),
+            ("dd", "error_sense"), ("gd", "error_reference"), ("sd", "vdd"),
+            ("vdd", "vdd"),
+        ]),
+    });
+    // The cascode of the vbp branch copies the input pair at vocm, so the
+    // vbp sink sees the tail's own drain voltage at every corner, and the
+    // PMOS sources carry the tail's error with it.
+    tile.push(single("vbpcascoden", find("vbpcascoden")?, "ptap", &[("da", "vbp"), ("ga", "vocm"), ("sa", "vbp_sink"), ("vss", "vss")]));
+    tile.push(single("vcpdiode", find("vcpdiode")?, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), ("vdd", "vdd")]));
+
+    tile.push(Tile {
+        name: "cmsense".into(),
+        unit: s.sense_unit.clone(),
+        pattern: "AB".repeat(s.sense_units),
+        dummies: 0,
+        ring: "ptap".into(),
+        groups: Vec::new(),
+        nets: nets(&[("a1", "voutp"), ("a2", "cmsense"), ("b1", "voutn"), ("b2", "cmsense"), ("vss", "vss")]),
+    });
+    let side = format!("{}u", s.feedforward_um);
+    tile.push(Tile {
+        name: "feedforward".into(),
+        unit: format!("cap_cmim:w={side},l={side}"),
+        pattern: "AB".into(),
+        dummies: 0,
+        ring: "ptap".into(),
+        groups: Vec::new(),
+        nets: nets(&[("ta", "voutp"), ("ba", "cmsense"), ("tb", "voutn"), ("bb", "cmsense"), ("vss", "vss")]),
+    });
+    Ok(Design { tile })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn pair() -> Group {
-        Group {
-            role: "inpair".into(),
+    fn pair() -> Tile {
+        Tile {
+            name: "inpair".into(),
             unit: "sg13_lv_nmos:w=2u,l=0.5u".into(),
             pattern: "ABBA/BAAB".into(),
             dummies: 1,
             ring: "ptap".into(),
-            nets: [
-                ("da", "foldn"),
-                ("ga", "vinp"),
-                ("sa", "tail"),
-                ("db", "foldp"),
-                ("gb", "vinn"),
-                ("sb", "tail"),
-                ("vss", "vss"),
-            ]
-            .into_iter()
-            .map(|(a, b)| (a.to_string(), b.to_string()))
-            .collect(),
+            groups: Vec::new(),
+            nets: nets(&[("da", "foldn"), ("ga", "vinp"), ("sa", "tail"), ("db", "foldp"), ("gb", "vinn"), ("sb", "tail"), ("vss", "vss")]),
         }
     }
 
+    fn tech() -> Tech {
+        Tech::for_kit("ihp-sg13g2").unwrap()
+    }
+
     #[test]
-    fn a_sub_array_is_wired_by_its_ports() {
-        let tech = Tech::for_kit("ihp-sg13g2").unwrap();
-        let (cells, netlist) = build(&tech, &Design { group: vec![pair()] }).unwrap();
+    fn a_tile_is_wired_by_its_ports() {
+        let (cells, netlist) = build(&tech(), &Design { tile: vec![pair()] }).unwrap();
         assert_eq!(cells[0].0, "ota_fd_inpair");
         assert!(netlist.contains(".subckt ota_fd_inpair da ga sa db gb sb vss\n"));
         assert!(netlist.contains("Xinpair foldn vinp tail foldp vinn tail vss ota_fd_inpair\n"), "{netlist}");
@@ -121,14 +346,56 @@ mod tests {
 
     #[test]
     fn loose_and_unknown_ports_are_refused() {
-        let tech = Tech::for_kit("ihp-sg13g2").unwrap();
-        let mut g = pair();
-        g.nets.remove("gb");
-        assert!(build(&tech, &Design { group: vec![g] }).unwrap_err().contains("port gb is tied to no net"));
-        let mut g = pair();
-        g.nets.insert("dc".into(), "x".into());
-        assert!(build(&tech, &Design { group: vec![g] }).unwrap_err().contains("has no port dc"));
-        let twice = Design { group: vec![pair(), pair()] };
-        assert!(build(&tech, &twice).unwrap_err().contains("two sub-arrays"));
+        let mut t = pair();
+        t.nets.remove("gb");
+        assert!(build(&tech(), &Design { tile: vec![t] }).unwrap_err().contains("port gb is tied to no net"));
+        let mut t = pair();
+        t.nets.insert("dc".into(), "x".into());
+        assert!(build(&tech(), &Design { tile: vec![t] }).unwrap_err().contains("has no port dc"));
+        let twice = Design { tile: vec![pair(), pair()] };
+        assert!(build(&tech(), &twice).unwrap_err().contains("two tiles"));
+    }
+
+    fn members(pair: usize, bank: usize) -> Vec<Member<'static>> {
+        vec![
+            Member { role: "pair", count: pair, labels: vec![["outp", "inp", "tail"], ["outn", "inn", "tail"]] },
+            Member { role: "bank", count: bank, labels: vec![["sink", "bias", "vss"]] },
+        ]
+    }
+
+    #[test]
+    fn pairs_stand_in_blocks_that_keep_their_kind() {
+        let even = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 1, &members(4, 4)).unwrap();
+        // six blocks, two ABBA among four C, each placed where its role lies
+        // furthest behind its share
+        assert_eq!(even.pattern, "CABBACCABBAC");
+        assert_eq!(even.groups[0].kind, Kind::CommonCentroid);
+        assert_eq!(even.groups[1].kind, Kind::Single);
+        let odd = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, &members(3, 4)).unwrap();
+        // the AB blocks go first, to rows 0, 1 and 0, then the C to the
+        // shorter row, rows 1, 1, 0 and 1
+        assert_eq!(odd.pattern, "ABCAB/CABCC");
+        assert_eq!(odd.groups[0].kind, Kind::Interdigitated);
+        assert_eq!(odd.dummies, 1);
+    }
+
+    #[test]
+    fn rows_of_unequal_length_are_refused() {
+        let e = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, &members(1, 1)).unwrap_err();
+        assert_eq!(e, "ota: the units of the row tile row split into rows of [2, 1] slots, not of one length");
+    }
+
+    #[test]
+    fn the_error_load_is_common_centroid_or_refused() {
+        let load = ErrorLoad { a: 4, b: 10, c: 6, d: 6 };
+        let pattern = load_pattern(&load).unwrap();
+        assert_eq!(pattern, "BCDABCBDABCDB/BDCBADBCBADCB");
+        let (first, second) = pattern.split_once('/').unwrap();
+        assert_eq!(second, first.chars().rev().collect::<String>());
+        for (label, units) in [('A', 4), ('B', 10), ('C', 6), ('D', 6)] {
+            assert_eq!(pattern.matches(label).count(), units);
+        }
+        assert!(load_pattern(&ErrorLoad { a: 5, b: 10, c: 6, d: 5 }).unwrap_err().contains("A has 5 units"));
+        assert!(load_pattern(&ErrorLoad { a: 4, b: 10, c: 7, d: 6 }).unwrap_err().contains("C has 7 units"));
     }
 }

@@ -6,7 +6,6 @@ use serde::{Deserialize, Serialize};
 
 use crate::parse::parse_unit;
 use crate::device::UnitParams;
-use crate::ota::{Design, Group};
 use crate::sizing::tables::{Point, Table};
 
 #[derive(Clone, Debug, Deserialize)]
@@ -177,13 +176,12 @@ pub struct Sized {
     pub counts: Vec<Count>,
     pub error_load: ErrorLoad,
     pub sense_units: usize,
+    pub sense_unit: String,
     pub sense_unit_ohm: f64,
     pub feedforward_um: f64,
     pub feedforward_ff: f64,
     pub idd_ua: f64,
     pub prediction: Vec<Prediction>,
-    #[serde(skip)]
-    pub design: Design,
 }
 
 fn um(nm: i64) -> f64 {
@@ -429,7 +427,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ));
     }
     let error_load = ErrorLoad { d: error_load.b - error_load.a, ..error_load };
-    let error_load_pattern = load_pattern(&error_load)?;
+    crate::ota::load_pattern(&error_load)?;
 
     let idd = 2.0 * (i1 + b.cascode_ua)
         + 2.0 * b.booster_ua
@@ -476,150 +474,17 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
     })
     .collect::<Vec<Count>>();
 
-    let design = design(&counts, &error_load_pattern, &spec.units["sense"].unit, sense_units, side);
     Ok(Sized {
         counts,
         error_load,
         sense_units,
+        sense_unit: spec.units["sense"].unit.clone(),
         sense_unit_ohm: unit_ohm,
         feedforward_um: side,
         feedforward_ff: stack.feedforward_ff,
         idd_ua: idd,
         prediction,
-        design,
     })
-}
-
-/// Rows of a pair of matched devices A and B of `count` units each: for an
-/// even count two rows that alternate the labels, which is common-centroid;
-/// for an odd count one interdigitated row, since no two rows of an odd
-/// count share a centroid.
-fn pair_pattern(count: usize) -> String {
-    if count % 2 == 1 {
-        return "AB".repeat(count);
-    }
-    let row = |first: char, second: char| -> String {
-        (0..count).map(|i| if i % 2 == 0 { first } else { second }).collect()
-    };
-    format!("{}/{}", row('A', 'B'), row('B', 'A'))
-}
-
-/// One device of `count` units, in two rows once it is long.
-fn single_pattern(count: usize) -> String {
-    if count >= 8 && count.is_multiple_of(2) {
-        let row = "A".repeat(count / 2);
-        format!("{row}/{row}")
-    } else {
-        "A".repeat(count)
-    }
-}
-
-/// The error load in two rows, the second the first reversed, so that every
-/// label's centroid lies at the tile's centre. Each row takes half of each
-/// label's units, spread along it in proportion to their counts.
-fn load_pattern(load: &ErrorLoad) -> Result<String, String> {
-    let labels = [('A', load.a), ('B', load.b), ('C', load.c), ('D', load.d)];
-    if let Some((label, count)) = labels.iter().find(|(_, count)| count % 2 == 1) {
-        return Err(format!(
-            "ota: the error load's {label} has {count} units; two rows, the second the first reversed, share a centroid only with an even count of each label"
-        ));
-    }
-    let half: Vec<usize> = labels.iter().map(|(_, count)| count / 2).collect();
-    let slots: usize = half.iter().sum();
-    let mut placed = [0usize; 4];
-    let mut row = String::new();
-    for k in 0..slots {
-        // the label furthest behind its share of the row so far, the first
-        // in label order on a tie
-        let along = (k as f64 + 0.5) / slots as f64;
-        let behind = |i: usize| half[i] as f64 * along - placed[i] as f64;
-        let next = (0..4)
-            .filter(|&i| placed[i] < half[i])
-            .max_by(|&i, &j| behind(i).partial_cmp(&behind(j)).unwrap().then(j.cmp(&i)))
-            .unwrap();
-        placed[next] += 1;
-        row.push(labels[next].0);
-    }
-    let reversed: String = row.chars().rev().collect();
-    Ok(format!("{row}/{reversed}"))
-}
-
-fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
-    pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
-}
-
-fn design(counts: &[Count], error_load_pattern: &str, sense_unit: &str, sense_units: usize, feedforward_um: f64) -> Design {
-    let find = |role: &str| counts.iter().find(|c| c.role == role).unwrap();
-    let mut group = Vec::new();
-    let mut add = |role: &str, pattern: String, dummies: usize, ring: &str, wiring: &[(&str, &str)]| {
-        group.push(Group {
-            role: role.to_string(),
-            unit: find(role).unit.clone(),
-            pattern,
-            dummies,
-            ring: ring.into(),
-            nets: nets(wiring),
-        });
-    };
-    let pair = |role: &str| pair_pattern(find(role).count);
-    let single = |role: &str| single_pattern(find(role).count);
-
-    let n_body = ("vss", "vss");
-    let p_body = ("vdd", "vdd");
-    add("inpair", pair("inpair"), 1, "ptap", &[("da", "foldn"), ("ga", "vinp"), ("sa", "tail"), ("db", "foldp"), ("gb", "vinn"), ("sb", "tail"), n_body]);
-    add("tail", single("tail"), 0, "ptap", &[("da", "tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    add("source", pair("source"), 0, "ntap", &[("da", "foldp"), ("ga", "vbp"), ("sa", "vdd"), ("db", "foldn"), ("gb", "vbp"), ("sb", "vdd"), p_body]);
-    add("pcascode", pair("pcascode"), 0, "ntap", &[("da", "voutp"), ("ga", "vcp"), ("sa", "foldp"), ("db", "voutn"), ("gb", "vcp"), ("sb", "foldn"), p_body]);
-    add("ncascode", pair("ncascode"), 0, "ptap", &[("da", "voutp"), ("ga", "boostp"), ("sa", "sinkp"), ("db", "voutn"), ("gb", "boostn"), ("sb", "sinkn"), n_body]);
-    add("fixedsink", pair("fixedsink"), 0, "ptap", &[("da", "sinkp"), ("ga", "ibias"), ("sa", "vss"), ("db", "sinkn"), ("gb", "ibias"), ("sb", "vss"), n_body]);
-    add("cmfbsink", pair("cmfbsink"), 0, "ptap", &[("da", "sinkp"), ("ga", "vcmfb"), ("sa", "vss"), ("db", "sinkn"), ("gb", "vcmfb"), ("sb", "vss"), n_body]);
-    add("booster", pair("booster"), 0, "ptap", &[("da", "boostp"), ("ga", "sinkp"), ("sa", "vss"), ("db", "boostn"), ("gb", "sinkn"), ("sb", "vss"), n_body]);
-    add("boosterload", pair("boosterload"), 0, "ntap", &[("da", "boostp"), ("ga", "vbp"), ("sa", "vdd"), ("db", "boostn"), ("gb", "vbp"), ("sb", "vdd"), p_body]);
-    add("errortail", single("errortail"), 0, "ptap", &[("da", "error_tail"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    add("errorpair", pair("errorpair"), 0, "ptap", &[("da", "error_sense"), ("ga", "cmsense"), ("sa", "error_tail"), ("db", "error_reference"), ("gb", "vocm"), ("sb", "error_tail"), n_body]);
-
-    // The error load: on the sense side a diode A and a mirror D of the
-    // reference diode B, and a mirror C of A into vcmfb. D carries a share s
-    // of the sense current, which raises the CMFB's gain to (1 + s) / (1 - s)
-    // times that of a plain diode load.
-    add("errorload", error_load_pattern.to_string(), 0, "ntap", &[
-        ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
-        ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),
-        ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"),
-        ("dd", "error_sense"), ("gd", "error_reference"), ("sd", "vdd"),
-        p_body,
-    ]);
-    add("cmfbdiode", single("cmfbdiode"), 0, "ptap", &[("da", "vcmfb"), ("ga", "vcmfb"), ("sa", "vss"), n_body]);
-
-    add("reference", single("reference"), 0, "ptap", &[("da", "ibias"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    add("vbpsink", single("vbpsink"), 0, "ptap", &[("da", "vbp_sink"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    // The cascode of the vbp branch copies the input pair at vocm, so the
-    // vbp sink sees the tail's own drain voltage at every corner, and the
-    // PMOS sources carry the tail's error with it.
-    add("vbpcascoden", single("vbpcascoden"), 0, "ptap", &[("da", "vbp"), ("ga", "vocm"), ("sa", "vbp_sink"), n_body]);
-    add("vbpcascode", single("vbpcascode"), 0, "ntap", &[("da", "vbp"), ("ga", "vcp"), ("sa", "vbp_source"), p_body]);
-    add("vbpdiode", single("vbpdiode"), 0, "ntap", &[("da", "vbp_source"), ("ga", "vbp"), ("sa", "vdd"), p_body]);
-    add("vcpsink", single("vcpsink"), 0, "ptap", &[("da", "vcp"), ("ga", "ibias"), ("sa", "vss"), n_body]);
-    add("vcpdiode", single("vcpdiode"), 0, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), p_body]);
-
-    group.push(Group {
-        role: "cmsense".into(),
-        unit: sense_unit.to_string(),
-        pattern: "AB".repeat(sense_units),
-        dummies: 0,
-        ring: "ptap".into(),
-        nets: nets(&[("a1", "voutp"), ("a2", "cmsense"), ("b1", "voutn"), ("b2", "cmsense"), ("vss", "vss")]),
-    });
-    let side = format!("{}u", feedforward_um);
-    group.push(Group {
-        role: "feedforward".into(),
-        unit: format!("cap_cmim:w={side},l={side}"),
-        pattern: "AB".into(),
-        dummies: 0,
-        ring: "ptap".into(),
-        nets: nets(&[("ta", "voutp"), ("ba", "cmsense"), ("tb", "voutn"), ("bb", "cmsense"), ("vss", "vss")]),
-    });
-    Design { group }
 }
 
 pub fn load_spec(path: &Path) -> Result<Spec, String> {
@@ -745,23 +610,6 @@ mod tests {
     }
 
     #[test]
-    fn pair_patterns_are_common_centroid_or_interdigitated() {
-        assert_eq!(pair_pattern(1), "AB");
-        assert_eq!(pair_pattern(3), "ABABAB");
-        assert_eq!(pair_pattern(4), "ABAB/BABA");
-        assert_eq!(single_pattern(20), "AAAAAAAAAA/AAAAAAAAAA");
-        assert_eq!(single_pattern(3), "AAA");
-        let load = ErrorLoad { a: 4, b: 10, c: 6, d: 6 };
-        let pattern = load_pattern(&load).unwrap();
-        assert_eq!(pattern, "BCDABCBDABCDB/BDCBADBCBADCB");
-        let (first, second) = pattern.split_once('/').unwrap();
-        assert_eq!(second, first.chars().rev().collect::<String>());
-        for (label, units) in [('A', 4), ('B', 10), ('C', 6), ('D', 6)] {
-            assert_eq!(pattern.matches(label).count(), units);
-        }
-    }
-
-    #[test]
     fn the_sense_chain_is_the_shortest_that_holds_the_gain_at_every_corner() {
         let s = sized(&spec_text()).unwrap();
         let spec = Spec::parse(&spec_text()).unwrap();
@@ -806,8 +654,6 @@ mod tests {
 
     #[test]
     fn error_loads_that_cannot_be_drawn_are_refused() {
-        assert!(load_pattern(&ErrorLoad { a: 5, b: 10, c: 6, d: 5 }).unwrap_err().contains("A has 5 units"));
-        assert!(load_pattern(&ErrorLoad { a: 4, b: 10, c: 7, d: 6 }).unwrap_err().contains("C has 7 units"));
         // the diode at the whole sense side leaves no current for D
         let whole = spec_text().replace("error_diode_ua = 10.0", "error_diode_ua = 30.0");
         assert!(sized(&whole).unwrap_err().contains("error_diode_ua"));
