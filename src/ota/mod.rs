@@ -152,8 +152,9 @@ fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, members: &[Member])
                 .filter(|&m| placed[m] < share[m])
                 .max_by(|&i, &j| behind(i).partial_cmp(&behind(j)).unwrap().then(j.cmp(&i)))
                 .unwrap();
+            let block = row.iter().filter(|(m, _)| *m == next).nth(placed[next]).unwrap();
             placed[next] += 1;
-            text.push_str(&row.iter().find(|(m, _)| *m == next).unwrap().1);
+            text.push_str(&block.1);
         }
         pattern.push(text);
     }
