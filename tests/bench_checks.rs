@@ -4,7 +4,7 @@ use std::fs;
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-use victile::ota::build;
+use victile::ota::{build, design};
 use victile::sizing::ota::{corners, load_spec, size};
 use victile::tech::Tech;
 
@@ -276,7 +276,7 @@ fn schematic() -> String {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    build(&tech, &sized.design).unwrap().1
+    build(&tech, &design(&sized).unwrap()).unwrap().1
 }
 
 /// A bench at tt on `netlist`, with `lines` added before the bench's own
@@ -308,10 +308,16 @@ fn startup_fails_a_bias_chain_that_starts_late() {
     let netlist = schematic();
     let moved = netlist.replace("Xvbpcascoden vbp vocm vbp_sink vss", "Xvbpcascoden vbp vcn vbp_sink vss");
     assert_ne!(moved, netlist, "the vbp cascode is not where the test expects it");
-    let branch = "Xvcnsource vcn vbp vdd vdd ota_fd_vbpdiode\n\
-                  Xvcntop vcn vcn vcn_middle vss ota_fd_vbpsink\n\
-                  Xvcnbottom vcn_middle vcn_middle vss vss ota_fd_vbpsink\n.ends ota_fd\n";
-    let late = moved.replace(".ends ota_fd\n", branch);
+    // a copy of the vbp diode's two units over two stacks of four units of
+    // the vbp sink, each a diode
+    let units = |name: &str, nets: &str, device: &str, count: usize| -> String {
+        (1..=count).map(|k| format!("X{name}{k} {nets} {device}\n")).collect()
+    };
+    let branch = units("vcnsource", "vcn vbp vdd vdd", "sg13_lv_pmos w=8u l=1u ng=2", 2)
+        + &units("vcntop", "vcn vcn vcn_middle vss", "sg13_lv_nmos w=2.5u l=1u ng=1", 4)
+        + &units("vcnbottom", "vcn_middle vcn_middle vss vss", "sg13_lv_nmos w=2.5u l=1u ng=1", 4)
+        + ".ends ota_fd\n";
+    let late = moved.replace(".ends ota_fd\n", &branch);
     let supply = "meas tran supply_a find i(vsupply) at=1.5u\nlet idd_ua = -supply_a*1e6\nprint idd_ua";
     let text = at_typical("startup-late", "startup", &late, "", supply);
     let sized = at_typical("startup-sized", "startup", &netlist, "", supply);

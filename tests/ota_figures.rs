@@ -2,7 +2,7 @@ mod common;
 
 use std::path::Path;
 
-use victile::ota::build;
+use victile::ota::{build, design};
 use victile::sizing::ota::{corners, load_spec, size};
 use victile::tech::Tech;
 
@@ -24,13 +24,13 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    let (_, netlist) = build(&tech, &sized.design).unwrap();
+    let (_, netlist) = build(&tech, &design(&sized).unwrap()).unwrap();
     let tt = &sized.prediction[0];
     assert_eq!(tt.corner, "tt");
 
     let units = sized.counts.iter().find(|c| c.role == "inpair").unwrap().count;
     let gm_lines: Vec<String> = (1..=units)
-        .map(|k| format!("print @n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]"))
+        .map(|k| format!("print @n.xdut.xninput.xa{k}.nsg13_lv_nmos[gm]"))
         .collect();
     let extra = format!("op\n{}", gm_lines.join("\n"));
     let text = run_bench("loop_dm", &netlist, &extra);
@@ -38,7 +38,7 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     let ugf = common::figure(&text, "ugf_mhz");
     let pm = common::figure(&text, "pm_deg");
     let gm1: f64 = (1..=units)
-        .map(|k| common::figure(&text, &format!("@n.xdut.xinpair.xa{k}.nsg13_lv_nmos[gm]")))
+        .map(|k| common::figure(&text, &format!("@n.xdut.xninput.xa{k}.nsg13_lv_nmos[gm]")))
         .sum();
     let hand_ugf = gm1 / (2.0 * std::f64::consts::PI * tt.load_pf * 1e-12) / 1e6;
     println!(

@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use victile::ota::build;
+use victile::ota::{build, design};
 use victile::sizing::ota::{corners, load_spec, size};
 use victile::tech::Tech;
 
@@ -98,7 +98,7 @@ fn behavioural_model_against_schematic_in_loop_dm() {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    let (_, netlist) = build(&tech, &sized.design).unwrap();
+    let (_, netlist) = build(&tech, &design(&sized).unwrap()).unwrap();
 
     let schematic = loop_dm("veriloga-schematic", &netlist, None);
     let model = loop_dm("veriloga-model", &wrapper(""), Some(&osdi));
