@@ -204,10 +204,10 @@ fn cells_and_ota_write_a_cdl_view_of_every_cell() {
         if let Some(stem) = name.strip_suffix(".tile.toml") {
             let cdl = fs::read_to_string(dir.join(format!("{stem}.cdl"))).unwrap_or_else(|e| panic!("{stem}.cdl: {e}"));
             assert!(cdl.contains(&format!("\n.SUBCKT {stem} ")), "{cdl}");
-            cells += 1;
+            cells += usize::from(stem.starts_with("ota_fd_"));
         }
     }
-    assert!(cells > 20, "{cells} sub-arrays");
+    assert_eq!(cells, 10, "{cells} tiles of the OTA");
     fs::remove_dir_all(&dir).unwrap();
 }
 

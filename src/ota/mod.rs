@@ -1,5 +1,3 @@
-use std::collections::BTreeMap;
-
 use crate::array::{compile, ArraySpec, GroupSpec};
 use crate::io::{tile_views, Views};
 use crate::parse::{parse_pattern, parse_unit};
@@ -9,10 +7,8 @@ use crate::tile::{Kind, LabelNets};
 
 pub const PORTS: [&str; 8] = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "vocm", "ibias"];
 
-/// A tile of the OTA, the cell `ota_fd_NAME`. A row tile holds several
-/// groups whose labels carry the OTA's nets, so its ports are nets of the
-/// OTA. A tile of one group names its ports after its labels, and `nets`
-/// ties each port to a net of the OTA.
+/// A tile of the OTA, the cell `ota_fd_NAME`. Its groups' labels carry
+/// the OTA's nets, so its ports are nets of the OTA.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Tile {
     pub name: String,
@@ -21,7 +17,6 @@ pub struct Tile {
     pub dummies: usize,
     pub ring: String,
     pub groups: Vec<GroupSpec>,
-    pub nets: BTreeMap<String, String>,
 }
 
 impl Tile {
@@ -54,24 +49,11 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
             kind: None,
             groups: t.groups.clone(),
         };
+        if t.groups.is_empty() {
+            return Err(context("the tile holds no group".into()));
+        }
         let tile = compile(tech, &spec).map_err(context)?;
-        let mut wires = Vec::new();
-        for p in &tile.ports {
-            if !t.groups.is_empty() {
-                wires.push(p.net.as_str());
-                continue;
-            }
-            let net = t
-                .nets
-                .get(&p.net)
-                .ok_or_else(|| context(format!("port {} is tied to no net of the OTA", p.net)))?;
-            wires.push(net.as_str());
-        }
-        for port in t.nets.keys() {
-            if !tile.ports.iter().any(|p| &p.net == port) {
-                return Err(context(format!("the cell has no port {port}")));
-            }
-        }
+        let wires: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
         let views = tile_views(tech, &tile).map_err(context)?;
         subcircuits.push_str(&views.spice);
         body.push_str(&format!("X{} {} {}\n", t.name, wires.join(" "), t.cell()));
@@ -96,7 +78,7 @@ struct Member<'a> {
     labels: Vec<[&'a str; 3]>,
 }
 
-/// A row tile of one unit in `rows` rows, with one dummy at each row end.
+/// A row tile of one unit in `rows` rows, with `dummies` at each row end.
 /// A role of one label is a single bank. A pair of an even count stands in
 /// ABBA blocks, each common-centroid on its own. A pair of an odd count
 /// stands in AB blocks, whose B lies one pitch right of its A, so the pair
@@ -104,7 +86,7 @@ struct Member<'a> {
 /// the longest blocks are placed first, each into the shorter row, and
 /// within a row every role's blocks are spread in proportion to their
 /// number.
-fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, members: &[Member]) -> Result<Tile, String> {
+fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, dummies: usize, members: &[Member]) -> Result<Tile, String> {
     let mut letters = ('A'..='Z').map(|c| c.to_string());
     let mut groups = Vec::new();
     let mut blocks: Vec<(usize, String)> = Vec::new();
@@ -162,10 +144,9 @@ fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, members: &[Member])
         name: name.to_string(),
         unit: unit.to_string(),
         pattern: pattern.join("/"),
-        dummies: 1,
+        dummies,
         ring: ring.to_string(),
         groups,
-        nets: BTreeMap::new(),
     })
 }
 
@@ -199,19 +180,27 @@ pub fn load_pattern(load: &ErrorLoad) -> Result<String, String> {
     Ok(format!("{row}/{reversed}"))
 }
 
-fn nets(pairs: &[(&str, &str)]) -> BTreeMap<String, String> {
-    pairs.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect()
+/// A group of labels A, B, ... with the given nets on each terminal.
+fn group(name: &str, kind: Kind, labels: &[&[(&str, &str)]]) -> GroupSpec {
+    let labels = labels
+        .iter()
+        .zip('A'..='Z')
+        .map(|(nets, letter)| LabelNets {
+            name: letter.to_string(),
+            nets: nets.iter().map(|(t, n)| (t.to_string(), n.to_string())).collect(),
+        })
+        .collect();
+    GroupSpec { name: name.to_string(), kind, labels }
 }
 
-fn single(name: &str, count: &Count, ring: &str, wiring: &[(&str, &str)]) -> Tile {
+fn one_group(name: &str, unit: &str, ring: &str, pattern: String, group: GroupSpec) -> Tile {
     Tile {
         name: name.to_string(),
-        unit: count.unit.clone(),
-        pattern: "A".repeat(count.count),
+        unit: unit.to_string(),
+        pattern,
         dummies: 0,
         ring: ring.to_string(),
-        groups: Vec::new(),
-        nets: nets(wiring),
+        groups: vec![group],
     }
 }
 
@@ -225,19 +214,19 @@ pub fn design(s: &Sized) -> Result<Design, String> {
     let member = |role: &'static str, labels: Vec<[&'static str; 3]>| -> Result<Member<'static>, String> {
         Ok(Member { role, count: find(role)?.count, labels })
     };
-    let row = |name: &str, ring: &str, rows: usize, members: Vec<Member>| -> Result<Tile, String> {
+    let row = |name: &str, ring: &str, rows: usize, dummies: usize, members: Vec<Member>| -> Result<Tile, String> {
         let unit = &find(members[0].role)?.unit;
         for m in &members {
             if &find(m.role)?.unit != unit {
                 return Err(format!("ota: {} and {} share the row tile {name} but not a unit", members[0].role, m.role));
             }
         }
-        row_tile(name, unit, ring, rows, &members)
+        row_tile(name, unit, ring, rows, dummies, &members)
     };
 
     let mut tile = vec![
         // the mirrors of ibias, each interleaved with the reference diode
-        row("nbias", "ptap", 2, vec![
+        row("nbias", "ptap", 2, 1, vec![
             member("reference", vec![["ibias", "ibias", "vss"]])?,
             member("tail", vec![["tail", "ibias", "vss"]])?,
             member("errortail", vec![["error_tail", "ibias", "vss"]])?,
@@ -246,72 +235,65 @@ pub fn design(s: &Sized) -> Result<Design, String> {
             member("fixedsink", vec![["sinkp", "ibias", "vss"], ["sinkn", "ibias", "vss"]])?,
         ])?,
         // the boosted cascodes over the CMFB's sinks, and the sinks' diode
-        row("nsink", "ptap", 1, vec![
+        row("nsink", "ptap", 1, 1, vec![
             member("ncascode", vec![["voutp", "boostp", "sinkp"], ["voutn", "boostn", "sinkn"]])?,
             member("cmfbsink", vec![["sinkp", "vcmfb", "vss"], ["sinkn", "vcmfb", "vss"]])?,
             member("cmfbdiode", vec![["vcmfb", "vcmfb", "vss"]])?,
             member("booster", vec![["boostp", "sinkp", "vss"], ["boostn", "sinkn", "vss"]])?,
         ])?,
-        row("ninput", "ptap", 1, vec![
+        row("ninput", "ptap", 1, 1, vec![
             member("inpair", vec![["foldn", "vinp", "tail"], ["foldp", "vinn", "tail"]])?,
             member("errorpair", vec![["error_sense", "cmsense", "error_tail"], ["error_reference", "vocm", "error_tail"]])?,
         ])?,
         // the PMOS mirrors of vbp, interleaved with the vbp branch's top
-        row("psource", "ntap", 2, vec![
+        row("psource", "ntap", 2, 1, vec![
             member("source", vec![["foldp", "vbp", "vdd"], ["foldn", "vbp", "vdd"]])?,
             member("boosterload", vec![["boostp", "vbp", "vdd"], ["boostn", "vbp", "vdd"]])?,
             member("vbpdiode", vec![["vbp_source", "vbp", "vdd"]])?,
         ])?,
-        row("pcascode", "ntap", 1, vec![
+        row("pcascode", "ntap", 1, 1, vec![
             member("pcascode", vec![["voutp", "vcp", "foldp"], ["voutn", "vcp", "foldn"]])?,
             member("vbpcascode", vec![["vbp", "vcp", "vbp_source"]])?,
         ])?,
+        // The cascode of the vbp branch copies the input pair at vocm, so
+        // the vbp sink sees the tail's own drain voltage at every corner,
+        // and the PMOS sources carry the tail's error with it.
+        row("vbpcascoden", "ptap", 1, 0, vec![member("vbpcascoden", vec![["vbp", "vocm", "vbp_sink"]])?])?,
+        row("vcpdiode", "ntap", 1, 0, vec![member("vcpdiode", vec![["vcp", "vcp", "vdd"]])?])?,
     ];
 
     // The error load: on the sense side a diode A and a mirror D of the
     // reference diode B, and a mirror C of A into vcmfb. D carries a share s
     // of the sense current, which raises the CMFB's gain to (1 + s) / (1 - s)
     // times that of a plain diode load.
-    tile.push(Tile {
-        name: "errorload".into(),
-        unit: find("errorload")?.unit.clone(),
-        pattern: load_pattern(&s.error_load)?,
-        dummies: 0,
-        ring: "ntap".into(),
-        groups: Vec::new(),
-        nets: nets(&[
-            ("da", "error_sense"), ("ga", "error_sense"), ("sa", "vdd"),
-            ("db", "error_reference"), ("gb", "error_reference"), ("sb", "vdd"),
-            ("dc", "vcmfb"), ("gc", "error_sense"), ("sc", "vdd"),
-            ("dd", "error_sense"), ("gd", "error_reference"), ("sd", "vdd"),
-            ("vdd", "vdd"),
+    let mos = |d, g, s| [("d", d), ("g", g), ("s", s)];
+    tile.push(one_group(
+        "errorload",
+        &find("errorload")?.unit,
+        "ntap",
+        load_pattern(&s.error_load)?,
+        group("errorload", Kind::CommonCentroid, &[
+            &mos("error_sense", "error_sense", "vdd"),
+            &mos("error_reference", "error_reference", "vdd"),
+            &mos("vcmfb", "error_sense", "vdd"),
+            &mos("error_sense", "error_reference", "vdd"),
         ]),
-    });
-    // The cascode of the vbp branch copies the input pair at vocm, so the
-    // vbp sink sees the tail's own drain voltage at every corner, and the
-    // PMOS sources carry the tail's error with it.
-    tile.push(single("vbpcascoden", find("vbpcascoden")?, "ptap", &[("da", "vbp"), ("ga", "vocm"), ("sa", "vbp_sink"), ("vss", "vss")]));
-    tile.push(single("vcpdiode", find("vcpdiode")?, "ntap", &[("da", "vcp"), ("ga", "vcp"), ("sa", "vdd"), ("vdd", "vdd")]));
-
-    tile.push(Tile {
-        name: "cmsense".into(),
-        unit: s.sense_unit.clone(),
-        pattern: "AB".repeat(s.sense_units),
-        dummies: 0,
-        ring: "ptap".into(),
-        groups: Vec::new(),
-        nets: nets(&[("a1", "voutp"), ("a2", "cmsense"), ("b1", "voutn"), ("b2", "cmsense"), ("vss", "vss")]),
-    });
+    ));
+    tile.push(one_group(
+        "cmsense",
+        &s.sense_unit,
+        "ptap",
+        "AB".repeat(s.sense_units),
+        group("cmsense", Kind::Interdigitated, &[&[("a", "voutp"), ("b", "cmsense")], &[("a", "voutn"), ("b", "cmsense")]]),
+    ));
     let side = format!("{}u", s.feedforward_um);
-    tile.push(Tile {
-        name: "feedforward".into(),
-        unit: format!("cap_cmim:w={side},l={side}"),
-        pattern: "AB".into(),
-        dummies: 0,
-        ring: "ptap".into(),
-        groups: Vec::new(),
-        nets: nets(&[("ta", "voutp"), ("ba", "cmsense"), ("tb", "voutn"), ("bb", "cmsense"), ("vss", "vss")]),
-    });
+    tile.push(one_group(
+        "feedforward",
+        &format!("cap_cmim:w={side},l={side}"),
+        "ptap",
+        "AB".into(),
+        group("feedforward", Kind::Interdigitated, &[&[("t", "voutp"), ("b", "cmsense")], &[("t", "voutn"), ("b", "cmsense")]]),
+    ));
     Ok(Design { tile })
 }
 
@@ -320,15 +302,14 @@ mod tests {
     use super::*;
 
     fn pair() -> Tile {
-        Tile {
-            name: "inpair".into(),
-            unit: "sg13_lv_nmos:w=2u,l=0.5u".into(),
-            pattern: "ABBA/BAAB".into(),
-            dummies: 1,
-            ring: "ptap".into(),
-            groups: Vec::new(),
-            nets: nets(&[("da", "foldn"), ("ga", "vinp"), ("sa", "tail"), ("db", "foldp"), ("gb", "vinn"), ("sb", "tail"), ("vss", "vss")]),
-        }
+        let mos = |d, g, s| [("d", d), ("g", g), ("s", s)];
+        one_group(
+            "inpair",
+            "sg13_lv_nmos:w=2u,l=0.5u",
+            "ptap",
+            "ABBA/BAAB".into(),
+            group("inpair", Kind::CommonCentroid, &[&mos("foldn", "vinp", "tail"), &mos("foldp", "vinn", "tail")]),
+        )
     }
 
     fn tech() -> Tech {
@@ -336,25 +317,41 @@ mod tests {
     }
 
     #[test]
-    fn a_tile_is_wired_by_its_ports() {
+    fn a_tile_is_wired_by_its_nets() {
         let (cells, netlist) = build(&tech(), &Design { tile: vec![pair()] }).unwrap();
         assert_eq!(cells[0].0, "ota_fd_inpair");
-        assert!(netlist.contains(".subckt ota_fd_inpair da ga sa db gb sb vss\n"));
-        assert!(netlist.contains("Xinpair foldn vinp tail foldp vinn tail vss ota_fd_inpair\n"), "{netlist}");
+        assert!(netlist.contains(".subckt ota_fd_inpair foldn vinp tail foldp vinn vss\n"), "{netlist}");
+        assert!(netlist.contains("Xinpair foldn vinp tail foldp vinn vss ota_fd_inpair\n"), "{netlist}");
         assert!(netlist.ends_with(".ends ota_fd\n"));
         assert!(!netlist.contains(" m="));
     }
 
     #[test]
-    fn loose_and_unknown_ports_are_refused() {
+    fn tiles_without_groups_or_under_one_name_are_refused() {
         let mut t = pair();
-        t.nets.remove("gb");
-        assert!(build(&tech(), &Design { tile: vec![t] }).unwrap_err().contains("port gb is tied to no net"));
-        let mut t = pair();
-        t.nets.insert("dc".into(), "x".into());
-        assert!(build(&tech(), &Design { tile: vec![t] }).unwrap_err().contains("has no port dc"));
+        t.groups.clear();
+        assert_eq!(build(&tech(), &Design { tile: vec![t] }).unwrap_err(), "ota_fd: tile inpair: the tile holds no group");
         let twice = Design { tile: vec![pair(), pair()] };
         assert!(build(&tech(), &twice).unwrap_err().contains("two tiles"));
+    }
+
+    #[test]
+    fn every_unit_of_the_sizer_stands_in_one_tile() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = crate::sizing::ota::load_spec(&root.join("specs/ota_fd.toml")).unwrap();
+        let corners = crate::sizing::ota::corners(&root.join("tables")).unwrap();
+        let sized = crate::sizing::ota::size(&spec, &corners).unwrap();
+        let design = design(&sized).unwrap();
+        for c in &sized.counts {
+            let mut homes = design.tile.iter().flat_map(|t| t.groups.iter().filter(|g| g.name == c.role).map(move |g| (t, g)));
+            let (t, g) = homes.next().unwrap_or_else(|| panic!("{} stands in no tile", c.role));
+            assert!(homes.next().is_none(), "{} stands in two tiles", c.role);
+            assert_eq!(t.unit, c.unit, "{}", c.role);
+            // a pair's count is of each side, the error load's of all its units
+            let wanted = if g.labels.len() == 2 { 2 * c.count } else { c.count };
+            let units: usize = g.labels.iter().map(|l| t.pattern.matches(l.name.as_str()).count()).sum();
+            assert_eq!(units, wanted, "{}", c.role);
+        }
     }
 
     fn members(pair: usize, bank: usize) -> Vec<Member<'static>> {
@@ -366,13 +363,13 @@ mod tests {
 
     #[test]
     fn pairs_stand_in_blocks_that_keep_their_kind() {
-        let even = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 1, &members(4, 4)).unwrap();
+        let even = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 1, 1, &members(4, 4)).unwrap();
         // six blocks, two ABBA among four C, each placed where its role lies
         // furthest behind its share
         assert_eq!(even.pattern, "CABBACCABBAC");
         assert_eq!(even.groups[0].kind, Kind::CommonCentroid);
         assert_eq!(even.groups[1].kind, Kind::Single);
-        let odd = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, &members(3, 4)).unwrap();
+        let odd = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, 1, &members(3, 4)).unwrap();
         // the AB blocks go first, to rows 0, 1 and 0, then the C to the
         // shorter row, rows 1, 1, 0 and 1
         assert_eq!(odd.pattern, "ABCAB/CABCC");
@@ -382,7 +379,7 @@ mod tests {
 
     #[test]
     fn rows_of_unequal_length_are_refused() {
-        let e = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, &members(1, 1)).unwrap_err();
+        let e = row_tile("row", "sg13_lv_nmos:w=2u,l=0.5u", "ptap", 2, 1, &members(1, 1)).unwrap_err();
         assert_eq!(e, "ota: the units of the row tile row split into rows of [2, 1] slots, not of one length");
     }
 

@@ -38,7 +38,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
 | `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
 | `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
-| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
+| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its tiles `ota_fd_NAME`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE, CDL and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
@@ -126,7 +126,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
 
-The OTA's 22 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
+The OTA's ten tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. Five of them are row tiles of several groups each. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the tiles, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
 
 ## Own checks
 
@@ -178,7 +178,7 @@ Dummies are left out of the CDL view. The deck's layout extraction drops a dummy
 
 | cells | status line | outcome line |
 |---|---|---|
-| the array examples and the OTA's 22 sub-arrays | PASS | Comparison mode: PASS (netlists match). |
+| the array examples and the OTA's ten tiles | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
 A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 82 s for 33 cells on the 8-core development machine.
@@ -205,7 +205,7 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 
 | fault | planted | caught by |
 |---|---|---|
-| `non_centroid` | the `inpair` example compiled as `AABB/AABB` | `make checks` |
+| `non_centroid` | the first AB block of every pair of an odd count in a row tile written BA, which puts the input pair's centroids in `ota_fd_ninput` a third of a pitch apart | `make checks` |
 | `ring_side_removed` | the guard ring drawn without its left side | `make checks` |
 | `m2_spacing_cut` | the second Metal2 bus of every group moved 15 nm towards the first | signoff's DRC |
 | `tail_halved` | the OTA's tail sized with half its units | `spec:ugf` |

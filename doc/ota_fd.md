@@ -2,7 +2,7 @@
 
 `ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes each group of matched devices as one of 22 sub-arrays `ota_fd_ROLE` with its GDS, SPICE, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every sub-array once, and the sizes and predictions in `ota_fd/sizes.toml`. The sub-arrays pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as ten tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every tile once, and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups. The tiles pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
 
 ## Ports
 
@@ -51,29 +51,30 @@ The drain-source voltages of the stack are the specification's headroom at 1.2 V
 
 The table lists what the sizer wrote for the committed specification. Currents are at tt.
 
-| sub-array | unit | units | pattern | current |
-|---|---|---|---|---|
-| `inpair` | nmos 10/1 µm, 2 fingers | 3 each side | `ABABAB`, one ring of dummies | 50 µA each |
-| `tail` | nmos 2.5/1 µm | 20 | `AAAAAAAAAA/AAAAAAAAAA` | 100 µA |
-| `source` | pmos 8/1 µm, 2 fingers | 7 each side | `AB` seven times | 70 µA each |
-| `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 each side | `ABAB/BABA` | 20 µA each |
-| `ncascode` | nmos 2.5/1 µm | 4 each side | `ABAB/BABA` | 20 µA each |
-| `fixedsink` | nmos 2.5/1 µm | 1 each side | `AB` | 5 µA each |
-| `cmfbsink` | nmos 2.5/1 µm | 3 each side | `ABABAB` | 15 µA each |
-| `booster`, `boosterload` | nmos 2.5/1 µm, pmos 8/1 µm, 2 fingers | 2 and 1 each side | `AB/BA`, `AB` | 10 µA each |
-| `errortail` | nmos 2.5/1 µm | 12 | `AAAAAA/AAAAAA` | 60 µA |
-| `errorpair` | nmos 10/1 µm, 2 fingers | 2 each side | `AB/BA` | 30 µA each |
-| `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 30 µA in A and D together and in B, 15 µA in C |
-| `cmfbdiode` | nmos 2.5/1 µm | 3 | `AAA` | 15 µA |
-| `reference` | nmos 2.5/1 µm | 2 | `AA` | 10 µA |
-| `vbpsink` | nmos 2.5/1 µm | 4 | `AAAA` | 20 µA |
-| `vbpcascoden`, gate on `vocm` | nmos 12/1 µm, 2 fingers | 1 | `A` | 20 µA |
-| `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 4 | `AAAA` | 20 µA |
-| `vbpdiode` | pmos 8/1 µm, 2 fingers | 2 | `AA` | 20 µA |
-| `vcpsink` | nmos 2.5/1 µm | 2 | `AA` | 10 µA |
-| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 10 µA |
-| `cmsense` | rhigh 0.5/77 µm | 12 in series each side | `AB` twelve times | |
-| `feedforward` | cap_cmim 7/7 µm | 1 each side | `AB` | |
+| role | tile | unit | units | kind | current |
+|---|---|---|---|---|---|
+| `inpair` | `ninput` | nmos 10/1 µm, 2 fingers | 3 each side | interdigitated | 50 µA each |
+| `errorpair` | `ninput` | nmos 10/1 µm, 2 fingers | 2 each side | common-centroid | 30 µA each |
+| `reference` | `nbias` | nmos 2.5/1 µm | 2 | single | 10 µA |
+| `tail` | `nbias` | nmos 2.5/1 µm | 20 | single | 100 µA |
+| `errortail` | `nbias` | nmos 2.5/1 µm | 12 | single | 60 µA |
+| `vbpsink` | `nbias` | nmos 2.5/1 µm | 4 | single | 20 µA |
+| `vcpsink` | `nbias` | nmos 2.5/1 µm | 2 | single | 10 µA |
+| `fixedsink` | `nbias` | nmos 2.5/1 µm | 1 each side | interdigitated | 5 µA each |
+| `ncascode` | `nsink` | nmos 2.5/1 µm | 4 each side | common-centroid | 20 µA each |
+| `cmfbsink` | `nsink` | nmos 2.5/1 µm | 3 each side | interdigitated | 15 µA each |
+| `cmfbdiode` | `nsink` | nmos 2.5/1 µm | 3 | single | 15 µA |
+| `booster` | `nsink` | nmos 2.5/1 µm | 2 each side | common-centroid | 10 µA each |
+| `source` | `psource` | pmos 8/1 µm, 2 fingers | 7 each side | interdigitated | 70 µA each |
+| `boosterload` | `psource` | pmos 8/1 µm, 2 fingers | 1 each side | interdigitated | 10 µA each |
+| `vbpdiode` | `psource` | pmos 8/1 µm, 2 fingers | 2 | single | 20 µA |
+| `pcascode` | `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 each side | common-centroid | 20 µA each |
+| `vbpcascode` | `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 | single | 20 µA |
+| `errorload` | `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | common-centroid | 30 µA in A and D together and in B, 15 µA in C |
+| `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
+| `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
+| `cmsense` | `cmsense` | rhigh 0.5/77 µm | 12 in series each side | interdigitated | |
+| `feedforward` | `feedforward` | cap_cmim 7/7 µm | 1 each side | interdigitated | |
 
 One rhigh unit is 249.7 kΩ at tt, so each sense chain is 3.00 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 12), the error load and the bias chain.
 
