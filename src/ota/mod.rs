@@ -1,3 +1,5 @@
+use std::collections::BTreeMap;
+
 use crate::array::{compile, ArraySpec, GroupSpec};
 use crate::io::{tile_views, Views};
 use crate::parse::{parse_pattern, parse_unit};
@@ -8,7 +10,8 @@ use crate::tile::{Kind, LabelNets};
 pub const PORTS: [&str; 8] = ["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "vocm", "ibias"];
 
 /// A tile of the OTA, the cell `ota_fd_NAME`. Its groups' labels carry
-/// the OTA's nets, so its ports are nets of the OTA.
+/// the OTA's nets, so its ports are nets of the OTA, except those that
+/// `joins` ties to another net of the OTA in the schematic.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Tile {
     pub name: String,
@@ -17,6 +20,7 @@ pub struct Tile {
     pub dummies: usize,
     pub ring: String,
     pub groups: Vec<GroupSpec>,
+    pub joins: BTreeMap<String, String>,
 }
 
 impl Tile {
@@ -53,7 +57,10 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
             return Err(context("the tile holds no group".into()));
         }
         let tile = compile(tech, &spec).map_err(context)?;
-        let wires: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
+        let wires: Vec<&str> = tile.ports.iter().map(|p| t.joins.get(&p.net).unwrap_or(&p.net).as_str()).collect();
+        if let Some(port) = t.joins.keys().find(|n| !tile.ports.iter().any(|p| &p.net == *n)) {
+            return Err(context(format!("the cell has no port {port}")));
+        }
         let views = tile_views(tech, &tile).map_err(context)?;
         subcircuits.push_str(&views.spice);
         body.push_str(&format!("X{} {} {}\n", t.name, wires.join(" "), t.cell()));
@@ -147,6 +154,7 @@ fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, dummies: usize, mem
         dummies,
         ring: ring.to_string(),
         groups,
+        joins: BTreeMap::new(),
     })
 }
 
@@ -201,6 +209,7 @@ fn one_group(name: &str, unit: &str, ring: &str, pattern: String, group: GroupSp
         dummies: 0,
         ring: ring.to_string(),
         groups: vec![group],
+        joins: BTreeMap::new(),
     }
 }
 
@@ -279,13 +288,18 @@ pub fn design(s: &Sized) -> Result<Design, String> {
             &mos("error_sense", "error_reference", "vdd"),
         ]),
     ));
-    tile.push(one_group(
+    // The two chains end on nets of their own in the tile, which the
+    // schematic joins at cmsense, since the own centroid check follows each
+    // chain through its bodies and would find both on one net.
+    let mut sense = one_group(
         "cmsense",
         &s.sense_unit,
         "ptap",
         "AB".repeat(s.sense_units),
-        group("cmsense", Kind::Interdigitated, &[&[("a", "voutp"), ("b", "cmsense")], &[("a", "voutn"), ("b", "cmsense")]]),
-    ));
+        group("cmsense", Kind::Interdigitated, &[&[("a", "voutp"), ("b", "sense_p")], &[("a", "voutn"), ("b", "sense_n")]]),
+    );
+    sense.joins = ["sense_p", "sense_n"].iter().map(|n| (n.to_string(), "cmsense".to_string())).collect();
+    tile.push(sense);
     let side = format!("{}u", s.feedforward_um);
     tile.push(one_group(
         "feedforward",
@@ -324,6 +338,16 @@ mod tests {
         assert!(netlist.contains("Xinpair foldn vinp tail foldp vinn vss ota_fd_inpair\n"), "{netlist}");
         assert!(netlist.ends_with(".ends ota_fd\n"));
         assert!(!netlist.contains(" m="));
+    }
+
+    #[test]
+    fn a_joined_port_takes_its_net_in_the_schematic() {
+        let mut t = pair();
+        t.joins.insert("foldp".into(), "other".into());
+        let (_, netlist) = build(&tech(), &Design { tile: vec![t.clone()] }).unwrap();
+        assert!(netlist.contains("Xinpair foldn vinp tail other vinn vss ota_fd_inpair\n"), "{netlist}");
+        t.joins.insert("nothere".into(), "other".into());
+        assert_eq!(build(&tech(), &Design { tile: vec![t] }).unwrap_err(), "ota_fd: tile inpair: the cell has no port nothere");
     }
 
     #[test]
