@@ -28,8 +28,16 @@ $(BUILD)/cells.done: $(VICTILE) specs/cells.toml specs/ota_fd.toml $(wildcard ta
 	python3 xschem/make_symbol.py $(BUILD)/ota_fd.sym
 	touch $@
 
-# signoff's verdict decides the exit status, and the pending list is printed
-# whatever the verdict
+# signoff's verdict decides the exit status, and the pending list and the
+# drawn area of the OTA's tiles, signoff's goal figure, are printed whatever
+# the verdict
+define TILES_AREA
+import json
+goals = json.load(open("build/signoff/ota_fd/report.json"))["checks"]["goals"]
+print("tiles_area_um2 =", goals["figures"]["tiles_area_um2"]["value"])
+endef
+export TILES_AREA
+
 test: views
 	$(CARGO) test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s checks -p 'test_*.py'
@@ -37,7 +45,8 @@ test: views
 	$(MAKE) klayout-lvs
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
-	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+	  echo "signoff/pending:"; cat signoff/pending; \
+	  $(PYTHON_EXE) -c "$$TILES_AREA" || status=1; exit $$status
 
 RULE_SCRIPTS := latch_up wide_space contacts
 

@@ -357,7 +357,7 @@ fn ota(kit: &str, spec: &Path, tables: &Path, output: &Path) -> Result<String, S
     let built = victile::cells::ota(&tech, spec, tables)?;
     write_built(&built, output)?;
     Ok(format!(
-        "{}ota_fd and {} sub-arrays written to {}",
+        "{}ota_fd and {} tiles written to {}",
         built.report.unwrap_or_default(),
         built.cells.len(),
         output.display()

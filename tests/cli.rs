@@ -207,7 +207,7 @@ fn cells_and_ota_write_a_cdl_view_of_every_cell() {
             cells += usize::from(stem.starts_with("ota_fd_"));
         }
     }
-    assert_eq!(cells, 10, "{cells} tiles of the OTA");
+    assert_eq!(cells, 9, "{cells} tiles of the OTA");
     fs::remove_dir_all(&dir).unwrap();
 }
 

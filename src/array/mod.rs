@@ -4,7 +4,7 @@ use crate::device::{terminals, unit, DeviceKind, UnitParams};
 use crate::parse::parse_pattern;
 use crate::geom::{grid_down, grid_up, Geometry, Rect, GRID_NM};
 use crate::tech::Tech;
-use crate::tile::{Group, Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
+use crate::tile::{Cap, Group, Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, TileDescription, Track, DUMMY};
 
 pub const RINGS: &[&str] = &["ptap", "ntap"];
 
@@ -877,10 +877,116 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         riser: risers,
         jumper,
         group,
+        cap: Vec::new(),
     };
     tile.validate()?;
     check_latch_up(tech, &tile)?;
     Ok(tile)
+}
+
+/// A MIM to draw over the bodies of a resistor tile: its name, its sides
+/// and the nets of its top and bottom plates.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct CapSpec {
+    pub name: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub top: String,
+    pub bottom: String,
+}
+
+/// The bottom plate's tab, the space from the plate to the top plate's
+/// island, the Metal3 and Metal4 pads under tab and island, and the space
+/// between two MIMs' stacks and from the bodies' lower end.
+pub const MIM_TAB: i64 = 1000;
+pub const MIM_ISLAND_SPACE: i64 = 500;
+pub const MIM_PAD: i64 = 700;
+pub const MIM_GAP: i64 = 1000;
+
+/// MIMs over the bodies of a resistor tile, one above the other from the
+/// lower end of the bodies, each centred between the risers of its two
+/// nets, with the top plate's island under the top net's riser and the
+/// bottom plate's tab under the bottom net's. The risers of those nets run
+/// on up to the pads.
+pub fn place_caps(tech: &Tech, tile: &mut TileDescription, caps: &[CapSpec]) -> Result<(), String> {
+    if caps.is_empty() {
+        return Ok(());
+    }
+    if tile.unit.kind() != DeviceKind::Resistor {
+        return Err("--caps: MIMs are drawn only over the bodies of rhigh units".into());
+    }
+    let cell_unit = unit(tech, &tile.unit);
+    let bodies: Vec<Rect> = tile
+        .slot
+        .iter()
+        .map(|s| {
+            let (x0, y0) = (s.x - cell_unit.slot.x0, s.y - cell_unit.slot.y0);
+            Rect::new(x0, y0, x0 + tile.unit.w_nm, y0 + tile.unit.l_nm)
+        })
+        .collect();
+    let top_of_bodies = bodies.iter().map(|b| b.y1).max().unwrap();
+    let plate = tech.rule("MIM.c");
+    let strip = tech.rule("TM1.a");
+    let mut y = bodies.iter().map(|b| b.y0).min().unwrap() + MIM_GAP;
+    for c in caps {
+        let riser_x = |net: &str| {
+            tile.riser
+                .iter()
+                .find(|r| r.net == net)
+                .map(|r| r.x)
+                .ok_or_else(|| format!("--caps: MIM {}: the tile has no port '{net}'", c.name))
+        };
+        let (top_x, bottom_x) = (riser_x(&c.top)?, riser_x(&c.bottom)?);
+        let x0 = grid_down((top_x + bottom_x) / 2 - c.w_nm / 2);
+        let island = y + strip / 2;
+        let mim_y0 = y + strip + MIM_ISLAND_SPACE + plate;
+        let mim = Rect::new(x0, mim_y0, x0 + c.w_nm, mim_y0 + c.l_nm);
+        let tab = mim.y0 - plate - MIM_TAB / 2;
+        let apart = (top_x - bottom_x).abs();
+        let fits = top_x - strip / 2 >= mim.x0
+            && top_x + strip / 2 <= mim.x1
+            && bottom_x - MIM_TAB / 2 >= mim.x0 - plate
+            && bottom_x + MIM_TAB / 2 <= mim.x1 + plate
+            && apart >= strip / 2 + MIM_TAB / 2 + MIM_ISLAND_SPACE;
+        if !fits {
+            return Err(format!(
+                "--caps: MIM {}: the risers of {} and {} stand {} nm apart, which a MIM {} nm wide cannot reach from its island and its tab",
+                c.name, c.top, c.bottom, apart, c.w_nm
+            ));
+        }
+        y = mim.y1 + plate + MIM_GAP;
+        if y > top_of_bodies || !tile.size.contains(crate::geom::Point::new(mim.x0 - plate, mim.y0 - plate)) || !tile.size.contains(crate::geom::Point::new(mim.x1 + plate, mim.y1 + plate)) {
+            return Err(format!("--caps: MIM {} does not fit over the bodies of the tile", c.name));
+        }
+        for (net, pad) in [(&c.top, island), (&c.bottom, tab)] {
+            let r = tile.riser.iter_mut().find(|r| &r.net == net).unwrap();
+            r.y0 = r.y0.min(pad - MIM_PAD / 2);
+            r.y1 = r.y1.max(pad + MIM_PAD / 2);
+        }
+        tile.cap.push(Cap {
+            name: c.name.clone(),
+            top: c.top.clone(),
+            bottom: c.bottom.clone(),
+            mim,
+            top_x,
+            bottom_x,
+        });
+    }
+
+    // no riser of another net passes under a pad
+    let space = tech.rule("M3.b");
+    for c in &tile.cap {
+        let plate = tech.rule("MIM.c");
+        for (net, x, pad) in [(&c.top, c.top_x, c.mim.y0 - plate - MIM_ISLAND_SPACE - strip / 2), (&c.bottom, c.bottom_x, c.mim.y0 - plate - MIM_TAB / 2)] {
+            let near = tile.riser.iter().find(|r| {
+                &r.net != net && (r.x - x).abs() < MIM_PAD / 2 + r.width / 2 + space && r.y0 < pad + MIM_PAD / 2 && r.y1 > pad - MIM_PAD / 2
+            });
+            if let Some(r) = near {
+                return Err(format!("--caps: the riser of {} passes under the pad of MIM {}", r.net, c.name));
+            }
+        }
+    }
+    tile.validate()
 }
 
 #[cfg(test)]
@@ -1130,6 +1236,92 @@ mod tests {
         }, "label A of inpair has no net on its g");
         refused(&|s| s.groups[1].labels[1].nets = s.groups[1].labels[0].nets.clone(), "labels C and D have the same nets");
         refused(&|s| s.groups[0].labels.push(LabelNets::mos("E", "x", "y", "z")), "label E of inpair stands nowhere in the pattern");
+    }
+
+    fn chains(l: &str) -> TileDescription {
+        let spec = ArraySpec {
+            cell: "sense".into(),
+            unit: parse_unit(&format!("rhigh:w=0.5u,l={l}")).unwrap(),
+            pattern: parse_pattern(&"AB".repeat(12)).unwrap(),
+            dummies: 0,
+            ring: "ptap".into(),
+            kind: None,
+            groups: Vec::new(),
+        };
+        compile(&tech(), &spec).unwrap()
+    }
+
+    fn cap(name: &str, top: &str, bottom: &str, side: i64) -> CapSpec {
+        CapSpec { name: name.into(), w_nm: side, l_nm: side, top: top.into(), bottom: bottom.into() }
+    }
+
+    #[test]
+    fn mims_stand_over_the_bodies_between_their_risers() {
+        let mut t = chains("77u");
+        let before = t.riser.clone();
+        let x = |net: &str| before.iter().find(|r| r.net == net).unwrap().x;
+        place_caps(&tech(), &mut t, &[cap("ffp", "a1", "a2", 7000), cap("ffn", "b1", "b2", 7000)]).unwrap();
+        // the first MIM is centred between the risers of a1 and a2; its
+        // island starts 1 um above the bodies' lower end and is 1.64 um
+        // tall, 0.5 um under the plate, which lies 0.6 um beyond the MIM
+        let bodies = t.slot[0].y - crate::device::unit(&tech(), &t.unit).slot.y0;
+        let first = &t.cap[0];
+        assert_eq!((first.top_x, first.bottom_x), (x("a1"), x("a2")));
+        assert_eq!(first.mim.x0, grid_down((x("a1") + x("a2")) / 2 - 3500));
+        assert_eq!(first.mim.y0, bodies + 1000 + 1640 + 500 + 600);
+        assert_eq!((first.mim.width(), first.mim.height()), (7000, 7000));
+        // the second 1 um above the first's plate
+        assert_eq!(t.cap[1].mim.y0, first.mim.y1 + 600 + 1000 + 1640 + 500 + 600);
+        // the risers run on up to the pads: the island's centre and the
+        // tab's centre, 0.5 um under the plate
+        let riser = |net: &str| t.riser.iter().find(|r| r.net == net).unwrap().clone();
+        assert_eq!(riser("a1").y1, bodies + 1000 + 820 + 350);
+        assert_eq!(riser("a2").y1, first.mim.y0 - 600 - 500 + 350);
+        assert_eq!(riser("b1").y1, t.cap[1].mim.y0 - 600 - 500 - 1640 + 820 + 350);
+        assert!(t.riser.iter().zip(&before).all(|(r, b)| r.x == b.x && r.y0 == b.y0));
+        let spice = crate::netlist::spice(&t);
+        assert!(spice.contains("\nXffp a1 a2 cap_cmim w=7u l=7u\nXffn b1 b2 cap_cmim w=7u l=7u\n.ends sense\n"), "{spice}");
+        assert!(crate::netlist::cdl(&t).contains("\nCffp a1 a2 cap_cmim w=7u l=7u\n"));
+        // the description keeps them
+        assert_eq!(TileDescription::from_toml(&t.to_toml()).unwrap(), t);
+    }
+
+    #[test]
+    fn mims_that_cannot_be_drawn_are_refused() {
+        let tech = tech();
+        let mut mos = compile(&tech, &spec("AB", 0)).unwrap();
+        let e = place_caps(&tech, &mut mos, &[cap("c", "da", "sa", 7000)]).unwrap_err();
+        assert_eq!(e, "--caps: MIMs are drawn only over the bodies of rhigh units");
+
+        // the top plate's 1.64 um strip must lie inside the MIM, centred
+        // between the risers, so the MIM is at least their distance and the
+        // strip's width wide
+        let t = chains("77u");
+        let x = |net: &str| t.riser.iter().find(|r| r.net == net).unwrap().x;
+        let least = (x("a2") - x("a1")) + 1640;
+        let mut inside = t.clone();
+        assert!(place_caps(&tech, &mut inside, &[cap("c", "a1", "a2", least)]).is_ok());
+        let mut past = t.clone();
+        let e = place_caps(&tech, &mut past, &[cap("c", "a1", "a2", least - 10)]).unwrap_err();
+        assert!(e.starts_with("--caps: MIM c: the risers of a1 and a2 stand"), "{e}");
+        assert!(past.cap.is_empty());
+
+        let mut unknown = t.clone();
+        let e = place_caps(&tech, &mut unknown, &[cap("c", "a1", "nokit_net", 7000)]).unwrap_err();
+        assert_eq!(e, "--caps: MIM c: the tile has no port 'nokit_net'");
+
+        // bodies 8 um long hold no 7 um MIM with its island and tab
+        let mut short = chains("8u");
+        let e = place_caps(&tech, &mut short, &[cap("c", "a1", "a2", 7000)]).unwrap_err();
+        assert_eq!(e, "--caps: MIM c does not fit over the bodies of the tile");
+
+        // a riser moved next to the first MIM's island and drawn on up to a
+        // wide second MIM passes under the first's pad
+        let mut crowded = t.clone();
+        let b1 = crowded.riser.iter().position(|r| r.net == "b1").unwrap();
+        crowded.riser[b1].x = x("a1") + 600;
+        let e = place_caps(&tech, &mut crowded, &[cap("ffp", "a1", "a2", 7000), cap("ffn", "b1", "b2", 13500)]).unwrap_err();
+        assert_eq!(e, "--caps: the riser of b1 passes under the pad of MIM ffp");
     }
 
     #[test]

@@ -212,6 +212,28 @@ fn cut_row(from: i64, to: i64, size: i64, space: i64, inset: i64) -> Vec<i64> {
     (0..n).map(|i| first + i * (size + space)).collect()
 }
 
+/// A MIM of w by l with its lower-left corner at the origin, its Metal5
+/// bottom plate MIM.c beyond it, its TopMetal1 top plate over it and its
+/// Vmim cuts.
+pub fn mim_plates(tech: &Tech, w: i64, l: i64) -> Shapes {
+    let plate = tech.rule("MIM.c");
+    let cut = tech.rule("TV1.a");
+    let mut s = Shapes::new();
+    s.rect("MIM", Rect::new(0, 0, w, l));
+    s.rect("Metal5", Rect::new(-plate, -plate, w + plate, l + plate));
+    s.rect("TopMetal1", Rect::new(0, 0, w, l));
+
+    // Vmim cuts at twice their size apart, the kit's cmim pitch, and TopMetal1's
+    // enclosure of TopVia1 inside the MIM
+    let inset = tech.rule("TV1.d");
+    for x in cut_row(0, w, cut, 2 * cut, inset) {
+        for y in cut_row(0, l, cut, 2 * cut, inset) {
+            s.rect("Vmim", Rect::new(x, y, x + cut, y + cut));
+        }
+    }
+    s
+}
+
 /// A MIM capacitor of w by l between a Metal5 bottom plate and a TopMetal1
 /// top plate, with Vmim cuts over the MIM. Both plates are brought down to
 /// Metal1 strips that run to the top of the slot: the bottom plate through
@@ -228,19 +250,7 @@ pub fn mim_unit(tech: &Tech, p: &UnitParams) -> Unit {
     let m1_end = tech.rule("M1.c1");
     let c = tech.rule("Cnt.a");
 
-    let mut s = Shapes::new();
-    s.rect("MIM", Rect::new(0, 0, w, l));
-    s.rect("Metal5", Rect::new(-plate, -plate, w + plate, l + plate));
-    s.rect("TopMetal1", Rect::new(0, 0, w, l));
-
-    // Vmim cuts at twice their size apart, the kit's cmim pitch, and TopMetal1's
-    // enclosure of TopVia1 inside the MIM
-    let inset = tech.rule("TV1.d");
-    for x in cut_row(0, w, cut, 2 * cut, inset) {
-        for y in cut_row(0, l, cut, 2 * cut, inset) {
-            s.rect("Vmim", Rect::new(x, y, x + cut, y + cut));
-        }
-    }
+    let mut s = mim_plates(tech, w, l);
 
     let pad = 700;
     let tab = 1000;

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::device::{terminals, DeviceKind};
-use crate::tile::{Slot, TileDescription, DUMMY};
+use crate::tile::{Cap, Slot, TileDescription, DUMMY};
 
 fn um(nm: i64) -> String {
     format!("{}u", crate::geom::um(nm))
@@ -56,8 +56,16 @@ pub fn spice(tile: &TileDescription) -> String {
     for (_, name, nets) in cards(tile) {
         out.push_str(&format!("X{name} {} {} {params}\n", nets.join(" "), tile.unit.device));
     }
+    for c in &tile.cap {
+        out.push_str(&format!("X{}\n", cap_card(c)));
+    }
     out.push_str(&format!(".ends {}\n", tile.cell));
     out
+}
+
+/// A MIM drawn over the units, after its element letter.
+fn cap_card(c: &Cap) -> String {
+    format!("{} {} {} cap_cmim w={} l={}", c.name, c.top, c.bottom, um(c.mim.width()), um(c.mim.height()))
 }
 
 fn port_list(tile: &TileDescription) -> String {
@@ -104,6 +112,9 @@ pub fn cdl(tile: &TileDescription) -> String {
     out.push_str(&format!(".SUBCKT {} {}\n", tile.cell, port_list(tile)));
     for (_, name, nets) in cards.iter().filter(|(s, _, _)| !tied_dummy(tile, s)) {
         out.push_str(&format!("{letter}{name} {} {} {params}\n", nets.join(" "), tile.unit.device));
+    }
+    for c in &tile.cap {
+        out.push_str(&format!("C{}\n", cap_card(c)));
     }
     out.push_str(&format!(".ENDS {}\n", tile.cell));
     out

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::array::{compile, ArraySpec, GroupSpec};
+use crate::array::{compile, place_caps, ArraySpec, CapSpec, GroupSpec};
 use crate::io::{tile_views, Views};
 use crate::parse::{parse_pattern, parse_unit};
 use crate::sizing::ota::{Count, ErrorLoad, Sized};
@@ -21,6 +21,8 @@ pub struct Tile {
     pub ring: String,
     pub groups: Vec<GroupSpec>,
     pub joins: BTreeMap<String, String>,
+    /// MIMs drawn over the bodies of a resistor tile
+    pub caps: Vec<CapSpec>,
 }
 
 impl Tile {
@@ -56,7 +58,8 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
         if t.groups.is_empty() {
             return Err(context("the tile holds no group".into()));
         }
-        let tile = compile(tech, &spec).map_err(context)?;
+        let mut tile = compile(tech, &spec).map_err(context)?;
+        place_caps(tech, &mut tile, &t.caps).map_err(context)?;
         let wires: Vec<&str> = tile.ports.iter().map(|p| t.joins.get(&p.net).unwrap_or(&p.net).as_str()).collect();
         if let Some(port) = t.joins.keys().find(|n| !tile.ports.iter().any(|p| &p.net == *n)) {
             return Err(context(format!("the cell has no port {port}")));
@@ -155,6 +158,7 @@ fn row_tile(name: &str, unit: &str, ring: &str, rows: usize, dummies: usize, mem
         ring: ring.to_string(),
         groups,
         joins: BTreeMap::new(),
+        caps: Vec::new(),
     })
 }
 
@@ -210,6 +214,7 @@ fn one_group(name: &str, unit: &str, ring: &str, pattern: String, group: GroupSp
         ring: ring.to_string(),
         groups: vec![group],
         joins: BTreeMap::new(),
+        caps: Vec::new(),
     }
 }
 
@@ -290,7 +295,8 @@ pub fn design(s: &Sized) -> Result<Design, String> {
     ));
     // The two chains end on nets of their own in the tile, which the
     // schematic joins at cmsense, since the own centroid check follows each
-    // chain through its bodies and would find both on one net.
+    // chain through its bodies and would find both on one net. The
+    // feed-forward MIMs lie over the chains' bodies, each across its chain.
     let mut sense = one_group(
         "cmsense",
         &s.sense_unit,
@@ -299,15 +305,12 @@ pub fn design(s: &Sized) -> Result<Design, String> {
         group("cmsense", Kind::Interdigitated, &[&[("a", "voutp"), ("b", "sense_p")], &[("a", "voutn"), ("b", "sense_n")]]),
     );
     sense.joins = ["sense_p", "sense_n"].iter().map(|n| (n.to_string(), "cmsense".to_string())).collect();
+    let side = (s.feedforward_um * 1000.0).round() as i64;
+    sense.caps = [("ffp", "voutp", "sense_p"), ("ffn", "voutn", "sense_n")]
+        .iter()
+        .map(|(name, top, bottom)| CapSpec { name: name.to_string(), w_nm: side, l_nm: side, top: top.to_string(), bottom: bottom.to_string() })
+        .collect();
     tile.push(sense);
-    let side = format!("{}u", s.feedforward_um);
-    tile.push(one_group(
-        "feedforward",
-        &format!("cap_cmim:w={side},l={side}"),
-        "ptap",
-        "AB".into(),
-        group("feedforward", Kind::Interdigitated, &[&[("t", "voutp"), ("b", "cmsense")], &[("t", "voutn"), ("b", "cmsense")]]),
-    ));
     Ok(Design { tile })
 }
 

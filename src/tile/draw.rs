@@ -1,5 +1,5 @@
-use crate::array::VIA_REACH;
-use crate::device::{rhigh_implant, rhigh_salblock, unit, DeviceKind};
+use crate::array::{MIM_ISLAND_SPACE, MIM_PAD, MIM_TAB, VIA_REACH};
+use crate::device::{mim_plates, rhigh_implant, rhigh_salblock, unit, DeviceKind};
 use crate::geom::{Point, Rect, Shapes};
 use crate::prim::{tap_ring, TapKind};
 use crate::tech::Tech;
@@ -110,6 +110,34 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
         }
     }
 
+    // MIMs over the bodies: the tab hangs from the bottom plate, and the top
+    // plate runs down in a strip to its island, which lies MIM_ISLAND_SPACE
+    // under the bottom plate
+    for c in &tile.cap {
+        let plate = tech.rule("MIM.c");
+        let strip = tech.rule("TM1.a");
+        let mut plates = mim_plates(tech, c.mim.width(), c.mim.height());
+        plates.translate(c.mim.x0, c.mim.y0);
+        out.extend(plates);
+        let below = c.mim.y0 - plate;
+        let island = Rect::new(c.top_x - strip / 2, below - MIM_ISLAND_SPACE - strip, c.top_x + strip / 2, below - MIM_ISLAND_SPACE);
+        out.rect("Metal5", Rect::new(c.bottom_x - MIM_TAB / 2, below - MIM_TAB, c.bottom_x + MIM_TAB / 2, below));
+        out.rect("Metal5", island);
+        out.rect("TopMetal1", Rect::new(island.x0, island.y0, island.x1, c.mim.y0));
+        let island_centre = Point::new(c.top_x, island.y0 + strip / 2);
+        vias.push(cut(tech, "TopVia1", "TV1", island_centre));
+        for centre in [island_centre, Point::new(c.bottom_x, below - MIM_TAB / 2)] {
+            for m in [2, 3] {
+                let metal = &tech.metals[m];
+                out.rect(&metal.name, Rect::centred(centre.x, centre.y, MIM_PAD, MIM_PAD));
+                let via = metal.via.clone().ok_or("tech: no via above Metal3 or Metal4")?;
+                for r in crate::prim::via_array(tech, m, centre, MIM_PAD)? {
+                    vias.push((via.clone(), r));
+                }
+            }
+        }
+    }
+
     for t in &tile.track {
         out.rect("Metal2", Rect::new(t.x0, t.y - t.width / 2, t.x1, t.y + t.width / 2));
     }
@@ -178,7 +206,7 @@ mod tests {
     use std::collections::BTreeMap;
 
     use super::*;
-    use crate::array::{compile, ArraySpec};
+    use crate::array::{compile, place_caps, ArraySpec, CapSpec};
 use crate::parse::{parse_pattern, parse_unit};
     use crate::geom::{polygon, Geometry};
 
@@ -222,6 +250,45 @@ use crate::parse::{parse_pattern, parse_unit};
         };
         let t = compile(&tech, &spec).unwrap();
         (tech, t)
+    }
+
+    #[test]
+    fn mims_over_the_bodies_are_drawn_with_their_stacks() {
+        let tech = Tech::for_kit("ihp-sg13g2").unwrap();
+        let spec = ArraySpec {
+            cell: "sense".into(),
+            unit: parse_unit("rhigh:w=0.5u,l=77u").unwrap(),
+            pattern: parse_pattern(&"AB".repeat(12)).unwrap(),
+            dummies: 0,
+            ring: "ptap".into(),
+            kind: None,
+            groups: Vec::new(),
+        };
+        let mut t = compile(&tech, &spec).unwrap();
+        let caps: Vec<CapSpec> = [("ffp", "a1", "a2"), ("ffn", "b1", "b2")]
+            .iter()
+            .map(|(n, top, bottom)| CapSpec { name: n.to_string(), w_nm: 7000, l_nm: 7000, top: top.to_string(), bottom: bottom.to_string() })
+            .collect();
+        place_caps(&tech, &mut t, &caps).unwrap();
+        let d = draw(&tech, &t).unwrap();
+        assert_eq!(rects(&d, "MIM").len(), 2);
+        assert_eq!(rects(&d, "TopVia1").len(), 2);
+        // the plate, the tab and the island of each
+        assert_eq!(rects(&d, "Metal5").len(), 6);
+        // a 0.7 um pad holds 2 x 2 cuts of 0.19 um at 0.22 um, 0.05 um
+        // inside it; four pads on Metal3 and on Metal4
+        assert_eq!(rects(&d, "Via3").len(), 16);
+        assert_eq!(rects(&d, "Via4").len(), 16);
+        // each island lies under its top net's riser, each tab under its
+        // bottom net's
+        let metal3 = rects(&d, "Metal3");
+        for c in &t.cap {
+            for (net, x) in [(&c.top, c.top_x), (&c.bottom, c.bottom_x)] {
+                let r = t.riser.iter().find(|r| &r.net == net).unwrap();
+                assert_eq!(r.x, x);
+                assert!(metal3.iter().any(|m| m.x0 == x - 350 && m.y1 <= r.y1 && m.y0 >= r.y0), "{net}");
+            }
+        }
     }
 
     #[test]

@@ -4,7 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use serde::{Deserialize, Serialize};
 
-use crate::device::{kind_of, terminals, UnitParams};
+use crate::device::{kind_of, terminals, DeviceKind, UnitParams};
 use crate::geom::{Point, Rect, GRID_NM};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -123,6 +123,21 @@ pub struct Jumper {
     pub width: i64,
 }
 
+/// A MIM capacitor drawn over the bodies of a resistor tile. Its Metal5
+/// bottom plate has a tab under it at `bottom_x`, and its TopMetal1 top
+/// plate runs down in a strip to a Metal5 island at `top_x`; a Metal4 and
+/// a Metal3 pad under the tab and under the island join them to the risers
+/// of the two nets, which stand at those x.
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Cap {
+    pub name: String,
+    pub top: String,
+    pub bottom: String,
+    pub mim: Rect,
+    pub top_x: i64,
+    pub bottom_x: i64,
+}
+
 /// A Metal3 vertical joining the tracks of one net, with a Via2 on each.
 #[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Riser {
@@ -165,6 +180,8 @@ pub struct TileDescription {
     pub jumper: Vec<Jumper>,
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub group: Vec<Group>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub cap: Vec<Cap>,
 }
 
 pub const DUMMY: &str = "dummy";
@@ -261,6 +278,16 @@ impl TileDescription {
                 return Err("tile description: the ring net is not the body net".into());
             }
         }
+        for c in &self.cap {
+            if kind != DeviceKind::Resistor {
+                return Err(format!("tile description: MIM {} lies over units that are no resistors", c.name));
+            }
+            for (net, x) in [(&c.top, c.top_x), (&c.bottom, c.bottom_x)] {
+                if !self.riser.iter().any(|r| &r.net == net && r.x == x) {
+                    return Err(format!("tile description: MIM {} has no riser of '{net}' under its pad", c.name));
+                }
+            }
+        }
         Ok(())
     }
 
@@ -272,6 +299,7 @@ impl TileDescription {
         numbers.extend(self.riser.iter().flat_map(|r| [r.x, r.y0, r.y1, r.width]));
         numbers.extend(self.jumper.iter().flat_map(|j| [j.x, j.y0, j.y1, j.width]));
         numbers.extend(self.ports.iter().flat_map(|p| [p.x, p.y]));
+        numbers.extend(self.cap.iter().flat_map(|c| [c.mim.x0, c.mim.y0, c.mim.x1, c.mim.y1, c.top_x, c.bottom_x]));
         if let Some(r) = &self.ring {
             numbers.extend([r.inner.x0, r.inner.y0, r.inner.x1, r.inner.y1, r.width, r.implant]);
         }
@@ -302,6 +330,9 @@ impl TileDescription {
         }
         for p in &self.ports {
             rects.push((format!("port '{}'", p.net), Rect::new(p.x, p.y, p.x, p.y)));
+        }
+        for c in &self.cap {
+            rects.push((format!("MIM {}", c.name), c.mim));
         }
         if let Some(r) = &self.ring {
             widths.push(("ring".into(), r.width));
