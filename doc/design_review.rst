@@ -3,7 +3,7 @@ Design review
 
 This is the project's table of the findings made by reading the plan, by hand calculation and by short simulation, before and during the design work. Each finding gives the failing case, its severity, the fix and the test or run that covers it. The last column says plainly whether that test exists now or is still to be built. A test that is still to be built stands in the sign-off pending list under the row named.
 
-Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. R16 to R20 come from the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built. R41 was found by running the project after the shorter mirror units of the OTA layout plan were put into the sizer.
+Findings R1 to R9 come from the review of the plan. R10 and R11 come from a second review of the plan, in which nothing was simulated; each was checked here as stated. R12 and R13 were found by the own centroid check on the OTA's sub-arrays, R14 by the start-up bench and R15 by the corner crossings. R16 to R20 come from the review of the OTA layout plan, whose findings the layout work takes up. R21 to R38 come from a repair of the benches and checks before the layout work; their failing cases were found by running the project, by probing copies of its netlist and layouts and by reading it, and R26 and R38 were found during that repair. R39 comes from a review of the own rule checks, and its case was run here. R40 was found while the spirals were built. R41 was found by running the project after the shorter mirror units of the OTA layout plan were put into the sizer, and R42 by the own centroid check on the first row tiles.
 
 Findings
 --------
@@ -114,13 +114,13 @@ Findings
      - blocker
      - Every row tile keeps its own ring, and the rows of a region abut so that adjacent rows share one ring side.
      - Signoff's DRC and LVS of every row tile; the own ring check per tile; the merged frame per ring net in ``ota_fd``.
-     - To be built: the row tiles, ``unbuilt:layout:ota_fd``. Every compiled tile keeps its ring, and the compiler refuses a tile whose Activ lies past LU.a or LU.b from it (R39).
+     - The row tiles are built. Each of the OTA's nine tiles keeps its own ring and passes signoff's DRC and LVS and the own ring check in ``make test``, and the compiler refuses a tile whose Activ lies past LU.a or LU.b from its ring (R39). The rows that abut on a shared ring side are drawn in the top cell, which is not built: ``unbuilt:layout:ota_fd``.
    * - R17
      - The own ring check requires one ring per tile, and the centroid and ring faults patch ``ota_fd_inpair``, which no longer exists once the input pair is a group in a row.
      - major
      - The check keeps one ring per row tile and judges ``ota_fd``'s merged frames per ring net; the non-centroid fault names the input-pair group, and the ring fault removes one side of that row's ring.
      - The two faults in ``signoff run``; tests of the check on a two-group tile.
-     - To be built with the row tiles.
+     - The fault ``non_centroid`` writes the first AB block of every pair of an odd count BA, which the own check fails as the group ``inpair`` of ``ota_fd_ninput``, a third of a pitch where one pitch is wanted. The fault ``ring_side_removed`` removes the left side of every tile's ring, that row's among them. Both are caught in ``signoff run``. The check of ``ota_fd``'s merged frames is to be built with the top cell: ``unbuilt:layout:ota_fd``.
    * - R18
      - With half the tail units removed, the outputs sat 387, 381 and 378 mV above ``vocm``, and ``loop_dm`` still passed ``ugf`` and ``pm_dm`` at fast on a railed circuit.
      - major
@@ -132,7 +132,7 @@ Findings
      - major
      - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
      - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
-     - To be built with the row tiles. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler does not draw them there yet.
+     - Open. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. The tiles take 4,013.9 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. They are over the 3,400 µm² that would leave the top cell room under its budget, because the sense chains are 3.00 MΩ a side where the plan took 2 MΩ, and their 24 units take 1,277 µm² before their ring. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler now draws them there, and ``ota_fd_cmsense`` with its two MIMs passes signoff's DRC, LVS and extraction.
    * - R20
      - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
      - major
@@ -265,6 +265,12 @@ Findings
      - The sizer holds 51 dB at the three corners and at both crossings of least gain, reads the low-supply crossing from ``mos_ff`` tables at 125 °C with the supply's drop taken from the input devices' and PMOS cascodes' drain voltage, and counts each cascode's gmb. The CMFB amplifier carries 60 µA, with D at two thirds of the sense side on 1.5/0.5 µm load units; the ``vbp`` branch's NMOS cascode is the input unit widened to the input units' current density; the feed-forward capacitors are 75 fF.
      - ``signoff run`` with its 40 samples; ``make mc``; ``make crossings``; the sizer's tests of the corners, the low-supply headroom, the error load and the scaled unit; the test of a table's gmb/gm against a fresh ngspice run.
      - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300, and the least crossing gain is 52.09 dB. The sub-arrays take 6,486 µm² against 6,933 µm², because the sense chains grew from 7 to 12 units a side; the sizer reads the low-supply crossing 1.0 dB low, and 9 units would hold 51.22 dB there. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
+   * - R42
+     - With both sense chains ending on ``cmsense`` in one tile of groups, the own centroid check followed each chain through its bodies into the other and printed 24 bodies on ``voutp`` and ``voutp`` shorted to ``voutn``.
+     - minor
+     - The chains end on ``sense_p`` and ``sense_n`` in their tile, and the schematic joins both at ``cmsense``; each feed-forward MIM lies across its own chain.
+     - ``make checks`` on ``ota_fd_cmsense``; ``a_joined_port_takes_its_net_in_the_schematic``.
+     - The check passes the tile, and the test exists and passes.
 
 Input common mode and tail headroom
 -----------------------------------

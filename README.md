@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up.
 | command | does |
 |---|---|
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
@@ -126,7 +126,7 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
 
-The OTA's ten tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. Five of them are row tiles of several groups each. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the tiles, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
+The OTA's nine tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. Five of them are row tiles of several groups each, and the feed-forward MIMs are drawn over the bodies of the sense chains' tile. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the tiles, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
 
 ## Own checks
 
@@ -178,10 +178,10 @@ Dummies are left out of the CDL view. The deck's layout extraction drops a dummy
 
 | cells | status line | outcome line |
 |---|---|---|
-| the array examples and the OTA's ten tiles | PASS | Comparison mode: PASS (netlists match). |
+| the array examples and the OTA's nine tiles | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
-A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 82 s for 33 cells on the 8-core development machine.
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 87 s for 20 cells on the 8-core development machine, in `make test`.
 
 ## Benches
 

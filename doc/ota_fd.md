@@ -2,7 +2,7 @@
 
 `ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as ten tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every tile once, and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups. The tiles pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every tile once, and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
 
 ## Ports
 
@@ -74,11 +74,38 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
 | `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
 | `cmsense` | `cmsense` | rhigh 0.5/77 µm | 12 in series each side | interdigitated | |
-| `feedforward` | `feedforward` | cap_cmim 7/7 µm | 1 each side | interdigitated | |
+| `feedforward` | `cmsense`, over the chains' bodies | cap_cmim 7/7 µm | 1 each side | | |
 
 One rhigh unit is 249.7 kΩ at tt, so each sense chain is 3.00 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 12), the error load and the bias chain.
 
 The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`, widened to 12 µm so that it carries the branch's 20 µA at the input units' current density. Its source then sits at the tail's voltage, and the `vbp` sink sees the tail's own drain voltage. In a trial sizing with a 50 µA error pair, one plain input unit, at 20 % more current density than the input pair, left the output common mode 3.3 mV from `vocm` at tt, against 2.1 mV with the widened unit. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
+
+## Tiles
+
+A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
+
+| tile | unit | rows | pattern | size | area |
+|---|---|---|---|---|---|
+| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 45.47 µm × 10.88 µm | 494.7 µm² |
+| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 45.47 µm × 8.26 µm | 375.6 µm² |
+| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 41.24 µm × 10.24 µm | 422.3 µm² |
+| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 38.25 µm × 13.64 µm | 521.7 µm² |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 41.06 µm × 8.96 µm | 367.9 µm² |
+| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 23.13 µm × 8.64 µm | 199.8 µm² |
+| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 5.27 µm × 9.16 µm | 48.3 µm² |
+| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.92 µm × 4.89 µm | 19.2 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` twelve times | 18.54 µm × 84.38 µm | 1,564.4 µm² |
+
+The letters of each row tile follow its groups in the order of the roles table, and the pattern's dummies are not shown. The nine tiles take 4,013.9 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,574.2 µm² of it, and the sense chains' 24 units alone 1,276.6 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+
+| block of the plan | plan | tiles | drawn |
+|---|---|---|---|
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,564 µm² |
+| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 422 µm² |
+| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 2,027 µm² |
+| routing and spacing | 600 µm² | the top cell, not built | |
+
+The tiles are 1,014 µm² over the 3,000 µm² of the plan and 614 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 3.00 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 1,277 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus.
 
 ## Budgets
 
@@ -93,7 +120,7 @@ The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`
 
 The simulated supply current lies about 11 µA below the sizer's figure, because the 2.5/1 µm mirror units at their drain voltage of about 0.26 V carry some 5 % less than the reference diode at its own gate-source voltage.
 
-The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well. The drawn area of the 22 sub-arrays, each in its own guard ring, is 6,486 µm² in signoff's figures, against the specification's 4,000 µm² for the whole block. With the 5/2 µm and 16/2 µm mirror units it was 6,933 µm². The ten sub-arrays on the mirror units shrank by 1,387 µm², the feed-forward capacitors by 167 µm² and the input pair by 46 µm², while the sense chains grew from 7 to 12 units a side and by 1,114 µm², and the CMFB amplifier by 64 µm². The sense chains alone take 2,842 µm² in one row, so the assembled layout needs the resistors in several rows and fewer rings.
+The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well.
 
 ## Benches
 
