@@ -264,7 +264,7 @@ Findings
      - blocker
      - The sizer holds 51 dB at the three corners and at both crossings of least gain, reads the low-supply crossing from ``mos_ff`` tables at 125 °C with the supply's drop taken from the input devices' and PMOS cascodes' drain voltage, and counts each cascode's gmb. The CMFB amplifier carries 60 µA, with D at two thirds of the sense side on 1.5/0.5 µm load units; the ``vbp`` branch's NMOS cascode is the input unit widened to the input units' current density; the feed-forward capacitors are 75 fF.
      - ``signoff run`` with its 40 samples; ``make mc``; ``make crossings``; the sizer's tests of the corners, the low-supply headroom, the error load and the scaled unit; the test of a table's gmb/gm against a fresh ngspice run.
-     - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300, and the least crossing gain is 52.09 dB. The sub-arrays take 6,486 µm² against 6,933 µm², because the sense chains grew from 7 to 12 units a side; the sizer reads the low-supply crossing 1.0 dB low, and 9 units would hold 51.22 dB there. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
+     - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300 on the sub-arrays' schematic and 6.1 and 9.8 mV on the tiles', and the least crossing gain is 52.09 dB. The sub-arrays take 6,486 µm² against 6,933 µm², because the sense chains grew from 7 to 12 units a side; the sizer reads the low-supply crossing 1.0 dB low, and 9 units would hold 51.22 dB there. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and is 1.37 mV on the tiles' schematic, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
    * - R42
      - With both sense chains ending on ``cmsense`` in one tile of groups, the own centroid check followed each chain through its bodies into the other and printed 24 bodies on ``voutp`` and ``voutp`` shorted to ``voutn``.
      - minor

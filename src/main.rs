@@ -130,7 +130,7 @@ enum Command {
         #[arg(short = 'o', value_name = "FOLDER")]
         output: PathBuf,
     },
-    /// Size ota_fd by gm/ID and write its sub-arrays, its schematic and its sizes
+    /// Size ota_fd by gm/ID and write its tiles, its schematic and its sizes
     Ota {
         /// the sizing targets
         #[arg(long, value_name = "FILE")]

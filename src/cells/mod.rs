@@ -67,7 +67,7 @@ pub fn spiral_entry(tech: &Tech, kind: &str, e: &SpiralEntry) -> Result<Views, S
     spiral_views(tech, &e.name, &what, &drawn)
 }
 
-/// The sized OTA: its sub-arrays join the list's cells, and its schematic
+/// The sized OTA: its tiles join the list's cells, and its schematic
 /// and sizes are written beside them.
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -126,7 +126,7 @@ pub fn vias_name(from: &str, to: &str, w_nm: i64) -> String {
 /// Every cell of the list drawn in memory. Two different cells under one
 /// name are refused; an entry repeated exactly is built once.
 /// The OTA sized from its specification and the gm/ID tables: its
-/// sub-arrays, its schematic and its sizes, and the table of predictions.
+/// tiles, its schematic and its sizes, and the table of predictions.
 pub fn ota(tech: &Tech, spec: &Path, tables: &Path) -> Result<Built, String> {
     let spec = crate::sizing::ota::load_spec(spec)?;
     let corners = crate::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;

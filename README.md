@@ -1,6 +1,6 @@
 # Victile
 
-Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled sub-arrays; its assembled layout is not built yet.
+Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled row tiles; its assembled layout is not built yet.
 
 ## Commands
 

@@ -27,7 +27,7 @@ The first sizing had three start-up devices and a `vcn` branch that fed only the
 
 The error pair carries 60 µA. Its sense side is loaded by a diode A of 4 units and by D, 8 units that copy the reference side's diode B of 12 units. C, 6 units on A's gate, carries the correction into the `vcmfb` diode, which the CMFB sinks copy. D carries two thirds of the sense side's current, and it carries the reference side's change with it, so a common-mode step at the error pair moves A's current (1 + 2/3) / (1 − 2/3) = 5 times as far as a plain diode load would. The load's units are 1.5/0.5 µm, so that A's node stays well above the loop's crossover. In a trial sizing with a load of A 4, D 4 and B 8 units, the CMFB margin at fast transistors was 49.4° on 3/1 µm units and 67.8° on 1.5/0.5 µm units. The `vcmfb` diode and the CMFB sinks are 2.5/1 µm units, which keeps the `vcmfb` node fast.
 
-The loop was made stronger twice, each time because the common-mode check of the loop benches failed samples. The first sizing failed it in 2 of 40 mismatch samples, and the study Output common mode under mismatch traced most of the error to the `vbp` branch, whose current the PMOS sources multiply 14 times. The branch was raised to 20 µA and D was given a third of the sense side. The 2.5/1 µm mirror units have a quarter of the gate area of the 5/2 µm units before them and twice their threshold sigma, and with them that load failed the check in 2 of 40 samples again, at up to 13.6 mV. A load with D at three fifths of a 50 µA pair still failed 1 of 300 samples in `make mc`, at 12.5 mV, while the present load's largest error over 300 samples is 9.1 mV.
+The loop was made stronger twice, each time because the common-mode check of the loop benches failed samples. The first sizing failed it in 2 of 40 mismatch samples, and the study Output common mode under mismatch traced most of the error to the `vbp` branch, whose current the PMOS sources multiply 14 times. The branch was raised to 20 µA and D was given a third of the sense side. The 2.5/1 µm mirror units have a quarter of the gate area of the 5/2 µm units before them and twice their threshold sigma, and with them that load failed the check in 2 of 40 samples again, at up to 13.6 mV. A load with D at three fifths of a 50 µA pair still failed 1 of 300 samples in `make mc`, at 12.5 mV, while the present load's largest error over 300 samples is 9.1 mV on the sub-arrays' schematic and 9.8 mV on the tiles'.
 
 `loop_cm` draws an equal current from both outputs of the wired copy and prints the output common-mode shift per µA, the current that moves the common mode by 1 % of the supply, and the shift with 10 µA drawn from or fed into each output and with 20 µA drawn. The shift stays proportional to the current up to about 10 µA drawn from each output, and the CMFB sinks run out of range between 10 and 20 µA.
 
@@ -159,13 +159,13 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 59.56 and 60.49 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 7.9 mV, against a bound of 12 mV.
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 59.655 and 60.305 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
 
 The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `offset.vos_mv`, sigma of 40 samples | 1.12 | | | at most 3, stretch |
+| `offset.vos_mv`, sigma of 40 samples | 1.74 | | | at most 3, stretch |
 | `swing.vout_pp_v` | 0.520 | 0.351 | 0.618 | at least 1, stretch, unmet |
 | `step.slew_v_us` | 42.8 | 36.5 | 47.3 | at least 50, stretch, unmet |
 | `step.settle_ns` | 12.7 | 14.2 | 11.6 | |
@@ -175,11 +175,11 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | `cmrr.cmrr_db`, least of 40 samples | 53.3 | | | |
 | `psrr.psrr_db`, median of 40 samples | 89.8 | | | |
 
-The 40 offset samples lie between −2.06 and 2.44 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.41 to 60.53 dB (sigma 0.20 dB), a `loop_dm.pm_deg` of 68.6° to 70.8°, an output common-mode error of `loop_dm` of at most 9.1 mV, and an `offset.vos_mv` sigma of 1.31 mV, with the samples between −3.32 and 3.97 mV. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over the same count of samples.
+The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.50 to 60.57 dB (sigma 0.21 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
-`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below.
+`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below, on the tiles' schematic as on the sub-arrays' to the digits shown.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
