@@ -67,7 +67,7 @@ pub fn spiral_entry(tech: &Tech, kind: &str, e: &SpiralEntry) -> Result<Views, S
     spiral_views(tech, &e.name, &what, &drawn)
 }
 
-/// The sized OTA: its sub-arrays join the list's cells, and its schematic
+/// The sized OTA: its tiles join the list's cells, and its schematic
 /// and sizes are written beside them.
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -126,12 +126,12 @@ pub fn vias_name(from: &str, to: &str, w_nm: i64) -> String {
 /// Every cell of the list drawn in memory. Two different cells under one
 /// name are refused; an entry repeated exactly is built once.
 /// The OTA sized from its specification and the gm/ID tables: its
-/// sub-arrays, its schematic and its sizes, and the table of predictions.
+/// tiles, its schematic and its sizes, and the table of predictions.
 pub fn ota(tech: &Tech, spec: &Path, tables: &Path) -> Result<Built, String> {
     let spec = crate::sizing::ota::load_spec(spec)?;
     let corners = crate::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
     let sized = crate::sizing::ota::size(&spec, &corners)?;
-    let (cells, netlist) = crate::ota::build(tech, &sized.design)?;
+    let (cells, netlist) = crate::ota::build(tech, &crate::ota::design(&sized)?)?;
     let (sizes, table) = crate::sizing::ota::report(&sized);
     Ok(Built {
         cells,
@@ -247,13 +247,13 @@ ring = "ptap"
     fn an_example_under_an_ota_name_is_refused() {
         let list = format!(
             "{}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n",
-            INPAIR.replace("name = \"inpair\"", "name = \"ota_fd_inpair\"")
+            INPAIR.replace("name = \"inpair\"", "name = \"ota_fd_ninput\"")
         );
         let e = build(&tech(), &list).unwrap_err();
-        assert_eq!(e, "cell list: 'ota_fd_inpair' is written by two different cells (array 1 and ota)");
+        assert_eq!(e, "cell list: 'ota_fd_ninput' is written by two different cells (array 1 and ota)");
         let fine = format!("{INPAIR}\n[ota]\nspec = \"specs/ota_fd.toml\"\ntables = \"tables\"\n");
         let built = build(&tech(), &fine).unwrap();
-        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_inpair"));
+        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_ninput"));
         assert!(built.cells.iter().any(|(n, _)| n == "inpair"));
         assert_eq!(built.files[0].0, "ota_fd.spice");
     }

@@ -1,6 +1,6 @@
 # Victile
 
-Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled sub-arrays; its assembled layout is not built yet.
+Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled row tiles; its assembled layout is not built yet.
 
 ## Commands
 
@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up.
 | command | does |
 |---|---|
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
@@ -38,7 +38,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
 | `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
 | `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
-| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its sub-arrays `ota_fd_ROLE`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
+| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its tiles `ota_fd_NAME`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE, CDL and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
@@ -82,7 +82,7 @@ Both spirals carry the kit's inductor marker `IND` over all their metal. In the 
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. Each terminal reaches a Metal2 bus of its net beside its row through a Metal1 stub and a Via1. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The lanes lie one track pitch (0.52 µm) apart and at least half a pitch inside the row, so a unit 2 µm wide has four and a unit 2.5 µm wide five. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
@@ -106,7 +106,7 @@ labels = [
 ]
 ```
 
-Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. The Metal2 buses of a tile of groups still run beside its rows. A bank too long for one row folds into two interleaved rows with `--fold` or the entry's `fold`.
+Every letter of the pattern is a label of exactly one group, and no two labels have the same nets. Terminals of different groups on one net share that net's bus track, and the cell's ports are its nets. The netlister writes every device with its group's nets. The dummies of a MOS tile of groups stand at its row ends instead of around it. The tile description lists the groups, and the own centroid check judges each group by its own kind. A bank too long for one row folds into two interleaved rows with `--fold` or the entry's `fold`.
 
 ## Cells
 
@@ -114,19 +114,19 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
-| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 20.88 µm | `da ga sa db gb sb vss` |
-| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 20.88 µm | `da ga sa db gb sb vdd` |
+| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 16.72 µm | `da ga sa db gb sb vss` |
+| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 18.80 µm | `da ga sa db gb sb vdd` |
 | `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 5.22 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
 | `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.94 µm × 41.38 µm | `a1 a2 b1 b2 vdd` |
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.20 µm × 24.04 µm | `ta ba tb bb vss` |
-| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 8.80 µm | `outp inp tail outn inn bias sink vss` |
-| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 6.77 µm | `da ga sa db gb sb vss` |
+| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 6.72 µm | `outp inp tail outn inn bias sink vss` |
+| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 5.73 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
 
-The OTA's 22 sub-arrays, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the sub-arrays, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
+The OTA's nine tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. Five of them are row tiles of several groups each, and the feed-forward MIMs are drawn over the bodies of the sense chains' tile. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the tiles, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
 
 ## Own checks
 
@@ -178,10 +178,10 @@ Dummies are left out of the CDL view. The deck's layout extraction drops a dummy
 
 | cells | status line | outcome line |
 |---|---|---|
-| the array examples and the OTA's 22 sub-arrays | PASS | Comparison mode: PASS (netlists match). |
+| the array examples and the OTA's nine tiles | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
-A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 82 s for 33 cells on the 8-core development machine.
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 87 s for 20 cells on the 8-core development machine, in `make test`.
 
 ## Benches
 
@@ -205,7 +205,7 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 
 | fault | planted | caught by |
 |---|---|---|
-| `non_centroid` | the `inpair` example compiled as `AABB/AABB` | `make checks` |
+| `non_centroid` | the first AB block of every pair of an odd count in a row tile written BA, which puts the input pair's centroids in `ota_fd_ninput` a third of a pitch apart | `make checks` |
 | `ring_side_removed` | the guard ring drawn without its left side | `make checks` |
 | `m2_spacing_cut` | the second Metal2 bus of every group moved 15 nm towards the first | signoff's DRC |
 | `tail_halved` | the OTA's tail sized with half its units | `spec:ugf` |

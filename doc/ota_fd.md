@@ -2,7 +2,7 @@
 
 `ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes each group of matched devices as one of 22 sub-arrays `ota_fd_ROLE` with its GDS, SPICE, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every sub-array once, and the sizes and predictions in `ota_fd/sizes.toml`. The sub-arrays pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every tile once, and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
 
 ## Ports
 
@@ -27,7 +27,7 @@ The first sizing had three start-up devices and a `vcn` branch that fed only the
 
 The error pair carries 60 µA. Its sense side is loaded by a diode A of 4 units and by D, 8 units that copy the reference side's diode B of 12 units. C, 6 units on A's gate, carries the correction into the `vcmfb` diode, which the CMFB sinks copy. D carries two thirds of the sense side's current, and it carries the reference side's change with it, so a common-mode step at the error pair moves A's current (1 + 2/3) / (1 − 2/3) = 5 times as far as a plain diode load would. The load's units are 1.5/0.5 µm, so that A's node stays well above the loop's crossover. In a trial sizing with a load of A 4, D 4 and B 8 units, the CMFB margin at fast transistors was 49.4° on 3/1 µm units and 67.8° on 1.5/0.5 µm units. The `vcmfb` diode and the CMFB sinks are 2.5/1 µm units, which keeps the `vcmfb` node fast.
 
-The loop was made stronger twice, each time because the common-mode check of the loop benches failed samples. The first sizing failed it in 2 of 40 mismatch samples, and the study Output common mode under mismatch traced most of the error to the `vbp` branch, whose current the PMOS sources multiply 14 times. The branch was raised to 20 µA and D was given a third of the sense side. The 2.5/1 µm mirror units have a quarter of the gate area of the 5/2 µm units before them and twice their threshold sigma, and with them that load failed the check in 2 of 40 samples again, at up to 13.6 mV. A load with D at three fifths of a 50 µA pair still failed 1 of 300 samples in `make mc`, at 12.5 mV, while the present load's largest error over 300 samples is 9.1 mV.
+The loop was made stronger twice, each time because the common-mode check of the loop benches failed samples. The first sizing failed it in 2 of 40 mismatch samples, and the study Output common mode under mismatch traced most of the error to the `vbp` branch, whose current the PMOS sources multiply 14 times. The branch was raised to 20 µA and D was given a third of the sense side. The 2.5/1 µm mirror units have a quarter of the gate area of the 5/2 µm units before them and twice their threshold sigma, and with them that load failed the check in 2 of 40 samples again, at up to 13.6 mV. A load with D at three fifths of a 50 µA pair still failed 1 of 300 samples in `make mc`, at 12.5 mV, while the present load's largest error over 300 samples is 9.1 mV on the sub-arrays' schematic and 9.8 mV on the tiles'.
 
 `loop_cm` draws an equal current from both outputs of the wired copy and prints the output common-mode shift per µA, the current that moves the common mode by 1 % of the supply, and the shift with 10 µA drawn from or fed into each output and with 20 µA drawn. The shift stays proportional to the current up to about 10 µA drawn from each output, and the CMFB sinks run out of range between 10 and 20 µA.
 
@@ -51,33 +51,61 @@ The drain-source voltages of the stack are the specification's headroom at 1.2 V
 
 The table lists what the sizer wrote for the committed specification. Currents are at tt.
 
-| sub-array | unit | units | pattern | current |
-|---|---|---|---|---|
-| `inpair` | nmos 10/1 µm, 2 fingers | 3 each side | `ABABAB`, one ring of dummies | 50 µA each |
-| `tail` | nmos 2.5/1 µm | 20 | `AAAAAAAAAA/AAAAAAAAAA` | 100 µA |
-| `source` | pmos 8/1 µm, 2 fingers | 7 each side | `AB` seven times | 70 µA each |
-| `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 each side | `ABAB/BABA` | 20 µA each |
-| `ncascode` | nmos 2.5/1 µm | 4 each side | `ABAB/BABA` | 20 µA each |
-| `fixedsink` | nmos 2.5/1 µm | 1 each side | `AB` | 5 µA each |
-| `cmfbsink` | nmos 2.5/1 µm | 3 each side | `ABABAB` | 15 µA each |
-| `booster`, `boosterload` | nmos 2.5/1 µm, pmos 8/1 µm, 2 fingers | 2 and 1 each side | `AB/BA`, `AB` | 10 µA each |
-| `errortail` | nmos 2.5/1 µm | 12 | `AAAAAA/AAAAAA` | 60 µA |
-| `errorpair` | nmos 10/1 µm, 2 fingers | 2 each side | `AB/BA` | 30 µA each |
-| `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 30 µA in A and D together and in B, 15 µA in C |
-| `cmfbdiode` | nmos 2.5/1 µm | 3 | `AAA` | 15 µA |
-| `reference` | nmos 2.5/1 µm | 2 | `AA` | 10 µA |
-| `vbpsink` | nmos 2.5/1 µm | 4 | `AAAA` | 20 µA |
-| `vbpcascoden`, gate on `vocm` | nmos 12/1 µm, 2 fingers | 1 | `A` | 20 µA |
-| `vbpcascode` | pmos 10/0.75 µm, 2 fingers | 4 | `AAAA` | 20 µA |
-| `vbpdiode` | pmos 8/1 µm, 2 fingers | 2 | `AA` | 20 µA |
-| `vcpsink` | nmos 2.5/1 µm | 2 | `AA` | 10 µA |
-| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 10 µA |
-| `cmsense` | rhigh 0.5/77 µm | 12 in series each side | `AB` twelve times | |
-| `feedforward` | cap_cmim 7/7 µm | 1 each side | `AB` | |
+| role | tile | unit | units | kind | current |
+|---|---|---|---|---|---|
+| `inpair` | `ninput` | nmos 10/1 µm, 2 fingers | 3 each side | interdigitated | 50 µA each |
+| `errorpair` | `ninput` | nmos 10/1 µm, 2 fingers | 2 each side | common-centroid | 30 µA each |
+| `reference` | `nbias` | nmos 2.5/1 µm | 2 | single | 10 µA |
+| `tail` | `nbias` | nmos 2.5/1 µm | 20 | single | 100 µA |
+| `errortail` | `nbias` | nmos 2.5/1 µm | 12 | single | 60 µA |
+| `vbpsink` | `nbias` | nmos 2.5/1 µm | 4 | single | 20 µA |
+| `vcpsink` | `nbias` | nmos 2.5/1 µm | 2 | single | 10 µA |
+| `fixedsink` | `nbias` | nmos 2.5/1 µm | 1 each side | interdigitated | 5 µA each |
+| `ncascode` | `nsink` | nmos 2.5/1 µm | 4 each side | common-centroid | 20 µA each |
+| `cmfbsink` | `nsink` | nmos 2.5/1 µm | 3 each side | interdigitated | 15 µA each |
+| `cmfbdiode` | `nsink` | nmos 2.5/1 µm | 3 | single | 15 µA |
+| `booster` | `nsink` | nmos 2.5/1 µm | 2 each side | common-centroid | 10 µA each |
+| `source` | `psource` | pmos 8/1 µm, 2 fingers | 7 each side | interdigitated | 70 µA each |
+| `boosterload` | `psource` | pmos 8/1 µm, 2 fingers | 1 each side | interdigitated | 10 µA each |
+| `vbpdiode` | `psource` | pmos 8/1 µm, 2 fingers | 2 | single | 20 µA |
+| `pcascode` | `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 each side | common-centroid | 20 µA each |
+| `vbpcascode` | `pcascode` | pmos 10/0.75 µm, 2 fingers | 4 | single | 20 µA |
+| `errorload` | `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | common-centroid | 30 µA in A and D together and in B, 15 µA in C |
+| `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
+| `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
+| `cmsense` | `cmsense` | rhigh 0.5/77 µm | 12 in series each side | interdigitated | |
+| `feedforward` | `cmsense`, over the chains' bodies | cap_cmim 7/7 µm | 1 each side | | |
 
 One rhigh unit is 249.7 kΩ at tt, so each sense chain is 3.00 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 12), the error load and the bias chain.
 
 The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`, widened to 12 µm so that it carries the branch's 20 µA at the input units' current density. Its source then sits at the tail's voltage, and the `vbp` sink sees the tail's own drain voltage. In a trial sizing with a 50 µA error pair, one plain input unit, at 20 % more current density than the input pair, left the output common mode 3.3 mV from `vocm` at tt, against 2.1 mV with the widened unit. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
+
+## Tiles
+
+A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
+
+| tile | unit | rows | pattern | size | area |
+|---|---|---|---|---|---|
+| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 45.47 µm × 10.88 µm | 494.7 µm² |
+| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 45.47 µm × 8.26 µm | 375.6 µm² |
+| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 41.24 µm × 10.24 µm | 422.3 µm² |
+| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 38.25 µm × 13.64 µm | 521.7 µm² |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 41.06 µm × 8.96 µm | 367.9 µm² |
+| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 23.13 µm × 8.64 µm | 199.8 µm² |
+| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 5.27 µm × 9.16 µm | 48.3 µm² |
+| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.92 µm × 4.89 µm | 19.2 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` twelve times | 18.54 µm × 84.38 µm | 1,564.4 µm² |
+
+The letters of each row tile follow its groups in the order of the roles table, and the pattern's dummies are not shown. The nine tiles take 4,013.9 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,574.2 µm² of it, and the sense chains' 24 units alone 1,276.6 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+
+| block of the plan | plan | tiles | drawn |
+|---|---|---|---|
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,564 µm² |
+| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 422 µm² |
+| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 2,027 µm² |
+| routing and spacing | 600 µm² | the top cell, not built | |
+
+The tiles are 1,014 µm² over the 3,000 µm² of the plan and 614 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 3.00 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 1,277 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus.
 
 ## Budgets
 
@@ -92,7 +120,7 @@ The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`
 
 The simulated supply current lies about 11 µA below the sizer's figure, because the 2.5/1 µm mirror units at their drain voltage of about 0.26 V carry some 5 % less than the reference diode at its own gate-source voltage.
 
-The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well. The drawn area of the 22 sub-arrays, each in its own guard ring, is 5,208 µm² in the area figures of `signoff run signoff/ota_fd.toml` on commit a59b429, against the specification's 4,000 µm² for the whole block. The sense chains take 1,564 µm² of it, in one row of 24 units at the 0.68 µm pitch, each unit 78.2 µm long. The input pair takes 665 µm², most of it in its ring of dummies.
+The plan budgeted the slew rate at the cascode branch current, 2 · 20 µA over the load, about 28 V/µs. In simulation each output slews faster, up to 63 V/µs on one side, because the side whose input device turns off passes its whole source current. The `step` bench reads 36 to 47 V/µs between 10 % and 90 % of the differential step, since the input capacitance carries the first 11 % of the step straight through and the last part of it is linear settling. The 50 V/µs stretch row stays unmet. The output swing is limited by the NMOS cascodes' saturation voltage above the boosted sink nodes and the PMOS cascodes' below the folding nodes, and the 1 Vpp stretch row stays unmet as well.
 
 ## Benches
 
@@ -131,13 +159,13 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 59.56 and 60.49 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 7.9 mV, against a bound of 12 mV.
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 59.655 and 60.305 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
 
 The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| `offset.vos_mv`, sigma of 40 samples | 1.12 | | | at most 3, stretch |
+| `offset.vos_mv`, sigma of 40 samples | 1.74 | | | at most 3, stretch |
 | `swing.vout_pp_v` | 0.520 | 0.351 | 0.618 | at least 1, stretch, unmet |
 | `step.slew_v_us` | 42.8 | 36.5 | 47.3 | at least 50, stretch, unmet |
 | `step.settle_ns` | 12.7 | 14.2 | 11.6 | |
@@ -147,11 +175,11 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | `cmrr.cmrr_db`, least of 40 samples | 53.3 | | | |
 | `psrr.psrr_db`, median of 40 samples | 89.8 | | | |
 
-The 40 offset samples lie between −2.06 and 2.44 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.41 to 60.53 dB (sigma 0.20 dB), a `loop_dm.pm_deg` of 68.6° to 70.8°, an output common-mode error of `loop_dm` of at most 9.1 mV, and an `offset.vos_mv` sigma of 1.31 mV, with the samples between −3.32 and 3.97 mV. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over the same count of samples.
+The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.50 to 60.57 dB (sigma 0.21 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
-`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below.
+`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below, on the tiles' schematic as on the sub-arrays' to the digits shown.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
