@@ -18,7 +18,8 @@ fn run_bench(name: &str, netlist: &str, extra: &str) -> String {
 // frequency against gm1 / (2 pi CL,total) with gm1 summed over the input
 // pair's units at the operating point and CL,total the sizer's. The
 // folding node takes some of gm1, so that ratio lies near 0.85; either
-// check catches a factor of 2.
+// check catches a factor of 2. The folding nodes' voltage is held to the
+// sizer's at the same operating point.
 #[test]
 fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
@@ -32,7 +33,7 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     let gm_lines: Vec<String> = (1..=units)
         .map(|k| format!("print @n.xdut.xninput.xa{k}.nsg13_lv_nmos[gm]"))
         .collect();
-    let extra = format!("op\n{}", gm_lines.join("\n"));
+    let extra = format!("op\n{}\nprint v(xdut.foldp) v(xdut.foldn)", gm_lines.join("\n"));
     let text = run_bench("loop_dm", &netlist, &extra);
     let gain = common::figure(&text, "gain_db");
     let ugf = common::figure(&text, "ugf_mhz");
@@ -53,4 +54,12 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     assert!((ugf / tt.ugf_mhz - 1.0).abs() < 0.25, "UGF {ugf} against the sizer's {}", tt.ugf_mhz);
     // a loop of the wrong sign has no phase margin in this range
     assert!(pm > 30.0 && pm < 90.0, "{pm}");
+
+    // the PMOS sources' drain voltage, which the sizer takes from the vcp
+    // diode's and the cascodes' source-gate voltages, within 20 mV
+    for node in ["v(xdut.foldp)", "v(xdut.foldn)"] {
+        let source_vds = 1.2 - common::figure(&text, node);
+        println!("source VDS {source_vds:.4} V from {node} against {:.4} V by the sizer", tt.source_vds_v);
+        assert!((source_vds - tt.source_vds_v).abs() < 0.02, "{node}: {source_vds} V against {}", tt.source_vds_v);
+    }
 }

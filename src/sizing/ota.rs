@@ -142,6 +142,7 @@ pub fn corners(tables: &Path) -> Result<Vec<Corner>, String> {
 #[derive(Clone, Debug, PartialEq, Serialize)]
 pub struct Prediction {
     pub corner: String,
+    pub source_vds_v: f64,
     pub gm1_us: f64,
     pub gm_fold_us: f64,
     pub rout_p_mohm: f64,
@@ -233,6 +234,25 @@ struct Stack<'a> {
 }
 
 impl Stack<'_> {
+    /// The PMOS sources' drain voltage at a corner: the vcp diode's
+    /// source-gate voltage less the cascodes', whose source is the folding
+    /// node, found by fixed-point iteration from the headroom.
+    fn source_vds(&self, c: &Corner) -> Result<f64, String> {
+        let b = &self.spec.budget;
+        let vcp = self.spec.unit("vcp_diode");
+        let mut diode = self.spec.headroom.source_vds + 0.3;
+        for _ in 0..20 {
+            diode = bias(&c.pmos, &vcp, 1, b.vcp_branch_ua, diode, 0.0)?.vgs;
+        }
+        let mut vds = self.spec.headroom.source_vds;
+        for _ in 0..20 {
+            let pc_vds = self.spec.targets.vdd * c.supply_factor - vds - self.spec.targets.vocm;
+            let pc = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, pc_vds, vds)?;
+            vds = diode - pc.vgs;
+        }
+        Ok(vds)
+    }
+
     fn predict(&self, c: &Corner, rsense_typ_mohm: f64) -> Result<Prediction, String> {
         let h = &self.spec.headroom;
         let b = &self.spec.budget;
@@ -245,12 +265,13 @@ impl Stack<'_> {
         // vocm and the tail stays at vocm less the input's VGS.
         let drop = self.spec.targets.vdd * (1.0 - c.supply_factor);
         let input_vds = h.input_vds - drop;
-        let pcascode_vds = h.pcascode_vds - drop;
+        let source_vds = self.source_vds(c)?;
+        let pcascode_vds = self.spec.targets.vdd * c.supply_factor - source_vds - self.spec.targets.vocm;
 
         let input = bias(&c.nmos, &self.input, self.input_count, i1, input_vds, h.input_vsb)?;
         let (gm1, ro_in) = small_signal(&input, i1);
-        let (_, ro_source) = small_signal(&bias(&c.pmos, &self.source, self.source_count, source_current, h.source_vds, 0.0)?, source_current);
-        let pcascode = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, pcascode_vds, h.pcascode_vsb)?;
+        let (_, ro_source) = small_signal(&bias(&c.pmos, &self.source, self.source_count, source_current, source_vds, 0.0)?, source_current);
+        let pcascode = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, pcascode_vds, source_vds)?;
         let (gm_pc, ro_pc) = small_signal(&pcascode, b.cascode_ua);
         let ncascode = bias(&c.nmos, &self.mirror, self.ncascode_count, b.cascode_ua, h.ncascode_vds, h.sink_vds)?;
         let (gm_nc, ro_nc) = small_signal(&ncascode, b.cascode_ua);
@@ -280,6 +301,7 @@ impl Stack<'_> {
         let ugf = gm_fold * 1e-6 / (2.0 * PI * load_pf * 1e-12) / 1e6;
         Ok(Prediction {
             corner: c.name.to_string(),
+            source_vds_v: source_vds,
             gm1_us: gm1,
             gm_fold_us: gm_fold,
             rout_p_mohm: rout_p,
