@@ -954,7 +954,9 @@ pub fn place_caps(tech: &Tech, tile: &mut TileDescription, caps: &[CapSpec]) -> 
                 c.name, c.top, c.bottom, apart, c.w_nm
             ));
         }
-        y = mim.y1 + plate + MIM_GAP;
+        // the next island's TopMetal1 keeps TM1.b from this top plate, and
+        // its Metal5 MIM_GAP from this bottom plate
+        y = mim.y1 + (plate + MIM_GAP).max(tech.rule("TM1.b"));
         if y > top_of_bodies || !tile.size.contains(crate::geom::Point::new(mim.x0 - plate, mim.y0 - plate)) || !tile.size.contains(crate::geom::Point::new(mim.x1 + plate, mim.y1 + plate)) {
             return Err(format!("--caps: MIM {} does not fit over the bodies of the tile", c.name));
         }
@@ -1270,8 +1272,9 @@ mod tests {
         assert_eq!(first.mim.x0, grid_down((x("a1") + x("a2")) / 2 - 3500));
         assert_eq!(first.mim.y0, bodies + 1000 + 1640 + 500 + 600);
         assert_eq!((first.mim.width(), first.mim.height()), (7000, 7000));
-        // the second 1 um above the first's plate
-        assert_eq!(t.cap[1].mim.y0, first.mim.y1 + 600 + 1000 + 1640 + 500 + 600);
+        // the second's island TM1.b (1.64 um) above the first's top plate,
+        // which leaves 1.04 um from the first's bottom plate
+        assert_eq!(t.cap[1].mim.y0, first.mim.y1 + 1640 + 1640 + 500 + 600);
         // the risers run on up to the pads: the island's centre and the
         // tab's centre, 0.5 um under the plate
         let riser = |net: &str| t.riser.iter().find(|r| r.net == net).unwrap().clone();
