@@ -37,7 +37,7 @@ The loop was made stronger twice, each time because the common-mode check of the
 | `loop_cm.cm_range_ua` | 6.00 | 4.48 | 7.66 |
 | `loop_cm.cm_sink_10ua_mv` | −20.3 | −27.4 | −15.8 |
 | `loop_cm.cm_source_10ua_mv` | +19.6 | +26.3 | +15.4 |
-| `loop_cm.cm_sink_20ua_mv` | −181.8 | −166.3 | −188.5 |
+| `loop_cm.cm_sink_20ua_mv` | −181.8 | −166.3 | −188.4 |
 
 These were made by the `signoff sim` runs that the section Figures names. The tail-halved fault needs about 25 µA a side, past the range, and leaves the outputs railed, which the common-mode check of every loop bench fails.
 
@@ -47,7 +47,7 @@ The specification of the sizing names the unit of each matched group and the gm/
 
 The gain is predicted as Gm · (Rout,p ‖ Rout,n ‖ Rsense), with Gm = gm1 · Rfold / (Rfold + 1/gm,pcas), Rfold = ro,in ‖ ro,source, Rout,p = ro,pcas + Rfold (1 + gm,pcas ro,pcas) and Rout,n = (1 + Abooster)(1 + gm,ncas ro,ncas)(ro,fixed ‖ ro,cmfb). Each gm and ro is read from the tables at the device's own current density, VDS and VSB at that corner. The source of each cascode moves with the signal while its body sits on a rail, so gm,pcas and gm,ncas include the device's gmb, which the tables give as gmb/gm. The unity-gain frequency is predicted as Gm / 2π CL,total, where CL,total is the 1 pF load, 50 fF of wiring, the feed-forward capacitor and the gate capacitance of the input devices. It reads about 7 % above the simulated figure.
 
-The drain-source voltages of the stack are the specification's headroom at 1.2 V. At the low-supply crossing the sizer takes the supply's drop of 0.12 V from the input devices and the PMOS cascodes and from no other device. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, while the outputs stay at `vocm` and the tail at `vocm` less the input's gate-source voltage. The PMOS cascodes are then left 0.18 V. In simulation they have 0.21 V there, because the PMOS sources have 0.27 V at that corner against the 0.3 V of the headroom, which is that of the slow corner. The predicted gain lies 0.2 to 0.5 dB below the simulated one at the locked corners and at the crossing with bcs resistors, and 1.0 dB below it at the low-supply crossing, which decides the sense chains.
+The drain-source voltages of the stack are the specification's headroom at 1.2 V, except at the PMOS sources and cascodes. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, so the sizer reads both source-gate voltages from each corner's table and takes their difference as the sources' drain voltage, and the rest of the supply down to `vocm` as the cascodes'. This gives the sources 0.239 V at tt, 0.283 V at slow and at the crossing with bcs resistors, 0.208 V at fast and 0.273 V at the low-supply crossing, where the cascodes are left 0.207 V. At the low-supply crossing the sizer also takes the supply's drop of 0.12 V from the input devices. The predicted gain lies 0.19 to 0.35 dB below the simulated one at the three corners, 0.07 dB below it at the crossing with bcs resistors and 0.11 dB above it at the low-supply crossing, which decides the sense chains. The sizer before took the headroom's 0.3 V for the sources at every corner, which read the low-supply crossing 1.0 dB low and asked for 12 units a side, where 9 hold 51.2 dB in simulation.
 
 The table lists what the sizer wrote for the committed specification. Currents are at tt.
 
@@ -73,10 +73,10 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `errorload` | `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | common-centroid | 30 µA in A and D together and in B, 15 µA in C |
 | `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
 | `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
-| `cmsense` | `cmsense` | rhigh 0.5/77 µm | 12 in series each side | interdigitated | |
+| `cmsense` | `cmsense` | rhigh 0.5/77 µm | 9 in series each side | interdigitated | |
 | `feedforward` | `cmsense`, over the chains' bodies | cap_cmim 7/7 µm | 1 each side | | |
 
-One rhigh unit is 249.7 kΩ at tt, so each sense chain is 3.00 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 12), the error load and the bias chain.
+One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.25 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 9), the error load and the bias chain.
 
 The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`, widened to 12 µm so that it carries the branch's 20 µA at the input units' current density. Its source then sits at the tail's voltage, and the `vbp` sink sees the tail's own drain voltage. In a trial sizing with a 50 µA error pair, one plain input unit, at 20 % more current density than the input pair, left the output common mode 3.3 mV from `vocm` at tt, against 2.1 mV with the widened unit. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
 
@@ -94,18 +94,18 @@ A row tile holds the roles of one unit as groups, in one row or two, with one du
 | `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 23.13 µm × 8.64 µm | 199.8 µm² |
 | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 5.27 µm × 9.16 µm | 48.3 µm² |
 | `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.92 µm × 4.89 µm | 19.2 µm² |
-| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` twelve times | 18.54 µm × 84.38 µm | 1,564.4 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 14.46 µm × 84.38 µm | 1,220.1 µm² |
 
-The letters of each row tile follow its groups in the order of the roles table, and the pattern's dummies are not shown. The nine tiles take 4,013.9 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,574.2 µm² of it, and the sense chains' 24 units alone 1,276.6 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+The letters of each row tile follow its groups in the order of the roles table, and the pattern's dummies are not shown. The nine tiles take 3,669.6 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,255.0 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
 
 | block of the plan | plan | tiles | drawn |
 |---|---|---|---|
-| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,564 µm² |
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,220 µm² |
 | input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 422 µm² |
 | sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 2,027 µm² |
 | routing and spacing | 600 µm² | the top cell, not built | |
 
-The tiles are 1,014 µm² over the 3,000 µm² of the plan and 614 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 3.00 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 1,277 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus.
+The tiles are 670 µm² over the 3,000 µm² of the plan and 270 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 1,415 µm².
 
 ## Budgets
 
@@ -143,19 +143,19 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `op.idd_ua` | 263.9 | 265.2 | 268.0 | at most 400 |
-| `op.vocm_err_mv` | −1.64 | −1.84 | −1.49 | |
+| `op.vocm_err_mv` | −1.65 | −1.84 | −1.49 | |
 | `startup.settled` | 1 | 1 | 1 | at least 1 |
-| `startup.worst_mv` | 1.64 | 1.83 | 1.49 | |
-| `loop_dm.gain_db` | 59.98 | 57.34 | 60.96 | at least 50 |
-| gain predicted by the sizer (dB) | 59.49 | 57.00 | 60.49 | |
+| `startup.worst_mv` | 1.65 | 1.84 | 1.49 | |
+| `loop_dm.gain_db` | 58.64 | 56.01 | 59.61 | at least 50 |
+| gain predicted by the sizer (dB) | 58.29 | 55.82 | 59.26 | |
 | `loop_dm.ugf_mhz` | 78.3 | 58.6 | 98.7 | at least 50 |
-| UGF predicted by the sizer (MHz) | 84.6 | 62.4 | 106.4 | |
+| UGF predicted by the sizer (MHz) | 83.0 | 62.1 | 103.7 | |
 | `loop_dm.pm_deg` | 69.8 | 72.3 | 67.5 | at least 60 |
-| `loop_cm.pm_held_deg` | 69.8 | 71.0 | 69.4 | |
-| `loop_cm.pm_wired_deg` | 77.3 | 78.9 | 76.7 | |
-| `loop_cm.pm_deg`, the lesser | 69.8 | 71.0 | 69.4 | at least 45 |
+| `loop_cm.pm_held_deg` | 70.1 | 71.5 | 69.7 | |
+| `loop_cm.pm_wired_deg` | 77.6 | 79.5 | 77.1 | |
+| `loop_cm.pm_deg`, the lesser | 70.1 | 71.5 | 69.7 | at least 45 |
 | `loop_cm.gain_db` | 68.66 | 66.24 | 69.36 | |
-| `loop_cm.ugf_mhz` | 36.6 | 28.4 | 43.7 | |
+| `loop_cm.ugf_mhz` | 36.5 | 28.3 | 43.7 | |
 
 The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
 
@@ -166,14 +166,14 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | `offset.vos_mv`, sigma of 40 samples | 1.74 | | | at most 3, stretch |
-| `swing.vout_pp_v` | 0.520 | 0.351 | 0.618 | at least 1, stretch, unmet |
+| `swing.vout_pp_v` | 0.547 | 0.371 | 0.652 | at least 1, stretch, unmet |
 | `step.slew_v_us` | 42.8 | 36.5 | 47.3 | at least 50, stretch, unmet |
 | `step.settle_ns` | 12.7 | 14.2 | 11.6 | |
 | `noise.vn_nv_rthz` at 1 MHz | 12.4 | 16.9 | 9.6 | |
 | `noise.vn_uv`, 1 kHz to 100 MHz | 110.1 | 152.4 | 83.8 | |
-| `cmrr.cmrr_db`, median of 40 samples | 65.5 | | | |
-| `cmrr.cmrr_db`, least of 40 samples | 53.3 | | | |
-| `psrr.psrr_db`, median of 40 samples | 89.8 | | | |
+| `cmrr.cmrr_db`, median of 40 samples | 62.3 | | | |
+| `cmrr.cmrr_db`, least of 40 samples | 53.7 | | | |
+| `psrr.psrr_db`, median of 40 samples | 87.1 | | | |
 
 The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.50 to 60.57 dB (sigma 0.21 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
 
@@ -197,7 +197,7 @@ The least gain, 52.09 dB, comes at fast transistors, 125 °C and a 1.08 V supply
 
 ## Checks of the figures
 
-A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 59.98 dB against 59.49 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains.
+A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.64 dB against 58.29 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains. The same run reads the folding nodes and holds the PMOS sources' drain voltage within 20 mV of the sizer's; it printed 0.2432 V against 0.2386 V.
 
 On the stand-in, `loop_dm` is held within 2 % of gm / 2π C (156.0 MHz), `step` within 3 % of a slew of 2 imax / C (49.0 V/µs), and `loop_cm` within 0.01 mV per µA of rout / (1 + T) (9.90 mV per µA) within 0.01 µA of the 1.212 µA that this shift gives for 1 % of the supply, and within 0.05 mV of 99.0 mV with 10 µA drawn; `swing` is held within 0.5 % of the 0.2638 Vpp at which a tanh-limited output loses 1 dB.
 

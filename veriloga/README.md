@@ -20,7 +20,7 @@ The parameters were fitted to the first sizing, and `rout` again to the gain of 
 | parameter | value | fitted to |
 |---|---|---|
 | `gm` | 796 µS | `loop_dm.ugf_mhz`, 78.15 MHz, together with `fp2` |
-| `rout` | 1.254 MΩ | `loop_dm.gain_db`, 59.98 dB, as gm · rout |
+| `rout` | 1.074 MΩ | `loop_dm.gain_db`, 58.64 dB, as gm · rout |
 | `cout` | 0.224 pF | the schematic's output capacitance, measured |
 | `cin` | 0.265 pF | the schematic's input capacitance, measured |
 | `fp2` | 181 MHz | `loop_dm.pm_deg`, 66.7° |
