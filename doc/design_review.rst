@@ -132,7 +132,7 @@ Findings
      - major
      - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
      - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
-     - Open. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. The tiles take 4,013.9 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. They are over the 3,400 µm² that would leave the top cell room under its budget, because the sense chains are 3.00 MΩ a side where the plan took 2 MΩ, and their 24 units take 1,277 µm² before their ring. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler now draws them there, and ``ota_fd_cmsense`` with its two MIMs passes signoff's DRC, LVS and extraction.
+     - Open. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. The tiles take 3,669.6 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. Three steps were recorded on the way, each with the tiles' sum in signoff's figures: buses over the devices and the row tiles, 4,298 µm²; the feed-forward MIMs over the sense chains, 4,014 µm²; and the sizer's drain voltage of the PMOS sources at each corner, which cut the sense chains from 12 to 9 units a side, 3,670 µm². A Metal2 pitch of 0.47 µm instead of 0.52 µm passed signoff's DRC and LVS and gave 3,933 µm² before the last step, 81 µm² less, and was not kept: at its 0.27 µm space the Metal2 spacing fault's shift of 15 nm would no longer reach M2.b. At 0.41 µm the Metal1 stubs of two rows in one column fell under M1.b. The tiles stay 270 µm² over the 3,400 µm² that would leave the top cell room under its budget, in the rings and buses of the nine tiles, 1,415 µm² together. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler now draws them there, and ``ota_fd_cmsense`` with its two MIMs passes signoff's DRC, LVS and extraction.
    * - R20
      - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
      - major
@@ -264,7 +264,7 @@ Findings
      - blocker
      - The sizer holds 51 dB at the three corners and at both crossings of least gain, reads the low-supply crossing from ``mos_ff`` tables at 125 °C with the supply's drop taken from the input devices' and PMOS cascodes' drain voltage, and counts each cascode's gmb. The CMFB amplifier carries 60 µA, with D at two thirds of the sense side on 1.5/0.5 µm load units; the ``vbp`` branch's NMOS cascode is the input unit widened to the input units' current density; the feed-forward capacitors are 75 fF.
      - ``signoff run`` with its 40 samples; ``make mc``; ``make crossings``; the sizer's tests of the corners, the low-supply headroom, the error load and the scaled unit; the test of a table's gmb/gm against a fresh ngspice run.
-     - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300 on the sub-arrays' schematic and 6.1 and 9.8 mV on the tiles', and the least crossing gain is 52.09 dB. The sub-arrays took 6,486 µm² against 6,933 µm² with rhigh units at the 1.32 µm pitch, because the sense chains grew from 7 to 12 units a side, and take 5,208 µm² at the 0.68 µm pitch in the signoff run on commit a59b429; the sizer reads the low-supply crossing 1.0 dB low, and 9 units would hold 51.22 dB there. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and is 1.37 mV on the tiles' schematic, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
+     - Every binding row is met on the schematic at tt, slow and fast and over 40 samples, the output common-mode error of ``loop_dm`` is at most 7.9 mV over 40 samples and 9.1 mV over 300 on the sub-arrays' schematic and 6.1 and 9.8 mV on the tiles', and the least crossing gain was 52.09 dB with 12 sense units a side. The sub-arrays took 6,486 µm² against 6,933 µm² with rhigh units at the 1.32 µm pitch, because the sense chains grew from 7 to 12 units a side, and 5,208 µm² at the 0.68 µm pitch in the signoff run on commit a59b429. The sizer read the low-supply crossing 1.0 dB low, because it took the headroom's 0.3 V as the PMOS sources' drain voltage at every corner. It now takes that voltage at each corner from the ``vcp`` diode's and the cascodes' source-gate voltages, 0.273 V at that crossing, reads it 0.11 dB high and keeps 9 units a side, which give 51.22 dB there in ``make crossings``; ``loop_gain_and_unity_gain_frequency_against_hand_calculations`` holds that voltage within 20 mV of the simulated one at tt. The offset sigma over 300 samples rose from 1.00 to 1.31 mV, and is 1.37 mV on the tiles' schematic, and the supply current by the sizer from 245 to 275 µA. The late-start test of R23 is a listed miss. Open.
    * - R42
      - With both sense chains ending on ``cmsense`` in one tile of groups, the own centroid check followed each chain through its bodies into the other and printed 24 bodies on ``voutp`` and ``voutp`` shorted to ``voutn``.
      - minor

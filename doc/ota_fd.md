@@ -159,7 +159,7 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 59.655 and 60.305 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 58.357 and 58.903 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
 
 The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
 
@@ -175,25 +175,25 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | `cmrr.cmrr_db`, least of 40 samples | 53.7 | | | |
 | `psrr.psrr_db`, median of 40 samples | 87.1 | | | |
 
-The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 59.50 to 60.57 dB (sigma 0.21 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
+The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 58.23 to 59.17 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
-`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below, on the tiles' schematic as on the sub-arrays' to the digits shown.
+`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
 | `op.idd_ua` | 239.5 | 288.0 | 265.2 | 268.0 |
-| `op.vocm_err_mv` | −1.96 | −1.07 | −1.84 | −1.48 |
+| `op.vocm_err_mv` | −1.96 | −1.08 | −1.84 | −1.48 |
 | `startup.settled` | 1 | 1 | 1 | 1 |
-| `startup.worst_mv` | 1.94 | 1.07 | 1.84 | 5.72 |
-| `loop_dm.gain_db` | 62.06 | 52.09 | 54.85 | 62.92 |
-| gain predicted by the sizer (dB) | | 51.05 | 54.66 | |
+| `startup.worst_mv` | 1.96 | 1.08 | 1.84 | 1.46 |
+| `loop_dm.gain_db` | 60.79 | 51.22 | 53.22 | 61.89 |
+| gain predicted by the sizer (dB) | | 51.32 | 53.14 | |
 | `loop_dm.ugf_mhz` | 90.6 | 62.3 | 59.2 | 97.8 |
 | `loop_dm.pm_deg` | 68.6 | 72.1 | 72.3 | 67.7 |
-| `loop_cm.pm_deg` | 68.1 | 73.6 | 76.4 | 65.4 |
+| `loop_cm.pm_deg` | 68.2 | 74.3 | 76.8 | 65.4 |
 
-The least gain, 52.09 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 2.1 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C, where it predicts 54.66 dB against 54.85 dB simulated. With the sense chains rebuilt by `victile array` at 9, 10 and 11 units a side in the same schematic, `loop_dm` at the low-supply crossing gave 51.22, 51.55 and 51.84 dB, so the 1.0 dB that the sizer reads low there costs three units of each chain, about 340 µm² in the chains' present row at the 0.68 µm pitch. The least CMFB margin, 65.4°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C.
+The least gain, 51.22 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1.2 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C, where it predicts 53.14 dB against 53.22 dB simulated. With 12 units a side, which the sizer asked for while it took the PMOS sources' drain voltage from the headroom, the low-supply crossing gave 52.09 dB; with the sense chains rebuilt by `victile array` at 9, 10 and 11 units a side in the same schematic it gave 51.22, 51.55 and 51.84 dB. The least CMFB margin, 65.4°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C.
 
 ## Checks of the figures
 
