@@ -236,21 +236,28 @@ struct Stack<'a> {
 impl Stack<'_> {
     /// The PMOS sources' drain voltage at a corner: the vcp diode's
     /// source-gate voltage less the cascodes', whose source is the folding
-    /// node, found by fixed-point iteration from the headroom.
+    /// node. Each is found by fixed-point iteration, the diode's from the
+    /// supply's half and the sources' from the headroom.
     fn source_vds(&self, c: &Corner) -> Result<f64, String> {
         let b = &self.spec.budget;
         let vcp = self.spec.unit("vcp_diode");
-        let mut diode = self.spec.headroom.source_vds + 0.3;
-        for _ in 0..20 {
-            diode = bias(&c.pmos, &vcp, 1, b.vcp_branch_ua, diode, 0.0)?.vgs;
-        }
-        let mut vds = self.spec.headroom.source_vds;
-        for _ in 0..20 {
-            let pc_vds = self.spec.targets.vdd * c.supply_factor - vds - self.spec.targets.vocm;
-            let pc = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, pc_vds, vds)?;
-            vds = diode - pc.vgs;
-        }
-        Ok(vds)
+        let vdd = self.spec.targets.vdd * c.supply_factor;
+        let settle = |start: f64, step: &dyn Fn(f64) -> Result<f64, String>| -> Result<f64, String> {
+            let mut v = start;
+            for _ in 0..20 {
+                let next = step(v)?;
+                if (next - v).abs() < 1e-6 {
+                    return Ok(next);
+                }
+                v = next;
+            }
+            Err(format!("ota: the PMOS sources' drain voltage at {} does not settle in 20 steps", c.name))
+        };
+        let diode = settle(vdd / 2.0, &|v| Ok(bias(&c.pmos, &vcp, 1, b.vcp_branch_ua, v, 0.0)?.vgs))?;
+        settle(self.spec.headroom.source_vds, &|v| {
+            let pc = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, vdd - v - self.spec.targets.vocm, v)?;
+            Ok(diode - pc.vgs)
+        })
     }
 
     fn predict(&self, c: &Corner, rsense_typ_mohm: f64) -> Result<Prediction, String> {
@@ -449,6 +456,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Sized, String> {
         ));
     }
     let error_load = ErrorLoad { d: error_load.b - error_load.a, ..error_load };
+    // the load must be drawable as two rows that share a centroid
     crate::ota::load_pattern(&error_load)?;
 
     let idd = 2.0 * (i1 + b.cascode_ua)
