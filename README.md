@@ -90,7 +90,7 @@ Every slot holds the same unit on a fixed pitch. The ring is drawn about the cen
 | `rhigh` | two heads | chain ends `a1` and `a2` | `XA1 a1 a_1 vdd rhigh w= l= b=0` |
 | `cap_cmim` | top plate, bottom plate | `ta`, `ba` | `XA1 ta ba cap_cmim w= l=` |
 
-The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn along a row, and the netlister writes the chain in that order. A joint between two units of a row uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. A resistor pattern may take several rows, which are emitted left to right and right to left in turn, so that a chain runs on from row to row at alternate ends. Its last unit of a row leaves at the top, and a Metal1 jumper joins it to its first unit of the next row, which stands in the same column. Each label therefore needs an odd number of units in each row, with the last of a row in the column of the first of the next, as in `ABABAB/ABABAB`; any other multi-row resistor pattern is refused. Resistor rows whose labels have different mean columns are interdigitated by default. The units of a resistor row sit at a pitch of the body's width and the GatPoly space of the heads (Gat.b), 0.68 µm for w = 0.5 µm, the least pitch that signoff's DRC passes: at 0.67 µm it flags Gat.b between the heads. Each row has its own SalBlock strip over its bodies, Sal.c past the outer ones, so that every head contact lies exactly Rhi.d (0.2 µm) outside it, and pSD, nSD and EXTBlock cover the whole block. The units of one MIM label are joined in parallel. A MIM unit is a Metal5 bottom plate, the MIM with its Vmim cuts and a TopMetal1 top plate; the bottom plate reaches Metal1 through a Metal5 tab and the top plate through a TopMetal1 strip and a TopVia1 onto a Metal5 island, each over a stack of Via4 to Via1. A MIM pattern may take several rows, whose units join in parallel like those of one row. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
+The units of one resistor label are joined in series head to head in slot order, bottom heads and top heads in turn along a row, and the netlister writes the chain in that order. A joint between two units of a row uses a Metal2 segment that spans only those two units, and segments that do not overlap share a bus. A resistor pattern may take several rows, which are emitted left to right and right to left in turn, so that a chain runs on from row to row at alternate ends. Its last unit of a row leaves at the top, and a Metal1 jumper joins it to its first unit of the next row, which stands in the same column. Each label therefore needs an odd number of units in each row, with the last of a row in the column of the first of the next, as in `ABABAB/ABABAB`; any other multi-row resistor pattern is refused. Resistor rows whose labels have different mean columns are interdigitated by default. The units of a resistor row sit at a pitch of the body's width and the GatPoly space of the heads (Gat.b), 0.68 µm for w = 0.5 µm, the least pitch that signoff's DRC passes: at 0.67 µm it flags Gat.b between the heads. Each row has its own SalBlock strip over its bodies, Sal.c past the outer ones, so that every head contact lies exactly Rhi.d (0.2 µm) outside it, and pSD, nSD and EXTBlock cover the whole block. The units of one MIM label are joined in parallel. A MIM unit is a Metal5 bottom plate, the MIM with its Vmim cuts and a TopMetal1 top plate; the bottom plate reaches Metal1 through a Metal5 tab and the top plate through a TopMetal1 strip and a TopVia1 onto a Metal5 island, each over a stack of Via4 to Via1. A MIM pattern may take several rows, whose units join in parallel like those of one row. A resistor tile may also carry MIMs over its bodies, as the OTA's sense chains do, listed under `[[cap]]` in its tile description. Each stands between the risers of its two nets, one above the other from the bodies' lower end. Its bottom plate hangs a Metal5 tab over the one riser and its top plate runs down in a TopMetal1 strip to a Metal5 island over the other, and a Metal4 and a Metal3 pad with their vias join tab and island to the risers, which run on up to them. The netlist writes a `cap_cmim` card for each. The body net is `vss` in a ptap ring and `vdd` in an ntap ring. No instance carries `m`; dummies are repeated like every unit.
 
 ### Groups
 
