@@ -396,31 +396,31 @@ class Verdicts(unittest.TestCase):
 
     def test_hand_calculation_of_abab(self):
         # ABAB, no dummies, w = 2 um, l = 0.5 um, one finger.
-        # From the description: A sits in slots 0 and 2 at x = 1000 and 3780 nm,
-        # B in slots 1 and 3 at x = 2390 and 5170 nm; each gate centre is its
-        # slot x + pitch_x / 2 = slot x + 695 nm, so A is at (1695 + 4475) / 2
-        # = 3085 nm and B at (3085 + 5865) / 2 = 4475 nm.
+        # From the description: A sits in slots 0 and 2 at x = 800 and 3580 nm,
+        # B in slots 1 and 3 at x = 2190 and 4970 nm; each gate centre is its
+        # slot x + pitch_x / 2 = slot x + 695 nm, so A is at (1495 + 4275) / 2
+        # = 2885 nm and B at (2885 + 5665) / 2 = 4275 nm.
         # From the unit: the gate starts 70 + 160 + 110 = 340 nm into the
         # 1180 nm Activ (Cnt.c, Cnt.a, Cnt.f) and is 500 nm long, so its centre
         # is the Activ centre, 590 nm; the slot adds half of Act.b, 105 nm, on
         # each side, so the gate centre is 695 nm from the slot edge, the slot
         # centre, flipped or not. The first slot edge is the ring margin,
-        # 500 + 400 + 100 = 1000 nm (space, ring width, implant; 4 x 1390 nm of
+        # 300 + 400 + 100 = 800 nm (space, ring width, implant; 4 x 1390 nm of
         # slots need no padding for 6 x 515 nm of risers), so
-        # A = 1000 + 695 + 1390 x (0 + 2) / 2 = 3085 nm and
-        # B = 1000 + 695 + 1390 x (1 + 3) / 2 = 4475 nm.
+        # A = 800 + 695 + 1390 x (0 + 2) / 2 = 2885 nm and
+        # B = 800 + 695 + 1390 x (1 + 3) / 2 = 4275 nm.
         # In y the gate is 180 + 90 = 270 nm above the slot edge (Gat.c, half
-        # Gat.b) and 2000 / 2 nm into the Activ: 1000 + 270 + 1000 = 2270 nm.
+        # Gat.b) and 2000 / 2 nm into the Activ: 800 + 270 + 1000 = 2070 nm.
         gds, tile_path = compile_cell("abab_hand", "ABAB")
         tile = read_tile(tile_path)
         half = tile["pitch_x"] / 2
-        for label, expected in (("A", 3085), ("B", 4475)):
+        for label, expected in (("A", 2885), ("B", 4275)):
             xs = [s["x"] + half for s in tile["slot"] if s["label"] == label]
             self.assertEqual(sum(xs) / len(xs), expected)
         values = self.assertVerdict(gds, tile_path, 0)
-        self.assertAlmostEqual(float(values["centroid_A_x_um"]), 3.085, delta=0.001)
-        self.assertAlmostEqual(float(values["centroid_B_x_um"]), 4.475, delta=0.001)
-        self.assertAlmostEqual(float(values["centroid_A_y_um"]), 2.270, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_A_x_um"]), 2.885, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_B_x_um"]), 4.275, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_A_y_um"]), 2.070, delta=0.001)
         self.assertAlmostEqual(float(values["interdigit_A_B_dx_um"]), 1.390, delta=0.001)
 
     def test_worst_pair_is_named_first_or_last(self):
@@ -619,9 +619,9 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*PSD)).erase(shape)
 
         edited = edit_gds(gds, "psd_on_nsd_redrawn", redraw)
-        # the whole ring's Activ, 10.14 x 16.52 um less the 9.34 x 15.72 um opening
+        # the whole ring's Activ, 9.74 x 16.12 um less the 8.94 x 15.32 um opening
         area = f"{(outer.area() - inner.area()) / 1e6:.6f}"
-        self.assertEqual(area, "20.688000")
+        self.assertEqual(area, "20.048000")
         values = self.assertVerdict(edited, tile_path, 1, (
             "the ring pSD is no closed frame (0 polygons, 0 holes)",
             f"{area} um2 of the ring's Activ lie outside pSD",
@@ -674,10 +674,10 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*CONT)).erase(shape)
 
         edited = edit_gds(gds, "contacts_side_removed", remove)
-        self.assertEqual(removed, [46])
+        self.assertEqual(removed, [45])
         values = self.assertVerdict(edited, tile_path, 1, f"the ring's left side runs {inner.height() / 1000:.4f} um without a contact (0 contacts), over 0.3400 um")
         self.assertEqual(values["ring_contacts_left"], "0")
-        self.assertEqual(values["ring_contacts_right"], "46")
+        self.assertEqual(values["ring_contacts_right"], "45")
         self.assertEqual(values["ring_metal1_holes"], "1")
 
     def test_ring_contact_gap_at_and_past_one_pitch(self):
@@ -693,7 +693,7 @@ class Verdicts(unittest.TestCase):
                     shapes[len(shapes) // 2].transform(db.Trans(d, 0))
 
                 edited = edit_gds(gds, f"contact_gap_{d}", shift)
-                says = f"the ring's bottom side runs {gap} um without a contact (27 contacts), over 0.3400 um" if code else None
+                says = f"the ring's bottom side runs {gap} um without a contact (26 contacts), over 0.3400 um" if code else None
                 values = self.assertVerdict(edited, tile_path, code, says)
                 self.assertEqual(values["ring_contact_gap_bottom_um"], gap)
 

@@ -223,12 +223,12 @@ class CompiledCells(unittest.TestCase):
 
     def test_a_tile_just_inside_lu_b_is_drawn_and_measured_alike(self):
         pattern = "/".join(("AB" if row % 2 == 0 else "BA") * 13 for row in range(4))
-        unit = "sg13_lv_nmos:w=10u,l=0.615u"
+        unit = "sg13_lv_nmos:w=10u,l=0.63u"
         done, gds = self.compile("inside", "--unit", unit, "--pattern", pattern)
         self.assertEqual(done.returncode, 0, done.stderr)
         code, out = run("latch_up", gds)
         self.assertEqual(code, 0, out)
-        self.assertEqual(figures(out)["LU.b"], "19.960")
+        self.assertEqual(figures(out)["LU.b"], "19.955")
 
     def test_the_tile_of_four_rows_of_32_is_refused(self):
         pattern = "/".join(("AB" if row % 2 == 0 else "BA") * 16 for row in range(4))

@@ -251,7 +251,7 @@ Findings
      - Four rows of 32 NMOS units of 10 × 0.5 µm compiled into a tile 46.5 × 57.0 µm whose innermost N+ Activ lies 22.635 µm from its ring, past LU.b, and nothing caught it. The latch-up rules of the kit's deck flag only an Activ area that lies wholly past 20 µm, and each unit's Activ reaches within 20 µm at its near edge.
      - major
      - The compiler refuses a MOS tile whose farthest Activ point lies past LU.b, or LU.a for PMOS, from its ring, and ``render`` refuses such a description. The own script ``checks/latch_up.py`` measures the farthest point of every cell's N+ and P+ Activ from a contacted tie.
-     - ``make lu-b-tile``, and the fault ``latch_up_unguarded``, in which the compiler draws the tile and the script fails it at 22.635 µm; the compiler's tests of a tile at 19.960 µm, which it draws, and at 20.025 µm, which it refuses; the cases of ``tests/cases/rules/``.
+     - ``make lu-b-tile``, and the fault ``latch_up_unguarded``, in which the compiler draws the tile and the script fails it, at 22.435 µm since the MOS rings moved 0.2 µm closer; the compiler's tests of a tile at 19.955 µm, which it draws, and at 20.020 µm, which it refuses; the cases of ``tests/cases/rules/``.
      - The refusal, the script, their tests and the fault exist and pass.
    * - R40
      - The kit's wide-line rules are measured as a separation between a metal and its own wide part, which does not see a notch of one polygon. The square spiral with its inductor marker deleted, whose turns are one polygon 2 µm apart, passed the kit's BEOL deck with recommended rules on, with no TM2.bR item. The own wide-space script had the same blind spot.

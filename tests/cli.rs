@@ -417,7 +417,7 @@ fn pattern_and_dummies_are_bounded() {
     };
     refused("gates", &gates(41), "--unit", "draws 4100 gates, more than the 4096");
     let side = |pattern: &str| args(&format!("array --unit sg13_lv_nmos:w=1000u,l=10u,ng=100 --pattern {pattern} -o big"));
-    refused("side", &side("ABABA"), "--unit, --pattern", "5.195 mm by 0.014 mm, over the 5 mm");
+    refused("side", &side("ABABA"), "--unit, --pattern", "5.194 mm by 0.013 mm, over the 5 mm");
 
     written("rows-inside", &array(&repeat("A", 16, "/"), 0).join(" "));
     written("columns-inside", &array(&row, 0).join(" "));
@@ -521,7 +521,7 @@ fn an_array_past_lu_b_is_refused_by_its_pattern() {
     let rows: Vec<String> = (0..4).map(|r| if r % 2 == 0 { "AB" } else { "BA" }.repeat(16)).collect();
     let pattern = rows.join("/");
     let line = format!("array --unit sg13_lv_nmos:w=10u,l=0.5u --pattern {pattern} --ring ptap -o wide");
-    refused("lu-b", &args(&line), &format!("--pattern: '{pattern}'"), "22.635 um from the ptap ring, past LU.b (20 um)");
+    refused("lu-b", &args(&line), &format!("--pattern: '{pattern}'"), "22.435 um from the ptap ring, past LU.b (20 um)");
 }
 
 /// The boundaries of one GDS layer, each as its points without the closing one.

@@ -17,7 +17,19 @@ pub const RISER_WIDTH: i64 = 300;
 /// a Via1 or Via2 cut and its endcap: 0.19 / 2 + 0.05
 pub const VIA_REACH: i64 = 145;
 pub const RING_WIDTH: i64 = 400;
-pub const RING_SPACE: i64 = 500;
+/// The space from the slots and buses to the ring's Activ. Around MOS units
+/// it is 0.3 um, which signoff's DRC passes; around an rhigh block 0.3 um
+/// put the block's pSD under pSD.b from the ring's, so resistor and MIM
+/// tiles keep 0.5 um.
+pub const RING_SPACE: i64 = 300;
+pub const RING_SPACE_WIDE: i64 = 500;
+
+pub fn ring_space(device: DeviceKind) -> i64 {
+    match device {
+        DeviceKind::Mos => RING_SPACE,
+        DeviceKind::Resistor | DeviceKind::Capacitor => RING_SPACE_WIDE,
+    }
+}
 
 /// Bounds of one array: its pattern in rows and columns, and the array as
 /// drawn, dummies included, in slots, gates and side. A unit of many
@@ -678,7 +690,8 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     } else {
         tech.rule("Cnt.g2").max(tech.rule("pSD.c1")) + 2 * GRID_NM
     };
-    let margin = RING_SPACE + RING_WIDTH + implant;
+    let ring_gap = ring_space(device);
+    let margin = ring_gap + RING_WIDTH + implant;
 
     // a narrow array is padded on both sides so that one Metal3 riser per
     // signal net fits over its buses
@@ -714,7 +727,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
     // the ring is swept about the centre of its opening, so an opening of
     // an odd number of grid steps is widened by a step at the right or top,
     // which keeps that centre on the grid
-    let opening = Rect::new(bus_x0, region.y0, bus_x1, region.y1).grow(RING_SPACE);
+    let opening = Rect::new(bus_x0, region.y0, bus_x1, region.y1).grow(ring_gap);
     let ring = Ring {
         kind: spec.ring.clone(),
         net: body.clone(),
@@ -1170,13 +1183,13 @@ mod tests {
     #[test]
     fn a_tile_just_inside_lu_b_compiles_and_one_just_past_is_refused() {
         let t = tech();
-        // checks/latch_up.py measured 19.960 um on this tile as drawn
-        let inside = compile(&t, &wide_tile("sg13_lv_nmos", "0.615u", 26)).unwrap();
-        assert_eq!(ring_reach_twice(&t, &inside), Some(39_920));
-        let past = wide_tile("sg13_lv_nmos", "0.62u", 26);
+        // checks/latch_up.py measured 19.955 um on this tile as drawn
+        let inside = compile(&t, &wide_tile("sg13_lv_nmos", "0.63u", 26)).unwrap();
+        assert_eq!(ring_reach_twice(&t, &inside), Some(39_910));
+        let past = wide_tile("sg13_lv_nmos", "0.635u", 26);
         let e = compile(&t, &past).unwrap_err();
         assert!(e.starts_with("--pattern: 'ABABABABABABABABABABABABAB/BABA"), "{e}");
-        assert!(e.contains("20.025 um from the ptap ring, past LU.b (20 um)"), "{e}");
+        assert!(e.contains("20.020 um from the ptap ring, past LU.b (20 um)"), "{e}");
     }
 
     fn two_groups() -> ArraySpec {
@@ -1354,15 +1367,15 @@ mod tests {
 
     #[test]
     fn the_tile_of_four_rows_of_32_is_refused() {
-        // checks/latch_up.py measured 22.635 um on this tile as drawn before
-        // the compiler refused it
+        // checks/latch_up.py measured 22.435 um on this tile as the compiler
+        // draws it without its latch-up check
         let e = compile(&tech(), &wide_tile("sg13_lv_nmos", "0.5u", 32)).unwrap_err();
-        assert!(e.contains("22.635 um from the ptap ring, past LU.b"), "{e}");
+        assert!(e.contains("22.435 um from the ptap ring, past LU.b"), "{e}");
     }
 
     #[test]
     fn a_pmos_tile_is_held_to_lu_a() {
-        let e = compile(&tech(), &wide_tile("sg13_lv_pmos", "0.62u", 26)).unwrap_err();
+        let e = compile(&tech(), &wide_tile("sg13_lv_pmos", "0.635u", 26)).unwrap_err();
         assert!(e.contains("from the ntap ring, past LU.a (20 um)"), "{e}");
     }
 
@@ -1372,7 +1385,7 @@ mod tests {
         let mut tile = compile(&t, &spec("ABBA/BAAB", 1)).unwrap();
         let reach = ring_reach_twice(&t, &tile).unwrap();
         // the innermost Activ of inpair, measured by checks/latch_up.py
-        assert_eq!(reach, 9_130);
+        assert_eq!(reach, 8_730);
         tile.slot.reverse();
         assert_eq!(ring_reach_twice(&t, &tile), Some(reach));
         let one = tile.slot.iter().position(|s| s.row == 0 && s.column == 0).unwrap();
@@ -1384,14 +1397,14 @@ mod tests {
     #[test]
     fn a_description_past_lu_b_is_refused() {
         let t = tech();
-        let mut tile = compile(&t, &wide_tile("sg13_lv_nmos", "0.615u", 26)).unwrap();
+        let mut tile = compile(&t, &wide_tile("sg13_lv_nmos", "0.63u", 26)).unwrap();
         assert_eq!(check_description(&t, &tile), Ok(()));
         let ring = tile.ring.as_mut().unwrap();
         ring.inner = ring.inner.grow(100);
         tile.size = Rect::new(0, 0, tile.size.x1 + 200, tile.size.y1 + 200);
         let e = check_description(&t, &tile).unwrap_err();
         assert!(e.starts_with("pattern: 'ABAB"), "{e}");
-        assert!(e.contains("20.060 um from the ptap ring, past LU.b"), "{e}");
+        assert!(e.contains("20.055 um from the ptap ring, past LU.b"), "{e}");
     }
 
     #[test]
@@ -1406,6 +1419,10 @@ mod tests {
         let bus = tile.track.iter().find(|t| t.net == "da").unwrap();
         assert_eq!(bus.x0 - ring.inner.x0, RING_SPACE);
         assert_eq!(ring.inner.x1 - bus.x1, RING_SPACE + GRID_NM);
+        // an rhigh tile keeps the wider space
+        let bank = compile(&tech(), &ArraySpec { unit: parse_unit("rhigh:w=0.5u,l=8u").unwrap(), ring: "ntap".into(), ..spec("ABAB", 0) }).unwrap();
+        let bus = bank.track.iter().find(|t| t.net == "a1").unwrap();
+        assert_eq!(bus.x0 - bank.ring.as_ref().unwrap().inner.x0, RING_SPACE_WIDE);
         assert_eq!(ring.inner.width() % (2 * GRID_NM), 0);
         assert_eq!(ring.inner.height() % (2 * GRID_NM), 0);
         assert_eq!((tile.size.x0, tile.size.y0), (0, 0));

@@ -317,6 +317,6 @@ use crate::parse::{parse_pattern, parse_unit};
             assert!(lef.contains(&format!("PIN {p} ")), "{p}");
         }
         assert!(lef.contains("USE GROUND"));
-        assert!(lef.contains("SIZE 10.340 BY 16.720"));
+        assert!(lef.contains("SIZE 9.940 BY 16.320"));
     }
 }

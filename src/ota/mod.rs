@@ -305,6 +305,7 @@ pub fn design(s: &Sized) -> Result<Design, String> {
         group("cmsense", Kind::Interdigitated, &[&[("a", "voutp"), ("b", "sense_p")], &[("a", "voutn"), ("b", "sense_n")]]),
     );
     sense.joins = ["sense_p", "sense_n"].iter().map(|n| (n.to_string(), "cmsense".to_string())).collect();
+    sense.dummies = 1;
     let side = (s.feedforward_um * 1000.0).round() as i64;
     sense.caps = [("ffp", "voutp", "sense_p"), ("ffn", "voutn", "sense_n")]
         .iter()

@@ -55,7 +55,7 @@ Every size and count is checked against its bound before a shape is drawn.
 | the array as drawn, dummies included | 1024 slots, 4096 gates and 5 mm a side |
 | `vias --w` | 80 µm, the side of the kit's bond pad |
 
-A MOS tile is also refused when any point of its units' Activ lies farther from its ring's Activ than the latch-up rule of its well allows, LU.b (20 µm) for NMOS and LU.a (20 µm) for PMOS, and the error names the pattern and the distance. The latch-up rules of the kit's KLayout deck flag only an Activ area that lies wholly past the rule, so they do not flag such a tile. Four rows of 32 NMOS units of 10 × 0.5 µm reach 22.635 µm and are refused, as `make lu-b-tile` shows.
+A MOS tile is also refused when any point of its units' Activ lies farther from its ring's Activ than the latch-up rule of its well allows, LU.b (20 µm) for NMOS and LU.a (20 µm) for PMOS, and the error names the pattern and the distance. The latch-up rules of the kit's KLayout deck flag only an Activ area that lies wholly past the rule, so they do not flag such a tile. Four rows of 32 NMOS units of 10 × 0.5 µm reach 22.435 µm and are refused, as `make lu-b-tile` shows.
 
 ### Via arrays
 
@@ -82,7 +82,7 @@ Both spirals carry the kit's inductor marker `IND` over all their metal. In the 
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The lanes lie one track pitch (0.52 µm) apart and at least half a pitch inside the row, so a unit 2 µm wide has four and a unit 2.5 µm wide five. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. The ring's Activ stands 0.3 µm from the slots and buses of a MOS tile, the least that signoff's DRC was found to pass, and 0.5 µm from those of a resistor or MIM tile, since 0.3 µm put an rhigh block's pSD within pSD.b of the ring's. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The lanes lie one track pitch (0.52 µm) apart and at least half a pitch inside the row, so a unit 2 µm wide has four and a unit 2.5 µm wide five. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
@@ -114,14 +114,14 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
-| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 10.34 µm × 16.72 µm | `da ga sa db gb sb vss` |
-| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.62 µm × 18.80 µm | `da ga sa db gb sb vdd` |
+| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 9.94 µm × 16.32 µm | `da ga sa db gb sb vss` |
+| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.22 µm × 18.40 µm | `da ga sa db gb sb vdd` |
 | `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 5.22 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
 | `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.94 µm × 41.38 µm | `a1 a2 b1 b2 vdd` |
 | `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
 | `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.20 µm × 24.04 µm | `ta ba tb bb vss` |
-| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.68 µm × 6.72 µm | `outp inp tail outn inn bias sink vss` |
-| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.56 µm × 5.73 µm | `da ga sa db gb sb vss` |
+| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.28 µm × 6.32 µm | `outp inp tail outn inn bias sink vss` |
+| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.16 µm × 5.33 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
