@@ -82,30 +82,30 @@ The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`
 
 ## Tiles
 
-A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
+A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The sense chains' row has a dummy at each end as well. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
 
 | tile | unit | rows | pattern | size | area |
 |---|---|---|---|---|---|
-| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 45.47 µm × 10.88 µm | 494.7 µm² |
-| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 45.47 µm × 8.26 µm | 375.6 µm² |
-| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 41.24 µm × 10.24 µm | 422.3 µm² |
-| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 38.25 µm × 13.64 µm | 521.7 µm² |
-| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 41.06 µm × 8.96 µm | 367.9 µm² |
-| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 23.13 µm × 8.64 µm | 199.8 µm² |
-| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 5.27 µm × 9.16 µm | 48.3 µm² |
-| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.92 µm × 4.89 µm | 19.2 µm² |
-| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 14.46 µm × 84.38 µm | 1,220.1 µm² |
+| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 45.07 µm × 10.48 µm | 472.3 µm² |
+| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 45.07 µm × 7.86 µm | 354.3 µm² |
+| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 40.84 µm × 9.84 µm | 401.9 µm² |
+| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 37.85 µm × 13.24 µm | 501.1 µm² |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 40.66 µm × 8.56 µm | 348.0 µm² |
+| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 22.73 µm × 8.24 µm | 187.3 µm² |
+| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 4.87 µm × 8.76 µm | 42.7 µm² |
+| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.52 µm × 4.49 µm | 15.8 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 15.82 µm × 85.42 µm | 1,351.3 µm² |
 
-The letters of each row tile follow its groups in the order of the roles table, and the pattern's dummies are not shown. The nine tiles take 3,669.6 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,255.0 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,674.7 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,361.4 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
 
 | block of the plan | plan | tiles | drawn |
 |---|---|---|---|
-| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,220 µm² |
-| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 422 µm² |
-| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 2,027 µm² |
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,351 µm² |
+| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 402 µm² |
+| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 1,922 µm² |
 | routing and spacing | 600 µm² | the top cell, not built | |
 
-The tiles are 670 µm² over the 3,000 µm² of the plan and 270 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 1,415 µm².
+The tiles are 675 µm² over the 3,000 µm² of the plan and 275 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 1,313 µm². A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
 
 ## Budgets
 
@@ -159,7 +159,7 @@ The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --co
 
 The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 58.357 and 58.903 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 58.351 and 58.904 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
 
 The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
 
@@ -175,7 +175,7 @@ The stretch rows and the benches without a row were run the same way, with 40 sa
 | `cmrr.cmrr_db`, least of 40 samples | 53.7 | | | |
 | `psrr.psrr_db`, median of 40 samples | 87.1 | | | |
 
-The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 58.23 to 59.17 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
+The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 58.23 to 59.18 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
