@@ -916,6 +916,17 @@ pub const MIM_ISLAND_SPACE: i64 = 500;
 pub const MIM_PAD: i64 = 700;
 pub const MIM_GAP: i64 = 1000;
 
+/// The centres of a MIM's two pads with their nets: under the top plate's
+/// island, MIM_ISLAND_SPACE below the bottom plate, and under the bottom
+/// plate's tab, which hangs from it.
+pub fn mim_pads<'a>(tech: &Tech, c: &'a Cap) -> [(&'a str, crate::geom::Point); 2] {
+    let below = c.mim.y0 - tech.rule("MIM.c");
+    [
+        (c.top.as_str(), crate::geom::Point::new(c.top_x, below - MIM_ISLAND_SPACE - tech.rule("TM1.a") / 2)),
+        (c.bottom.as_str(), crate::geom::Point::new(c.bottom_x, below - MIM_TAB / 2)),
+    ]
+}
+
 /// MIMs over the bodies of a resistor tile, one above the other from the
 /// lower end of the bodies, each centred between the risers of its two
 /// nets, with the top plate's island under the top net's riser and the
@@ -951,10 +962,8 @@ pub fn place_caps(tech: &Tech, tile: &mut TileDescription, caps: &[CapSpec]) -> 
         };
         let (top_x, bottom_x) = (riser_x(&c.top)?, riser_x(&c.bottom)?);
         let x0 = grid_down((top_x + bottom_x) / 2 - c.w_nm / 2);
-        let island = y + strip / 2;
         let mim_y0 = y + strip + MIM_ISLAND_SPACE + plate;
         let mim = Rect::new(x0, mim_y0, x0 + c.w_nm, mim_y0 + c.l_nm);
-        let tab = mim.y0 - plate - MIM_TAB / 2;
         let apart = (top_x - bottom_x).abs();
         let fits = top_x - strip / 2 >= mim.x0
             && top_x + strip / 2 <= mim.x1
@@ -973,28 +982,28 @@ pub fn place_caps(tech: &Tech, tile: &mut TileDescription, caps: &[CapSpec]) -> 
         if y > top_of_bodies || !tile.size.contains(crate::geom::Point::new(mim.x0 - plate, mim.y0 - plate)) || !tile.size.contains(crate::geom::Point::new(mim.x1 + plate, mim.y1 + plate)) {
             return Err(format!("--caps: MIM {} does not fit over the bodies of the tile", c.name));
         }
-        for (net, pad) in [(&c.top, island), (&c.bottom, tab)] {
-            let r = tile.riser.iter_mut().find(|r| &r.net == net).unwrap();
-            r.y0 = r.y0.min(pad - MIM_PAD / 2);
-            r.y1 = r.y1.max(pad + MIM_PAD / 2);
-        }
-        tile.cap.push(Cap {
+        let cap = Cap {
             name: c.name.clone(),
             top: c.top.clone(),
             bottom: c.bottom.clone(),
             mim,
             top_x,
             bottom_x,
-        });
+        };
+        for (net, pad) in mim_pads(tech, &cap) {
+            let r = tile.riser.iter_mut().find(|r| r.net == net).unwrap();
+            r.y0 = r.y0.min(pad.y - MIM_PAD / 2);
+            r.y1 = r.y1.max(pad.y + MIM_PAD / 2);
+        }
+        tile.cap.push(cap);
     }
 
     // no riser of another net passes under a pad
     let space = tech.rule("M3.b");
     for c in &tile.cap {
-        let plate = tech.rule("MIM.c");
-        for (net, x, pad) in [(&c.top, c.top_x, c.mim.y0 - plate - MIM_ISLAND_SPACE - strip / 2), (&c.bottom, c.bottom_x, c.mim.y0 - plate - MIM_TAB / 2)] {
+        for (net, pad) in mim_pads(tech, c) {
             let near = tile.riser.iter().find(|r| {
-                &r.net != net && (r.x - x).abs() < MIM_PAD / 2 + r.width / 2 + space && r.y0 < pad + MIM_PAD / 2 && r.y1 > pad - MIM_PAD / 2
+                r.net != net && (r.x - pad.x).abs() < MIM_PAD / 2 + r.width / 2 + space && r.y0 < pad.y + MIM_PAD / 2 && r.y1 > pad.y - MIM_PAD / 2
             });
             if let Some(r) = near {
                 return Err(format!("--caps: the riser of {} passes under the pad of MIM {}", r.net, c.name));

@@ -1,4 +1,4 @@
-use crate::array::{MIM_ISLAND_SPACE, MIM_PAD, MIM_TAB, VIA_REACH};
+use crate::array::{mim_pads, MIM_ISLAND_SPACE, MIM_PAD, MIM_TAB, VIA_REACH};
 use crate::device::{mim_plates, rhigh_implant, rhigh_salblock, unit, DeviceKind};
 use crate::geom::{Point, Rect, Shapes};
 use crate::prim::{tap_ring, TapKind};
@@ -124,9 +124,9 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
         out.rect("Metal5", Rect::new(c.bottom_x - MIM_TAB / 2, below - MIM_TAB, c.bottom_x + MIM_TAB / 2, below));
         out.rect("Metal5", island);
         out.rect("TopMetal1", Rect::new(island.x0, island.y0, island.x1, c.mim.y0));
-        let island_centre = Point::new(c.top_x, island.y0 + strip / 2);
+        let [(_, island_centre), (_, tab_centre)] = mim_pads(tech, c);
         vias.push(cut(tech, "TopVia1", "TV1", island_centre));
-        for centre in [island_centre, Point::new(c.bottom_x, below - MIM_TAB / 2)] {
+        for centre in [island_centre, tab_centre] {
             for m in [2, 3] {
                 let metal = &tech.metals[m];
                 out.rect(&metal.name, Rect::centred(centre.x, centre.y, MIM_PAD, MIM_PAD));
