@@ -396,31 +396,31 @@ class Verdicts(unittest.TestCase):
 
     def test_hand_calculation_of_abab(self):
         # ABAB, no dummies, w = 2 um, l = 0.5 um, one finger.
-        # From the description: A sits in slots 0 and 2 at x = 800 and 3580 nm,
-        # B in slots 1 and 3 at x = 2190 and 4970 nm; each gate centre is its
-        # slot x + pitch_x / 2 = slot x + 695 nm, so A is at (1495 + 4275) / 2
-        # = 2885 nm and B at (2885 + 5665) / 2 = 4275 nm.
+        # From the description: A sits in slots 0 and 2 at x = 700 and 3480 nm,
+        # B in slots 1 and 3 at x = 2090 and 4870 nm; each gate centre is its
+        # slot x + pitch_x / 2 = slot x + 695 nm, so A is at (1395 + 4175) / 2
+        # = 2785 nm and B at (2785 + 5565) / 2 = 4175 nm.
         # From the unit: the gate starts 70 + 160 + 110 = 340 nm into the
         # 1180 nm Activ (Cnt.c, Cnt.a, Cnt.f) and is 500 nm long, so its centre
         # is the Activ centre, 590 nm; the slot adds half of Act.b, 105 nm, on
         # each side, so the gate centre is 695 nm from the slot edge, the slot
         # centre, flipped or not. The first slot edge is the ring margin,
-        # 300 + 400 + 100 = 800 nm (space, ring width, implant; 4 x 1390 nm of
+        # 300 + 300 + 100 = 700 nm (space, ring width, implant; 4 x 1390 nm of
         # slots need no padding for 6 x 515 nm of risers), so
-        # A = 800 + 695 + 1390 x (0 + 2) / 2 = 2885 nm and
-        # B = 800 + 695 + 1390 x (1 + 3) / 2 = 4275 nm.
+        # A = 700 + 695 + 1390 x (0 + 2) / 2 = 2785 nm and
+        # B = 700 + 695 + 1390 x (1 + 3) / 2 = 4175 nm.
         # In y the gate is 180 + 90 = 270 nm above the slot edge (Gat.c, half
-        # Gat.b) and 2000 / 2 nm into the Activ: 800 + 270 + 1000 = 2070 nm.
+        # Gat.b) and 2000 / 2 nm into the Activ: 700 + 270 + 1000 = 1970 nm.
         gds, tile_path = compile_cell("abab_hand", "ABAB")
         tile = read_tile(tile_path)
         half = tile["pitch_x"] / 2
-        for label, expected in (("A", 2885), ("B", 4275)):
+        for label, expected in (("A", 2785), ("B", 4175)):
             xs = [s["x"] + half for s in tile["slot"] if s["label"] == label]
             self.assertEqual(sum(xs) / len(xs), expected)
         values = self.assertVerdict(gds, tile_path, 0)
-        self.assertAlmostEqual(float(values["centroid_A_x_um"]), 2.885, delta=0.001)
-        self.assertAlmostEqual(float(values["centroid_B_x_um"]), 4.275, delta=0.001)
-        self.assertAlmostEqual(float(values["centroid_A_y_um"]), 2.070, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_A_x_um"]), 2.785, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_B_x_um"]), 4.175, delta=0.001)
+        self.assertAlmostEqual(float(values["centroid_A_y_um"]), 1.970, delta=0.001)
         self.assertAlmostEqual(float(values["interdigit_A_B_dx_um"]), 1.390, delta=0.001)
 
     def test_worst_pair_is_named_first_or_last(self):
@@ -619,9 +619,9 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*PSD)).erase(shape)
 
         edited = edit_gds(gds, "psd_on_nsd_redrawn", redraw)
-        # the whole ring's Activ, 9.74 x 16.12 um less the 8.94 x 15.32 um opening
+        # the whole ring's Activ, 9.54 x 14.58 um less the 8.94 x 13.98 um opening
         area = f"{(outer.area() - inner.area()) / 1e6:.6f}"
-        self.assertEqual(area, "20.048000")
+        self.assertEqual(area, "14.112000")
         values = self.assertVerdict(edited, tile_path, 1, (
             "the ring pSD is no closed frame (0 polygons, 0 holes)",
             f"{area} um2 of the ring's Activ lie outside pSD",
@@ -641,7 +641,9 @@ class Verdicts(unittest.TestCase):
     def test_ring_metal1_side_removed_fails(self):
         gds, tile_path = compile_inpair("metal1_side")
         inner, _ = ring_frame(read_tile(tile_path))
-        # the ring net's label sits on the left side, so that side takes it along
+        # the ring net's label sits on the left side, so that side takes it
+        # along; the Metal1 that ties the end dummy of each of the four rows
+        # to the side stays as a polygon of its own
         cases = [
             ("right", right_side, "gates_dummy", "16"),
             ("left", left_side, "gates_total", "24"),
@@ -655,7 +657,7 @@ class Verdicts(unittest.TestCase):
                 edited = edit_gds(gds, f"metal1_side_{side}_removed", remove)
                 # the side's contacts lie under no Metal1 now
                 values = self.assertVerdict(edited, tile_path, 1, (
-                    "the ring Metal1 is no closed frame (1 polygons, 0 holes)",
+                    "the ring Metal1 is no closed frame (5 polygons, 0 holes)",
                     f"the ring's {side} side runs {inner.height() / 1000:.4f} um without a contact (0 contacts)",
                 ))
                 self.assertEqual((values["ring_activ_holes"], values["ring_psd_holes"]), ("1", "1"))
@@ -674,10 +676,11 @@ class Verdicts(unittest.TestCase):
                 cell.shapes(layout.layer(*CONT)).erase(shape)
 
         edited = edit_gds(gds, "contacts_side_removed", remove)
-        self.assertEqual(removed, [45])
+        # (13.98 um - 2 x 0.07 um + 0.18 um) / 0.34 um, 41 contacts
+        self.assertEqual(removed, [41])
         values = self.assertVerdict(edited, tile_path, 1, f"the ring's left side runs {inner.height() / 1000:.4f} um without a contact (0 contacts), over 0.3400 um")
         self.assertEqual(values["ring_contacts_left"], "0")
-        self.assertEqual(values["ring_contacts_right"], "45")
+        self.assertEqual(values["ring_contacts_right"], "41")
         self.assertEqual(values["ring_metal1_holes"], "1")
 
     def test_ring_contact_gap_at_and_past_one_pitch(self):

@@ -132,7 +132,7 @@ Findings
      - major
      - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
      - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
-     - Open. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. The tiles take 3,674.7 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. Three steps were recorded on the way, each with the tiles' sum in signoff's figures: buses over the devices and the row tiles, 4,298 µm²; the feed-forward MIMs over the sense chains, 4,014 µm²; the sizer's drain voltage of the PMOS sources at each corner, which cut the sense chains from 12 to 9 units a side, 3,670 µm²; and MOS rings 0.3 µm instead of 0.5 µm from their slots, with a dummy added at each end of the sense chains' row, 3,675 µm². A Metal2 pitch of 0.47 µm instead of 0.52 µm passed signoff's DRC and LVS and gave 3,933 µm² after the second step, 81 µm² less, and was not kept: at its 0.27 µm space the Metal2 spacing fault's shift of 15 nm would no longer reach M2.b. At 0.41 µm the Metal1 stubs of two rows in one column fell under M1.b. The tiles stay 275 µm² over the 3,400 µm² that would leave the top cell room under its budget, in the rings and buses of the nine tiles, 1,313 µm² together. The rhigh units now sit at 0.68 µm instead of 1.32 µm, the least pitch that signoff's DRC passes, as Gat.b sets it. A 5 µm MIM unit of ``capmim``, with its Metal5 and TopMetal1 plates and Vmim cuts, copied over the middle of the bodies of ``sensebank`` passed the kit's main, BEOL and extra decks with the recommended rules and gave no item, so no rule forbids the feed-forward MIMs over the resistor block; the compiler now draws them there, and ``ota_fd_cmsense`` with its two MIMs passes signoff's DRC, LVS and extraction.
+     - The tiles are built; the assembled block is not. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. The tiles take 3,343.1 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. Each step was recorded with the tiles' sum in signoff's figures: buses over the devices and the row tiles, 4,298 µm²; the feed-forward MIMs over the sense chains, 4,014 µm²; the sizer's drain voltage of the PMOS sources at each corner, which cut the sense chains from 12 to 9 units a side, 3,670 µm²; MOS rings 0.3 µm instead of 0.5 µm from their slots, with a dummy added at each end of the sense chains' row, 3,675 µm²; and 3,343 µm² with rings 0.3 µm instead of 0.4 µm wide, end dummies tied to the ring by Metal1 instead of a bus, one shared channel between two rows that face each other, and Metal2 buses 0.26 µm wide at a 0.47 µm pitch instead of 0.3 µm at 0.52 µm. At that pitch the buses keep M2.b exactly, so the Metal2 spacing fault's 15 nm shift still reaches it, and two stubs that end on adjacent buses keep M1.b exactly. The first bus beside a row lies half a pitch from the row's edge; left at 0.26 µm with the new pitch, it put the facing groups of two rows 0.42 µm apart, and their stubs failed M1.b in signoff's DRC. An earlier trial at the 0.47 µm pitch had kept 0.2 µm buses, whose 0.27 µm space the fault's shift would not reach, and a trial at 0.41 µm failed M1.b. ``facing_rows_share_a_channel_where_their_columns_allow`` and ``dummies_at_the_row_ends_are_tied_to_the_ring`` cover the channel and the ties.
    * - R20
      - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
      - major

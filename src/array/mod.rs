@@ -9,14 +9,18 @@ use crate::tile::{Cap, Group, Jumper, Kind, LabelNets, Port, Riser, Ring, Slot, 
 pub const RINGS: &[&str] = &["ptap", "ntap"];
 
 /// Metal2 bus width and pitch, and the space from a row's slot edge to the
-/// centre of its first bus.
-pub const TRACK_WIDTH: i64 = 300;
-pub const TRACK_PITCH: i64 = 520;
-pub const TRACK_FIRST: i64 = 260;
+/// centre of its first bus. The pitch is the least at which two Metal1
+/// stubs that end on adjacent buses in one column keep M1.b, a via's reach
+/// past each bus and 0.18 um between; the width leaves M2.b, 0.21 um, between
+/// buses. The first bus lies half a pitch out, so the groups of two rows
+/// that face each other keep the pitch.
+pub const TRACK_WIDTH: i64 = 260;
+pub const TRACK_PITCH: i64 = 470;
+pub const TRACK_FIRST: i64 = TRACK_PITCH / 2;
 pub const RISER_WIDTH: i64 = 300;
 /// a Via1 or Via2 cut and its endcap: 0.19 / 2 + 0.05
 pub const VIA_REACH: i64 = 145;
-pub const RING_WIDTH: i64 = 400;
+pub const RING_WIDTH: i64 = 300;
 /// The space from the slots and buses to the ring's Activ. Around MOS units
 /// it is 0.3 um, which signoff's DRC passes; around an rhigh block 0.3 um
 /// put the block's pSD under pSD.b from the ring's, so resistor and MIM
@@ -217,6 +221,50 @@ fn pack_group(ports: &[String], inner: &[(String, i64, i64)], space: i64) -> Vec
         out.push(Bus { net: net.clone(), index: ports.len() + index, x0: *x0, x1: *x1 });
     }
     out
+}
+
+/// One channel for the buses above a row and below the next, or none. The
+/// two groups' nets are ordered so that wherever a stub from the lower row
+/// and one from the upper row meet in a column on different nets, the lower
+/// row's bus lies nearer its row: nets of the lower row alone first, then
+/// those of both, then those of the upper row alone, each in port order
+/// unless a column asks otherwise. None where the groups hold inner nets,
+/// the columns ask for a cycle, or one channel is no narrower than two.
+fn channel(lower: &[Bus], upper: &[Bus], below: &[&Reach], above: &[&Reach], clearance: i64) -> Option<Vec<Bus>> {
+    if lower.iter().chain(upper).any(|b| b.x0 != i64::MIN) {
+        return None;
+    }
+    let mut nets: Vec<(usize, usize, &String)> = Vec::new();
+    for (b, in_lower) in lower.iter().map(|b| (b, true)).chain(upper.iter().map(|b| (b, false))) {
+        if nets.iter().any(|(_, _, n)| *n == &b.net) {
+            continue;
+        }
+        let in_upper = upper.iter().any(|u| u.net == b.net);
+        let rank = match (in_lower, in_upper) {
+            (true, false) => 0,
+            (true, true) => 1,
+            _ => 2,
+        };
+        nets.push((rank, b.index, &b.net));
+    }
+    if nets.len() == lower.len() + upper.len() {
+        return None;
+    }
+    nets.sort();
+
+    let mut after: BTreeMap<&String, Vec<&String>> = BTreeMap::new();
+    for q in below {
+        for p in above.iter().filter(|p| p.net != q.net && (p.x - q.x).abs() < clearance) {
+            after.entry(&q.net).or_default().push(&p.net);
+        }
+    }
+    let mut order: Vec<&String> = Vec::new();
+    while order.len() < nets.len() {
+        let blocked = |n: &String| after.iter().any(|(first, then)| !order.contains(first) && then.contains(&n));
+        let next = nets.iter().map(|(_, _, n)| *n).find(|n| !order.contains(n) && !blocked(n))?;
+        order.push(next);
+    }
+    Some(order.into_iter().enumerate().map(|(index, net)| Bus { net: net.clone(), index, x0: i64::MIN, x1: i64::MAX }).collect())
 }
 
 /// Several rows make a common-centroid tile. One row does too where every
@@ -609,9 +657,10 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         }
     }
 
-    // where every terminal meets its bus, in the slot's own x frame for now
+    // where every terminal meets its bus, in the slot's own x frame for now;
+    // the dummies at the row ends are tied to the ring instead
     let mut reaches = Vec::new();
-    for s in &slots {
+    for s in slots.iter().filter(|s| !(s.label == DUMMY && (s.column < d || s.column >= columns - d))) {
         let l = labels.iter().find(|l| l.name == s.label).unwrap();
         for t in &cell_unit.terminals {
             let (x, above) = cell_unit.strip(t, s.flipv, s.fliph);
@@ -676,6 +725,22 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
             if !packed.is_empty() {
                 groups.insert((r, above), packed);
             }
+        }
+    }
+
+    // the buses above a row and those below the next, mirrored, row make one
+    // channel where every column's stubs from the two rows keep clear
+    let clearance = cell_unit.strip_width + tech.rule("M1.b");
+    let mut shared = vec![false; rows];
+    for r in 0..rows.saturating_sub(1) {
+        let (Some(lower), Some(upper)) = (groups.get(&(r, true)), groups.get(&(r + 1, false))) else {
+            continue;
+        };
+        let from = |row: usize, above: bool| -> Vec<&Reach> { reaches.iter().filter(|q| q.row == row && q.above == above).collect() };
+        if let Some(channel) = channel(lower, upper, &from(r, true), &from(r + 1, false), clearance) {
+            groups.insert((r, true), channel);
+            groups.remove(&(r + 1, false));
+            shared[r] = true;
         }
     }
     let group_height = |r: usize, above: bool| -> i64 {
@@ -761,6 +826,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                 x1,
                 width: TRACK_WIDTH,
                 over: true,
+                shared: false,
             });
         }
     }
@@ -788,6 +854,7 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
                 x1,
                 width: TRACK_WIDTH,
                 over: false,
+                shared: above && shared[r],
             });
         }
     }
@@ -1087,10 +1154,10 @@ mod tests {
         assert_eq!(ports, vec!["da", "ga", "sa", "db", "gb", "sb", "vss"]);
         assert_eq!(tile.kind, Kind::CommonCentroid);
         assert_eq!((tile.pitch_x, tile.pitch_y), (1390, 2640));
-        // a 2 um unit has four lanes over it: a dummy row puts vss over its
+        // a 2 um unit has five lanes over it: a dummy row puts vss over its
         // devices and beside them for its gates, a pattern row its four
-        // source and drain nets over them, and its gates and the dummies'
-        // vss beside them
+        // source and drain nets over them and its gates beside them, while
+        // the dummies at its ends are tied to the ring
         let over = |row: usize| -> Vec<&str> {
             tile.track.iter().filter(|t| t.row == row && t.over).map(|t| t.net.as_str()).collect()
         };
@@ -1098,17 +1165,69 @@ mod tests {
             tile.track.iter().filter(|t| t.row == row && !t.over).map(|t| t.net.as_str()).collect()
         };
         assert_eq!((over(0), beside(0)), (vec!["vss"], vec!["vss"]));
-        assert_eq!((over(1), beside(1)), (vec!["da", "sa", "db", "sb"], vec!["ga", "gb", "vss"]));
+        assert_eq!((over(1), beside(1)), (vec!["da", "sa", "db", "sb"], vec!["ga", "gb"]));
         assert!(tile.track.iter().filter(|t| !t.over).all(|t| t.above == (t.row % 2 == 0)));
+    }
+
+    fn channel_nets(tile: &TileDescription) -> Vec<&str> {
+        let mut beside: Vec<&Track> = tile.track.iter().filter(|t| !t.over).collect();
+        beside.sort_by_key(|t| t.y);
+        beside.iter().map(|t| t.net.as_str()).collect()
+    }
+
+    #[test]
+    fn facing_rows_share_a_channel_where_their_columns_allow() {
+        // Two rows without dummies face each other with their gates, and a
+        // 2 um unit's five lanes take all four source and drain nets. Each
+        // gate stands at its slot's centre, so the gates of one column meet.
+        // AB/AB meets only on one net per column: one channel of two buses,
+        // 2 x 0.7 um margin, 2 x 2.64 um rows and 2 x 0.47 um, 7.62 um.
+        let tile = compile(&tech(), &spec("AB/AB", 0)).unwrap();
+        assert_eq!(channel_nets(&tile), vec!["ga", "gb"]);
+        assert!(tile.track.iter().filter(|t| !t.over).all(|t| t.shared && t.row == 0 && t.above));
+        assert_eq!(tile.size.height(), 7620);
+        // AB/BA asks for ga below gb in one column and above it in the next,
+        // so each row keeps its own group, 0.94 um taller
+        let tile = compile(&tech(), &spec("AB/BA", 0)).unwrap();
+        assert_eq!(channel_nets(&tile), vec!["ga", "gb", "gb", "ga"]);
+        assert!(tile.track.iter().all(|t| !t.shared));
+        assert_eq!(tile.size.height(), 8560);
+        // where one column asks for an order, the channel takes it, against
+        // the port order as well as with it
+        assert_eq!(channel_nets(&compile(&tech(), &spec("AAB/ABB", 0)).unwrap()), vec!["ga", "gb"]);
+        assert_eq!(channel_nets(&compile(&tech(), &spec("ABB/AAB", 0)).unwrap()), vec!["gb", "ga"]);
+    }
+
+    #[test]
+    fn dummies_at_the_row_ends_are_tied_to_the_ring() {
+        // the end dummies of AB's row reach no bus, so vss has none beside
+        // the pattern row and none over it
+        let tile = compile(&tech(), &spec("AB", 1)).unwrap();
+        let row_1: Vec<&str> = tile.track.iter().filter(|t| t.row == 1).map(|t| t.net.as_str()).collect();
+        assert!(!row_1.contains(&"vss"), "{row_1:?}");
+        let d = crate::tile::draw::draw(&tech(), &tile).unwrap();
+        let ring = tile.ring.clone().unwrap();
+        let bars = d.shapes.items.iter().filter(|s| match s.geometry {
+            Geometry::Rect(r) => s.layer == "Metal1" && (r.x0 == ring.inner.x0 - ring.width / 2 || r.x1 == ring.inner.x1 + ring.width / 2),
+            _ => false,
+        });
+        // one bar for each end dummy: every strip of the pattern row's leaves
+        // on its gate side, and the dummy rows' sources and drains take
+        // their vss lane
+        assert_eq!(bars.count(), 2 + 2 * 2);
+        // without its ring a tile's end dummies reach nothing
+        let mut ringless = tile.clone();
+        ringless.ring = None;
+        assert_eq!(ringless.validate().unwrap_err(), "tile description: row 1 has no track for net 'vss'");
     }
 
     #[test]
     fn lanes_over_a_unit_by_hand() {
         // w = 2 um: six contacts from 0.07 um, so the strips run from 0.02 um
         // to the slot top at 2.37 um, and the slot from -0.27 um; lanes from
-        // 0.165 um to 2.11 um in the unit's frame
+        // 0.165 um to 2.11 um in the unit's frame, five at 0.47 um
         let u = crate::device::unit(&tech(), &parse_unit("sg13_lv_nmos:w=2u,l=0.5u").unwrap());
-        assert_eq!(over_lanes(&u), vec![435, 955, 1475, 1995]);
+        assert_eq!(over_lanes(&u), vec![435, 905, 1375, 1845, 2315]);
         // w = 0.3 um: one contact row from 0.07 um, one lane, so an AB row
         // puts one of its four source and drain nets over it
         let short = parse_unit("sg13_lv_nmos:w=0.3u,l=0.5u").unwrap();

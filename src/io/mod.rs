@@ -317,6 +317,8 @@ use crate::parse::{parse_pattern, parse_unit};
             assert!(lef.contains(&format!("PIN {p} ")), "{p}");
         }
         assert!(lef.contains("USE GROUND"));
-        assert!(lef.contains("SIZE 9.940 BY 16.320"));
+        // six 1.39 um columns and four 2.64 um rows, six 0.47 um buses beside
+        // them, and 0.7 um to the ring's outer edge on each side
+        assert!(lef.contains("SIZE 9.740 BY 14.780"), "{lef}");
     }
 }

@@ -57,6 +57,7 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
 
         // a Metal1 stub from each strip's end to its net's bus, where no
         // jumper carries the net to the next row
+        let mut ties: Vec<(i64, bool)> = Vec::new();
         for t in &unit.terminals {
             let (x, above) = unit.strip(t, s.flipv, s.fliph);
             let x = x + s.x;
@@ -70,6 +71,10 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
                 vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
                 continue;
             }
+            if tile.tied(s) && net == tile.body {
+                ties.push((x, above));
+                continue;
+            }
             let track = tile.track(s.row, net, above).ok_or_else(|| {
                 let side = if above { "above" } else { "below" };
                 format!("tile description: row {} has no track for '{net}' {side} it", s.row)
@@ -81,6 +86,23 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
             };
             out.rect("Metal1", stub);
             vias.push(cut(tech, "Via1", "V1", Point::new(x, track.y)));
+        }
+
+        // a Metal1 bar along the slot's edge from the ring to the dummy's
+        // strips on that side
+        if ties.is_empty() {
+            continue;
+        }
+        let ring = tile.ring.as_ref().ok_or("tile description: a dummy at a row end is tied to a ring, and the tile has none")?;
+        let left = 2 * s.x + pw < ring.inner.x0 + ring.inner.x1;
+        for side in [false, true] {
+            let xs: Vec<i64> = ties.iter().filter(|(_, above)| *above == side).map(|(x, _)| *x).collect();
+            let (Some(&lo), Some(&hi)) = (xs.iter().min(), xs.iter().max()) else {
+                continue;
+            };
+            let (x0, x1) = if left { (ring.inner.x0 - ring.width / 2, hi + half) } else { (lo - half, ring.inner.x1 + ring.width / 2) };
+            let y = if side { s.y + ph } else { s.y - unit.strip_width };
+            out.rect("Metal1", Rect::new(x0, y, x1, y + unit.strip_width));
         }
     }
 
@@ -351,9 +373,12 @@ use crate::parse::{parse_pattern, parse_unit};
     fn inpair_via_counts_by_hand() {
         let (tech, t) = tile("ABBA/BAAB", 1);
         let d = draw(&tech, &t).unwrap();
-        // 24 slots of three terminals, and both ends of six vss buses, one
-        // beside each row and one over each dummy row
-        assert_eq!(rects(&d, "Via1").len(), 24 * 3 + 6 * 2);
+        // 24 slots of three terminals less those tied to the ring: every
+        // terminal of the four end dummies of the pattern rows, and the gates
+        // of the four of the dummy rows, whose sources and drains take the
+        // vss bus over their row; and both ends of four vss buses, one over
+        // and one beside each dummy row
+        assert_eq!(rects(&d, "Via1").len(), 24 * 3 - 4 * 3 - 4 + 4 * 2);
         // six signal nets with a bus in each of the two pattern rows
         assert_eq!(rects(&d, "Via2").len(), 6 * 2);
         assert_eq!(rects(&d, "Metal3").len(), 6);

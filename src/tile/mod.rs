@@ -105,6 +105,17 @@ pub struct Track {
     pub width: i64,
     #[serde(default, skip_serializing_if = "is_false")]
     pub over: bool,
+    /// a bus above its row that the next row, mirrored, also reaches from
+    /// below
+    #[serde(default, skip_serializing_if = "is_false")]
+    pub shared: bool,
+}
+
+impl Track {
+    /// Whether the slots of a row reach this bus.
+    pub fn serves(&self, row: usize) -> bool {
+        self.row == row || (self.shared && self.row + 1 == row)
+    }
 }
 
 fn is_false(value: &bool) -> bool {
@@ -207,9 +218,10 @@ impl TileDescription {
     }
 
     pub fn track(&self, row: usize, net: &str, above: bool) -> Option<&Track> {
-        self.track
-            .iter()
-            .find(|t| t.row == row && t.net == net && t.above == above && !t.over)
+        self.track.iter().find(|t| {
+            let beside = (t.row == row && t.above == above) || (!above && t.shared && t.row + 1 == row);
+            beside && t.net == net && !t.over
+        })
     }
 
     pub fn over_track(&self, row: usize, net: &str) -> Option<&Track> {
@@ -223,6 +235,13 @@ impl TileDescription {
         }
         let n = self.labels(&s.label)?.net(terminal);
         if n.is_empty() { None } else { Some(n) }
+    }
+
+    /// Whether a slot is a dummy at a row end, whose terminals are tied to
+    /// the ring by Metal1 where no bus over its row carries the body net.
+    pub fn tied(&self, s: &Slot) -> bool {
+        let columns = self.slot.iter().map(|s| s.column + 1).max().unwrap_or(0);
+        s.label == DUMMY && (s.column < self.dummies || s.column + self.dummies >= columns)
     }
 
     pub fn rows(&self) -> usize {
@@ -259,7 +278,8 @@ impl TileDescription {
                     )
                 })?;
                 let jumped = self.jumper.iter().any(|j| j.net == net);
-                if !jumped && !self.track.iter().any(|k| k.row == s.row && k.net == net) {
+                let tied = self.tied(s) && net == self.body && self.ring.is_some();
+                if !jumped && !tied && !self.track.iter().any(|k| k.net == net && k.serves(s.row)) {
                     return Err(format!(
                         "tile description: row {} has no track for net '{net}'",
                         s.row

@@ -82,7 +82,7 @@ Both spirals carry the kit's inductor marker `IND` over all their metal. In the 
 | `--ring ptap\|ntap` | the guard ring (default `ptap`); NMOS takes `ptap`, PMOS `ntap`, and a resistor or MIM row either |
 | `--kind common-centroid\|interdigitated` | the tile's kind; by default several rows, or one row in which every label has the same mean column, are common-centroid, and other rows are interdigitated |
 
-Every slot holds the same unit on a fixed pitch. The ring's Activ stands 0.3 µm from the slots and buses of a MOS tile, the least that signoff's DRC was found to pass, and 0.5 µm from those of a resistor or MIM tile, since 0.3 µm put an rhigh block's pSD within pSD.b of the ring's. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The lanes lie one track pitch (0.52 µm) apart and at least half a pitch inside the row, so a unit 2 µm wide has four and a unit 2.5 µm wide five. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
+Every slot holds the same unit on a fixed pitch. The ring is 0.3 µm wide, and its Activ stands 0.3 µm from the slots and buses of a MOS tile, the least that signoff's DRC was found to pass, and 0.5 µm from those of a resistor or MIM tile, since 0.3 µm put an rhigh block's pSD within pSD.b of the ring's. The ring is drawn about the centre of its opening, so an opening of an odd number of 5 nm grid steps across is widened by one step at its right or top, and a gate of an odd number of steps has its contact half a step left of its centre. Odd rows are mirrored top to bottom, so that MOS rows meet in pairs on the sides away from their gate contacts. Each label's units are mirrored left to right in turn by their own occurrence, counted along each row and on from row to row, so a label has as many mirrored as plain units, or one more of either when its count is odd. The source and drain nets of a MOS row run on Metal2 buses over its devices, one net to a lane, and take a Via1 on each source and drain strip of their net. The buses are 0.26 µm wide on a track pitch of 0.47 µm, which leaves M2.b between two buses and M1.b between two stubs that end on adjacent buses in one column. The lanes lie one pitch apart and at least half a pitch inside the row, so a unit 2 µm wide has five and a unit 2.5 µm wide six. Where a row has more source and drain nets than lanes, those that the row's gates also need go beside it first. Gates, and the nets that find no lane, reach a Metal2 bus of their net beside the row through a Metal1 stub and a Via1. Two rows that face each other share one channel of buses where each net then needs only one bus, and the order of the buses keeps the stubs of the two rows apart in every column; where the columns ask for no consistent order, each row keeps its own buses. The dummies at the row ends reach no bus. Their strips are joined by a Metal1 bar along the slot's edge to the ring's side, except their sources and drains where the body net has a lane over their row. Resistor and MIM rows have all their buses beside them. The buses of one port net run across the whole array and are joined by a Metal3 riser, on which the port is labelled. The ring net's buses run on to the ring's sides and drop onto them with Via1, and the ring is labelled on Metal1.
 
 | device | terminals | nets of label A | netlisted as |
 |---|---|---|---|
@@ -114,14 +114,14 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 
 | cell | unit | pattern | ring | size | ports |
 |---|---|---|---|---|---|
-| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 9.94 µm × 16.32 µm | `da ga sa db gb sb vss` |
-| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.22 µm × 18.40 µm | `da ga sa db gb sb vdd` |
-| `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 5.22 µm × 14.62 µm | `a1 a2 b1 b2 vdd` |
-| `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.94 µm × 41.38 µm | `a1 a2 b1 b2 vdd` |
-| `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.20 µm × 13.02 µm | `ta ba tb bb vss` |
-| `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.20 µm × 24.04 µm | `ta ba tb bb vss` |
-| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.28 µm × 6.32 µm | `outp inp tail outn inn bias sink vss` |
-| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 7.16 µm × 5.33 µm | `da ga sa db gb sb vss` |
+| `inpair` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `ABBA/BAAB`, one ring of dummies | ptap | 9.74 µm × 14.78 µm | `da ga sa db gb sb vss` |
+| `pmirror` | `sg13_lv_pmos` w = 4 µm, l = 1 µm | `ABAB`, one ring of dummies | ntap | 13.02 µm × 17.48 µm | `da ga sa db gb sb vdd` |
+| `cmsense` | `rhigh` w = 0.5 µm, l = 8 µm | `ABAB` | ntap | 5.02 µm × 14.12 µm | `a1 a2 b1 b2 vdd` |
+| `sensebank` | `rhigh` w = 0.5 µm, l = 8 µm | `ABABAB/ABABAB/ABABAB`, one dummy at each row end | ntap | 7.74 µm × 37.26 µm | `a1 a2 b1 b2 vdd` |
+| `capmim` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB` | ptap | 29.00 µm × 12.62 µm | `ta ba tb bb vss` |
+| `capbank` | `cap_cmim` w = 5 µm, l = 5 µm | `ABAB/BABA` | ptap | 29.00 µm × 23.44 µm | `ta ba tb bb vss` |
+| `pairs` | `sg13_lv_nmos` w = 2 µm, l = 0.5 µm | `EABBACDDCE` in three groups, `inpair` (A, B), `tail` (C, D) and the single bank E, one dummy at each row end | ptap | 18.08 µm × 5.45 µm | `outp inp tail outn inn bias sink vss` |
+| `oddpitch` | `sg13_lv_nmos` w = 1.005 µm, l = 0.5 µm | `ABBA` | ptap | 6.96 µm × 4.46 µm | `da ga sa db gb sb vss` |
 | `vias_metal1_metal3_2000` | Metal1 to Metal3, 2.0 µm square | | | 2.0 µm × 2.0 µm | `a` |
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
@@ -181,7 +181,7 @@ Dummies are left out of the CDL view. The deck's layout extraction drops a dummy
 | the array examples and the OTA's nine tiles | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
-A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 87 s for 20 cells on the 8-core development machine, in `make test`.
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 58 s for 20 cells on the 8-core development machine, in `make test`.
 
 ## Benches
 

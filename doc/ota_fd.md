@@ -82,30 +82,30 @@ The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`
 
 ## Tiles
 
-A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The sense chains' row has a dummy at each end as well. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
+A row tile holds the roles of one unit as groups, in one row or two, with one dummy at each row end. A pair of an even count stands in ABBA blocks and is common-centroid, a pair of an odd count stands in AB blocks and is interdigitated, and a role of one label is a single bank. Each block stays in one row, the longest blocks are placed first, each into the shorter row, and along each row every role's blocks are spread in proportion to their number. Every mirror bank of `ibias` therefore stands in one tile with the reference diode, and every mirror of `vbp` with the `vbp` branch's top device. Labels of different groups that share a net of the OTA share its bus, and the source and drain nets run on Metal2 over the devices where the unit has a lane for them. The two rows of `nbias` and of `psource` face each other with their gates and share one channel of buses between them. The rows of `errorload` keep a channel each, since its columns put the two gate nets in both orders. The dummies at the row ends are tied to the ring by Metal1 and need no bus. The error load is one common-centroid group of four labels. The sense chains end on nets of their own in their tile, `sense_p` and `sense_n`, which the schematic joins at `cmsense`, because the own centroid check follows each chain through its bodies. The sense chains' row has a dummy at each end as well. The two feed-forward MIMs stand one above the other over the chains' bodies, each across its own chain, with the Metal5 bottom plate's tab and the TopMetal1 top plate's island over the risers of the chain's two ends.
 
 | tile | unit | rows | pattern | size | area |
 |---|---|---|---|---|---|
-| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 45.07 µm × 10.48 µm | 472.3 µm² |
-| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 45.07 µm × 7.86 µm | 354.3 µm² |
-| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 40.84 µm × 9.84 µm | 401.9 µm² |
-| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 37.85 µm × 13.24 µm | 501.1 µm² |
-| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 40.66 µm × 8.56 µm | 348.0 µm² |
-| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 22.73 µm × 8.24 µm | 187.3 µm² |
-| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 4.87 µm × 8.76 µm | 42.7 µm² |
-| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.52 µm × 4.49 µm | 15.8 µm² |
-| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 15.82 µm × 85.42 µm | 1,351.3 µm² |
+| `nbias` | nmos 2.5/1 µm | 2 | `BCBDCBEBCBFGBCBDBCBCB/BCABDBCBCBEBCBADBCBCB` | 44.87 µm × 8.62 µm | 386.8 µm² |
+| `nsink` | nmos 2.5/1 µm | 1 | `CDEABBAFGGFCDEABBACDE` | 44.87 µm × 6.89 µm | 309.2 µm² |
+| `ninput` | nmos 10/1 µm, 2 fingers | 1 | `ABCDDCABAB` | 40.64 µm × 8.92 µm | 362.5 µm² |
+| `psource` | pmos 8/1 µm, 2 fingers | 2 | `ABEABABAB/ABCDABEAB` | 37.65 µm × 11.43 µm | 430.3 µm² |
+| `pcascode` | pmos 10/0.75 µm, 2 fingers | 1 | `CABBACCABBAC` | 40.46 µm × 7.79 µm | 315.2 µm² |
+| `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 22.53 µm × 7.84 µm | 176.6 µm² |
+| `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 4.67 µm × 8.51 µm | 39.7 µm² |
+| `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.32 µm × 4.24 µm | 14.1 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 15.62 µm × 83.78 µm | 1,308.6 µm² |
 
-The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,674.7 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,361.4 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,343.1 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,361.4 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
 
 | block of the plan | plan | tiles | drawn |
 |---|---|---|---|
-| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,351 µm² |
-| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 402 µm² |
-| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 1,922 µm² |
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,309 µm² |
+| input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 363 µm² |
+| sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 1,672 µm² |
 | routing and spacing | 600 µm² | the top cell, not built | |
 
-The tiles are 675 µm² over the 3,000 µm² of the plan and 275 µm² over the 3,400 µm² that would leave the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 1,313 µm². A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
+The tiles are 343 µm² over the 3,000 µm² of the plan and 57 µm² under the 3,400 µm² that leaves the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 982 µm². Each ring is 0.3 µm wide. A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
 
 ## Budgets
 
