@@ -11,7 +11,7 @@ INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 
 SQUARE := square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1
 SYMSQ := symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100
 
-.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc clean
+.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc picture clean
 
 all: views
 
@@ -47,6 +47,10 @@ test: views
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
 	  echo "signoff/pending:"; cat signoff/pending; \
 	  $(PYTHON_EXE) -c "$$TILES_AREA" || status=1; exit $$status
+
+# the picture of the assembled layout in the OTA's description
+picture: views
+	$(PYTHON_EXE) doc/picture.py $(BUILD)/ota_fd.gds ota_fd doc/ota_fd.png
 
 RULE_SCRIPTS := latch_up wide_space contacts
 

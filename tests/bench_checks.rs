@@ -276,7 +276,8 @@ fn schematic() -> String {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    build(&tech, &design(&sized).unwrap()).unwrap().1
+    let (cells, _) = build(&tech, &design(&sized).unwrap()).unwrap();
+    cells.into_iter().find(|(name, _)| name == "ota_fd").unwrap().1.spice
 }
 
 /// A bench at tt on `netlist`, with `lines` added before the bench's own

@@ -25,7 +25,8 @@ fn loop_gain_and_unity_gain_frequency_against_hand_calculations() {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    let (_, netlist) = build(&tech, &design(&sized).unwrap()).unwrap();
+    let (cells, _) = build(&tech, &design(&sized).unwrap()).unwrap();
+    let netlist = cells.iter().find(|(name, _)| name == "ota_fd").unwrap().1.spice.clone();
     let tt = &sized.prediction[0];
     assert_eq!(tt.corner, "tt");
 

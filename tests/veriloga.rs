@@ -98,7 +98,8 @@ fn behavioural_model_against_schematic_in_loop_dm() {
     let tech = Tech::for_kit("ihp-sg13g2").unwrap();
     let spec = load_spec(Path::new("specs/ota_fd.toml")).unwrap();
     let sized = size(&spec, &corners(Path::new("tables")).unwrap()).unwrap();
-    let (_, netlist) = build(&tech, &design(&sized).unwrap()).unwrap();
+    let (cells, _) = build(&tech, &design(&sized).unwrap()).unwrap();
+    let netlist = cells.iter().find(|(name, _)| name == "ota_fd").unwrap().1.spice.clone();
 
     let schematic = loop_dm("veriloga-schematic", &netlist, None);
     let model = loop_dm("veriloga-model", &wrapper(""), Some(&osdi));

@@ -7,7 +7,7 @@ module ota_fd(vdd, vss, vinp, vinn, voutp, voutn, vocm, ibias);
     electrical x;
 
     (*type="instance"*) parameter real gm = 796e-6 from (0:inf);
-    parameter real rout = 1.074e6 from (0:inf);
+    parameter real rout = 1.026e6 from (0:inf);
     parameter real cout = 0.224e-12 from [0:inf);
     parameter real cin = 0.265e-12 from [0:inf);
     parameter real fp2 = 181e6 from (0:inf);

@@ -18,6 +18,7 @@ pub const TRACK_WIDTH: i64 = 260;
 pub const TRACK_PITCH: i64 = 470;
 pub const TRACK_FIRST: i64 = TRACK_PITCH / 2;
 pub const RISER_WIDTH: i64 = 300;
+pub const RISER_SPREAD: i64 = 2500;
 /// a Via1 or Via2 cut and its endcap: 0.19 / 2 + 0.05
 pub const VIA_REACH: i64 = 145;
 pub const RING_WIDTH: i64 = 300;
@@ -859,15 +860,21 @@ pub fn compile(tech: &Tech, spec: &ArraySpec) -> Result<TileDescription, String>
         }
     }
 
-    // one riser per signal net, spread evenly over the buses
+    // one riser per signal net, spread evenly over the buses; a resistor
+    // tile's risers stand at most RISER_SPREAD apart about its centre, so
+    // that a MIM over its bodies reaches the risers of both its nets
     let n = signal_nets.len() as i64;
-    let width = bus_x1 - bus_x0;
+    let width = match device {
+        DeviceKind::Resistor => (bus_x1 - bus_x0).min(n * RISER_SPREAD),
+        _ => bus_x1 - bus_x0,
+    };
+    let spread_x0 = bus_x0 + grid_down((bus_x1 - bus_x0 - width) / 2);
     let least_riser = (tech.rule("M3.d") + RISER_WIDTH - 1) / RISER_WIDTH;
     let least_riser = grid_up(least_riser);
     let mut risers = Vec::new();
     let mut ports = Vec::new();
     for (k, net) in signal_nets.iter().enumerate() {
-        let x = bus_x0 + grid_down((2 * k as i64 + 1) * width / (2 * n));
+        let x = spread_x0 + grid_down((2 * k as i64 + 1) * width / (2 * n));
         let ys: Vec<i64> = tracks.iter().filter(|t| &t.net == net).map(|t| t.y).collect();
         let mut y0 = ys.iter().min().unwrap() - VIA_REACH;
         let mut y1 = ys.iter().max().unwrap() + VIA_REACH;

@@ -131,12 +131,12 @@ pub fn ota(tech: &Tech, spec: &Path, tables: &Path) -> Result<Built, String> {
     let spec = crate::sizing::ota::load_spec(spec)?;
     let corners = crate::sizing::ota::corners(tables).map_err(|e| format!("--tables: {e}"))?;
     let sized = crate::sizing::ota::size(&spec, &corners)?;
-    let (cells, netlist) = crate::ota::build(tech, &crate::ota::design(&sized)?)?;
+    let (cells, block) = crate::ota::build(tech, &crate::ota::design(&sized)?)?;
     let (sizes, table) = crate::sizing::ota::report(&sized);
     Ok(Built {
         cells,
         files: vec![
-            ("ota_fd.spice".to_string(), netlist.into_bytes()),
+            ("ota_fd.assembly.toml".to_string(), block.to_toml().into_bytes()),
             ("ota_fd/sizes.toml".to_string(), sizes.into_bytes()),
         ],
         report: Some(table),
@@ -255,7 +255,8 @@ ring = "ptap"
         let built = build(&tech(), &fine).unwrap();
         assert!(built.cells.iter().any(|(n, _)| n == "ota_fd_ninput"));
         assert!(built.cells.iter().any(|(n, _)| n == "inpair"));
-        assert_eq!(built.files[0].0, "ota_fd.spice");
+        assert!(built.cells.iter().any(|(n, _)| n == "ota_fd"));
+        assert_eq!(built.files[0].0, "ota_fd.assembly.toml");
     }
 
     #[test]

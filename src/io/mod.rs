@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use chrono::NaiveDate;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
@@ -121,6 +121,30 @@ fn to_i32(v: i64) -> Result<i32, String> {
 }
 
 pub fn gds_bytes(tech: &Tech, cell: &str, d: &Drawing) -> Result<Vec<u8>, String> {
+    library_bytes(vec![gds_struct(tech, cell, d)?])
+}
+
+/// A library of the given structures, the top cell last.
+pub fn library_bytes(structs: Vec<GdsStruct>) -> Result<Vec<u8>, String> {
+    let mut lib = GdsLibrary::new("victile");
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.structs = structs;
+    let mut bytes = Vec::new();
+    lib.write(&mut bytes).map_err(|e| format!("GDS: {e}"))?;
+    Ok(bytes)
+}
+
+/// A structure placed at a point, unrotated.
+pub fn gds_reference(cell: &str, at: Point) -> Result<GdsElement, String> {
+    Ok(GdsElement::GdsStructRef(GdsStructRef {
+        name: cell.to_string(),
+        xy: GdsPoint::new(to_i32(at.x)?, to_i32(at.y)?),
+        ..Default::default()
+    }))
+}
+
+pub fn gds_struct(tech: &Tech, cell: &str, d: &Drawing) -> Result<GdsStruct, String> {
     let mut s = GdsStruct::new(cell);
     s.dates = fixed_dates();
     for shape in &d.shapes.items {
@@ -147,13 +171,7 @@ pub fn gds_bytes(tech: &Tech, cell: &str, d: &Drawing) -> Result<Vec<u8>, String
             ..Default::default()
         }));
     }
-    let mut lib = GdsLibrary::new("victile");
-    lib.dates = fixed_dates();
-    lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(s);
-    let mut bytes = Vec::new();
-    lib.write(&mut bytes).map_err(|e| format!("GDS: {e}"))?;
-    Ok(bytes)
+    Ok(s)
 }
 
 fn um(nm: i64) -> LefDecimal {

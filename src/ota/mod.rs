@@ -1,7 +1,12 @@
 use std::collections::BTreeMap;
 
+pub mod assembly;
+
 use crate::array::{compile, place_caps, ArraySpec, CapSpec, GroupSpec};
 use crate::io::{tile_views, Views};
+use crate::tile::draw::{draw, Drawing};
+use crate::tile::TileDescription;
+use assembly::{assemble, Assembly};
 use crate::parse::{parse_pattern, parse_unit};
 use crate::sizing::ota::{Count, ErrorLoad, Sized};
 use crate::tech::Tech;
@@ -37,13 +42,12 @@ pub struct Design {
     pub tile: Vec<Tile>,
 }
 
-/// Every tile compiled and drawn, and the OTA's schematic: the tiles'
-/// subcircuits followed by `ota_fd`, which instantiates each once. No
-/// instance carries m.
-pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, String), String> {
-    let mut cells = Vec::new();
-    let mut body = String::new();
-    let mut subcircuits = String::new();
+/// Every tile compiled and drawn, and the block assembled from them: the
+/// cells `ota_fd_NAME` and `ota_fd`, whose schematic holds the tiles'
+/// subcircuits and one instance of each. No instance carries m.
+pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Assembly), String> {
+    let mut cells: Vec<(String, Views)> = Vec::new();
+    let mut compiled = Vec::new();
     for t in &design.tile {
         let context = |e: String| format!("ota_fd: tile {}: {e}", t.name);
         let spec = ArraySpec {
@@ -60,24 +64,23 @@ pub fn build(tech: &Tech, design: &Design) -> Result<(Vec<(String, Views)>, Stri
         }
         let mut tile = compile(tech, &spec).map_err(context)?;
         place_caps(tech, &mut tile, &t.caps).map_err(context)?;
-        let wires: Vec<&str> = tile.ports.iter().map(|p| t.joins.get(&p.net).unwrap_or(&p.net).as_str()).collect();
         if let Some(port) = t.joins.keys().find(|n| !tile.ports.iter().any(|p| &p.net == *n)) {
             return Err(context(format!("the cell has no port {port}")));
         }
         let views = tile_views(tech, &tile).map_err(context)?;
-        subcircuits.push_str(&views.spice);
-        body.push_str(&format!("X{} {} {}\n", t.name, wires.join(" "), t.cell()));
-        if cells.iter().any(|(n, _): &(String, Views)| *n == t.cell()) {
+        let drawing = draw(tech, &tile).map_err(context)?;
+        if cells.iter().any(|(n, _)| *n == t.cell()) {
             return Err(format!("ota_fd: two tiles are named {}", t.cell()));
         }
         cells.push((t.cell(), views));
+        compiled.push((tile, drawing));
     }
-    let netlist = format!(
-        "* ota_fd: folded-cascode OTA with continuous-time CMFB, written by victile ota\n\
-         {subcircuits}.subckt ota_fd {}\n{body}.ends ota_fd\n",
-        PORTS.join(" ")
-    );
-    Ok((cells, netlist))
+    let placed: Vec<(&Tile, &TileDescription)> = design.tile.iter().zip(&compiled).map(|(t, (d, _))| (t, d)).collect();
+    let block = assemble(tech, &placed)?;
+    let parts: Vec<(&TileDescription, &Views, &Drawing)> = compiled.iter().zip(&cells).map(|((d, g), (_, v))| (d, v, g)).collect();
+    let views = assembly::views(tech, &block, &parts)?;
+    cells.push((block.cell.clone(), views));
+    Ok((cells, block))
 }
 
 /// A role of the OTA in a row tile: its units per label, and the drain,
@@ -316,7 +319,7 @@ pub fn design(s: &Sized) -> Result<Design, String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn pair() -> Tile {
@@ -334,22 +337,32 @@ mod tests {
         Tech::for_kit("ihp-sg13g2").unwrap()
     }
 
+    pub(crate) fn sized_design() -> Design {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = crate::sizing::ota::load_spec(&root.join("specs/ota_fd.toml")).unwrap();
+        let corners = crate::sizing::ota::corners(&root.join("tables")).unwrap();
+        design(&crate::sizing::ota::size(&spec, &corners).unwrap()).unwrap()
+    }
+
+    fn schematic(design: &Design) -> String {
+        let (cells, _) = build(&tech(), design).unwrap();
+        cells.into_iter().find(|(name, _)| name == "ota_fd").unwrap().1.spice
+    }
+
     #[test]
     fn a_tile_is_wired_by_its_nets() {
-        let (cells, netlist) = build(&tech(), &Design { tile: vec![pair()] }).unwrap();
-        assert_eq!(cells[0].0, "ota_fd_inpair");
-        assert!(netlist.contains(".subckt ota_fd_inpair foldn vinp tail foldp vinn vss\n"), "{netlist}");
-        assert!(netlist.contains("Xinpair foldn vinp tail foldp vinn vss ota_fd_inpair\n"), "{netlist}");
+        let netlist = schematic(&sized_design());
+        assert!(netlist.contains(".subckt ota_fd_ninput foldn vinp tail foldp vinn error_sense cmsense error_tail error_reference vocm vss\n"), "{netlist}");
+        assert!(netlist.contains("Xninput foldn vinp tail foldp vinn error_sense cmsense error_tail error_reference vocm vss ota_fd_ninput\n"), "{netlist}");
         assert!(netlist.ends_with(".ends ota_fd\n"));
         assert!(!netlist.contains(" m="));
     }
 
     #[test]
     fn a_joined_port_takes_its_net_in_the_schematic() {
+        let netlist = schematic(&sized_design());
+        assert!(netlist.contains("Xcmsense voutp cmsense voutn cmsense vss ota_fd_cmsense\n"), "{netlist}");
         let mut t = pair();
-        t.joins.insert("foldp".into(), "other".into());
-        let (_, netlist) = build(&tech(), &Design { tile: vec![t.clone()] }).unwrap();
-        assert!(netlist.contains("Xinpair foldn vinp tail other vinn vss ota_fd_inpair\n"), "{netlist}");
         t.joins.insert("nothere".into(), "other".into());
         assert_eq!(build(&tech(), &Design { tile: vec![t] }).unwrap_err(), "ota_fd: tile inpair: the cell has no port nothere");
     }

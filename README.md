@@ -1,6 +1,6 @@
 # Victile
 
-Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID and built as a schematic of compiled row tiles; its assembled layout is not built yet.
+Victile is a layout-primitive library and array compiler for the IHP SG13G2 1.2 V CMOS process, written in Rust. It draws its own devices, taps, vias and rings from the rule values in `tech/sg13g2.toml` and writes GDS through `gds21` and LEF through `lef21`. A netlister writes SPICE and CDL from the same tile description as the GDS tiler reads, so a cell's layout and netlists come from one record. Its first customer is a fully differential folded-cascode OTA with continuous-time common-mode feedback, `ota_fd`, which is sized by gm/ID, built from compiled row tiles, assembled into one layout by the compiler and re-simulated after R and C extraction.
 
 ## Commands
 
@@ -8,10 +8,10 @@ On a fresh machine these two commands do all the set-up.
 
 | command | does |
 |---|---|
-| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized OTA's schematic `build/ota_fd.spice` |
+| `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,629 s, 44 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,412 s. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 
@@ -27,7 +27,7 @@ On a fresh machine these two commands do all the set-up.
 | xschem | the check of the OTA's symbol `xschem/ota_fd.sym` |
 | GNU make, patch | the flow and the fault patches |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, because the OTA has no assembled layout yet.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, with `tool:` rows, stretch rows and parts not built yet.
 
 ## victile
 
@@ -38,7 +38,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `victile square --len L --w W --s S --turns N [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a square spiral as one cell, by default `build/square` on TopMetal2 with its exit on TopMetal1 |
 | `victile symsq --len L --w W --s S --turns N --ilen ILEN [--metal METAL] [--exit METAL] [--org X,Y] [-o PATH]` | a symmetric centre-tapped square spiral as one cell, by default `build/symsq` on TopMetal2 with its crossings and centre tap on TopMetal1 |
 | `victile cells --list FILE -o FOLDER` | every cell of a cell list, drawn in memory first, and the sized OTA where the list names its specification; two different cells under one name are refused and nothing is written |
-| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its tiles `ota_fd_NAME`, its schematic `ota_fd.spice` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
+| `victile ota --spec FILE [--tables FOLDER] [-o FOLDER]` | the OTA sized by gm/ID: its tiles `ota_fd_NAME`, the assembled block `ota_fd` with its GDS, schematic, CDL view and LEF, its assembly description `ota_fd.assembly.toml` and its sizes and predictions `ota_fd/sizes.toml`, by default in `build/` |
 | `victile render --tile FILE -o PATH` | the GDS, SPICE, CDL and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
@@ -126,7 +126,15 @@ The cell list `specs/cells.toml` holds the example cells below. The sizes are th
 | `square` | TopMetal2, exit on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 3 | | | 150.0 µm × 160.0 µm | `a b` |
 | `symsq` | TopMetal2, crossings on TopMetal1: L = 150 µm, W = 8 µm, S = 2 µm, N = 2, ILEN = 15 µm at (100, 100) | | | 150.0 µm × 150.0 µm | `a b ct` |
 
-The OTA's nine tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder. Five of them are row tiles of several groups each, and the feed-forward MIMs are drawn over the bodies of the sense chains' tile. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples and the tiles, and DRC and LEF for the via stack and the two spirals. It runs the benches of the specification's rows on the OTA's schematic at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met on the schematic, except the area, which needs the layout. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
+The OTA's nine tiles, which the OTA's description lists, are built from `specs/ota_fd.toml` into the same folder, and `ota_fd` is assembled from them. Five of the tiles are row tiles of several groups each, and the feed-forward MIMs are drawn over the bodies of the sense chains' tile. In `make test`, `signoff run signoff/ota_fd.toml` passes DRC on the kit's KLayout deck, LVS and the LEF check for the examples, the tiles and `ota_fd`, and DRC and LEF for the via stack and the two spirals. It extracts `ota_fd` with wire resistance and capacitance and runs the benches of the specification's rows on the extracted netlist at the three corners, and `loop_dm` and `offset` over 40 mismatch samples. Every binding row is met there. The stretch rows of swing and slew rate are missed, and signoff prints them so. Signoff's LVS stops on the via stack and the spirals because their schematics hold no device, so those items stand open in `signoff/pending` under `tool:` rows, and the own one-net check stands in for them. Signoff's extraction stops on the spirals too, because each spiral's ports are one conductor by design, and the DC resistance that `victile` prints, which a test holds to a hand calculation, stands in under two more `tool:` rows.
+
+## Assembly
+
+`victile ota --spec specs/ota_fd.toml -o build` writes the tiles and then `ota_fd.gds`, `ota_fd.spice`, `ota_fd.cdl` and `ota_fd.lef` beside them, from one record, the assembly description `ota_fd.assembly.toml`. The record lists each tile's instance with its lower-left corner and the OTA's net on each of its ports, and the top cell's own metal, cuts and pins. The GDS holds each tile as a structure of its own, placed unrotated, under the top cell `ota_fd`. The schematic and the CDL view hold the tiles' subcircuits and one instance of each, so the schematic that the benches simulate has the hierarchy of the layout.
+
+The floorplan is fixed in `src/ota/assembly.rs`. The sense chains' tile stands alone on the left. The other tiles stand in rows on its right, from the bottom `nbias`, `nsink`, `ninput` with `vbpcascoden`, then in NWell `errorload` with `vcpdiode`, `pcascode` and `psource`. Each tile keeps its own ring. Two NMOS tiles, and an NMOS and a PMOS tile, stand 0.35 µm apart, which keeps their pSD over pSD.b apart and the NWell over NW.d from the NMOS ring's Activ. PMOS tiles abut, so that their NWells merge, since 0.5 µm between two of them failed NW.b.
+
+Each port of a tile is its Metal3 riser. The router joins it by a Via3 to a Metal4 wire, which runs horizontally to its net's Metal5 trunk over the NMOS and PMOS rows and drops onto it by a Via4. The wires lie on lines 0.47 µm apart across the block, 0.26 µm wide, and a line holds wires of different nets only where their spans stand M4.b apart. A wire takes the free line nearest its riser's span, and a riser of a MOS tile is lengthened on Metal3 inside its tile where its span holds no free line. No wire or Via3 comes within a line pitch of a MIM's pads, which carry Via3 arrays of their own. Each tile's ring takes a stack of Via1, Metal2, Via2, Metal3 and Via3 on the side nearer its net's trunk, clear of the Via1 where the body's own buses drop onto the ring, and a wire to the `vdd` or `vss` trunk. The trunks stand 0.52 µm apart and are 0.3 µm wide; Metal5 stays off the sense chains' tile, whose MIMs use it. The block's eight ports are pins on their Metal5 trunks, labelled in the top cell. The plan of the OTA layout joins the ports on Metal3 and Metal4; Metal3 is taken by the tiles' risers, so the trunks run on Metal5 instead. The risers of a resistor tile stand at most 2.5 µm apart about its centre, so that a MIM over the bodies reaches both of its nets' risers in a tile wider than the MIM.
 
 ## Own checks
 
@@ -178,10 +186,10 @@ Dummies are left out of the CDL view. The deck's layout extraction drops a dummy
 
 | cells | status line | outcome line |
 |---|---|---|
-| the array examples and the OTA's nine tiles | PASS | Comparison mode: PASS (netlists match). |
+| the array examples, the OTA's nine tiles and `ota_fd` | PASS | Comparison mode: PASS (netlists match). |
 | `vias_metal1_metal3_2000`, `square`, `symsq` | FAIL | Comparison mode: FAIL (netlists do not match). |
 
-A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 58 s for 20 cells on the 8-core development machine, in `make test`.
+A cell without a device extracts no subcircuit, and the deck's strict port mode then fails the comparison. With `--ignore_top_ports_mismatch` the via stack passed, but it passed as well against a schematic of another cell with other ports, and `square` passed against one with a 1 kΩ resistor from `a` to `b`, so such a pass compares nothing. For a cell whose CDL view holds no card, the target therefore still runs the kit's LVS, requires that the extracted netlist holds no device either, and lets the own one-net check stand in: every metal and via shape of the GDS must form one net that carries each port of the CDL view. Such a cell is printed as `one net`, and any device on either side fails it. The target took 57 s for 21 cells on the 8-core development machine, in `make test`.
 
 ## Benches
 
@@ -208,9 +216,10 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 | `non_centroid` | the first AB block of every pair of an odd count in a row tile written BA, which puts the input pair's centroids in `ota_fd_ninput` a third of a pitch apart | `make checks` |
 | `ring_side_removed` | the guard ring drawn without its left side | `make checks` |
 | `m2_spacing_cut` | the second Metal2 bus of every group moved 15 nm towards the first | signoff's DRC |
-| `tail_halved` | the OTA's tail sized with half its units | `spec:ugf` |
+| `tail_halved` | the OTA's tail sized with half its units | `spec:ugf`, on the extracted netlist |
 | `inputs_swapped` | the gates of the OTA's input pair swapped | `spec:pm_dm` |
 | `cmfb_sense_tied` | the CMFB error pair's sense gate tied to `vocm` | `spec:pm_cm` |
+| `cmfb_sense_open` | the router leaves out the wire from the sense chain end `sense_p` to the CMFB sense net | signoff's LVS of `ota_fd` |
 | `crossings_status` | the start-up bench made to report an unsettled block | `make crossings` |
 | `mc_status` | the loop bench made to report no gain | `make mc` |
 | `latch_up_unguarded` | the compiler no longer refuses a tile past LU.b | `make lu-b-tile` |
@@ -218,13 +227,13 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 
 ## Performance
 
-`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, and the two spiral examples of the cell list, `victile square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1` and `victile symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100`, 200 times each, and `victile ota --spec specs/ota_fd.toml` 20 times. It prints the mean time of one whole command, including the writing of its files. On the 8-core development machine it printed the lines below, against goals of 20 ms for each cell command and 0.5 s for the OTA.
+`make bench` runs the `inpair` command of the cell list, `victile array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 --ring ptap`, and the two spiral examples of the cell list, `victile square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1` and `victile symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100`, 200 times each, and `victile ota --spec specs/ota_fd.toml`, which assembles the OTA as well, 20 times. It prints the mean time of one whole command, including the writing of its files. On the 8-core development machine it printed the lines below, against goals of 20 ms for each cell command and 0.5 s for the OTA.
 
 ```
-victile array (inpair): 5719 us per run, mean of 200 runs
-victile square: 3992 us per run, mean of 200 runs
-victile symsq: 3738 us per run, mean of 200 runs
-victile ota: 84135 us per run, mean of 20 runs
+victile array (inpair): 7228 us per run, mean of 200 runs
+victile square: 5338 us per run, mean of 200 runs
+victile symsq: 5241 us per run, mean of 200 runs
+victile ota: 124803 us per run, mean of 20 runs
 ```
 
 ## Documents

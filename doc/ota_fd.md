@@ -2,7 +2,7 @@
 
 `ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, and writes the schematic `ota_fd.spice`, which instantiates every tile once, and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles pass DRC, LVS and the LEF check in signoff. The assembled layout of `ota_fd` is not built yet, so the specification's rows are met on the schematic only.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, assembles them into `ota_fd` with its GDS, schematic `ota_fd.spice`, CDL view and LEF, and writes the assembly description `ota_fd.assembly.toml` and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles and the block pass DRC, LVS and the LEF check in signoff, and every binding row of the specification is met on the block's netlist extracted with wire resistance and capacitance.
 
 ## Ports
 
@@ -47,7 +47,7 @@ The specification of the sizing names the unit of each matched group and the gm/
 
 The gain is predicted as Gm · (Rout,p ‖ Rout,n ‖ Rsense), with Gm = gm1 · Rfold / (Rfold + 1/gm,pcas), Rfold = ro,in ‖ ro,source, Rout,p = ro,pcas + Rfold (1 + gm,pcas ro,pcas) and Rout,n = (1 + Abooster)(1 + gm,ncas ro,ncas)(ro,fixed ‖ ro,cmfb). Each gm and ro is read from the tables at the device's own current density, VDS and VSB at that corner. The source of each cascode moves with the signal while its body sits on a rail, so gm,pcas and gm,ncas include the device's gmb, which the tables give as gmb/gm. The unity-gain frequency is predicted as Gm / 2π CL,total, where CL,total is the 1 pF load, 50 fF of wiring, the feed-forward capacitor and the gate capacitance of the input devices. It reads about 7 % above the simulated figure.
 
-The drain-source voltages of the stack are the specification's headroom at 1.2 V, except at the PMOS sources and cascodes. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, so the sizer reads both source-gate voltages from each corner's table and takes their difference as the sources' drain voltage, and the rest of the supply down to `vocm` as the cascodes'. This gives the sources 0.239 V at tt, 0.283 V at slow and at the crossing with bcs resistors, 0.208 V at fast and 0.273 V at the low-supply crossing, where the cascodes are left 0.207 V. At the low-supply crossing the sizer also takes the supply's drop of 0.12 V from the input devices. The predicted gain lies 0.19 to 0.35 dB below the simulated one at the three corners, 0.07 dB below it at the crossing with bcs resistors and 0.11 dB above it at the low-supply crossing, which decides the sense chains. The sizer before took the headroom's 0.3 V for the sources at every corner, which read the low-supply crossing 1.0 dB low and asked for 12 units a side, where 9 hold 51.2 dB in simulation.
+The drain-source voltages of the stack are the specification's headroom at 1.2 V, except at the PMOS sources and cascodes. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, so the sizer reads both source-gate voltages from each corner's table and takes their difference as the sources' drain voltage, and the rest of the supply down to `vocm` as the cascodes'. This gives the sources 0.239 V at tt, 0.283 V at slow and at the crossing with bcs resistors, 0.208 V at fast and 0.273 V at the low-supply crossing, where the cascodes are left 0.207 V. At the low-supply crossing the sizer also takes the supply's drop of 0.12 V from the input devices. The predicted gain lies 0.17 to 0.33 dB below the simulated one at the three corners, 0.06 dB below it at the crossing with bcs resistors and 0.10 dB above it at the low-supply crossing, which decides the sense chains. There the sizer predicts 51.05 dB for 14 units of 45.7 µm a side, and the schematic gives 50.95 dB, 0.95 dB above the specification's limit. The sizer before took the headroom's 0.3 V for the sources at every corner, which read the low-supply crossing 1.0 dB low and asked for 12 units of 77 µm a side, where 9 held 51.2 dB in simulation.
 
 The table lists what the sizer wrote for the committed specification. Currents are at tt.
 
@@ -73,10 +73,10 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `errorload` | `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | common-centroid | 30 µA in A and D together and in B, 15 µA in C |
 | `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
 | `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
-| `cmsense` | `cmsense` | rhigh 0.5/77 µm | 9 in series each side | interdigitated | |
+| `cmsense` | `cmsense` | rhigh 0.5/45.7 µm | 14 in series each side | interdigitated | |
 | `feedforward` | `cmsense`, over the chains' bodies | cap_cmim 7/7 µm | 1 each side | | |
 
-One rhigh unit is 249.7 kΩ at tt, so each sense chain is 2.25 MΩ. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units against 9), the error load and the bias chain.
+One rhigh unit is 148.3 kΩ at tt, so each sense chain is 2.08 MΩ. The unit is 45.7 µm long, so that the sense chains' tile is no taller than the rows beside it in the floorplan. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units of 77 µm against 14 of 45.7 µm), the error load and the bias chain.
 
 The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`, widened to 12 µm so that it carries the branch's 20 µA at the input units' current density. Its source then sits at the tail's voltage, and the `vbp` sink sees the tail's own drain voltage. In a trial sizing with a 50 µA error pair, one plain input unit, at 20 % more current density than the input pair, left the output common mode 3.3 mV from `vocm` at tt, against 2.1 mV with the widened unit. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
 
@@ -94,18 +94,40 @@ A row tile holds the roles of one unit as groups, in one row or two, with one du
 | `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 22.53 µm × 7.84 µm | 176.6 µm² |
 | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 4.67 µm × 8.51 µm | 39.7 µm² |
 | `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.32 µm × 4.24 µm | 14.1 µm² |
-| `cmsense`, with the feed-forward MIMs | rhigh 0.5/77 µm | 1 | `AB` nine times | 15.62 µm × 83.78 µm | 1,308.6 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/45.7 µm | 1 | `AB` 14 times | 22.42 µm × 52.48 µm | 1,176.6 µm² |
 
-The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,343.1 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,361.4 µm² of it, and the sense chains' 18 units alone 957.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,211.1 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,254.8 µm² of it, and the sense chains' 28 units alone 893.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
 
 | block of the plan | plan | tiles | drawn |
 |---|---|---|---|
-| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,309 µm² |
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,177 µm² |
 | input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 363 µm² |
 | sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 1,672 µm² |
 | routing and spacing | 600 µm² | the top cell, not built | |
 
-The tiles are 343 µm² over the 3,000 µm² of the plan and 57 µm² under the 3,400 µm² that leaves the top cell its routing under the 3,600 µm² budget. The sense chains are 2.25 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 957 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 982 µm². Each ring is 0.3 µm wide. A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
+The tiles are 211 µm² over the 3,000 µm² of the plan. The sense chains are 2.08 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 893 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 956 µm². Each ring is 0.3 µm wide. A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
+
+## Layout
+
+`ota_fd` is assembled from the nine tiles by the router that the README describes under Assembly. The sense chains' tile stands on the left, and the other tiles in rows on its right, the NMOS rows at the bottom and the PMOS rows, whose NWells merge, at the top. Each tile keeps its own ring.
+
+| tile | lower-left corner | size |
+|---|---|---|
+| `cmsense` | (0.00, 0.00) µm | 22.42 µm × 52.48 µm |
+| `nbias` | (22.77, 0.00) µm | 44.87 µm × 8.62 µm |
+| `nsink` | (22.77, 8.97) µm | 44.87 µm × 6.89 µm |
+| `ninput` | (22.77, 16.21) µm | 40.64 µm × 8.92 µm |
+| `vbpcascoden` | (63.76, 16.21) µm | 4.67 µm × 8.51 µm |
+| `errorload` | (22.77, 25.48) µm | 22.53 µm × 7.84 µm |
+| `vcpdiode` | (45.30, 25.48) µm | 3.32 µm × 4.24 µm |
+| `pcascode` | (22.77, 33.32) µm | 40.46 µm × 7.79 µm |
+| `psource` | (22.77, 41.11) µm | 37.65 µm × 11.43 µm |
+
+The block is 68.43 µm × 52.54 µm, 3,595.3 µm² in signoff's figure `ota_fd.area_um2`, under the specification's 4,000 µm² and the layout's budget of 3,600 µm². The tiles take 3,211.1 µm² of it, and the gaps between them and the space that the rows leave free 384 µm², where the plan set 600 µm² aside for routing and spacing. The routing runs over the tiles. The top cell holds 57 Metal4 wires on their lines, 24 Metal5 trunks, 20 Metal3 lengthenings of risers and a via stack on each ring. The picture below was made by `make picture`, which draws `build/ota_fd.gds` with `doc/picture.py`.
+
+![ota_fd as assembled](ota_fd.png)
+
+Two parts of the plan are not built. The rows do not share ring sides, so the own ring check judges each tile's ring and not the merged frames of `ota_fd`. The floorplan is not mirror-symmetric, and the differential nets are not routed as mirror pairs. The extracted netlist gives `voutp` 51.4 fF of wiring capacitance and `voutn` 75.8 fF, and `foldp` 88.6 fF and `foldn` 99.2 fF, summed over its capacitors; both items stand in `signoff/pending` under `unbuilt:layout:ota_fd`.
 
 ## Budgets
 
@@ -138,69 +160,82 @@ A loop that never crosses 0 dB leaves its crossing at zero and fails its row ins
 
 ## Figures
 
-The figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification. The predictions are the sizer's, printed by the same build.
+The schematic's figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification, and the extracted ones by the same command without `--schematic`, on the netlist that signoff extracts from `build/ota_fd.gds` with wire resistance and capacitance. That netlist, `build/signoff/ota_fd/netlists/ota_fd.spice`, is headed as extracted by Magic, and signoff's report gives it 1,110 fF and 2,367 resistors of wiring. `signoff run signoff/ota_fd.toml` in `make test` judges the rows on the same extracted netlist. The predictions are the sizer's, printed by the same build.
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| `op.idd_ua` | 263.9 | 265.2 | 268.0 | at most 400 |
-| `op.vocm_err_mv` | −1.65 | −1.84 | −1.49 | |
-| `startup.settled` | 1 | 1 | 1 | at least 1 |
-| `startup.worst_mv` | 1.65 | 1.84 | 1.49 | |
-| `loop_dm.gain_db` | 58.64 | 56.01 | 59.61 | at least 50 |
-| gain predicted by the sizer (dB) | 58.29 | 55.82 | 59.26 | |
-| `loop_dm.ugf_mhz` | 78.3 | 58.6 | 98.7 | at least 50 |
-| UGF predicted by the sizer (MHz) | 83.0 | 62.1 | 103.7 | |
-| `loop_dm.pm_deg` | 69.8 | 72.3 | 67.5 | at least 60 |
-| `loop_cm.pm_held_deg` | 70.1 | 71.5 | 69.7 | |
-| `loop_cm.pm_wired_deg` | 77.6 | 79.5 | 77.1 | |
-| `loop_cm.pm_deg`, the lesser | 70.1 | 71.5 | 69.7 | at least 45 |
-| `loop_cm.gain_db` | 68.66 | 66.24 | 69.36 | |
-| `loop_cm.ugf_mhz` | 36.5 | 28.3 | 43.7 | |
+| figure | tt | tt, extracted | slow | slow, extracted | fast | fast, extracted | limit |
+|---|---|---|---|---|---|---|---|
+| `op.idd_ua` | 263.9 | 262.6 | 265.2 | 264.2 | 268.0 | 266.5 | at most 400 |
+| `op.vocm_err_mv` | −1.65 | −1.34 | −1.84 | −1.48 | −1.49 | −1.22 | |
+| `startup.settled` | 1 | 1 | 1 | 1 | 1 | 1 | at least 1 |
+| `startup.worst_mv` | 1.65 | 1.35 | 1.84 | 1.48 | 1.49 | 1.23 | |
+| `loop_dm.gain_db` | 58.24 | 58.09 | 55.61 | 55.46 | 59.21 | 59.06 | at least 50 |
+| gain predicted by the sizer (dB) | 57.92 | | 55.44 | | 58.88 | | |
+| `loop_dm.ugf_mhz` | 78.3 | 69.8 | 58.6 | 52.5 | 98.8 | 87.8 | at least 50 |
+| UGF predicted by the sizer (MHz) | 83.0 | | 62.1 | | 103.7 | | |
+| `loop_dm.pm_deg` | 69.8 | 66.3 | 72.4 | 68.9 | 67.6 | 64.1 | at least 60 |
+| `loop_cm.pm_held_deg` | 70.3 | 63.0 | 71.8 | 64.6 | 69.9 | 62.5 | |
+| `loop_cm.pm_wired_deg` | 77.9 | 69.6 | 79.8 | 71.9 | 77.4 | 68.7 | |
+| `loop_cm.pm_deg`, the lesser | 70.3 | 63.0 | 71.8 | 64.6 | 69.9 | 62.5 | at least 45 |
+| `loop_cm.gain_db` | 68.66 | 44.88 | 66.23 | 46.82 | 69.36 | 43.10 | |
+| `loop_cm.ugf_mhz` | 36.6 | 32.4 | 28.2 | 25.0 | 43.7 | 39.0 | |
+| `step.slew_v_us` | 42.8 | 41.9 | 36.5 | 36.9 | 47.3 | 46.3 | at least 50, stretch, unmet |
+| `step.settle_ns` | 12.7 | 17.3 | 14.2 | 18.9 | 11.6 | 16.0 | |
+| `swing.vout_pp_v` | 0.555 | 0.545 | 0.377 | 0.367 | 0.662 | 0.652 | at least 1, stretch, unmet |
+| `noise.vn_nv_rthz` at 1 MHz | 12.4 | 12.5 | 16.9 | 17.0 | 9.6 | 9.7 | |
+| `noise.vn_uv`, 1 kHz to 100 MHz | 110.1 | 114.2 | 152.4 | 159.8 | 83.8 | 86.5 | |
 
-The first sizing, with a plain diode load in the CMFB amplifier and its mirror on 5/2 µm units, gave 73.1°, 73.3° and 72.5° held and 93.3°, 94.2° and 92.3° wired, with a unity-gain frequency of 12.0, 9.0 and 14.8 MHz held.
+Extraction moves five figures by more than 1 dB, 5 % or 2°. Each was traced at tt by running signoff's extracted deck again with some of the netlist's wiring capacitors taken out; these runs are not part of `make test`.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt hold `loop_dm.gain_db` between 58.351 and 58.904 dB. `signoff sim signoff/ota_fd.toml loop_dm --schematic --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 6.1 mV, against a bound of 12 mV.
+| figure | extracted | no wiring capacitor | none on the folding nodes | none on the outputs | none on the CMFB nets |
+|---|---|---|---|---|---|
+| `loop_dm.ugf_mhz` | 69.8 | 78.4 | 72.8 | 73.9 | |
+| `loop_dm.pm_deg` | 66.3 | 70.7 | 71.9 | 65.6 | |
+| `loop_cm.pm_held_deg` | 63.0 | 71.6 | | | 72.0 |
+| `loop_cm.ugf_mhz` | 32.4 | 37.2 | | | 36.8 |
+| `loop_cm.gain_db` | 44.88 | 44.88 | | | 44.88 |
+| `step.settle_ns` | 17.3 | 13.0 | | | |
 
-The stretch rows and the benches without a row were run the same way, with 40 samples for `offset` at tt in `signoff run` and for `cmrr` and `psrr` by `signoff sim ... --samples 40` at tt.
+The CMFB nets are `vcmfb`, `sinkp`, `sinkn`, `error_sense`, `error_reference` and `cmsense`. The differential loop loses its unity-gain frequency to the wiring of the outputs and of the folding nodes, about 4 MHz and 3 MHz of it, and its phase margin to that of the folding nodes, whose pole the PMOS cascodes set. The settling time follows the loop. The CMFB loop loses 7° to 8° of phase margin to the wiring of its own nets, which run from the error load's row and the input row across the block to the sinks' row. Its held gain falls by 24 dB with or without the wiring capacitors, so wire resistance moves it: the bench measures the loop as the ratio of two driving-point impedances at its probe on `vcmfb`, and in the extracted netlist that piece of `vcmfb` stands 19 to 196 Ω of wire from the gates it drives, which limits the ratio at low frequency. The held gain is no row of the specification. The layout does nothing about these yet. The unity-gain frequency keeps 2.5 MHz over its limit at slow, and the CMFB loop 17.5° of phase margin over its limit at fast.
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| `offset.vos_mv`, sigma of 40 samples | 1.74 | | | at most 3, stretch |
-| `swing.vout_pp_v` | 0.547 | 0.371 | 0.652 | at least 1, stretch, unmet |
-| `step.slew_v_us` | 42.8 | 36.5 | 47.3 | at least 50, stretch, unmet |
-| `step.settle_ns` | 12.7 | 14.2 | 11.6 | |
-| `noise.vn_nv_rthz` at 1 MHz | 12.4 | 16.9 | 9.6 | |
-| `noise.vn_uv`, 1 kHz to 100 MHz | 110.1 | 152.4 | 83.8 | |
-| `cmrr.cmrr_db`, median of 40 samples | 62.3 | | | |
-| `cmrr.cmrr_db`, least of 40 samples | 53.7 | | | |
-| `psrr.psrr_db`, median of 40 samples | 87.1 | | | |
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt on the extracted netlist hold `loop_dm.gain_db` between 57.66 and 58.45 dB. `signoff sim signoff/ota_fd.toml loop_dm --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 7.4 mV, against a bound of 12 mV; on the schematic it is 6.1 mV.
 
-The 40 offset samples of `signoff sim signoff/ota_fd.toml offset --schematic --corner tt --samples 40` lie between −4.37 and 2.43 mV. `make mc` runs the two benches of the mismatch rows with 300 samples at tt. It printed a `loop_dm.gain_db` of 58.23 to 59.18 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.7°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV. The sample at −4.37 mV is among the first 40, which lifts their sigma. The schematic of the 22 sub-arrays, whose devices and nets are the tiles' apart from the dummies on the supplies, gave an offset sigma of 1.12 mV over 40 samples and 1.31 mV over 300, because each sample's draws fall on the devices in another order. The 5/2 µm and 16/2 µm mirror units gave an offset sigma of 1.00 mV over 300 samples.
+The benches without a row were run the same way, with 40 samples for `offset`, `cmrr` and `psrr` at tt.
+
+| figure | schematic | extracted | limit |
+|---|---|---|---|
+| `offset.vos_mv`, sigma of 40 samples | 1.74 | 1.20 | at most 3, stretch |
+| `cmrr.cmrr_db`, median of 40 samples | 62.3 | 66.4 | |
+| `cmrr.cmrr_db`, least of 40 samples | 53.7 | 53.2 | |
+| `psrr.psrr_db`, median of 40 samples | 87.1 | 87.8 | |
+
+The 40 offset samples lie between −4.37 and 2.43 mV on the schematic and between −2.81 and 2.78 mV on the extracted netlist. The extracted netlist numbers its devices in another order, so each sample's mismatch draws can fall on other devices than in the schematic.
+
+`make mc` runs the two benches of the mismatch rows with 300 samples at tt on the schematic. It printed a `loop_dm.gain_db` of 57.87 to 58.78 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.8°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
-`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` at four corner crossings outside the locked corners. It printed the figures below.
+`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` on the schematic at four corner crossings outside the locked corners. It printed the figures below.
 
 | figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
 |---|---|---|---|---|
 | `op.idd_ua` | 239.5 | 288.0 | 265.2 | 268.0 |
 | `op.vocm_err_mv` | −1.96 | −1.08 | −1.84 | −1.48 |
 | `startup.settled` | 1 | 1 | 1 | 1 |
-| `startup.worst_mv` | 1.96 | 1.08 | 1.84 | 1.46 |
-| `loop_dm.gain_db` | 60.79 | 51.22 | 53.22 | 61.89 |
-| gain predicted by the sizer (dB) | | 51.32 | 53.14 | |
-| `loop_dm.ugf_mhz` | 90.6 | 62.3 | 59.2 | 97.8 |
+| `startup.worst_mv` | 1.96 | 1.08 | 1.84 | 1.47 |
+| `loop_dm.gain_db` | 60.41 | 50.95 | 52.74 | 61.57 |
+| gain predicted by the sizer (dB) | | 51.05 | 52.68 | |
+| `loop_dm.ugf_mhz` | 90.7 | 62.3 | 59.2 | 97.8 |
 | `loop_dm.pm_deg` | 68.6 | 72.1 | 72.3 | 67.7 |
-| `loop_cm.pm_deg` | 68.2 | 74.3 | 76.8 | 65.4 |
+| `loop_cm.pm_deg` | 68.4 | 74.6 | 76.6 | 65.5 |
 
-The least gain, 51.22 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 1.2 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C, where it predicts 53.14 dB against 53.22 dB simulated. With 12 units a side, which the sizer asked for while it took the PMOS sources' drain voltage from the headroom, the low-supply crossing gave 52.09 dB; with the sense chains rebuilt by `victile array` at 9, 10 and 11 units a side in the same schematic it gave 51.22, 51.55 and 51.84 dB. The least CMFB margin, 65.4°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C.
+The least gain, 50.95 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 0.95 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C. With 12 units of 77 µm a side, which the sizer asked for while it took the PMOS sources' drain voltage from the headroom, the low-supply crossing gave 52.09 dB; with the sense chains rebuilt by `victile array` at 9, 10 and 11 units of 77 µm a side in the same schematic it gave 51.22, 51.55 and 51.84 dB. The least CMFB margin, 65.5°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C. The crossings were not run on the extracted netlist.
 
 ## Checks of the figures
 
-A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.64 dB against 58.29 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains. The same run reads the folding nodes and holds the PMOS sources' drain voltage within 20 mV of the sizer's; it printed 0.2432 V against 0.2386 V.
+A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.24 dB against 57.92 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains. The same run reads the folding nodes and holds the PMOS sources' drain voltage within 20 mV of the sizer's; it printed 0.2432 V against 0.2386 V.
 
 On the stand-in, `loop_dm` is held within 2 % of gm / 2π C (156.0 MHz), `step` within 3 % of a slew of 2 imax / C (49.0 V/µs), and `loop_cm` within 0.01 mV per µA of rout / (1 + T) (9.90 mV per µA) within 0.01 µA of the 1.212 µA that this shift gives for 1 % of the supply, and within 0.05 mV of 99.0 mV with 10 µA drawn; `swing` is held within 0.5 % of the 0.2638 Vpp at which a tanh-limited output loses 1 dB.
 
 ## Not simulated
 
-No figure here includes layout parasitics, since `ota_fd` has no assembled layout.
+The corner crossings and `make mc` were run on the schematic only.

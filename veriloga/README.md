@@ -20,7 +20,7 @@ The parameters were fitted to the first sizing, and `rout` again to the gain of 
 | parameter | value | fitted to |
 |---|---|---|
 | `gm` | 796 µS | `loop_dm.ugf_mhz`, 78.15 MHz, together with `fp2` |
-| `rout` | 1.074 MΩ | `loop_dm.gain_db`, 58.64 dB, as gm · rout |
+| `rout` | 1.026 MΩ | `loop_dm.gain_db`, 58.24 dB, as gm · rout |
 | `cout` | 0.224 pF | the schematic's output capacitance, measured |
 | `cin` | 0.265 pF | the schematic's input capacitance, measured |
 | `fp2` | 181 MHz | `loop_dm.pm_deg`, 66.7° |
@@ -55,9 +55,9 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 
 | run | gain (dB) | UGF (MHz) | PM (°) |
 |---|---|---|---|
-| schematic | 59.98 | 78.27 | 69.8 |
-| model | 59.98 | 78.17 | 66.7 |
-| model, `gm` halved | 53.96 | 41.52 | 77.2 |
+| schematic | 58.24 | 78.29 | 69.8 |
+| model | 58.24 | 78.17 | 66.7 |
+| model, `gm` halved | 52.22 | 41.52 | 77.2 |
 
 The other benches were run once by hand on the model at tt, in the same way.
 
