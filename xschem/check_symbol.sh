@@ -3,13 +3,16 @@ set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 sym=$here/ota_fd.sym
-work=/tmp/xschem_sym/check
+work=$(dirname "$here")/build/xschem_check
 want="x1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd"
 want_dirs="vdd:inout vss:inout vinp:in vinn:in voutp:out voutn:out vocm:in ibias:in"
 
 command -v xschem >/dev/null || { echo "FAIL: xschem not found" >&2; exit 1; }
 [ -f "$sym" ] || { echo "FAIL: no $sym, run python3 xschem/make_symbol.py" >&2; exit 1; }
-mkdir -p "$work"
+mkdir -p "$work/home"
+# xschem writes ~/.xschem when it starts, and exits 1 or crashes where HOME
+# is unset or unwritable, so it gets a HOME of its own in the work folder
+export HOME=$work/home
 rm -f "$work/test.sch" "$work/test.spice"
 
 pins=$(awk '$1 == "B" && $2 == 5 {

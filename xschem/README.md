@@ -23,7 +23,7 @@ xschem lists an instance's nets in the order of the pin boxes in the symbol file
 |---|---|
 | `python3 xschem/make_symbol.py` | writes `xschem/ota_fd.sym`; Python standard library only |
 | `python3 xschem/make_symbol.py build/ota_fd.sym` | what `make` runs; signoff's rebuilt check holds the committed symbol equal to this one |
-| `xschem/check_symbol.sh` | places the symbol once in `/tmp/xschem_sym/check/test.sch` with a port of each pin's name and direction on each pin, netlists it to SPICE with xschem in batch mode, and compares the instance line and the pins' directions with the port list above |
+| `xschem/check_symbol.sh` | places the symbol once in `build/xschem_check/test.sch` with a port of each pin's name and direction on each pin, netlists it to SPICE with xschem in batch mode, and compares the instance line and the pins' directions with the port list above |
 
 The check exits non-zero when xschem is missing, when xschem exits non-zero, when the instance line differs from `x1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd`, or when a pin's direction differs. With xschem 3.4.7 it printed:
 
