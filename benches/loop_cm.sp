@@ -96,6 +96,11 @@ let held_deg = 180/pi*cph(loop_held)
 let wired_db = db(loop_wired)
 let wired_deg = 180/pi*cph(loop_wired)
 
+* the loops for the datasheet's plots, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_cm.dat held_db held_deg wired_db wired_deg
+
 * A loop that never crosses 0 dB leaves its crossing at zero, which fails
 * the row instead of voiding the run.
 let ugf_held_hz = 0

@@ -45,6 +45,11 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 
+* the loop for the datasheet's plots, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.dat loop_db loop_deg
+
 * A loop that never crosses 0 dB leaves the crossing at zero, which fails
 * the rows instead of voiding the run.
 let ugf_hz = 0

@@ -24,6 +24,13 @@ ccoupn driven vinn 1
 set num_threads=1
 * from 1 kHz to 100 MHz
 noise v(voutp,voutn) vdrive dec 100 1k 100meg
+
+* the spectra for the datasheet's plots, in the run folder
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
+
 * at 1 MHz alone
 noise v(voutp,voutn) vdrive lin 1 1meg 1meg
 let vn_uv = noise2.inoise_total*1e6

@@ -31,6 +31,11 @@ let cm_err_mv = op1.cm_err_mv
 let cm_limit_mv = op1.cm_limit_mv
 let cm_ok = op1.cm_ok
 let vod = v(voutp) - v(voutn)
+
+* the step for the datasheet's plots, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vod
 meas tran vod_start find vod at=19n
 meas tran vod_end find vod at=150n
 let vstep = vod_end - vod_start
