@@ -12,7 +12,7 @@ use lef21::{
 
 use crate::geom::{half_down, polygon, Point, Rect, Shapes};
 use crate::tech::Tech;
-use crate::tile::draw::{draw, Drawing, Pin, PinUse};
+use crate::tile::draw::{draw, Drawing, Pin, PinDirection, PinUse};
 use crate::tile::TileDescription;
 
 /// The files of one cell, and its tile description where it is a tile.
@@ -62,6 +62,7 @@ pub fn via_stack_views(tech: &Tech, cell: &str, mut shapes: Shapes, from: &str, 
             layer: metal.to_string(),
             rect: size,
             use_: PinUse::Signal,
+            direction: PinDirection::Inout,
         });
         shapes.rect(&format!("{metal}.pin"), size);
         let centre = Point::new(size.x0 + half_down(size.width()), size.y0 + half_down(size.height()));
@@ -185,8 +186,81 @@ fn lef_rect(r: &Rect) -> LefGeometry {
     ))
 }
 
-/// A CLASS BLOCK abstract: every port as a pin on its own metal, and every
-/// other metal layer's shapes under one obstruction per layer.
+/// The parts of `r` outside `hole`, those below and above it across the
+/// whole width first and then those left and right of it.
+fn cut_out(r: Rect, hole: &Rect) -> Vec<Rect> {
+    if r.x1 <= hole.x0 || hole.x1 <= r.x0 || r.y1 <= hole.y0 || hole.y1 <= r.y0 {
+        return vec![r];
+    }
+    let mut parts = Vec::new();
+    if r.y0 < hole.y0 {
+        parts.push(Rect::new(r.x0, r.y0, r.x1, hole.y0));
+    }
+    if hole.y1 < r.y1 {
+        parts.push(Rect::new(r.x0, hole.y1, r.x1, r.y1));
+    }
+    let (y0, y1) = (r.y0.max(hole.y0), r.y1.min(hole.y1));
+    if r.x0 < hole.x0 {
+        parts.push(Rect::new(r.x0, y0, hole.x0, y1));
+    }
+    if hole.x1 < r.x1 {
+        parts.push(Rect::new(hole.x1, y0, r.x1, y1));
+    }
+    parts
+}
+
+/// The obstructions of each metal layer, in name order. A layer without a
+/// pin is obstructed by one rectangle around all its shapes. On a layer
+/// with a pin, each shape that is not a pin's own metal is obstructed by
+/// its own rectangle, a polygon by its bounding box, with every pin of the
+/// layer cut out of it, so that no obstruction covers a pin. The part cut
+/// out can hold only metal of the pin's own net, since other metal there
+/// would short the pin, and the pin itself covers that part.
+fn obstructions(d: &Drawing) -> Vec<(String, Vec<Rect>)> {
+    let mut metals: Vec<&str> = Vec::new();
+    for shape in &d.shapes.items {
+        let metal = shape.layer.starts_with("Metal") || shape.layer.starts_with("TopMetal");
+        if metal && !shape.layer.contains('.') && !metals.contains(&shape.layer.as_str()) {
+            metals.push(&shape.layer);
+        }
+    }
+    metals.sort();
+    let mut obs = Vec::new();
+    for layer in metals {
+        let pins: Vec<Rect> = d.pins.iter().filter(|p| p.layer == layer).map(|p| p.rect).collect();
+        let mut rects: Vec<Rect> = Vec::new();
+        for shape in d.shapes.items.iter().filter(|s| s.layer == layer) {
+            let points = polygon(&shape.geometry);
+            if pins.iter().any(|p| points.iter().all(|q| p.contains(*q))) {
+                continue;
+            }
+            let bbox = points
+                .iter()
+                .map(|q| Rect::new(q.x, q.y, q.x, q.y))
+                .reduce(|a, b| a.union(&b))
+                .expect("a shape has corners");
+            if pins.is_empty() {
+                match rects.first_mut() {
+                    Some(all) => *all = all.union(&bbox),
+                    None => rects.push(bbox),
+                }
+                continue;
+            }
+            let mut parts = vec![bbox];
+            for pin in &pins {
+                parts = parts.into_iter().flat_map(|r| cut_out(r, pin)).collect();
+            }
+            rects.extend(parts);
+        }
+        if !rects.is_empty() {
+            obs.push((layer.to_string(), rects));
+        }
+    }
+    obs
+}
+
+/// A CLASS BLOCK abstract: every port as a pin on its own metal with its
+/// direction, and the metal layers' obstructions.
 pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
     let mut nets: Vec<&str> = Vec::new();
     for p in &d.pins {
@@ -210,7 +284,11 @@ pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
         }
         pins.push(LefPin {
             name: net.to_string(),
-            direction: Some(LefPinDirection::Inout),
+            direction: Some(match of_net[0].direction {
+                PinDirection::Input => LefPinDirection::Input,
+                PinDirection::Output => LefPinDirection::Output { tristate: false },
+                PinDirection::Inout => LefPinDirection::Inout,
+            }),
             use_: Some(match of_net[0].use_ {
                 PinUse::Signal => LefPinUse::Signal,
                 PinUse::Power => LefPinUse::Power,
@@ -224,39 +302,14 @@ pub fn lef_text(cell: &str, size: Rect, d: &Drawing) -> Result<String, String> {
         });
     }
 
-    let mut obs = Vec::new();
-    let mut metals: Vec<&str> = Vec::new();
-    for shape in &d.shapes.items {
-        let metal = shape.layer.starts_with("Metal") || shape.layer.starts_with("TopMetal");
-        if metal && !shape.layer.contains('.') && !metals.contains(&shape.layer.as_str()) {
-            metals.push(&shape.layer);
-        }
-    }
-    metals.sort();
-    for layer in metals {
-        let mut bbox: Option<Rect> = None;
-        for shape in d.shapes.items.iter().filter(|s| s.layer == layer) {
-            let pts = polygon(&shape.geometry);
-            let is_pin = d
-                .pins
-                .iter()
-                .any(|p| p.layer == layer && pts.iter().all(|q| p.rect.contains(*q)));
-            if is_pin {
-                continue;
-            }
-            for q in pts {
-                let r = Rect::new(q.x, q.y, q.x, q.y);
-                bbox = Some(bbox.map_or(r, |b| b.union(&r)));
-            }
-        }
-        if let Some(b) = bbox {
-            obs.push(LefLayerGeometries {
-                layer_name: layer.to_string(),
-                geometries: vec![lef_rect(&b)],
-                ..Default::default()
-            });
-        }
-    }
+    let obs = obstructions(d)
+        .into_iter()
+        .map(|(layer, rects)| LefLayerGeometries {
+            layer_name: layer,
+            geometries: rects.iter().map(lef_rect).collect(),
+            ..Default::default()
+        })
+        .collect();
 
     let lib = LefLibrary {
         version: Some(LefDecimal::new(58, 1)),
@@ -311,10 +364,113 @@ fn temp_name(path: &Path) -> PathBuf {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::array::{compile, ArraySpec};
 use crate::parse::{parse_pattern, parse_unit};
+    use crate::geom::Trapezoid;
+
+    /// What a LEF text states: each pin's direction, each pin rectangle
+    /// with its net and layer, and each obstruction with its layer.
+    #[derive(Default)]
+    pub(crate) struct Abstract {
+        pub directions: Vec<(String, String)>,
+        pub pins: Vec<(String, String, Rect)>,
+        pub obs: Vec<(String, Rect)>,
+    }
+
+    pub(crate) fn read_lef(text: &str) -> Abstract {
+        let nm = |word: &str| (word.parse::<f64>().unwrap() * 1000.0).round() as i64;
+        let mut a = Abstract::default();
+        let (mut pin, mut layer, mut in_obs) = (String::new(), String::new(), false);
+        for line in text.lines() {
+            match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+                ["PIN", name, ..] => pin = name.to_string(),
+                ["DIRECTION", way, ..] => a.directions.push((pin.clone(), way.to_string())),
+                ["OBS", ..] => in_obs = true,
+                ["LAYER", name, ..] => layer = name.to_string(),
+                ["RECT", x0, y0, x1, y1, ..] => {
+                    let r = Rect::new(nm(x0), nm(y0), nm(x1), nm(y1));
+                    if in_obs {
+                        a.obs.push((layer.clone(), r));
+                    } else {
+                        a.pins.push((pin.clone(), layer.clone(), r));
+                    }
+                }
+                _ => {}
+            }
+        }
+        a
+    }
+
+    pub(crate) fn overlap(a: &Rect, b: &Rect) -> bool {
+        a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+    }
+
+    fn pin(net: &str, rect: Rect, direction: PinDirection) -> Pin {
+        Pin {
+            net: net.into(),
+            layer: "Metal5".into(),
+            rect,
+            use_: PinUse::Signal,
+            direction,
+        }
+    }
+
+    #[test]
+    fn a_pin_layer_is_obstructed_shape_by_shape_around_its_pins() {
+        let a = Rect::new(0, 0, 300, 2000);
+        let b = Rect::new(1400, 0, 1700, 2000);
+        let mut shapes = Shapes::new();
+        shapes.rect("Metal5", a);
+        // a 45 degree jog of another net, 212 nm from a, whose bounding box
+        // reaches over a's top right corner
+        shapes.trapezoid(
+            "Metal5",
+            Trapezoid {
+                corners: [Point::new(0, 2600), Point::new(300, 2600), Point::new(1000, 1900), Point::new(700, 1900)],
+                centreline: [Point::new(150, 2600), Point::new(850, 1900)],
+            },
+        );
+        // b's own trunk runs on above its pin
+        shapes.rect("Metal5", Rect::new(1400, 0, 1700, 3000));
+        shapes.rect("Metal4", Rect::new(0, 500, 1700, 760));
+        shapes.rect("Metal4", Rect::new(0, 1500, 900, 1760));
+        let d = Drawing {
+            shapes,
+            pins: vec![pin("a", a, PinDirection::Input), pin("b", b, PinDirection::Output)],
+        };
+
+        let lef = read_lef(&lef_text("cell", Rect::new(0, 0, 1700, 3000), &d).unwrap());
+        let directions: Vec<(&str, &str)> = lef.directions.iter().map(|(p, w)| (p.as_str(), w.as_str())).collect();
+        assert_eq!(directions, vec![("a", "INPUT"), ("b", "OUTPUT")]);
+        // a's trunk is its pin and no obstruction, the jog's box loses the
+        // corner over a, and b's trunk is obstructed above its pin only
+        let expected = vec![
+            ("Metal4", Rect::new(0, 500, 1700, 1760)),
+            ("Metal5", Rect::new(0, 2000, 1000, 2600)),
+            ("Metal5", Rect::new(300, 1900, 1000, 2000)),
+            ("Metal5", Rect::new(1400, 2000, 1700, 3000)),
+        ];
+        let obs: Vec<(&str, Rect)> = lef.obs.iter().map(|(l, r)| (l.as_str(), *r)).collect();
+        assert_eq!(obs, expected);
+    }
+
+    #[test]
+    fn a_rectangle_is_cut_around_a_hole_into_four_parts() {
+        let r = Rect::new(0, 0, 1000, 1000);
+        assert_eq!(
+            cut_out(r, &Rect::new(400, 300, 600, 700)),
+            vec![
+                Rect::new(0, 0, 1000, 300),
+                Rect::new(0, 700, 1000, 1000),
+                Rect::new(0, 300, 400, 700),
+                Rect::new(600, 300, 1000, 700),
+            ]
+        );
+        assert_eq!(cut_out(r, &Rect::new(1000, 0, 1200, 1000)), vec![r]);
+        assert!(cut_out(r, &Rect::new(-5, -5, 1005, 1005)).is_empty());
+    }
 
     #[test]
     fn lef_lists_every_port() {
@@ -335,6 +491,17 @@ use crate::parse::{parse_pattern, parse_unit};
             assert!(lef.contains(&format!("PIN {p} ")), "{p}");
         }
         assert!(lef.contains("USE GROUND"));
+        // a tile's ports are not a block's, so each stays INOUT
+        let a = read_lef(&lef);
+        assert_eq!(a.directions.len(), 7);
+        assert!(a.directions.iter().all(|(_, way)| way == "INOUT"));
+        // the dummies' Metal1 bars reach onto the ring, the vss pin, and are
+        // obstructed only up to its edge
+        for (net, layer, pin) in &a.pins {
+            for (_, r) in a.obs.iter().filter(|(l, _)| l == layer) {
+                assert!(!overlap(pin, r), "{net} {r:?}");
+            }
+        }
         // six 1.39 um columns and four 2.64 um rows, six 0.47 um buses beside
         // them, and 0.7 um to the ring's outer edge on each side
         assert!(lef.contains("SIZE 9.740 BY 14.780"), "{lef}");

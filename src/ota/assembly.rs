@@ -7,7 +7,7 @@ use crate::device::DeviceKind;
 use crate::geom::{Point, Rect, Shapes, GRID_NM};
 use crate::io::{gds_reference, gds_struct, lef_text, library_bytes, Views};
 use crate::tech::Tech;
-use crate::tile::draw::{Drawing, Pin, PinUse};
+use crate::tile::draw::{Drawing, Pin, PinDirection, PinUse};
 use crate::tile::TileDescription;
 
 use super::{Tile, PORTS};
@@ -326,6 +326,14 @@ fn pin_use(net: &str) -> PinUse {
     }
 }
 
+fn pin_direction(net: &str) -> PinDirection {
+    match net {
+        "vinp" | "vinn" | "vocm" | "ibias" => PinDirection::Input,
+        "voutp" | "voutn" => PinDirection::Output,
+        _ => PinDirection::Inout,
+    }
+}
+
 /// The block's views from its record and its tiles' own: the GDS holds
 /// every tile as a structure of its own under the top cell, the schematic
 /// and the CDL view the tiles' subcircuits and one instance of each.
@@ -344,6 +352,7 @@ pub fn views(tech: &Tech, a: &Assembly, tiles: &[(&TileDescription, &Views, &Dra
             layer: p.layer.clone(),
             rect: p.rect,
             use_: pin_use(&p.net),
+            direction: pin_direction(&p.net),
         });
     }
     let drawing = Drawing { shapes: top, pins };
@@ -395,6 +404,7 @@ pub fn views(tech: &Tech, a: &Assembly, tiles: &[(&TileDescription, &Views, &Dra
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::io::tests::{overlap, read_lef};
     use crate::ota::tests::sized_design;
     use crate::ota::{build, Design};
 
@@ -489,6 +499,37 @@ mod tests {
         // the block's ports have their pins on their trunks
         let pins: Vec<&str> = a.pin.iter().map(|p| p.net.as_str()).collect();
         assert_eq!(pins, PORTS.to_vec());
+    }
+
+    #[test]
+    fn the_block_lef_gives_directions_and_leaves_its_pins_clear() {
+        let (cells, a) = build(&tech(), &sized_design()).unwrap();
+        let lef = read_lef(&cells.iter().find(|(name, _)| name == "ota_fd").unwrap().1.lef);
+        let directions: Vec<(&str, &str)> = lef.directions.iter().map(|(p, w)| (p.as_str(), w.as_str())).collect();
+        assert_eq!(
+            directions,
+            vec![
+                ("vdd", "INOUT"),
+                ("vss", "INOUT"),
+                ("vinp", "INPUT"),
+                ("vinn", "INPUT"),
+                ("voutp", "OUTPUT"),
+                ("voutn", "OUTPUT"),
+                ("vocm", "INPUT"),
+                ("ibias", "INPUT"),
+            ]
+        );
+        // every pin is cut out of its layer's obstructions, so none can
+        // cover a pin, and the other nets' trunks are obstructed each by
+        // itself
+        for (net, layer, pin) in &lef.pins {
+            for (_, r) in lef.obs.iter().filter(|(l, _)| l == layer) {
+                assert!(!overlap(pin, r), "{net} {r:?}");
+            }
+        }
+        for f in a.metal.iter().filter(|f| f.layer == "Metal5" && !PORTS.contains(&f.net.as_str())) {
+            assert!(lef.obs.contains(&("Metal5".to_string(), f.rect)), "{f:?}");
+        }
     }
 
     #[test]

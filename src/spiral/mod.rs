@@ -1,5 +1,5 @@
 use crate::geom::{half_down, polygon, um_to_nm, Geometry, Point, Rect, Shapes, Trapezoid, GRID_NM};
-use crate::tile::draw::{Pin, PinUse};
+use crate::tile::draw::{Pin, PinDirection, PinUse};
 use crate::prim::via_array;
 use crate::tech::Tech;
 
@@ -271,6 +271,7 @@ fn pin(net: &str, layer: &str, rect: Rect) -> Pin {
         layer: layer.to_string(),
         rect,
         use_: PinUse::Signal,
+        direction: PinDirection::Inout,
     }
 }
 

@@ -12,6 +12,14 @@ pub enum PinUse {
     Ground,
 }
 
+/// The way a port's signal flows, as the LEF states it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PinDirection {
+    Input,
+    Output,
+    Inout,
+}
+
 /// A port's metal: its net, metal layer and rectangle.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Pin {
@@ -19,6 +27,7 @@ pub struct Pin {
     pub layer: String,
     pub rect: Rect,
     pub use_: PinUse,
+    pub direction: PinDirection,
 }
 
 /// A drawn cell and the metal of each port.
@@ -178,6 +187,7 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
             layer: "Metal3".into(),
             rect,
             use_: PinUse::Signal,
+            direction: PinDirection::Inout,
         });
     }
 
@@ -201,6 +211,7 @@ pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
                 layer: "Metal1".into(),
                 rect,
                 use_,
+                direction: PinDirection::Inout,
             });
         }
     }

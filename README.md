@@ -43,6 +43,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
 
+Each LEF is a CLASS BLOCK abstract with every port as a pin on its own metal. A metal layer without a pin is obstructed by one rectangle around all its shapes. On a layer with a pin, every other shape is obstructed by its own rectangle, a polygon by its bounding box, and every pin of the layer is cut out of each such rectangle, so that a router reaches each pin through the gaps between the shapes. The ports of the array cells, the tiles, the via stacks and the spirals are INOUT.
+
 Every size and count is checked against its bound before a shape is drawn.
 
 | argument | bound |
@@ -134,7 +136,7 @@ The OTA's nine tiles, which the OTA's description lists, are built from `specs/o
 
 The floorplan is fixed in `src/ota/assembly.rs`. The sense chains' tile stands alone on the left. The other tiles stand in rows on its right, from the bottom `nbias`, `nsink`, `ninput` with `vbpcascoden`, then in NWell `errorload` with `vcpdiode`, `pcascode` and `psource`. Each tile keeps its own ring. Two NMOS tiles, and an NMOS and a PMOS tile, stand 0.35 µm apart, which keeps their pSD over pSD.b apart and the NWell over NW.d from the NMOS ring's Activ. PMOS tiles abut, so that their NWells merge, since 0.5 µm between two of them failed NW.b.
 
-Each port of a tile is its Metal3 riser. The router joins it by a Via3 to a Metal4 wire, which runs horizontally to its net's Metal5 trunk over the NMOS and PMOS rows and drops onto it by a Via4. The wires lie on lines 0.47 µm apart across the block, 0.26 µm wide, and a line holds wires of different nets only where their spans stand M4.b apart. A wire takes the free line nearest its riser's span, and a riser of a MOS tile is lengthened on Metal3 inside its tile where its span holds no free line. No wire or Via3 comes within a line pitch of a MIM's pads, which carry Via3 arrays of their own. Each tile's ring takes a stack of Via1, Metal2, Via2, Metal3 and Via3 on the side nearer its net's trunk, clear of the Via1 where the body's own buses drop onto the ring, and a wire to the `vdd` or `vss` trunk. The trunks stand 0.52 µm apart and are 0.3 µm wide; Metal5 stays off the sense chains' tile, whose MIMs use it. The block's eight ports are pins on their Metal5 trunks, labelled in the top cell. The plan of the OTA layout joins the ports on Metal3 and Metal4; Metal3 is taken by the tiles' risers, so the trunks run on Metal5 instead. The risers of a resistor tile stand at most 2.5 µm apart about its centre, so that a MIM over the bodies reaches both of its nets' risers in a tile wider than the MIM.
+Each port of a tile is its Metal3 riser. The router joins it by a Via3 to a Metal4 wire, which runs horizontally to its net's Metal5 trunk over the NMOS and PMOS rows and drops onto it by a Via4. The wires lie on lines 0.47 µm apart across the block, 0.26 µm wide, and a line holds wires of different nets only where their spans stand M4.b apart. A wire takes the free line nearest its riser's span, and a riser of a MOS tile is lengthened on Metal3 inside its tile where its span holds no free line. No wire or Via3 comes within a line pitch of a MIM's pads, which carry Via3 arrays of their own. Each tile's ring takes a stack of Via1, Metal2, Via2, Metal3 and Via3 on the side nearer its net's trunk, clear of the Via1 where the body's own buses drop onto the ring, and a wire to the `vdd` or `vss` trunk. The trunks stand 0.52 µm apart and are 0.3 µm wide; Metal5 stays off the sense chains' tile, whose MIMs use it. The block's eight ports are pins on their Metal5 trunks, labelled in the top cell. Its LEF gives `vdd` and `vss` as INOUT with USE POWER and GROUND, `vinp`, `vinn`, `vocm` and `ibias` as INPUT and `voutp` and `voutn` as OUTPUT. Its Metal5 obstructions are the trunks of the other nets and the MIMs' plates, tabs and islands, each by its own rectangle, so none covers a pin. The plan of the OTA layout joins the ports on Metal3 and Metal4; Metal3 is taken by the tiles' risers, so the trunks run on Metal5 instead. The risers of a resistor tile stand at most 2.5 µm apart about its centre, so that a MIM over the bodies reaches both of its nets' risers in a tile wider than the MIM.
 
 ## Own checks
 
