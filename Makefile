@@ -11,7 +11,7 @@ INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 
 SQUARE := square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1
 SYMSQ := symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100
 
-.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc picture clean
+.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc picture datasheet clean
 
 all: views
 
@@ -51,6 +51,29 @@ test: views
 # the picture of the assembled layout in the OTA's description
 picture: views
 	$(PYTHON_EXE) doc/picture.py $(BUILD)/ota_fd.gds ota_fd doc/ota_fd.png
+
+DATASHEET_RUN ?= $(BUILD)/signoff/ota_fd
+DATASHEET_SAMPLES := 40
+DATASHEET_SIMS := cmrr psrr noise
+VENV := $(BUILD)/venv
+
+# matplotlib for the plots, in a virtual environment of the build folder
+$(VENV)/matplotlib.done: | $(BUILD)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib==3.10.0
+	touch $@
+
+# The datasheet comes from the signoff run in DATASHEET_RUN, which must have
+# read the files that the tree holds now. The benches without a row run here
+# on the same tree, cmrr and psrr over the samples of the mismatch rows.
+datasheet: picture $(VENV)/matplotlib.done
+	$(SIGNOFF) sim signoff/ota_fd.toml cmrr --corner tt --samples $(DATASHEET_SAMPLES) | tail -1
+	$(SIGNOFF) sim signoff/ota_fd.toml psrr --corner tt --samples $(DATASHEET_SAMPLES) | tail -1
+	$(SIGNOFF) sim signoff/ota_fd.toml noise --samples 0 | tail -1
+	$(PYTHON_EXE) doc/datasheet/collect.py $(DATASHEET_RUN) \
+	  $(foreach bench,$(DATASHEET_SIMS),$(BUILD)/signoff/ota_fd.sim.$(bench)) -o doc/datasheet
+	$(VENV)/bin/python doc/datasheet/plot.py $(DATASHEET_RUN) $(BUILD)/signoff/ota_fd.sim.noise -o doc/datasheet
+	$(PYTHON_EXE) doc/datasheet/render.py doc/datasheet -o doc/datasheet.md
 
 RULE_SCRIPTS := latch_up wide_space contacts
 

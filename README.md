@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up.
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
-`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,191 s, 37 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,366 s. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,191 s, 37 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,366 s. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`), `make datasheet` (the datasheet from a signoff run) and `make clean`.
 
 ## Tools
 
@@ -238,6 +238,18 @@ victile symsq: 5241 us per run, mean of 200 runs
 victile ota: 124803 us per run, mean of 20 runs
 ```
 
+## Datasheet
+
+`doc/datasheet.md` is written by `make datasheet` and is never edited by hand. The target reads the signoff run in `DATASHEET_RUN`, by default `build/signoff/ota_fd`, which `make test` or `make signoff` leaves. It refuses a run whose report lists an input that the tree no longer holds in the same form, so the run must be made from the tree as it stands. The target then runs `cmrr` and `psrr` over the 40 mismatch samples at tt and `noise` at the three corners by `signoff sim` on the extracted netlist, since no row of the specification runs them.
+
+| step | script | writes |
+|---|---|---|
+| collect | `doc/datasheet/collect.py` | copies of the run's `spec/values.csv` and `spec/table.md`, every figure that each bench printed in the run and in the three `signoff sim` runs as `figures.csv`, and `run.toml`, which names the run, its verdict, the commit and the extractor named in the extracted netlist's header |
+| plot | `doc/datasheet/plot.py` | the PNG plots of the loops, the step and the noise spectrum from the curves that the benches write into their run folders |
+| render | `doc/datasheet/render.py` | `doc/datasheet.md` from the copies in `doc/datasheet/`, the specification, the ports table of the OTA's description and the bench conditions of `benches/loop_dm.sp` |
+
+The copies, the plots and the datasheet are committed together. A test renders the datasheet again from the committed copies and fails when it differs from `doc/datasheet.md`, and the renderer refuses a figure of `values.csv` that differs from what the run's log printed. The plots are made with matplotlib 3.10.0, which the target installs into `build/venv` from PyPI. The layout picture of the datasheet is the one of `make picture`.
+
 ## Documents
 
-The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The OTA's hand-over views beside the schematic are the datasheet, the LEF `lef/ota_fd.lef`, which signoff holds equal to the built one, the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
