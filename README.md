@@ -21,6 +21,7 @@ On a fresh machine these two commands do all the set-up.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
 | IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, the KLayout LVS deck that `make klayout-lvs` runs, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
+| Python 3.11 or later (`python3`) | `veriloga/fit.py`, which writes the behavioural model from the datasheet with its standard library alone |
 | KLayout (`klayout`) | the kit's KLayout LVS, which runs it in batch mode |
 | ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
 | OpenVAF | the behavioural model's test, which compiles `veriloga/ota_fd.va` |
@@ -238,4 +239,4 @@ victile ota: 124803 us per run, mean of 20 runs
 
 ## Documents
 
-The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which `veriloga/fit.py` generates from the extracted netlist's figures at tt in the datasheet `doc/datasheet/` and a test holds within 1 dB of gain, 10 % of unity-gain frequency and 20 % of slew rate of those figures. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
