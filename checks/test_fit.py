@@ -72,6 +72,19 @@ class Generator(unittest.TestCase):
                 self.assert_refused(result)
                 self.assertIn("step.slew_v_us", result.stderr)
 
+    def test_a_figure_given_twice_must_agree(self):
+        def doubled(value):
+            return lambda lines: lines + [f"step,tt,slew_v_us,{value}"]
+
+        with open(os.path.join(DATASHEET, "figures.csv")) as handle:
+            slew = next(l for l in handle if l.startswith("step,tt,slew_v_us,")).strip().split(",")[3]
+        result = run_fit(self.edited_datasheet(doubled(slew)), self.output)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        os.remove(self.output)
+        result = run_fit(self.edited_datasheet(doubled(99.0)), self.output)
+        self.assert_refused(result)
+        self.assertIn("step.slew_v_us", result.stderr)
+
     def test_a_figure_at_another_corner_is_not_read(self):
         datasheet = self.edited_datasheet(lambda lines: [l.replace("step,tt,", "step,slow,") for l in lines])
         self.assert_refused(run_fit(datasheet, self.output))

@@ -26,8 +26,8 @@ fn compile(dir: &Path) -> PathBuf {
 }
 
 /// The figure `bench.name` at tt in the datasheet's figures.csv. A missing
-/// file, a line that is not four fields, a figure given twice or a value
-/// that is no finite number fails the test.
+/// file, a line that is not four fields, a figure given twice with different
+/// values or a value that is no finite number fails the test.
 fn datasheet_figure(bench: &str, name: &str) -> f64 {
     let path = format!("{DATASHEET}/figures.csv");
     let text = fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
@@ -41,12 +41,17 @@ fn datasheet_figure(bench: &str, name: &str) -> f64 {
             (fields[0] == bench && fields[1] == "tt" && fields[2] == name).then_some(fields[3])
         })
         .collect();
-    assert_eq!(values.len(), 1, "{path}: {bench}.{name} at tt is given {} times", values.len());
-    let value: f64 = values[0]
-        .parse()
-        .unwrap_or_else(|_| panic!("{path}: {bench}.{name} at tt is no number: {:?}", values[0]));
-    assert!(value.is_finite(), "{path}: {bench}.{name} at tt is {value}");
-    value
+    assert!(!values.is_empty(), "{path}: no {bench}.{name} at tt");
+    let numbers: Vec<f64> = values
+        .iter()
+        .map(|v| v.parse().unwrap_or_else(|_| panic!("{path}: {bench}.{name} at tt is no number: {v:?}")))
+        .collect();
+    assert!(numbers.iter().all(|n| n.is_finite()), "{path}: {bench}.{name} at tt is {numbers:?}");
+    assert!(
+        numbers.iter().all(|n| *n == numbers[0]),
+        "{path}: {bench}.{name} at tt is given as {numbers:?}"
+    );
+    numbers[0]
 }
 
 /// The run and commit that the datasheet's run.toml names.

@@ -62,8 +62,8 @@ def read_figures(folder):
             raise Refused(f"{path}:{number}: {bench}.{figure} at tt is no number: {text!r}")
         if not math.isfinite(value):
             raise Refused(f"{path}:{number}: {bench}.{figure} at tt is not finite: {text}")
-        if (bench, figure) in figures:
-            raise Refused(f"{path}:{number}: {bench}.{figure} at tt is given twice")
+        if figures.get((bench, figure), value) != value:
+            raise Refused(f"{path}:{number}: {bench}.{figure} at tt is given twice with different values")
         figures[(bench, figure)] = value
 
     for key in NEEDED:

@@ -6,7 +6,7 @@
 python3 veriloga/fit.py doc/datasheet -o veriloga/ota_fd.va
 ```
 
-`fit.py` needs Python 3.11 or later and nothing outside its standard library. It reads `figures.csv` and `run.toml` from the folder it is given and takes the rows whose `where` is `tt`. When a figure that it needs is missing, given twice, not a number or not finite, or when a figure cannot be fitted, such as a bench's failing value, it prints one line that names the figure, exits with status 1 and writes no file. Otherwise it writes the model, whose first line names the run and the commit of `run.toml`, and prints the fitted parameters.
+`fit.py` needs Python 3.11 or later and nothing outside its standard library. It reads `figures.csv` and `run.toml` from the folder it is given and takes the rows whose `where` is `tt`. When a figure that it needs is missing, given twice with different values, not a number or not finite, or when a figure cannot be fitted, such as a bench's failing value, it prints one line that names the figure, exits with status 1 and writes no file. Otherwise it writes the model, whose first line names the run and the commit of `run.toml`, and prints the fitted parameters.
 
 ## What the model holds
 
@@ -117,7 +117,7 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 | model, `gm` halved | 52.07 | 37.18 | 76.9 | 34.4 | |
 | model, `imax` halved | 58.09 | 69.84 | 66.3 | 21.7 | |
 
-`checks/test_fit.py`, which `make test` runs with the other tests of `checks/`, holds the committed `ota_fd.va` equal to what `fit.py` writes from the committed `doc/datasheet/`. It also runs `fit.py` on copies of the datasheet with the slew rate taken out, garbled, not a number or infinite, moved to another corner, and without `run.toml`, and each must be refused with one line and no file. It holds the fit's equations against hand figures: gm within 1 % of ωu · C / cos(90° − PM), imax within 10 % of slew · C / 2, vlim · 4 · 0.33 within 0.5 % of the swing, and gcm within 0.1 % of 2π · fu · C.
+`checks/test_fit.py`, which `make test` runs with the other tests of `checks/`, holds the committed `ota_fd.va` equal to what `fit.py` writes from the committed `doc/datasheet/`. It also runs `fit.py` on copies of the datasheet with the slew rate taken out, garbled, not a number, infinite, given twice with another value or moved to another corner, and without `run.toml`, and each must be refused with one line and no file. The slew rate given twice with the same value is accepted. It holds the fit's equations against hand figures: gm within 1 % of ωu · C / cos(90° − PM), imax within 10 % of slew · C / 2, vlim · 4 · 0.33 within 0.5 % of the swing, and gcm within 0.1 % of 2π · fu · C.
 
 The other benches were run once on the model at tt in the same way, outside the test.
 
