@@ -111,7 +111,7 @@ impl Figures {
     fn print(&self, what: &str) {
         let swing = self.vout_pp_v.map_or(String::new(), |v| format!(", swing {v:.3} Vpp"));
         println!(
-            "{what:<19} gain {:.2} dB, UGF {:.2} MHz, PM {:.1} deg, slew {:.1} V/us{swing}",
+            "{what:<19} gain {:.2} dB, UGF {:.2} MHz, PM {:.1} deg, slew {:.2} V/us{swing}",
             self.gain_db, self.ugf_mhz, self.pm_deg, self.slew_v_us
         );
     }

@@ -343,6 +343,19 @@ def model(parameters, run, commit):
     return MODEL.format(run=run, commit=commit, **{name: f"{value:.4e}" for name, value in parameters.items()})
 
 
+def write(path, text):
+    """`text` into `path` under a temporary name first, so that a failed write leaves no file."""
+    handle, temporary = tempfile.mkstemp(dir=os.path.dirname(os.path.abspath(path)), prefix=".fit-")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except OSError:
+        os.remove(temporary)
+        raise
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="fit.py")
     parser.add_argument("datasheet")
@@ -356,18 +369,9 @@ def main(argv):
     except Refused as error:
         print(f"fit.py: {error}", file=sys.stderr)
         return 1
-    text = model(parameters, run, commit)
-
-    folder = os.path.dirname(os.path.abspath(arguments.output))
     try:
-        handle, temporary = tempfile.mkstemp(dir=folder, prefix=".fit-")
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, arguments.output)
+        write(arguments.output, model(parameters, run, commit))
     except OSError as error:
-        if "temporary" in locals() and os.path.exists(temporary):
-            os.remove(temporary)
         print(f"fit.py: {arguments.output}: {error.strerror}", file=sys.stderr)
         return 1
     for name, value in parameters.items():

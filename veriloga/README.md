@@ -46,6 +46,8 @@ The common-mode loop of the model is gcm · rout / (1 + s · rout · C) with C =
 
 gcm = √(1 / rout² + (2π · `ugf_mhz` · C)²).
 
+`loop_cm` reports the copy with the lesser phase margin, and at tt in the datasheet's run that is the held copy, 63.0° against 69.6°.
+
 ### Supply current
 
 `op` counts the 10 µA reference current, which it draws from the supply as well, so idd = `op.idd_ua` − 10 µA.
@@ -70,17 +72,17 @@ For a step that slews all the way this is 0.5 V · (0.9 − j) / (2 imax / C), a
 
 ## Parameters
 
-The fitted values come from the figures at tt of run `mock-from-doc` at commit 0636558, as `doc/datasheet/run.toml` names them.
+The fitted values come from the figures at tt of the sign-off run `build/signoff/ota_fd` at commit c952c4d24d2e, as `doc/datasheet/run.toml` names them.
 
 | parameter | value | fitted to, in that run |
 |---|---|---|
-| `gm` | 642.7 µS | `loop_dm.ugf_mhz`, 69.8 MHz, with `loop_dm.gain_db` and `loop_dm.pm_deg` |
+| `gm` | 643.1 µS | `loop_dm.ugf_mhz`, 69.84 MHz, with `loop_dm.gain_db` and `loop_dm.pm_deg` |
 | `rout` | 1.249 MΩ | `loop_dm.gain_db`, 58.09 dB, as gm · rout |
 | `fp2` | 158.4 MHz | `loop_dm.pm_deg`, 66.3° |
-| `gcm` | 230.9 µS | `loop_cm.ugf_mhz`, 32.4 MHz |
-| `imax` | 27.50 µA | `step.slew_v_us`, 41.9 V/µs |
-| `vlim` | 0.4132 V | `swing.vout_pp_v`, 0.545 V |
-| `idd` | 252.6 µA | `op.idd_ua`, 262.6 µA, less the 10 µA into `ibias` |
+| `gcm` | 230.9 µS | `loop_cm.ugf_mhz`, 32.41 MHz |
+| `imax` | 27.49 µA | `step.slew_v_us`, 41.89 V/µs |
+| `vlim` | 0.4132 V | `swing.vout_pp_v`, 0.5451 V |
+| `idd` | 252.6 µA | `op.idd_ua`, 262.64 µA, less the 10 µA into `ibias` |
 | `cout` | 0.134 pF | not fitted, measured on the schematic |
 | `cin` | 0.207 pF | not fitted, measured on the schematic |
 | `rbias` | 34.3 kΩ | not fitted, the `ibias` node of the schematic, 0.343 V at 10 µA |
@@ -108,26 +110,26 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 .ends ota_fd
 ```
 
-`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `mock-from-doc` at commit 0636558 the test printed these figures:
+`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `build/signoff/ota_fd` at commit c952c4d24d2e the test printed these figures:
 
 | run | gain (dB) | UGF (MHz) | PM (°) | slew (V/µs) | swing (Vpp) |
 |---|---|---|---|---|---|
-| extracted netlist, from the datasheet | 58.09 | 69.80 | 66.3 | 41.9 | 0.545 |
-| model | 58.09 | 69.84 | 66.3 | 41.8 | 0.545 |
-| model, `gm` halved | 52.07 | 37.18 | 76.9 | 34.4 | |
-| model, `imax` halved | 58.09 | 69.84 | 66.3 | 21.7 | |
+| extracted netlist, from the datasheet | 58.09 | 69.84 | 66.3 | 41.89 | 0.545 |
+| model | 58.09 | 69.88 | 66.3 | 41.81 | 0.545 |
+| model, `gm` halved | 52.07 | 37.21 | 76.9 | 34.41 | |
+| model, `imax` halved | 58.09 | 69.88 | 66.3 | 21.66 | |
 
 `checks/test_fit.py`, which `make test` runs with the other tests of `checks/`, holds the committed `ota_fd.va` equal to what `fit.py` writes from the committed `doc/datasheet/`. It also runs `fit.py` on copies of the datasheet with the slew rate taken out, garbled, not a number, infinite, given twice with another value or moved to another corner, and without `run.toml`, and each must be refused with one line and no file. The slew rate given twice with the same value is accepted. It holds the fit's equations against hand figures: gm within 1 % of ωu · C / cos(90° − PM), imax within 10 % of slew · C / 2, vlim · 4 · 0.33 within 0.5 % of the swing, and gcm within 0.1 % of 2π · fu · C.
 
-The other benches were run once on the model at tt in the same way, outside the test.
+The other benches were run once on the model at tt in the same way, outside the test, and are set against the same run's figures.
 
 | figure | extracted netlist, from the datasheet | model |
 |---|---|---|
-| `op.idd_ua` | 262.6 | 262.6 |
-| `op.vocm_err_mv` | −1.34 | 0.0 |
+| `op.idd_ua` | 262.64 | 262.64 |
+| `op.vocm_err_mv` | −1.34 | 0.00 |
 | `startup.settled` | 1 | 1 |
-| `step.settle_ns` | 17.3 | 14.2 |
-| `swing.gain_db` | 58.1 | 58.09 |
+| `step.settle_ns` | 17.32 | 14.21 |
+| `swing.gain_db` | 58.10 | 58.10 |
 
 ## What the model leaves out
 
