@@ -65,7 +65,8 @@ $(VENV)/matplotlib.done: | $(BUILD)
 
 # The datasheet comes from the signoff run in DATASHEET_RUN, which must have
 # read the files that the tree holds now. The benches without a row run here
-# on the same tree, cmrr and psrr over the samples of the mismatch rows.
+# on the same tree, cmrr and psrr over the samples of the mismatch rows. The
+# behavioural model is fitted again to the new figures.
 datasheet: picture $(VENV)/matplotlib.done
 	$(SIGNOFF) sim signoff/ota_fd.toml cmrr --corner tt --samples $(DATASHEET_SAMPLES) | tail -1
 	$(SIGNOFF) sim signoff/ota_fd.toml psrr --corner tt --samples $(DATASHEET_SAMPLES) | tail -1
@@ -74,6 +75,7 @@ datasheet: picture $(VENV)/matplotlib.done
 	  $(foreach bench,$(DATASHEET_SIMS),$(BUILD)/signoff/ota_fd.sim.$(bench)) -o doc/datasheet
 	$(VENV)/bin/python doc/datasheet/plot.py $(DATASHEET_RUN) $(BUILD)/signoff/ota_fd.sim.noise -o doc/datasheet
 	$(PYTHON_EXE) doc/datasheet/render.py doc/datasheet -o doc/datasheet.md
+	python3 veriloga/fit.py doc/datasheet -o veriloga/ota_fd.va
 
 RULE_SCRIPTS := latch_up wide_space contacts
 
