@@ -20,6 +20,18 @@ PINS = [
     ("ibias", "in", (-120, 60), (-80, 60), (-120, 40), 0),
 ]
 
+# An instance brings in the block's netlist from OTA_FD_NETLIST where that
+# Tcl variable is set, else from build/ota_fd.spice beside the folder that
+# xschem loaded the symbol from. The path is made absolute at netlisting,
+# since ngspice reads a relative one from the deck's own folder.
+NETLIST = (
+    "[if {[info exists ::OTA_FD_NETLIST]} {set ::OTA_FD_NETLIST} else "
+    "{file join [file dirname [abs_sym_path [lindex [lsearch -inline -index 1 "
+    "-regexp [xschem symbols] {(^|/)ota_fd[.]sym$}] 1]]] .. build ota_fd.spice}]"
+)
+# quoted, so that a folder name with spaces reaches ngspice whole
+SPICE_SYM_DEF = f'tcleval(.include "[file normalize {NETLIST}]")'
+
 # truncated triangle, so that both outputs meet the right edge
 BODY = [(-80, -100), (80, -40), (80, 40), (-80, 100), (-80, -100)]
 
@@ -44,6 +56,11 @@ def text(s, x, y, flip, size, props=""):
     return f"T {{{s}}} {num(x)} {num(y)} 0 {flip} {size} {size} {{{props}}}"
 
 
+def escape(value):
+    # as xschem saves a quoted value in the property text
+    return value.replace("{", r"\{").replace("}", r"\}").replace('"', r'\\"')
+
+
 def symbol():
     out = [
         f"v {{{VERSION}",
@@ -53,6 +70,7 @@ def symbol():
         "K {type=subcircuit",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
+        f'spice_sym_def="{escape(SPICE_SYM_DEF)}"',
         "}",
         "V {}",
         "S {}",
