@@ -11,7 +11,7 @@ INPAIR := array --unit sg13_lv_nmos:w=2u,l=0.5u --pattern ABBA/BAAB --dummies 1 
 SQUARE := square --len 150 --w 8 --s 2 --turns 3 --metal TopMetal2 --exit TopMetal1
 SYMSQ := symsq --len 150 --w 8 --s 2 --turns 2 --ilen 15 --org 100,100
 
-.PHONY: all views test checks klayout-lvs lu-b-tile signoff bench tables crossings mc picture clean
+.PHONY: all views test checks xschem-testbench klayout-lvs lu-b-tile signoff bench tables crossings mc picture clean
 
 all: views
 
@@ -42,6 +42,7 @@ test: views
 	$(CARGO) test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s checks -p 'test_*.py'
 	$(MAKE) checks
+	$(MAKE) xschem-testbench
 	$(MAKE) klayout-lvs
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \
@@ -70,6 +71,12 @@ checks: views lu-b-tile
 	    $(PYTHON_EXE) checks/$$script.py $$gds | tail -1 | sed "s|^|$$(basename $$gds .gds): |" || exit 1; \
 	  done; \
 	done
+
+# the hand-drawn testbench of tests/cases/xschem, netlisted by xschem with
+# the OTA's symbol and simulated, against loop_dm's gain at tt; it stays out
+# of checks, which the fault copies run
+xschem-testbench: views
+	$(PYTHON_EXE) checks/xschem_testbench.py tests/cases/xschem/loop_dm.sch $(BUILD)/xschem_testbench
 
 KIT_LVS_JOBS ?= 2
 

@@ -1,0 +1,8 @@
+block defined in the deck and in the file it includes
+
+.include "block.spice"
+.subckt ota_fd vdd vss vinp vinn voutp voutn vocm ibias
+r1 vinp voutn 1k
+.ends
+xdut vdd 0 vinp vinn voutp voutn vocm ibias ota_fd
+.end

@@ -9,9 +9,9 @@ On a fresh machine these two commands do all the set-up.
 | command | does |
 |---|---|
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells and the OTA's xschem testbench, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
-`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,191 s, 37 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,366 s. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,191 s, 37 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,366 s. The CI time predates the xschem testbench, which took 8 s and 9 s on two cores in two runs. Other targets are `make checks` (the own checks alone), `make xschem-testbench` (the OTA's loop gain from a testbench netlisted by xschem with the symbol, against loop_dm's, see `xschem/README.md`), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
 
 ## Tools
 
@@ -22,9 +22,9 @@ On a fresh machine these two commands do all the set-up.
 | IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, the KLayout LVS deck that `make klayout-lvs` runs, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
 | KLayout (`klayout`) | the kit's KLayout LVS, which runs it in batch mode |
-| ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
+| ngspice | the gm/ID sweeps, the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation, and the xschem testbench of the OTA |
 | OpenVAF | the behavioural model's test, which compiles `veriloga/ota_fd.va` |
-| xschem | the check of the OTA's symbol `xschem/ota_fd.sym` |
+| xschem | the check of the OTA's symbol `xschem/ota_fd.sym` and the netlist of its testbench `tests/cases/xschem/loop_dm.sch` |
 | GNU make, patch | the flow and the fault patches |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, with `tool:` rows, stretch rows and parts not built yet.
