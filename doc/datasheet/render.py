@@ -208,6 +208,14 @@ def spec_line(row, values, figures):
             f"| {fmt(spare)} | {unit(row.get('unit', ''))} | {status} |")
 
 
+def spec_table(rows, values, figures):
+    lines = [
+        "| row | limit | tt | slow | fast | samples, worst | samples, sigma | margin | unit | status |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    return lines + [spec_line(row, values, figures) for row in rows]
+
+
 def unbound_lines(figures, sample_count):
     lines = []
     for bench, figure, words, units, shown, statistic in UNBOUND:
@@ -294,21 +302,13 @@ def render(folder, limits_path, description, deck):
         "The margin is the distance of the worst figure from the limit, positive where the row is met."
     )
     out.append("")
-    header = "| row | limit | tt | slow | fast | samples, worst | samples, sigma | margin | unit | status |"
-    rule = "|---|---|---|---|---|---|---|---|---|---|"
-    out.append(header)
-    out.append(rule)
-    for row in binding:
-        out.append(spec_line(row, values, figures))
+    out.extend(spec_table(binding, values, figures))
     out.append("")
     out.append("### Stretch rows")
     out.append("")
     out.append("Stretch rows are judged in the same way and gate nothing.")
     out.append("")
-    out.append(header)
-    out.append(rule)
-    for row in stretch:
-        out.append(spec_line(row, values, figures))
+    out.extend(spec_table(stretch, values, figures))
     out.append("")
     out.append("## Figures without a row")
     out.append("")
