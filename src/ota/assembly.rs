@@ -407,6 +407,7 @@ mod tests {
     use crate::io::tests::{overlap, read_lef};
     use crate::ota::tests::sized_design;
     use crate::ota::{build, Design};
+    use crate::tile::{Port, Riser};
 
     fn tech() -> Tech {
         Tech::for_kit("ihp-sg13g2").unwrap()
@@ -530,6 +531,35 @@ mod tests {
         for f in a.metal.iter().filter(|f| f.layer == "Metal5" && !PORTS.contains(&f.net.as_str())) {
             assert!(lef.obs.contains(&("Metal5".to_string(), f.rect)), "{f:?}");
         }
+    }
+
+    /// A copy of the sized block's tiles with `extra` nets added to the
+    /// tile `name`, each as a port and a riser at the tile's first riser.
+    fn with_nets(name: &str, extra: usize) -> Result<Assembly, String> {
+        let design = sized_design();
+        let (_, mut tiles) = assembled(&design);
+        let d = tiles.get_mut(&format!("ota_fd_{name}")).unwrap();
+        let first = d.riser[0].clone();
+        for k in 0..extra {
+            let net = format!("extra{k}");
+            d.ports.push(Port { net: net.clone(), ..d.ports[0].clone() });
+            d.riser.push(Riser { net, ..first.clone() });
+        }
+        let placed: Vec<(&Tile, &TileDescription)> = design.tile.iter().map(|t| (t, &tiles[&t.cell()])).collect();
+        assemble(&tech(), &placed)
+    }
+
+    #[test]
+    fn more_nets_than_trunks_or_lines_are_refused() {
+        // 24 nets and 60 more make 84 trunks at 0.52 um, which the row
+        // column just holds
+        assert!(!with_nets("vcpdiode", 60).is_err_and(|e| e.contains("trunks")));
+        assert_eq!(with_nets("vcpdiode", 61).unwrap_err(), "ota: 85 trunks do not fit over the row column");
+        // the vcpdiode tile is about 3.8 um tall, and its wires all run to
+        // the right, so two more nets still find lines and three do not
+        assert!(with_nets("vcpdiode", 2).is_ok());
+        let lines = with_nets("vcpdiode", 3).unwrap_err();
+        assert!(lines.starts_with("ota: no free Metal4 line for ") && lines.ends_with("the tile vcpdiode"), "{lines}");
     }
 
     #[test]

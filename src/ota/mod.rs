@@ -337,6 +337,22 @@ pub(crate) mod tests {
         Tech::for_kit("ihp-sg13g2").unwrap()
     }
 
+    #[test]
+    fn a_row_tile_of_more_than_26_labels_is_refused() {
+        let roles: Vec<String> = (0..27).map(|k| format!("role{k}")).collect();
+        let nets: Vec<[String; 3]> = (0..27).map(|k| [format!("d{k}"), format!("g{k}"), "vss".to_string()]).collect();
+        let members = |count: usize| -> Vec<Member> {
+            (0..count)
+                .map(|k| Member { role: &roles[k], count: 1, labels: vec![[&nets[k][0], &nets[k][1], &nets[k][2]]] })
+                .collect()
+        };
+        assert!(row_tile("wide", "sg13_lv_nmos:w=1u,l=0.5u", "ptap", 1, 1, &members(26)).is_ok());
+        assert_eq!(
+            row_tile("wide", "sg13_lv_nmos:w=1u,l=0.5u", "ptap", 1, 1, &members(27)).unwrap_err(),
+            "ota: the row tile wide holds more than 26 labels"
+        );
+    }
+
     pub(crate) fn sized_design() -> Design {
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = crate::sizing::ota::load_spec(&root.join("specs/ota_fd.toml")).unwrap();
