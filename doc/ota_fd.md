@@ -2,7 +2,7 @@
 
 `ota_fd` is a fully differential folded-cascode OTA with continuous-time common-mode feedback for IHP SG13G2 at 1.2 V. An NMOS input pair on an NMOS tail mirror folds into PMOS current sources. PMOS cascodes lead from the folding nodes to the outputs, and NMOS cascodes over NMOS current sinks lead from the outputs to ground. Each NMOS cascode has a one-transistor gain booster. Each side's sink is split into a fixed part and a part driven by the CMFB amplifier. Two matched rhigh chains sense the outputs, each bridged by a cap_cmim feed-forward capacitor, and an NMOS error pair compares their midpoint with `vocm`. All bias voltages come from `ibias` through mirrors.
 
-`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, assembles them into `ota_fd` with its GDS, schematic `ota_fd.spice`, CDL view and LEF, and writes the assembly description `ota_fd.assembly.toml` and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles and the block pass DRC, LVS and the LEF check in signoff, and every binding row of the specification is met on the block's netlist extracted with wire resistance and capacitance.
+`victile ota --spec specs/ota_fd.toml` sizes the block by gm/ID from the tables in `tables/`, writes the devices as nine tiles `ota_fd_NAME`, each with its GDS, SPICE, CDL, LEF and tile description, assembles them into `ota_fd` with its GDS, schematic `ota_fd.spice`, CDL view and LEF, and writes the assembly description `ota_fd.assembly.toml` and the sizes and predictions in `ota_fd/sizes.toml`. Five of the tiles are the row tiles of the floorplan, each holding several roles of one unit as groups, and the feed-forward capacitors are drawn over the sense chains. The tiles and the block pass DRC, LVS and the LEF check in signoff, and every binding row of the specification is met on the block's netlist extracted with wire resistance and capacitance. The datasheet, `doc/datasheet.md`, gives the figures of one signoff run as `make datasheet` writes them.
 
 ## Ports
 
