@@ -188,8 +188,8 @@ def spec_line(row, values, figures):
             sigma = statistics.stdev(drawn)
             least = min(drawn) if "min" in row else max(drawn)
         if row.get("statistic") == "sigma":
-            if "tt" not in corners:
-                corners["tt"] = None
+            # a signed sample is no worst case of a sigma
+            least = None
             worst = sigma
             recorded = values.get(name, {})
             if len(recorded) != 1 or not math.isclose(next(iter(recorded.values()))[0], sigma, rel_tol=1e-6):

@@ -72,7 +72,7 @@ For a step that slews all the way this is 0.5 V · (0.9 − j) / (2 imax / C), a
 
 ## Parameters
 
-The fitted values come from the figures at tt of the sign-off run `build/signoff/ota_fd` at commit c952c4d24d2e, as `doc/datasheet/run.toml` names them.
+The fitted values come from the figures at tt of the sign-off run `build/signoff/ota_fd` at commit ac87b11ecc74, as `doc/datasheet/run.toml` names them.
 
 | parameter | value | fitted to, in that run |
 |---|---|---|
@@ -110,7 +110,7 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 .ends ota_fd
 ```
 
-`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `build/signoff/ota_fd` at commit c952c4d24d2e the test printed these figures:
+`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `build/signoff/ota_fd` at commit ac87b11ecc74 the test printed these figures:
 
 | run | gain (dB) | UGF (MHz) | PM (°) | slew (V/µs) | swing (Vpp) |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 
 `checks/test_fit.py`, which `make test` runs with the other tests of `checks/`, holds the committed `ota_fd.va` equal to what `fit.py` writes from the committed `doc/datasheet/`. It also runs `fit.py` on copies of the datasheet with the slew rate taken out, garbled, not a number, infinite, given twice with another value or moved to another corner, and without `run.toml`, and each must be refused with one line and no file. The slew rate given twice with the same value is accepted. It holds the fit's equations against hand figures: gm within 1 % of ωu · C / cos(90° − PM), imax within 10 % of slew · C / 2, vlim · 4 · 0.33 within 0.5 % of the swing, and gcm within 0.1 % of 2π · fu · C.
 
-The other benches were run once on the model at tt in the same way, outside the test, and are set against the same run's figures.
+The other benches were run once on the model at tt in the same way, outside the test, against the figures of an earlier sign-off run at commit c952c4d24d2e. The run at ac87b11ecc74 printed the same figures for these benches, and the model's parameters did not change between the two.
 
 | figure | extracted netlist, from the datasheet | model |
 |---|---|---|
