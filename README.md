@@ -9,9 +9,9 @@ On a fresh machine these two commands do all the set-up.
 | command | does |
 |---|---|
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells and the OTA's xschem testbench, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
-`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,191 s, 37 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,366 s. Other targets are `make checks` (the own checks alone), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`) and `make clean`.
+`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone of 0636558 with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`), while other runs used the machine's other cores, it took 2,626 s, 44 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,665 s. Other targets are `make checks` (the own checks alone), `make xschem-testbench` (the OTA's loop gain from a testbench netlisted by xschem with the symbol, against loop_dm's, see `xschem/README.md`), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`), `make datasheet` (the datasheet from a signoff run) and `make clean`.
 
 ## Tools
 
@@ -21,10 +21,11 @@ On a fresh machine these two commands do all the set-up.
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the faults, on the kit's decks and models |
 | IHP SG13G2 kit under `$PDK_ROOT` | the layer map that a test compares with `tech/sg13g2.toml`, the models of the resistor-chain and MIM tests, the KLayout LVS deck that `make klayout-lvs` runs, and the decks and models that `signoff` runs |
 | Python with KLayout's module (`$PYTHON_EXE`) | the own checks in `checks/` and their tests |
+| Python 3.11 or later (`python3`) | `veriloga/fit.py`, which writes the behavioural model from the datasheet with its standard library alone |
 | KLayout (`klayout`) | the kit's KLayout LVS, which runs it in batch mode |
-| ngspice | the gm/ID sweeps, and the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation |
+| ngspice | the gm/ID sweeps, the tests that compare a table point, a resistor chain, a MIM array and the OTA's loop with a fresh simulation, and the xschem testbench of the OTA |
 | OpenVAF | the behavioural model's test, which compiles `veriloga/ota_fd.va` |
-| xschem | the check of the OTA's symbol `xschem/ota_fd.sym` |
+| xschem | the check of the OTA's symbol `xschem/ota_fd.sym` and the netlist of its testbench `tests/cases/xschem/loop_dm.sch` |
 | GNU make, patch | the flow and the fault patches |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and the project stands there now, with `tool:` rows, stretch rows and parts not built yet.
@@ -42,6 +43,8 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | `victile render --tile FILE -o PATH` | the GDS, SPICE, CDL and LEF of a tile description, as the tiler and netlister read it |
 
 Bad input gets a one-line error that names the argument, a non-zero exit, and no file. The files of one command are written under temporary names and renamed only when all are complete. An `-o` stem that ends in a path separator or names an existing folder is refused, as is a command whose file would replace a folder. `render` makes the checks of `array` on the cell name, unit, ring and bounds of its description, and names the description's field in its errors.
+
+Each LEF is a CLASS BLOCK abstract with every port as a pin on its own metal. A metal layer without a pin is obstructed by one rectangle around all its shapes. On a layer with a pin, every other shape is obstructed by its own rectangle, a polygon by its bounding box, and every pin of the layer is cut out of each such rectangle, so that a router reaches each pin through the gaps between the shapes. The ports of the array cells, the tiles, the via stacks and the spirals are INOUT.
 
 Every size and count is checked against its bound before a shape is drawn.
 
@@ -134,7 +137,7 @@ The OTA's nine tiles, which the OTA's description lists, are built from `specs/o
 
 The floorplan is fixed in `src/ota/assembly.rs`. The sense chains' tile stands alone on the left. The other tiles stand in rows on its right, from the bottom `nbias`, `nsink`, `ninput` with `vbpcascoden`, then in NWell `errorload` with `vcpdiode`, `pcascode` and `psource`. Each tile keeps its own ring. Two NMOS tiles, and an NMOS and a PMOS tile, stand 0.35 µm apart, which keeps their pSD over pSD.b apart and the NWell over NW.d from the NMOS ring's Activ. PMOS tiles abut, so that their NWells merge, since 0.5 µm between two of them failed NW.b.
 
-Each port of a tile is its Metal3 riser. The router joins it by a Via3 to a Metal4 wire, which runs horizontally to its net's Metal5 trunk over the NMOS and PMOS rows and drops onto it by a Via4. The wires lie on lines 0.47 µm apart across the block, 0.26 µm wide, and a line holds wires of different nets only where their spans stand M4.b apart. A wire takes the free line nearest its riser's span, and a riser of a MOS tile is lengthened on Metal3 inside its tile where its span holds no free line. No wire or Via3 comes within a line pitch of a MIM's pads, which carry Via3 arrays of their own. Each tile's ring takes a stack of Via1, Metal2, Via2, Metal3 and Via3 on the side nearer its net's trunk, clear of the Via1 where the body's own buses drop onto the ring, and a wire to the `vdd` or `vss` trunk. The trunks stand 0.52 µm apart and are 0.3 µm wide; Metal5 stays off the sense chains' tile, whose MIMs use it. The block's eight ports are pins on their Metal5 trunks, labelled in the top cell. The plan of the OTA layout joins the ports on Metal3 and Metal4; Metal3 is taken by the tiles' risers, so the trunks run on Metal5 instead. The risers of a resistor tile stand at most 2.5 µm apart about its centre, so that a MIM over the bodies reaches both of its nets' risers in a tile wider than the MIM.
+Each port of a tile is its Metal3 riser. The router joins it by a Via3 to a Metal4 wire, which runs horizontally to its net's Metal5 trunk over the NMOS and PMOS rows and drops onto it by a Via4. The wires lie on lines 0.47 µm apart across the block, 0.26 µm wide, and a line holds wires of different nets only where their spans stand M4.b apart. A wire takes the free line nearest its riser's span, and a riser of a MOS tile is lengthened on Metal3 inside its tile where its span holds no free line. No wire or Via3 comes within a line pitch of a MIM's pads, which carry Via3 arrays of their own. Each tile's ring takes a stack of Via1, Metal2, Via2, Metal3 and Via3 on the side nearer its net's trunk, clear of the Via1 where the body's own buses drop onto the ring, and a wire to the `vdd` or `vss` trunk. The trunks stand 0.52 µm apart and are 0.3 µm wide; Metal5 stays off the sense chains' tile, whose MIMs use it. The block's eight ports are pins on their Metal5 trunks, labelled in the top cell. Its LEF gives `vdd` and `vss` as INOUT with USE POWER and GROUND, `vinp`, `vinn`, `vocm` and `ibias` as INPUT and `voutp` and `voutn` as OUTPUT. Its Metal5 obstructions are the trunks of the other nets and the MIMs' plates, tabs and islands, each by its own rectangle, so none covers a pin. The plan of the OTA layout joins the ports on Metal3 and Metal4; Metal3 is taken by the tiles' risers, so the trunks run on Metal5 instead. The risers of a resistor tile stand at most 2.5 µm apart about its centre, so that a MIM over the bodies reaches both of its nets' risers in a tile wider than the MIM.
 
 ## Own checks
 
@@ -236,6 +239,18 @@ victile symsq: 5241 us per run, mean of 200 runs
 victile ota: 124803 us per run, mean of 20 runs
 ```
 
+## Datasheet
+
+`doc/datasheet.md` is written by `make datasheet` and is never edited by hand. The target reads the signoff run in `DATASHEET_RUN`, by default `build/signoff/ota_fd`, which `make test` or `make signoff` leaves. It refuses a run whose report lists an input that the tree no longer holds in the same form, so the run must be made from the tree as it stands. The target then runs `cmrr` and `psrr` over the 40 mismatch samples at tt and `noise` at the three corners by `signoff sim` on the extracted netlist, since no row of the specification runs them.
+
+| step | script | writes |
+|---|---|---|
+| collect | `doc/datasheet/collect.py` | copies of the run's `spec/values.csv` and `spec/table.md`, every figure that each bench printed in the run and in the three `signoff sim` runs as `figures.csv`, and `run.toml`, which names the run, its verdict, the commit and the extractor named in the extracted netlist's header |
+| plot | `doc/datasheet/plot.py` | the PNG plots of the loops, the step and the noise spectrum from the curves that the benches write into their run folders |
+| render | `doc/datasheet/render.py` | `doc/datasheet.md` from the copies in `doc/datasheet/`, the specification, the ports table of the OTA's description and the bench conditions of `benches/loop_dm.sp` |
+
+The copies, the plots and the datasheet are committed together. A test renders the datasheet again from the committed copies and fails when it differs from `doc/datasheet.md`, and the renderer refuses a figure of `values.csv` that differs from what the run's log printed. The plots are made with matplotlib 3.10.0, which the target installs into `build/venv` from PyPI. The layout picture of the datasheet is the one of `make picture`.
+
 ## Documents
 
-The OTA's hand-over views beside the schematic are the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which a test holds within 1 dB of gain and 10 % of unity-gain frequency of the schematic at tt. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
+The OTA's hand-over views beside the schematic are the datasheet, the LEF `lef/ota_fd.lef`, which signoff holds equal to the built one, the xschem symbol in `xschem/`, made by its generator there, and the behavioural Verilog-A model in `veriloga/`, which `veriloga/fit.py` generates from the extracted netlist's figures at tt in the datasheet's copies in `doc/datasheet/`. A test holds the model within 1 dB of gain, 10 % of unity-gain frequency and 20 % of slew rate of those figures. The project's design review, with the test or run that covers each finding, the description of the OTA with its ports, sizes, budgets and figures, and the studies of the input common mode, of the hand-sized OTA, of the corner crossings and of the output common mode under mismatch are in `doc/`. The gm/ID tables are described beside them in `tables/`.
