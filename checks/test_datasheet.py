@@ -212,6 +212,13 @@ class RenderTest(unittest.TestCase):
         with self.assertRaises(render.RenderError):
             fixture.render()
 
+    def test_a_figure_that_is_not_finite_fails(self):
+        fixture = self.fixture()
+        path = fixture.data / "figures.csv"
+        path.write_text(path.read_text().replace("noise,slow,vn_uv,1.0", "noise,slow,vn_uv,nan"))
+        with self.assertRaises(render.RenderError):
+            fixture.render()
+
     def test_a_figure_that_disagrees_with_its_log_fails(self):
         fixture = self.fixture()
         path = fixture.data / "values.csv"

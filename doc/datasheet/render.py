@@ -75,33 +75,33 @@ def unit(name):
     return UNITS.get(name, name)
 
 
-def read_values(path):
-    values = {}
+def read_csv(path, columns):
+    """Each record of a file with those columns, with its value as a finite number."""
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+        if reader.fieldnames != columns:
             raise RenderError(f"{path}: unexpected columns {reader.fieldnames}")
         for line, record in enumerate(reader, 2):
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise RenderError(f"{path}:{line}: no number in {record['value']!r}") from None
-            values.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
+            if not math.isfinite(value):
+                raise RenderError(f"{path}:{line}: the value is {value}")
+            yield record, value
+
+
+def read_values(path):
+    values = {}
+    for record, value in read_csv(path, ["row", "where", "value", "unit", "netlist"]):
+        values.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
     return values
 
 
 def read_figures(path):
     figures = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != ["bench", "where", "figure", "value"]:
-            raise RenderError(f"{path}: unexpected columns {reader.fieldnames}")
-        for line, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise RenderError(f"{path}:{line}: no number in {record['value']!r}") from None
-            figures.setdefault((record["bench"], record["figure"]), {})[record["where"]] = value
+    for record, value in read_csv(path, ["bench", "where", "figure", "value"]):
+        figures.setdefault((record["bench"], record["figure"]), {})[record["where"]] = value
     return figures
 
 

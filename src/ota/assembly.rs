@@ -158,12 +158,8 @@ impl Lines {
 }
 
 fn cut(tech: &Tech, layer: &str, rule: &str, net: &str, at: Point) -> Figure {
-    let a = tech.rule(&format!("{rule}.a"));
-    Figure {
-        net: net.to_string(),
-        layer: layer.to_string(),
-        rect: Rect::centred(at.x, at.y, a, a),
-    }
+    let (layer, rect) = crate::tile::draw::cut(tech, layer, rule, at);
+    Figure { net: net.to_string(), layer, rect }
 }
 
 fn figure(net: &str, layer: &str, rect: Rect) -> Figure {

@@ -37,9 +37,9 @@ pub struct Drawing {
     pub pins: Vec<Pin>,
 }
 
-fn cut(tech: &Tech, layer: &str, rule: &str, at: Point) -> (String, Rect) {
+pub(crate) fn cut(tech: &Tech, layer: &str, rule: &str, at: Point) -> (String, Rect) {
     let a = tech.rule(&format!("{rule}.a"));
-    (layer.to_string(), Rect::new(at.x - a / 2, at.y - a / 2, at.x - a / 2 + a, at.y - a / 2 + a))
+    (layer.to_string(), Rect::centred(at.x, at.y, a, a))
 }
 
 pub fn draw(tech: &Tech, tile: &TileDescription) -> Result<Drawing, String> {
