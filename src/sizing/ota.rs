@@ -233,6 +233,22 @@ struct Stack<'a> {
     feedforward_ff: f64,
 }
 
+const SETTLE_STEPS: usize = 20;
+
+/// The fixed point of `step` from `start`, once two values lie within 1 uV,
+/// or None after SETTLE_STEPS steps.
+fn settle(start: f64, step: impl Fn(f64) -> Result<f64, String>) -> Result<Option<f64>, String> {
+    let mut v = start;
+    for _ in 0..SETTLE_STEPS {
+        let next = step(v)?;
+        if (next - v).abs() < 1e-6 {
+            return Ok(Some(next));
+        }
+        v = next;
+    }
+    Ok(None)
+}
+
 impl Stack<'_> {
     /// The PMOS sources' drain voltage at a corner: the vcp diode's
     /// source-gate voltage less the cascodes', whose source is the folding
@@ -242,22 +258,13 @@ impl Stack<'_> {
         let b = &self.spec.budget;
         let vcp = self.spec.unit("vcp_diode");
         let vdd = self.spec.targets.vdd * c.supply_factor;
-        let settle = |start: f64, step: &dyn Fn(f64) -> Result<f64, String>| -> Result<f64, String> {
-            let mut v = start;
-            for _ in 0..20 {
-                let next = step(v)?;
-                if (next - v).abs() < 1e-6 {
-                    return Ok(next);
-                }
-                v = next;
-            }
-            Err(format!("ota: the PMOS sources' drain voltage at {} does not settle in 20 steps", c.name))
-        };
-        let diode = settle(vdd / 2.0, &|v| Ok(bias(&c.pmos, &vcp, 1, b.vcp_branch_ua, v, 0.0)?.vgs))?;
-        settle(self.spec.headroom.source_vds, &|v| {
+        let unsettled = || format!("ota: the PMOS sources' drain voltage at {} does not settle in {SETTLE_STEPS} steps", c.name);
+        let diode = settle(vdd / 2.0, |v| Ok(bias(&c.pmos, &vcp, 1, b.vcp_branch_ua, v, 0.0)?.vgs))?.ok_or_else(unsettled)?;
+        settle(self.spec.headroom.source_vds, |v| {
             let pc = bias(&c.pmos, &self.pcascode, self.pcascode_count, b.cascode_ua, vdd - v - self.spec.targets.vocm, v)?;
             Ok(diode - pc.vgs)
-        })
+        })?
+        .ok_or_else(unsettled)
     }
 
     fn predict(&self, c: &Corner, rsense_typ_mohm: f64) -> Result<Prediction, String> {
@@ -540,6 +547,17 @@ pub fn report(s: &Sized) -> (String, String) {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_fixed_point_settles_in_twenty_steps_or_is_refused() {
+        // a step that halves the error moves 0.3 / 2^k and meets 1 uV at its
+        // twentieth step; one that keeps 52 % of it needs a twenty-first
+        let v = settle(0.0, |v| Ok(0.5 * v + 0.3)).unwrap().unwrap();
+        assert!((v - 0.6).abs() < 1e-6, "{v}");
+        assert_eq!(settle(0.0, |v| Ok(0.52 * v + 0.288)).unwrap(), None);
+        assert_eq!(settle(0.0, |v| Ok(1.0 - v)).unwrap(), None);
+        assert_eq!(settle(0.0, |_| Err("no table".to_string())).unwrap_err(), "no table");
+    }
 
     fn spec_text() -> String {
         std::fs::read_to_string("specs/ota_fd.toml").unwrap()
