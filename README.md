@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up.
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
 | `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells and the OTA's xschem testbench, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
-`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone of 0636558 with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`), while other runs used the machine's other cores, it took 2,626 s, 44 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,665 s. Other targets are `make checks` (the own checks alone), `make xschem-testbench` (the OTA's loop gain from a testbench netlisted by xschem with the symbol, against loop_dm's, see `xschem/README.md`), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`), `make datasheet` (the datasheet from a signoff run) and `make clean`.
+`.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone of c7bf842 with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,154 s, 36 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,341 s and the faults 523 s. Other targets are `make checks` (the own checks alone), `make xschem-testbench` (the OTA's loop gain from a testbench netlisted by xschem with the symbol, against loop_dm's, see `xschem/README.md`), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`), `make datasheet` (the datasheet from a signoff run) and `make clean`.
 
 ## Tools
 
