@@ -161,12 +161,12 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
 CROSSING_BENCHES := op loop_dm loop_cm startup
 
 # the benches of ota_fd's schematic at the corner crossings outside the
-# locked corners, one corner and bench at a time
+# locked corners, one corner and bench at a time, with the rows they judge
 crossings: views
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim doc/study/crossings/crossings.toml $$bench --schematic --corner $$corner --samples 0 \
-	      | grep "^$$bench " || exit 1; \
+	      | grep -E "^($$bench |row )" || exit 1; \
 	  done; \
 	done
 
