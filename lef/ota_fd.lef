@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO ota_fd ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 68.430 BY 52.540 ;
+    SIZE 75.230 BY 52.540 ;
     PIN vdd 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER Metal5 ;
-                RECT 23.660 26.405 23.960 42.215 ; 
+                RECT 30.460 26.405 30.760 42.215 ; 
         END 
     END vdd 
     PIN vss 
@@ -16,7 +16,7 @@ MACRO ota_fd ;
         USE GROUND ; 
         PORT 
             LAYER Metal5 ;
-                RECT 24.180 0.555 24.480 20.595 ; 
+                RECT 30.980 0.555 31.280 20.595 ; 
         END 
     END vss 
     PIN vinp 
@@ -24,7 +24,7 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 24.700 22.550 25.000 23.040 ; 
+                RECT 31.500 22.550 31.800 23.040 ; 
         END 
     END vinp 
     PIN vinn 
@@ -32,7 +32,7 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 25.220 23.020 25.520 23.510 ; 
+                RECT 32.020 23.020 32.320 23.510 ; 
         END 
     END vinn 
     PIN voutp 
@@ -40,7 +40,7 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 25.740 3.375 26.040 34.695 ; 
+                RECT 32.540 2.435 32.840 34.695 ; 
         END 
     END voutp 
     PIN voutn 
@@ -48,7 +48,7 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 26.260 2.435 26.560 35.635 ; 
+                RECT 33.060 1.965 33.360 35.635 ; 
         END 
     END voutn 
     PIN vocm 
@@ -56,7 +56,7 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 26.780 22.175 27.080 24.355 ; 
+                RECT 33.580 22.175 33.880 24.355 ; 
         END 
     END vocm 
     PIN ibias 
@@ -64,43 +64,43 @@ MACRO ota_fd ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal5 ;
-                RECT 27.300 4.690 27.600 5.180 ; 
+                RECT 34.100 4.690 34.400 5.180 ; 
         END 
     END ibias 
     OBS 
         LAYER Metal1 ;
-            RECT 0.100 0.100 68.330 52.380 ; 
+            RECT 0.100 0.100 75.130 52.380 ; 
         LAYER Metal2 ;
-            RECT 0.900 0.455 67.730 51.475 ; 
+            RECT 0.900 0.455 74.530 51.475 ; 
         LAYER Metal3 ;
-            RECT 7.110 0.455 67.335 51.260 ; 
+            RECT 10.510 0.455 74.135 51.260 ; 
         LAYER Metal4 ;
-            RECT 7.110 0.575 67.330 50.185 ; 
+            RECT 10.510 0.575 74.130 50.185 ; 
         LAYER Metal5 ;
-            RECT 27.820 1.495 28.120 18.245 ; 
-            RECT 28.340 1.965 28.640 19.655 ; 
-            RECT 28.860 2.435 29.160 17.305 ; 
-            RECT 29.380 3.845 29.680 40.335 ; 
-            RECT 29.900 2.905 30.200 12.605 ; 
-            RECT 30.420 3.375 30.720 14.485 ; 
-            RECT 30.940 11.835 31.240 50.205 ; 
-            RECT 31.460 12.775 31.760 49.735 ; 
-            RECT 31.980 14.655 32.280 27.175 ; 
-            RECT 32.500 17.475 32.800 43.155 ; 
-            RECT 33.020 18.415 33.320 42.685 ; 
-            RECT 33.540 18.885 33.840 28.585 ; 
-            RECT 34.060 4.315 34.360 23.885 ; 
-            RECT 34.580 19.825 34.880 29.525 ; 
-            RECT 35.100 17.475 35.400 46.915 ; 
-            RECT 35.620 36.745 35.920 43.625 ; 
-            RECT 4.610 7.470 12.810 15.670 ; 
-            RECT 9.460 6.470 10.460 7.470 ; 
-            RECT 6.640 5.330 8.280 6.970 ; 
-            RECT 9.610 18.850 17.810 27.050 ; 
-            RECT 14.460 17.850 15.460 18.850 ; 
-            RECT 11.640 16.710 13.280 18.350 ; 
+            RECT 34.620 1.495 34.920 18.245 ; 
+            RECT 35.140 1.965 35.440 19.655 ; 
+            RECT 35.660 2.435 35.960 17.305 ; 
+            RECT 36.180 3.845 36.480 40.335 ; 
+            RECT 36.700 2.905 37.000 12.605 ; 
+            RECT 37.220 3.375 37.520 14.485 ; 
+            RECT 37.740 11.835 38.040 50.205 ; 
+            RECT 38.260 12.775 38.560 49.735 ; 
+            RECT 38.780 14.655 39.080 27.175 ; 
+            RECT 39.300 17.475 39.600 43.155 ; 
+            RECT 39.820 18.415 40.120 42.685 ; 
+            RECT 40.340 18.885 40.640 28.585 ; 
+            RECT 40.860 7.135 41.160 23.885 ; 
+            RECT 41.380 19.825 41.680 29.525 ; 
+            RECT 41.900 17.475 42.200 46.915 ; 
+            RECT 42.420 36.745 42.720 43.625 ; 
+            RECT 8.010 6.530 16.210 14.730 ; 
+            RECT 12.860 5.530 13.860 6.530 ; 
+            RECT 10.040 4.390 11.680 6.030 ; 
+            RECT 13.010 17.910 21.210 26.110 ; 
+            RECT 17.860 16.910 18.860 17.910 ; 
+            RECT 15.040 15.770 16.680 17.410 ; 
         LAYER TopMetal1 ;
-            RECT 5.210 5.330 17.210 26.450 ; 
+            RECT 8.610 4.390 20.610 25.510 ; 
     END 
 END ota_fd 
 END LIBRARY 

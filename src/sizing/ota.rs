@@ -134,7 +134,7 @@ pub fn corners(tables: &Path) -> Result<Vec<Corner>, String> {
         corner("slow", "ss", rhigh_factor("wcs", 125.0), 1.0)?,
         corner("fast", "ff", rhigh_factor("bcs", -40.0), 1.0)?,
         corner("ss_bcs_hot", "ss", rhigh_factor("bcs", 125.0), 1.0)?,
-        corner("ff_hot_low", "ff_hot", rhigh_factor("typ", 125.0), 0.9)?,
+        corner("ff_hot_low", "ff_hot", rhigh_factor("bcs", 125.0), 0.9)?,
     ])
 }
 
@@ -583,6 +583,16 @@ mod tests {
         assert!((rhigh_unit_ohm(&unit) - 249_653.3).abs() < 1.0);
         // the 10 um MIM: 150 fF of area and 1.6 fF of perimeter
         assert!((mim_ff(10.0) - 151.6).abs() < 1e-9);
+    }
+
+    #[test]
+    fn each_crossing_takes_the_resistors_of_its_transistors_corner() {
+        let c = corners(Path::new("tables")).unwrap();
+        let factor = |name: &str| c.iter().find(|c| c.name == name).unwrap().rsense_factor;
+        // bcs at 125 C, 0.75 of the typical sheet times 0.79477
+        assert!((factor("ff_hot_low") - 0.75 * 0.7947684).abs() < 1e-6);
+        assert!((factor("ss_bcs_hot") - 0.75 * 0.7947684).abs() < 1e-6);
+        assert!(factor("ff_hot_low") < rhigh_factor("typ", 125.0));
     }
 
     #[test]
