@@ -23,13 +23,13 @@ Findings
      - blocker
      - Every stack device is long, each cascode branch carries half the input current, Rsense is about 2 MΩ, and the sizer reads gm/gds at each device's own VDS and budgets the gain at slow transistors with bcs resistors at 125 °C too.
      - ``spec:dc_gain`` at every corner and over 40 samples on the extracted netlist; a test of the sizer's predicted gain against ngspice; the crossing run.
-     - The sizer budgets the gain at the three corners and at the two crossings of least gain (R41), and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` runs both crossings; the figures stand in the OTA's description, under Figures. The block's netlist extracted with wire resistance and capacitance meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, from 57.66 to 58.45 dB over the samples.
+     - The sizer budgets the gain at the three corners and at the two crossings of least gain (R41), and a test holds the simulated tt gain of the sized schematic within 2 dB of its prediction. The schematic meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, and ``make crossings`` runs both crossings; the figures stand in the OTA's description, under Figures. The block's netlist extracted with wire resistance and capacitance meets ``spec:dc_gain`` at tt, slow and fast and over 40 samples in ``signoff run``, from 59.19 to 60.11 dB over the samples.
    * - R2
      - The sense resistors and the error pair's input capacitance make a pole near 4 MHz. A CMFB loop slow enough for 45° of phase margin left under 1 µA of correction, too little for the tail-halved fault.
      - blocker
      - A cap_cmim of 100 to 200 fF across each sense resistor cancels the pole. The loop is sized for 45° at every corner and at least 20 µA of correction per side.
      - ``spec:pm_cm`` at every corner; an AC run of the sense network with and without the capacitors against the hand-calculated pole and zero; the tail-halved fault reaching a valid operating point.
-     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, in both of the connections that R24 adds; the margins and the correction range stand in the OTA's description. The capacitors are 75 fF since R41, so that start-up settles with the longer sense chains. The AC run of the sense network alone has not been run. The tail-halved fault is planted and caught (R28). The extracted netlist meets ``spec:pm_cm`` at every corner in ``signoff run``, with 62.5° at fast, 7.3° to 7.4° under the schematic's; the OTA's description gives the cause.
+     - The sized schematic meets ``spec:pm_cm`` at every corner in ``signoff run``, in both of the connections that R24 adds; the margins and the correction range stand in the OTA's description. The capacitors are 75 fF since R41, so that start-up settles with the longer sense chains. The AC run of the sense network alone has not been run. The tail-halved fault is planted and caught (R28). The extracted netlist meets ``spec:pm_cm`` at every corner in ``signoff run``, with 64.3° at fast, 5.2° to 5.4° under the schematic's; the OTA's description gives the cause.
    * - R3
      - Via arrays of more than three cuts each way at the plain cut space break V1.b1 and V2.b1 of the kit's deck, and a width that gives no cut was written silently.
      - major
@@ -132,7 +132,7 @@ Findings
      - major
      - The area table is derived from the compiler's pitches and the sizer's counts; Metal2 buses run over the devices; dummies stand at row ends; a bank too long for one row folds into two interleaved rows.
      - Signoff's area figures of the row tiles and of ``ota_fd``, printed by CI; the area by tile in the OTA's description.
-     - Met for the block. ``ota_fd`` is assembled from the tiles and takes 3,595.3 µm² in signoff's figure ``ota_fd.area_um2``, under the 3,600 µm² budget, and its binding rows are met on its extracted netlist; the sense unit is 45.7 µm long since then, which brought the tiles to 3,211.1 µm² in ``tiles_area_um2``. The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. Before that the tiles took 3,343.1 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. Each step was recorded with the tiles' sum in signoff's figures: buses over the devices and the row tiles, 4,298 µm²; the feed-forward MIMs over the sense chains, 4,014 µm²; the sizer's drain voltage of the PMOS sources at each corner, which cut the sense chains from 12 to 9 units a side, 3,670 µm²; MOS rings 0.3 µm instead of 0.5 µm from their slots, with a dummy added at each end of the sense chains' row, 3,675 µm²; and 3,343 µm² with rings 0.3 µm instead of 0.4 µm wide, end dummies tied to the ring by Metal1 instead of a bus, one shared channel between two rows that face each other, and Metal2 buses 0.26 µm wide at a 0.47 µm pitch instead of 0.3 µm at 0.52 µm. At that pitch the buses keep M2.b exactly, so the Metal2 spacing fault's 15 nm shift still reaches it, and two stubs that end on adjacent buses keep M1.b exactly. The first bus beside a row lies half a pitch from the row's edge; left at 0.26 µm with the new pitch, it put the facing groups of two rows 0.42 µm apart, and their stubs failed M1.b in signoff's DRC. An earlier trial at the 0.47 µm pitch had kept 0.2 µm buses, whose 0.27 µm space the fault's shift would not reach, and a trial at 0.41 µm failed M1.b. ``facing_rows_share_a_channel_where_their_columns_allow`` and ``dummies_at_the_row_ends_are_tied_to_the_ring`` cover the channel and the ties.
+     - Met for the block. ``ota_fd`` is assembled from the tiles and takes 3,952.6 µm² in signoff's figure ``ota_fd.area_um2``, under the specification's 4,000 µm² and over the 3,600 µm² budget since R48, and its binding rows are met on its extracted netlist; the sense unit is 45.7 µm long since then, which brought the tiles to 3,211.1 µm² in ``tiles_area_um2``, and the 19 sense units a side of R48 to 3,567.9 µm². The compiler puts the source and drain nets of a MOS row on Metal2 buses over its devices, the OTA is nine tiles, five of them row tiles of several groups with their dummies at the row ends, and the feed-forward MIMs lie over the sense chains. Before that the tiles took 3,343.1 µm² in signoff's goal figure ``tiles_area_um2``, which ``make test`` prints, against 5,208 µm² for the 22 sub-arrays before them; the OTA's description gives the area by tile against the plan's table. Each step was recorded with the tiles' sum in signoff's figures: buses over the devices and the row tiles, 4,298 µm²; the feed-forward MIMs over the sense chains, 4,014 µm²; the sizer's drain voltage of the PMOS sources at each corner, which cut the sense chains from 12 to 9 units a side, 3,670 µm²; MOS rings 0.3 µm instead of 0.5 µm from their slots, with a dummy added at each end of the sense chains' row, 3,675 µm²; and 3,343 µm² with rings 0.3 µm instead of 0.4 µm wide, end dummies tied to the ring by Metal1 instead of a bus, one shared channel between two rows that face each other, and Metal2 buses 0.26 µm wide at a 0.47 µm pitch instead of 0.3 µm at 0.52 µm. At that pitch the buses keep M2.b exactly, so the Metal2 spacing fault's 15 nm shift still reaches it, and two stubs that end on adjacent buses keep M1.b exactly. The first bus beside a row lies half a pitch from the row's edge; left at 0.26 µm with the new pitch, it put the facing groups of two rows 0.42 µm apart, and their stubs failed M1.b in signoff's DRC. An earlier trial at the 0.47 µm pitch had kept 0.2 µm buses, whose 0.27 µm space the fault's shift would not reach, and a trial at 0.41 µm failed M1.b. ``facing_rows_share_a_channel_where_their_columns_allow`` and ``dummies_at_the_row_ends_are_tied_to_the_ring`` cover the channel and the ties.
    * - R20
      - One SalBlock over two resistor rows covers the inner head contacts, and neither the kit's deck nor signoff's LVS flags it.
      - major
@@ -271,6 +271,12 @@ Findings
      - The chains end on ``sense_p`` and ``sense_n`` in their tile, and the schematic joins both at ``cmsense``; each feed-forward MIM lies across its own chain.
      - ``make checks`` on ``ota_fd_cmsense``; ``a_joined_port_takes_its_net_in_the_schematic``.
      - The check passes the tile, and the test exists and passes.
+   * - R48
+     - The sizer took typical rhigh at the low-supply crossing; with the fast corner's bcs passives the gain was 49.86 dB.
+     - minor
+     - It takes bcs rhigh there, giving 19 sense units a side.
+     - ``make crossings``; the sizer's corner test.
+     - Met, 51.01 dB.
 
 Input common mode and tail headroom
 -----------------------------------

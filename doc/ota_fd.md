@@ -43,11 +43,11 @@ These were made by the `signoff sim` runs that the section Figures names. The ta
 
 ## Sizing
 
-The specification of the sizing names the unit of each matched group and the gm/ID at which one unit runs at tt. The NMOS mirror unit is 2.5/1 µm and the PMOS mirror unit 8/1 µm with two fingers. The sizer reads each unit's current at its gm/ID from the tt table. Every NMOS mirror copies the `ibias` diode and every PMOS mirror the `vbp` diode, so a device's count is its current over its unit's current. Two devices are sized by targets instead. The input pair takes the fewest units whose unity-gain frequency, predicted at every corner, reaches 60 MHz. The sense chains take the fewest rhigh units that hold 51 dB of gain, the specification's limit with 1 dB to spare, at every corner. The corners are the three locked ones and the two crossings that gave the least gain, slow transistors with bcs resistors at 125 °C and fast transistors at 125 °C with a 1.08 V supply. The sizer reads the latter from the `mos_ff` tables at 125 °C. The feed-forward capacitor is the square MIM nearest 75 fF.
+The specification of the sizing names the unit of each matched group and the gm/ID at which one unit runs at tt. The NMOS mirror unit is 2.5/1 µm and the PMOS mirror unit 8/1 µm with two fingers. The sizer reads each unit's current at its gm/ID from the tt table. Every NMOS mirror copies the `ibias` diode and every PMOS mirror the `vbp` diode, so a device's count is its current over its unit's current. Two devices are sized by targets instead. The input pair takes the fewest units whose unity-gain frequency, predicted at every corner, reaches 60 MHz. The sense chains take the fewest rhigh units that hold 51 dB of gain, the specification's limit with 1 dB to spare, at every corner. The corners are the three locked ones and the two crossings that gave the least gain, slow transistors with bcs resistors at 125 °C and fast transistors with bcs resistors at 125 °C with a 1.08 V supply. The low-supply crossing takes its resistors from the fast corner, as its transistors. The sizer reads that crossing from the `mos_ff` tables at 125 °C. The feed-forward capacitor is the square MIM nearest 75 fF.
 
 The gain is predicted as Gm · (Rout,p ‖ Rout,n ‖ Rsense), with Gm = gm1 · Rfold / (Rfold + 1/gm,pcas), Rfold = ro,in ‖ ro,source, Rout,p = ro,pcas + Rfold (1 + gm,pcas ro,pcas) and Rout,n = (1 + Abooster)(1 + gm,ncas ro,ncas)(ro,fixed ‖ ro,cmfb). Each gm and ro is read from the tables at the device's own current density, VDS and VSB at that corner. The source of each cascode moves with the signal while its body sits on a rail, so gm,pcas and gm,ncas include the device's gmb, which the tables give as gmb/gm. The unity-gain frequency is predicted as Gm / 2π CL,total, where CL,total is the 1 pF load, 50 fF of wiring, the feed-forward capacitor and the gate capacitance of the input devices. It reads about 7 % above the simulated figure.
 
-The drain-source voltages of the stack are the specification's headroom at 1.2 V, except at the PMOS sources and cascodes. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, so the sizer reads both source-gate voltages from each corner's table and takes their difference as the sources' drain voltage, and the rest of the supply down to `vocm` as the cascodes'. This gives the sources 0.239 V at tt, 0.283 V at slow and at the crossing with bcs resistors, 0.208 V at fast and 0.273 V at the low-supply crossing, where the cascodes are left 0.207 V. At the low-supply crossing the sizer also takes the supply's drop of 0.12 V from the input devices. The predicted gain lies 0.17 to 0.33 dB below the simulated one at the three corners, 0.06 dB below it at the crossing with bcs resistors and 0.10 dB above it at the low-supply crossing, which decides the sense chains. There the sizer predicts 51.05 dB for 14 units of 45.7 µm a side, and the schematic gives 50.95 dB, 0.95 dB above the specification's limit. The sizer before took the headroom's 0.3 V for the sources at every corner, which read the low-supply crossing 1.0 dB low and asked for 12 units of 77 µm a side, where 9 held 51.2 dB in simulation.
+The drain-source voltages of the stack are the specification's headroom at 1.2 V, except at the PMOS sources and cascodes. The folding nodes sit below `vdd` by the `vcp` diode's source-gate voltage less the PMOS cascodes', whatever the supply, so the sizer reads both source-gate voltages from each corner's table and takes their difference as the sources' drain voltage, and the rest of the supply down to `vocm` as the cascodes'. This gives the sources 0.239 V at tt, 0.283 V at slow and at the crossing with bcs resistors, 0.208 V at fast and 0.273 V at the low-supply crossing, where the cascodes are left 0.207 V. At the low-supply crossing the sizer also takes the supply's drop of 0.12 V from the input devices. The predicted gain lies 0.24 to 0.42 dB below the simulated one at the three corners, 0.12 dB below it at the crossing of slow transistors with bcs resistors and 0.10 dB above it at the low-supply crossing, which decides the sense chains. There the sizer predicts 51.11 dB for 19 units of 45.7 µm a side, and the schematic gives 51.01 dB, 1.01 dB above the specification's limit. The sizer before took the headroom's 0.3 V for the sources at every corner, which read the low-supply crossing 1.0 dB low and asked for 12 units of 77 µm a side, where 9 held 51.2 dB in simulation.
 
 The table lists what the sizer wrote for the committed specification. Currents are at tt.
 
@@ -73,10 +73,10 @@ The table lists what the sizer wrote for the committed specification. Currents a
 | `errorload` | `errorload` | pmos 1.5/0.5 µm | A 4, D 8, B 12, C 6 | common-centroid | 30 µA in A and D together and in B, 15 µA in C |
 | `vbpcascoden`, gate on `vocm` | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | | 20 µA |
 | `vcpdiode` | `vcpdiode` | pmos 1.45/0.75 µm | 1 | | 10 µA |
-| `cmsense` | `cmsense` | rhigh 0.5/45.7 µm | 14 in series each side | interdigitated | |
+| `cmsense` | `cmsense` | rhigh 0.5/45.7 µm | 19 in series each side | interdigitated | |
 | `feedforward` | `cmsense`, over the chains' bodies | cap_cmim 7/7 µm | 1 each side | | |
 
-One rhigh unit is 148.3 kΩ at tt, so each sense chain is 2.08 MΩ. The unit is 45.7 µm long, so that the sense chains' tile is no taller than the rows beside it in the floorplan. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units of 77 µm against 14 of 45.7 µm), the error load and the bias chain.
+One rhigh unit is 148.3 kΩ at tt, so each sense chain is 2.82 MΩ. The unit is 45.7 µm long, so that the sense chains' tile is no taller than the rows beside it in the floorplan. Each feed-forward capacitor is 74.6 fF. It is kept small because the sense midpoint follows the outputs' common mode with a time constant of about one chain's resistance times the capacitor. With 151.6 fF and chains of 11 units, the `startup` bench found the outputs 12.6 mV from `vocm` at slow transistors and −40 °C and 23.5 mV at fast transistors, wcs resistors and −40 °C, past the 12 mV it allows. The hand-sized design of the study Hand-sized ota_fd, which these choices follow, differs in the input pair (60 µm against the sizer's 30 µm), the PMOS cascodes (20 µm against 40 µm), the sense chains (8 units of 77 µm against 19 of 45.7 µm), the error load and the bias chain.
 
 The cascode of the `vbp` branch is the input pair's unit with its gate on `vocm`, widened to 12 µm so that it carries the branch's 20 µA at the input units' current density. Its source then sits at the tail's voltage, and the `vbp` sink sees the tail's own drain voltage. In a trial sizing with a 50 µA error pair, one plain input unit, at 20 % more current density than the input pair, left the output common mode 3.3 mV from `vocm` at tt, against 2.1 mV with the widened unit. The tail's current moves with temperature and supply because its drain voltage is `vocm` less the input's gate-source voltage, while the reference diode's is its own gate-source voltage. With the `vbp` sink at the same drain voltage, the PMOS sources move with the tail, and the CMFB loop is left no imbalance to null. The first sizing, with that cascode on `vcn`, left the output common mode 37 mV above `vocm` at slow transistors and −40 °C and 32 mV below it at fast transistors, 125 °C and 1.08 V.
 
@@ -94,18 +94,18 @@ A row tile holds the roles of one unit as groups, in one row or two, with one du
 | `errorload` | pmos 1.5/0.5 µm | 2 | `BDCABDBCBDABCDB/BDCBADBCBDBACDB` | 22.53 µm × 7.84 µm | 176.6 µm² |
 | `vbpcascoden` | nmos 12/1 µm, 2 fingers | 1 | `A` | 4.67 µm × 8.51 µm | 39.7 µm² |
 | `vcpdiode` | pmos 1.45/0.75 µm | 1 | `A` | 3.32 µm × 4.24 µm | 14.1 µm² |
-| `cmsense`, with the feed-forward MIMs | rhigh 0.5/45.7 µm | 1 | `AB` 14 times | 22.42 µm × 52.48 µm | 1,176.6 µm² |
+| `cmsense`, with the feed-forward MIMs | rhigh 0.5/45.7 µm | 1 | `AB` 19 times | 29.22 µm × 52.48 µm | 1,533.5 µm² |
 
-The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,211.1 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,254.8 µm² of it, and the sense chains' 28 units alone 893.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
+The letters of each row tile follow its groups in the order of the roles table, and the dummies at the row ends are not shown. The nine tiles take 3,567.9 µm², each in its own ring, in the goal figure `tiles_area_um2` of `signoff run signoff/ota_fd.toml`, which `make test` prints. Their slots, dummies included, take 2,573.9 µm² of it, and the sense chains' 38 units alone 1,212.4 µm². The 22 sub-arrays before the row tiles took 5,208 µm² in signoff's area figures on commit a59b429. The plan's table is set against the tiles below.
 
 | block of the plan | plan | tiles | drawn |
 |---|---|---|---|
-| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,177 µm² |
+| sense resistors with ring, MIMs above | 1,100 µm² | `cmsense` | 1,534 µm² |
 | input pair with dummies and ring | 300 µm² | `ninput`, which holds the error pair too | 363 µm² |
 | sources, cascodes, sinks, tail, CMFB amplifier, bias | 1,000 µm² | the other seven | 1,672 µm² |
 | routing and spacing | 600 µm² | the top cell, not built | |
 
-The tiles are 211 µm² over the 3,000 µm² of the plan. The sense chains are 2.08 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing, and their units take 893 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 956 µm². Each ring is 0.3 µm wide. A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
+The tiles are 568 µm² over the 3,000 µm² of the plan. The sense chains are 2.82 MΩ a side, where the plan took 2 MΩ, because the sizer holds 51 dB at the low-supply crossing with bcs resistors, and their units take 1,212 µm² before their ring. The slots of the seven other tiles take 1,076 µm², more than the plan's 1,000 µm² for their block before any ring or bus, and the rings and buses of all nine take 994 µm². Each ring is 0.3 µm wide. A MOS tile's ring stands 0.3 µm from its slots and buses, and the sense chains' 0.5 µm.
 
 ## Layout
 
@@ -113,21 +113,21 @@ The tiles are 211 µm² over the 3,000 µm² of the plan. The sense chains are 2
 
 | tile | lower-left corner | size |
 |---|---|---|
-| `cmsense` | (0.00, 0.00) µm | 22.42 µm × 52.48 µm |
-| `nbias` | (22.77, 0.00) µm | 44.87 µm × 8.62 µm |
-| `nsink` | (22.77, 8.97) µm | 44.87 µm × 6.89 µm |
-| `ninput` | (22.77, 16.21) µm | 40.64 µm × 8.92 µm |
-| `vbpcascoden` | (63.76, 16.21) µm | 4.67 µm × 8.51 µm |
-| `errorload` | (22.77, 25.48) µm | 22.53 µm × 7.84 µm |
-| `vcpdiode` | (45.30, 25.48) µm | 3.32 µm × 4.24 µm |
-| `pcascode` | (22.77, 33.32) µm | 40.46 µm × 7.79 µm |
-| `psource` | (22.77, 41.11) µm | 37.65 µm × 11.43 µm |
+| `cmsense` | (0.00, 0.00) µm | 29.22 µm × 52.48 µm |
+| `nbias` | (29.57, 0.00) µm | 44.87 µm × 8.62 µm |
+| `nsink` | (29.57, 8.97) µm | 44.87 µm × 6.89 µm |
+| `ninput` | (29.57, 16.21) µm | 40.64 µm × 8.92 µm |
+| `vbpcascoden` | (70.56, 16.21) µm | 4.67 µm × 8.51 µm |
+| `errorload` | (29.57, 25.48) µm | 22.53 µm × 7.84 µm |
+| `vcpdiode` | (52.10, 25.48) µm | 3.32 µm × 4.24 µm |
+| `pcascode` | (29.57, 33.32) µm | 40.46 µm × 7.79 µm |
+| `psource` | (29.57, 41.11) µm | 37.65 µm × 11.43 µm |
 
-The block is 68.43 µm × 52.54 µm, 3,595.3 µm² in signoff's figure `ota_fd.area_um2`, under the specification's 4,000 µm² and the layout's budget of 3,600 µm². The tiles take 3,211.1 µm² of it, and the gaps between them and the space that the rows leave free 384 µm², where the plan set 600 µm² aside for routing and spacing. The routing runs over the tiles. The top cell holds 57 Metal4 wires on their lines, 24 Metal5 trunks, 20 Metal3 lengthenings of risers and a via stack on each ring. The picture below was made by `make picture`, which draws `build/ota_fd.gds` with `doc/picture.py`.
+The block is 75.23 µm × 52.54 µm, 3,952.6 µm² in signoff's figure `ota_fd.area_um2`, under the specification's 4,000 µm² and 352.6 µm² over the layout's budget of 3,600 µm². The tiles take 3,567.9 µm² of it, and the gaps between them and the space that the rows leave free 385 µm², where the plan set 600 µm² aside for routing and spacing. The routing runs over the tiles. The top cell holds 57 Metal4 wires on their lines, 24 Metal5 trunks, 20 Metal3 lengthenings of risers and a via stack on each ring. The picture below was made by `make picture`, which draws `build/ota_fd.gds` with `doc/picture.py`.
 
 ![ota_fd as assembled](ota_fd.png)
 
-Two parts of the plan are not built. The rows do not share ring sides, so the own ring check judges each tile's ring and not the merged frames of `ota_fd`. The floorplan is not mirror-symmetric, and the differential nets are not routed as mirror pairs. The extracted netlist gives `voutp` 51.4 fF of wiring capacitance and `voutn` 75.8 fF, and `foldp` 88.6 fF and `foldn` 99.2 fF, summed over its capacitors; both items stand in `signoff/pending` under `unbuilt:layout:ota_fd`.
+Two parts of the plan are not built. The rows do not share ring sides, so the own ring check judges each tile's ring and not the merged frames of `ota_fd`. The floorplan is not mirror-symmetric, and the differential nets are not routed as mirror pairs. The extracted netlist gives `voutp` 55.8 fF of wiring capacitance and `voutn` 80.0 fF, and `foldp` 88.6 fF and `foldn` 99.2 fF, summed over its capacitors; both items stand in `signoff/pending` under `unbuilt:layout:ota_fd`.
 
 ## Budgets
 
@@ -160,27 +160,27 @@ A loop that never crosses 0 dB leaves its crossing at zero and fails its row ins
 
 ## Figures
 
-The schematic's figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification, and the extracted ones by the same command without `--schematic`, on the netlist that signoff extracts from `build/ota_fd.gds` with wire resistance and capacitance. That netlist, `build/signoff/ota_fd/netlists/ota_fd.spice`, is headed as extracted by Magic, and signoff's report gives it 1,110 fF and 2,367 resistors of wiring. `signoff run signoff/ota_fd.toml` in `make test` judges the rows on the same extracted netlist. The predictions are the sizer's, printed by the same build.
+The schematic's figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification, and the extracted ones by the same command without `--schematic`, on the netlist that signoff extracts from `build/ota_fd.gds` with wire resistance and capacitance. That netlist, `build/signoff/ota_fd/netlists/ota_fd.spice`, is headed as extracted by Magic, and signoff's report gives it 1,189 fF and 2,408 resistors of wiring. `signoff run signoff/ota_fd.toml` in `make test` judges the rows on the same extracted netlist. The predictions are the sizer's, printed by the same build.
 
 | figure | tt | tt, extracted | slow | slow, extracted | fast | fast, extracted | limit |
 |---|---|---|---|---|---|---|---|
 | `op.idd_ua` | 263.9 | 262.6 | 265.2 | 264.2 | 268.0 | 266.5 | at most 400 |
-| `op.vocm_err_mv` | −1.65 | −1.34 | −1.84 | −1.48 | −1.49 | −1.22 | |
+| `op.vocm_err_mv` | −1.64 | −1.34 | −1.84 | −1.48 | −1.49 | −1.22 | |
 | `startup.settled` | 1 | 1 | 1 | 1 | 1 | 1 | at least 1 |
-| `startup.worst_mv` | 1.65 | 1.35 | 1.84 | 1.48 | 1.49 | 1.23 | |
-| `loop_dm.gain_db` | 58.24 | 58.09 | 55.61 | 55.46 | 59.21 | 59.06 | at least 50 |
-| gain predicted by the sizer (dB) | 57.92 | | 55.44 | | 58.88 | | |
-| `loop_dm.ugf_mhz` | 78.3 | 69.8 | 58.6 | 52.5 | 98.8 | 87.8 | at least 50 |
+| `startup.worst_mv` | 1.64 | 1.34 | 1.83 | 1.46 | 1.49 | 1.23 | |
+| `loop_dm.gain_db` | 59.71 | 59.55 | 57.07 | 56.90 | 60.69 | 60.53 | at least 50 |
+| gain predicted by the sizer (dB) | 59.29 | | 56.83 | | 60.27 | | |
+| `loop_dm.ugf_mhz` | 78.3 | 69.2 | 58.6 | 52.1 | 98.8 | 87.1 | at least 50 |
 | UGF predicted by the sizer (MHz) | 83.0 | | 62.1 | | 103.7 | | |
-| `loop_dm.pm_deg` | 69.8 | 66.3 | 72.4 | 68.9 | 67.6 | 64.1 | at least 60 |
-| `loop_cm.pm_held_deg` | 70.3 | 63.0 | 71.8 | 64.6 | 69.9 | 62.5 | |
-| `loop_cm.pm_wired_deg` | 77.9 | 69.6 | 79.8 | 71.9 | 77.4 | 68.7 | |
-| `loop_cm.pm_deg`, the lesser | 70.3 | 63.0 | 71.8 | 64.6 | 69.9 | 62.5 | at least 45 |
-| `loop_cm.gain_db` | 68.66 | 44.88 | 66.23 | 46.82 | 69.36 | 43.10 | |
-| `loop_cm.ugf_mhz` | 36.6 | 32.4 | 28.2 | 25.0 | 43.7 | 39.0 | |
-| `step.slew_v_us` | 42.8 | 41.9 | 36.5 | 36.9 | 47.3 | 46.3 | at least 50, stretch, unmet |
-| `step.settle_ns` | 12.7 | 17.3 | 14.2 | 18.9 | 11.6 | 16.0 | |
-| `swing.vout_pp_v` | 0.555 | 0.545 | 0.377 | 0.367 | 0.662 | 0.652 | at least 1, stretch, unmet |
+| `loop_dm.pm_deg` | 69.8 | 66.5 | 72.4 | 69.1 | 67.6 | 64.3 | at least 60 |
+| `loop_cm.pm_held_deg` | 69.9 | 64.5 | 71.1 | 65.7 | 69.5 | 64.3 | |
+| `loop_cm.pm_wired_deg` | 77.4 | 71.1 | 79.1 | 73.0 | 76.9 | 70.4 | |
+| `loop_cm.pm_deg`, the lesser | 69.9 | 64.5 | 71.1 | 65.7 | 69.5 | 64.3 | at least 45 |
+| `loop_cm.gain_db` | 68.66 | 50.02 | 66.24 | 51.65 | 69.36 | 48.36 | |
+| `loop_cm.ugf_mhz` | 36.6 | 30.3 | 28.5 | 23.7 | 43.8 | 36.2 | |
+| `step.slew_v_us` | 42.8 | 41.3 | 36.5 | 36.4 | 47.3 | 45.6 | at least 50, stretch, unmet |
+| `step.settle_ns` | 12.7 | 17.4 | 14.2 | 18.9 | 11.6 | 16.0 | |
+| `swing.vout_pp_v` | 0.526 | 0.517 | 0.355 | 0.346 | 0.625 | 0.616 | at least 1, stretch, unmet |
 | `noise.vn_nv_rthz` at 1 MHz | 12.4 | 12.5 | 16.9 | 17.0 | 9.6 | 9.7 | |
 | `noise.vn_uv`, 1 kHz to 100 MHz | 110.1 | 114.2 | 152.4 | 159.8 | 83.8 | 86.5 | |
 
@@ -188,54 +188,54 @@ Extraction moves five figures by more than 1 dB, 5 % or 2°. Each was traced at 
 
 | figure | extracted | no wiring capacitor | none on the folding nodes | none on the outputs | none on the CMFB nets |
 |---|---|---|---|---|---|
-| `loop_dm.ugf_mhz` | 69.8 | 78.4 | 72.8 | 73.9 | |
-| `loop_dm.pm_deg` | 66.3 | 70.7 | 71.9 | 65.6 | |
-| `loop_cm.pm_held_deg` | 63.0 | 71.6 | | | 72.0 |
-| `loop_cm.ugf_mhz` | 32.4 | 37.2 | | | 36.8 |
-| `loop_cm.gain_db` | 44.88 | 44.88 | | | 44.88 |
-| `step.settle_ns` | 17.3 | 13.0 | | | |
+| `loop_dm.ugf_mhz` | 69.2 | 78.4 | 72.1 | 73.9 | |
+| `loop_dm.pm_deg` | 66.5 | 70.7 | 72.1 | 65.6 | |
+| `loop_cm.pm_held_deg` | 64.5 | 71.0 | | | 71.3 |
+| `loop_cm.ugf_mhz` | 30.3 | 37.4 | | | 37.0 |
+| `loop_cm.gain_db` | 50.02 | 50.02 | | | 50.02 |
+| `step.settle_ns` | 17.4 | 13.1 | | | |
 
-The CMFB nets are `vcmfb`, `sinkp`, `sinkn`, `error_sense`, `error_reference` and `cmsense`. The differential loop loses its unity-gain frequency to the wiring of the outputs and of the folding nodes, about 4 MHz and 3 MHz of it, and its phase margin to that of the folding nodes, whose pole the PMOS cascodes set. The settling time follows the loop. The CMFB loop loses 7° to 8° of phase margin to the wiring of its own nets, which run from the error load's row and the input row across the block to the sinks' row. Its held gain falls by 24 dB with or without the wiring capacitors, so wire resistance moves it: the bench measures the loop as the ratio of two driving-point impedances at its probe on `vcmfb`, and in the extracted netlist that piece of `vcmfb` stands 19 to 196 Ω of wire from the gates it drives, which limits the ratio at low frequency. The held gain is no row of the specification. The layout does nothing about these yet. The unity-gain frequency keeps 2.5 MHz over its limit at slow, and the CMFB loop 17.5° of phase margin over its limit at fast.
+The CMFB nets are `vcmfb`, `sinkp`, `sinkn`, `error_sense`, `error_reference` and `cmsense`. The differential loop loses its unity-gain frequency to the wiring of the outputs and of the folding nodes, about 5 MHz and 3 MHz of it, and its phase margin to that of the folding nodes, whose pole the PMOS cascodes set. The settling time follows the loop. The CMFB loop loses about 7° of phase margin to the wiring of its own nets, which run from the error load's row and the input row across the block to the sinks' row. Its held gain falls by 19 dB with or without the wiring capacitors, so wire resistance moves it: the bench measures the loop as the ratio of two driving-point impedances at its probe on `vcmfb`, and in the extracted netlist that piece of `vcmfb` stands 38 to 51 Ω of wire from the nine gates it drives, computed from the netlist's wire resistors alone, which limits the ratio at low frequency. The held gain is no row of the specification. The layout does nothing about these yet. The unity-gain frequency keeps 2.1 MHz over its limit at slow, and the CMFB loop 19.3° of phase margin over its limit at fast.
 
-In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt on the extracted netlist hold `loop_dm.gain_db` between 57.66 and 58.45 dB. `signoff sim signoff/ota_fd.toml loop_dm --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 7.4 mV, against a bound of 12 mV; on the schematic it is 6.1 mV.
+In `signoff run signoff/ota_fd.toml`, which `make test` runs, the 40 mismatch samples at tt on the extracted netlist hold `loop_dm.gain_db` between 59.19 and 60.11 dB. `signoff sim signoff/ota_fd.toml loop_dm --corner tt --samples 40` runs the same samples, and the largest output common-mode error of `loop_dm` among them is 7.2 mV, against a bound of 12 mV; on the schematic it is 6.1 mV.
 
 The benches without a row were run the same way, with 40 samples for `offset`, `cmrr` and `psrr` at tt.
 
 | figure | schematic | extracted | limit |
 |---|---|---|---|
-| `offset.vos_mv`, sigma of 40 samples | 1.74 | 1.20 | at most 3, stretch |
-| `cmrr.cmrr_db`, median of 40 samples | 62.3 | 66.4 | |
-| `cmrr.cmrr_db`, least of 40 samples | 53.7 | 53.2 | |
-| `psrr.psrr_db`, median of 40 samples | 87.1 | 87.8 | |
+| `offset.vos_mv`, sigma of 40 samples | 1.74 | 1.02 | at most 3, stretch |
+| `cmrr.cmrr_db`, median of 40 samples | 62.3 | 64.7 | |
+| `cmrr.cmrr_db`, least of 40 samples | 53.7 | 51.8 | |
+| `psrr.psrr_db`, median of 40 samples | 87.1 | 88.6 | |
 
-The 40 offset samples lie between −4.37 and 2.43 mV on the schematic and between −2.81 and 2.78 mV on the extracted netlist. The extracted netlist numbers its devices in another order, so each sample's mismatch draws can fall on other devices than in the schematic.
+The 40 offset samples lie between −4.37 and 2.43 mV on the schematic and between −1.75 and 2.28 mV on the extracted netlist. The extracted netlist numbers its devices in another order, so each sample's mismatch draws can fall on other devices than in the schematic.
 
-`make mc` runs the two benches of the mismatch rows with 300 samples at tt on the schematic. It printed a `loop_dm.gain_db` of 57.87 to 58.78 dB (sigma 0.18 dB), a `loop_dm.pm_deg` of 68.3° to 70.8°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV.
+`make mc` runs the two benches of the mismatch rows with 300 samples at tt on the schematic. It printed a `loop_dm.gain_db` of 59.25 to 60.31 dB (sigma 0.21 dB), a `loop_dm.pm_deg` of 68.3° to 70.8°, an output common-mode error of `loop_dm` of at most 9.8 mV, and an `offset.vos_mv` sigma of 1.37 mV, with the samples between −4.37 and 3.82 mV.
 
 Without mismatch the schematic is symmetric, so `cmrr` and `psrr` print a floor of 160 dB below the differential path; their figures mean something only over samples. The Pelgrom estimate from the kit's mismatch coefficients, with each group's error referred to the input by its gm at the operating point, gives an offset sigma of 1.26 mV, of which the input pair gives 1.01 mV, the CMFB sinks 0.56 mV, the PMOS sources 0.39 mV and the fixed sinks 0.34 mV. The white-noise estimate 16kT / 3gm1 · (1 + gm,source/gm1 + gm,sink/gm1) gives 8.3 nV/√Hz at tt against 12.4 simulated. The model's channel noise lies above γ = 2/3, and flicker noise adds to it at 1 MHz by an amount that was not measured at this sizing.
 
-`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` on the schematic at four corner crossings outside the locked corners. It printed the figures below.
+`make crossings` runs `op`, `loop_dm`, `loop_cm` and `startup` on the schematic at four corner crossings outside the locked corners, with the resistors and capacitors that the study Corner crossings names for each. It printed the figures below and met every row that it judges.
 
-| figure | ss, −40 °C | ff, 125 °C, 1.08 V | ss, bcs, 125 °C | ff, wcs, −40 °C |
+| figure | ss, typical resistors and capacitors, −40 °C | ff, bcs resistors and capacitors, 125 °C, 1.08 V | ss, bcs resistors and capacitors, 125 °C | ff, wcs resistors and capacitors, −40 °C |
 |---|---|---|---|---|
 | `op.idd_ua` | 239.5 | 288.0 | 265.2 | 268.0 |
 | `op.vocm_err_mv` | −1.96 | −1.08 | −1.84 | −1.48 |
 | `startup.settled` | 1 | 1 | 1 | 1 |
-| `startup.worst_mv` | 1.96 | 1.08 | 1.84 | 1.47 |
-| `loop_dm.gain_db` | 60.41 | 50.95 | 52.74 | 61.57 |
-| gain predicted by the sizer (dB) | | 51.05 | 52.68 | |
-| `loop_dm.ugf_mhz` | 90.7 | 62.3 | 59.2 | 97.8 |
+| `startup.worst_mv` | 1.95 | 1.08 | 1.84 | 3.96 |
+| `loop_dm.gain_db` | 61.80 | 51.01 | 54.52 | 62.71 |
+| gain predicted by the sizer (dB) | | 51.11 | 54.40 | |
+| `loop_dm.ugf_mhz` | 90.7 | 62.6 | 59.2 | 97.8 |
 | `loop_dm.pm_deg` | 68.6 | 72.1 | 72.3 | 67.7 |
-| `loop_cm.pm_deg` | 68.4 | 74.6 | 76.6 | 65.5 |
+| `loop_cm.pm_deg` | 68.2 | 77.0 | 76.7 | 65.5 |
 
-The least gain, 50.95 dB, comes at fast transistors, 125 °C and a 1.08 V supply, 0.95 dB above the limit, where the PMOS cascodes sit near their knee. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C. With 12 units of 77 µm a side, which the sizer asked for while it took the PMOS sources' drain voltage from the headroom, the low-supply crossing gave 52.09 dB; with the sense chains rebuilt by `victile array` at 9, 10 and 11 units of 77 µm a side in the same schematic it gave 51.22, 51.55 and 51.84 dB. The least CMFB margin, 65.5°, comes at fast transistors, wcs resistors and −40 °C. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C. The crossings were not run on the extracted netlist.
+The least gain, 51.01 dB, comes at fast transistors with bcs resistors and capacitors, 125 °C and a 1.08 V supply, 1.01 dB above the limit, where the PMOS cascodes sit near their knee and the bcs sense chains load the outputs. On the extracted netlist `signoff sim doc/study/crossings/crossings.toml loop_dm --corner ff_hot_low --samples 0` gives 50.64 dB there, a unity-gain frequency of 55.6 MHz and a phase margin of 69.1°. The sizer budgets both this crossing and that of slow transistors with bcs resistors at 125 °C. The least CMFB margin, 65.5°, comes at fast transistors, wcs resistors and −40 °C, where the longest time constant of the sense chains also leaves start-up 3.96 mV from `vocm`. The supply current follows the tail's current, from 239 µA at slow transistors and −40 °C to 288 µA at fast transistors and 125 °C. The other crossings were not run on the extracted netlist.
 
 ## Checks of the figures
 
-A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 58.24 dB against 57.92 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains. The same run reads the folding nodes and holds the PMOS sources' drain voltage within 20 mV of the sizer's; it printed 0.2432 V against 0.2386 V.
+A test runs `loop_dm` at tt on the sized schematic and holds the gain within 2 dB of the sizer's prediction, and the unity-gain frequency between 0.7 and 1.05 of gm1 / 2π CL,total, with gm1 summed over the input units at the operating point. At the committed sizes it printed a gain of 59.71 dB against 59.29 dB, and a unity-gain frequency of 78.3 MHz against 89.8 MHz by hand (gm1 of 742 µS over 1.315 pF), a ratio of 0.87 that the folding node's share of gm1 explains. The same run reads the folding nodes and holds the PMOS sources' drain voltage within 20 mV of the sizer's; it printed 0.2432 V against 0.2386 V.
 
 On the stand-in, `loop_dm` is held within 2 % of gm / 2π C (156.0 MHz), `step` within 3 % of a slew of 2 imax / C (49.0 V/µs), and `loop_cm` within 0.01 mV per µA of rout / (1 + T) (9.90 mV per µA) within 0.01 µA of the 1.212 µA that this shift gives for 1 % of the supply, and within 0.05 mV of 99.0 mV with 10 µA drawn; `swing` is held within 0.5 % of the 0.2638 Vpp at which a tanh-limited output loses 1 dB.
 
 ## Not simulated
 
-The corner crossings and `make mc` were run on the schematic only.
+The corner crossings, but for `loop_dm` at the low-supply crossing, and `make mc` were run on the schematic only.

@@ -68,20 +68,20 @@ which integrates, from an error e1 to e2, to t = (C / gm) · ln(sinh(k · e1) / 
 
 t90 − t10 = (1 − 0.1 / j) · 100 ps + (C / gm) · ln(sinh(k · 0.5 V · (1 − j)) / sinh(k · 0.05 V)).
 
-For a step that slews all the way this is 0.5 V · (0.9 − j) / (2 imax / C), and for a large imax it becomes linear settling, C / gm · ln((1 − j) / 0.1). `fit.py` solves it for imax by bisection. The pole `fp2` is left out of the equation. The filtered input lags the error, so the current stays saturated longer, and with the imax of the equation the model's step reads 4 % faster than `step.slew_v_us`. `fit.py` therefore takes the equation's imax as a first value only. It integrates the model's own step, one side with its pole, its output resistance and its swing limit, by fourth-order Runge-Kutta steps of 1 ps, and bisects imax within a factor of 2 of the first value until the integrated step gives `step.slew_v_us`. The fitted imax lies 4.5 % below the equation's.
+For a step that slews all the way this is 0.5 V · (0.9 − j) / (2 imax / C), and for a large imax it becomes linear settling, C / gm · ln((1 − j) / 0.1). `fit.py` solves it for imax by bisection. The pole `fp2` is left out of the equation. The filtered input lags the error, so the current stays saturated longer, and with the imax of the equation the model's step reads 4 % faster than `step.slew_v_us`. `fit.py` therefore takes the equation's imax as a first value only. It integrates the model's own step, one side with its pole, its output resistance and its swing limit, by fourth-order Runge-Kutta steps of 1 ps, and bisects imax within a factor of 2 of the first value until the integrated step gives `step.slew_v_us`. The fitted imax lies 4.4 % below the equation's.
 
 ## Parameters
 
-The fitted values come from the figures at tt of the sign-off run `build/signoff/ota_fd` at commit ac87b11ecc74, as `doc/datasheet/run.toml` names them.
+The fitted values come from the figures at tt of the sign-off run `build/signoff/ota_fd` at commit 4c4b93f4c08f, as `doc/datasheet/run.toml` names them.
 
 | parameter | value | fitted to, in that run |
 |---|---|---|
-| `gm` | 643.1 µS | `loop_dm.ugf_mhz`, 69.84 MHz, with `loop_dm.gain_db` and `loop_dm.pm_deg` |
-| `rout` | 1.249 MΩ | `loop_dm.gain_db`, 58.09 dB, as gm · rout |
-| `fp2` | 158.4 MHz | `loop_dm.pm_deg`, 66.3° |
-| `gcm` | 230.9 µS | `loop_cm.ugf_mhz`, 32.41 MHz |
-| `imax` | 27.49 µA | `step.slew_v_us`, 41.89 V/µs |
-| `vlim` | 0.4132 V | `swing.vout_pp_v`, 0.5451 V |
+| `gm` | 636.5 µS | `loop_dm.ugf_mhz`, 69.24 MHz, with `loop_dm.gain_db` and `loop_dm.pm_deg` |
+| `rout` | 1.492 MΩ | `loop_dm.gain_db`, 59.55 dB, as gm · rout |
+| `fp2` | 158.8 MHz | `loop_dm.pm_deg`, 66.5° |
+| `gcm` | 216.2 µS | `loop_cm.ugf_mhz`, 30.35 MHz |
+| `imax` | 27.10 µA | `step.slew_v_us`, 41.31 V/µs |
+| `vlim` | 0.3916 V | `swing.vout_pp_v`, 0.5165 V |
 | `idd` | 252.6 µA | `op.idd_ua`, 262.64 µA, less the 10 µA into `ibias` |
 | `cout` | 0.134 pF | not fitted, measured on the schematic |
 | `cin` | 0.207 pF | not fitted, measured on the schematic |
@@ -89,7 +89,7 @@ The fitted values come from the figures at tt of the sign-off run `build/signoff
 | `gclip` | 10 mS | not fitted |
 | `vclip` | 10 mV | not fitted |
 
-`cin`, `cout` and `rbias` are constants of `fit.py`, since the datasheet holds no figure that sets them. They were measured on the schematic that `make` builds at commit 0636558, `build/ota_fd.spice`, at tt between 1 and 4 MHz, with the outputs loaded by 1 pF and the feedback closed at DC through 1 MH inductors so that it is open at those frequencies. The inputs were driven differentially through 1 F capacitors for `cin`, and the outputs with a differential current, with the inputs held, for `cout`. The same measurement gives an open-loop transconductance of 666 µS and an output resistance of 1.2 MΩ at 1 MHz. The extracted netlist adds 51.4 fF of wiring to `voutp` and 75.8 fF to `voutn`, which `cout` leaves out. `gm`, fitted to the extracted netlist's unity-gain frequency over the schematic's load, stands in for it at the benches' 1 pF.
+`cin`, `cout` and `rbias` are constants of `fit.py`, since the datasheet holds no figure that sets them. They were measured on the schematic that `make` builds at commit 0636558, `build/ota_fd.spice`, whose sense chains had 14 units a side, and were not measured again for the 19 units of the present chains, at tt between 1 and 4 MHz, with the outputs loaded by 1 pF and the feedback closed at DC through 1 MH inductors so that it is open at those frequencies. The inputs were driven differentially through 1 F capacitors for `cin`, and the outputs with a differential current, with the inputs held, for `cout`. The same measurement gives an open-loop transconductance of 666 µS and an output resistance of 1.2 MΩ at 1 MHz. The extracted netlist adds 55.8 fF of wiring to `voutp` and 80.0 fF to `voutn`, which `cout` leaves out. `gm`, fitted to the extracted netlist's unity-gain frequency over the schematic's load, stands in for it at the benches' 1 pF.
 
 The `loop_cm` bench cannot run on the model, because it injects into the schematic's internal net `vcmfb`.
 
@@ -110,30 +110,30 @@ N1 vdd vss vinp vinn voutp voutn vocm ibias ota_fd_va_model
 .ends ota_fd
 ```
 
-`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `build/signoff/ota_fd` at commit ac87b11ecc74 the test printed these figures:
+`cargo test --release --test veriloga` compiles the model into a temporary folder and runs `benches/loop_dm.sp`, `benches/step.sp` and `benches/swing.sp` on it at tt in ngspice, one thread and one run folder for each run. It reads the extracted netlist's figures at tt from `doc/datasheet/figures.csv` and fails when the file, a figure or a number is missing. The model must come within 1 dB of the gain, within 10 % of the unity-gain frequency, within 20 % of the slew rate and within 10 % of the output swing. It runs `loop_dm` and `step` again with `gm` halved on the instance, which must fail both the gain and the unity-gain frequency bound, and with `imax` halved on the model card, which must fail the slew bound. On the datasheet of run `build/signoff/ota_fd` at commit 4c4b93f4c08f the test printed these figures:
 
 | run | gain (dB) | UGF (MHz) | PM (°) | slew (V/µs) | swing (Vpp) |
 |---|---|---|---|---|---|
-| extracted netlist, from the datasheet | 58.09 | 69.84 | 66.3 | 41.89 | 0.545 |
-| model | 58.09 | 69.88 | 66.3 | 41.81 | 0.545 |
-| model, `gm` halved | 52.07 | 37.21 | 76.9 | 34.41 | |
-| model, `imax` halved | 58.09 | 69.88 | 66.3 | 21.66 | |
+| extracted netlist, from the datasheet | 59.55 | 69.24 | 66.5 | 41.31 | 0.517 |
+| model | 59.55 | 69.30 | 66.5 | 41.24 | 0.516 |
+| model, `gm` halved | 53.53 | 36.85 | 77.1 | 33.97 | |
+| model, `imax` halved | 59.55 | 69.30 | 66.5 | 21.37 | |
 
 `checks/test_fit.py`, which `make test` runs with the other tests of `checks/`, holds the committed `ota_fd.va` equal to what `fit.py` writes from the committed `doc/datasheet/`. It also runs `fit.py` on copies of the datasheet with the slew rate taken out, garbled, not a number, infinite, given twice with another value or moved to another corner, and without `run.toml`, and each must be refused with one line and no file. The slew rate given twice with the same value is accepted. It holds the fit's equations against hand figures: gm within 1 % of ωu · C / cos(90° − PM), imax within 10 % of slew · C / 2, vlim · 4 · 0.33 within 0.5 % of the swing, and gcm within 0.1 % of 2π · fu · C.
 
-The other benches were run once on the model at tt in the same way, outside the test, against the figures of an earlier sign-off run at commit c952c4d24d2e. The run at ac87b11ecc74 printed the same figures for these benches, and the model's parameters did not change between the two.
+The other benches were run once on the model at tt in the same way, outside the test, against the figures of the same sign-off run.
 
 | figure | extracted netlist, from the datasheet | model |
 |---|---|---|
 | `op.idd_ua` | 262.64 | 262.64 |
 | `op.vocm_err_mv` | −1.34 | 0.00 |
 | `startup.settled` | 1 | 1 |
-| `step.settle_ns` | 17.32 | 14.21 |
-| `swing.gain_db` | 58.10 | 58.10 |
+| `step.settle_ns` | 17.38 | 11.84 |
+| `swing.gain_db` | 59.56 | 59.55 |
 
 ## What the model leaves out
 
-- The common-mode loop's DC gain, which is gcm · rout, 49.2 dB, against the extracted netlist's 44.88 dB. Only its unity-gain frequency was fitted.
+- The common-mode loop's DC gain, which is gcm · rout, 50.2 dB, against the extracted netlist's 50.02 dB. Only its unity-gain frequency was fitted.
 - The settling time, which follows from the fitted loop and slew rate and is not fitted itself.
 - The wiring capacitance of the extracted netlist's outputs, as a capacitance of its own.
 - Noise, offset and mismatch, CMRR and PSRR.

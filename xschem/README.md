@@ -90,13 +90,13 @@ As in loop_dm, `gain_db` is the loop gain at 1 Hz in dB where the output common 
 
 Its tests in `checks/test_xschem_testbench.py` take their decks and logs from `tests/cases/xschem/`. They hold a gain 0.0999 dB from loop_dm's to pass and one 0.1001 dB away to fail, each way. The empty `.subckt ota_fd ... .ends` that xschem writes for a copy of the symbol without `spice_sym_def`, netlisted from the testbench, fails, as do the other inputs of the table.
 
-Run with `taskset -c 6,7 make xschem-testbench` on the build of the commit that added the testbench, with xschem 3.4.7 and ngspice-45, the check printed the figures below. It took from 7 s to 9 s in three runs, one of them inside `make test` in a fresh clone.
+Run with `taskset -c 6,7 make xschem-testbench` on the build of commit 4c4b93f, with xschem 3.4.7 and ngspice-45, the check printed the figures below in 6 s. On the build of the commit that added the testbench it took from 7 s to 9 s in three runs, one of them inside `make test` in a fresh clone.
 
 | figure | value |
 |---|---|
-| `gain_db_xschem` | 58.2394 dB |
-| `gain_db_loop_dm` | 58.2390 dB |
-| `difference_db` | 0.0004 dB |
+| `gain_db_xschem` | 59.7052 dB |
+| `gain_db_loop_dm` | 59.7050 dB |
+| `difference_db` | 0.0002 dB |
 
 signoff prints the gain to five significant digits, which accounts for the difference.
 
