@@ -38,11 +38,14 @@ print("tiles_area_um2 =", goals["figures"]["tiles_area_um2"]["value"])
 endef
 export TILES_AREA
 
+# The low-supply crossing decides the sense chains, so its gain row is
+# judged here as well as in make crossings.
 test: views
 	$(CARGO) test --release --locked
 	$(PYTHON_EXE) -m unittest discover -s checks -p 'test_*.py'
 	$(MAKE) checks
 	$(MAKE) xschem-testbench
+	$(MAKE) crossings CROSSINGS=ff_hot_low CROSSING_BENCHES=loop_dm
 	$(MAKE) klayout-lvs
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/ota_fd.toml; status=$$?; \

@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up.
 | command | does |
 |---|---|
 | `make` | builds the crate and every cell of the cell list `specs/cells.toml` into `build/`, each with its GDS, SPICE, CDL and LEF, and the sized and assembled OTA `ota_fd` with its tiles |
-| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells and the OTA's xschem testbench, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
+| `make test` | builds as `make` does, runs `cargo test` and the tests of the own checks, runs the own checks and the kit's KLayout LVS on the built cells, the OTA's xschem testbench and `loop_dm` at the low-supply crossing of `make crossings`, compares `signoff/` with the locked specification, runs `signoff run signoff/ota_fd.toml` whole and prints `signoff/pending` and signoff's figure of the drawn area of the OTA's tiles |
 
 `.ci/run` installs what is missing, calls `make test` and prints its duration. On a clean clone of c7bf842 with two cores and an empty HOME (`taskset -c 0,1 bash .ci/run`) it took 2,154 s, 36 minutes of the 60 allowed, of which the benches of the specification's rows on the extracted netlist took 1,341 s and the faults 523 s. Other targets are `make checks` (the own checks alone), `make xschem-testbench` (the OTA's loop gain from a testbench netlisted by xschem with the symbol, against loop_dm's, see `xschem/README.md`), `make klayout-lvs` (the kit's KLayout LVS alone), `make lu-b-tile` (the tile past LU.b, which the compiler must refuse), `make signoff` (the sign-off run alone), `make tables` (the gm/ID sweeps), `make crossings` (the OTA's benches at the corner crossings outside the locked corners), `make mc` (the mismatch rows with 300 samples), `make bench` (the timing of `victile array` and `victile ota`), `make datasheet` (the datasheet from a signoff run) and `make clean`.
 
@@ -224,6 +224,7 @@ The benches in `benches/` are plain ngspice decks that instantiate `ota_fd` by n
 | `cmfb_sense_tied` | the CMFB error pair's sense gate tied to `vocm` | `spec:pm_cm` |
 | `cmfb_sense_open` | the router leaves out the wire from the sense chain end `sense_p` to the CMFB sense net | signoff's LVS of `ota_fd` |
 | `crossings_status` | the start-up bench made to report an unsettled block | `make crossings` |
+| `crossing_typical_rhigh` | the sizer's low-supply crossing budgeted with typical rhigh, which leaves the sense chains too short for the gain there | `make crossings` at that crossing |
 | `mc_status` | the loop bench made to report no gain | `make mc` |
 | `latch_up_unguarded` | the compiler no longer refuses a tile past LU.b | `make lu-b-tile` |
 | `contact_shrunk` | every MOS gate contact drawn 0.11 µm wide | `make checks` |
