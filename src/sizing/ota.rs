@@ -586,7 +586,7 @@ mod tests {
     }
 
     #[test]
-    fn each_crossing_takes_the_resistors_of_its_transistors_corner() {
+    fn both_crossings_take_bcs_rhigh_at_125_c() {
         let c = corners(Path::new("tables")).unwrap();
         let factor = |name: &str| c.iter().find(|c| c.name == name).unwrap().rsense_factor;
         // bcs at 125 C, 0.75 of the typical sheet times 0.79477
