@@ -160,7 +160,7 @@ A loop that never crosses 0 dB leaves its crossing at zero and fails its row ins
 
 ## Figures
 
-The schematic's figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification, and the extracted ones by the same command without `--schematic`, on the netlist that signoff extracts from `build/ota_fd.gds` with wire resistance and capacitance. That netlist, `build/signoff/ota_fd/netlists/ota_fd.spice`, is headed as extracted by Magic, and signoff's report gives it 1,189 fF and 2,408 resistors of wiring. `signoff run signoff/ota_fd.toml` in `make test` judges the rows on the same extracted netlist. The predictions are the sizer's, printed by the same build.
+The runs of this section were made on the build of commit 4c4b93f. The schematic's figures were made by `signoff sim signoff/ota_fd.toml BENCH --schematic --corner CORNER --samples 0` on the schematic that `make` built from the committed specification, and the extracted ones by the same command without `--schematic`, on the netlist that signoff extracts from `build/ota_fd.gds` with wire resistance and capacitance. That netlist, `build/signoff/ota_fd/netlists/ota_fd.spice`, is headed as extracted by Magic, and signoff's report gives it 1,189 fF and 2,408 resistors of wiring. `signoff run signoff/ota_fd.toml` in `make test` judges the rows on the same extracted netlist. The predictions are the sizer's, printed by the same build.
 
 | figure | tt | tt, extracted | slow | slow, extracted | fast | fast, extracted | limit |
 |---|---|---|---|---|---|---|---|
